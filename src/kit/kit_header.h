@@ -1,0 +1,53 @@
+// The kit's sky130_fd_sc_hd Liberty for a corner, read at run time: its
+// header (units, thresholds, slew derate, operating conditions, templates,
+// voltage_map) is what tockchar writes; its twin cells give the delay grid
+// and serve as the reference the kit-median gate compares with.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "liberty/group.h"
+
+namespace tockchar::kit {
+
+struct Thresholds {  // fractions of the supply, from the *_pct_* attributes
+  double input_rise, input_fall, output_rise, output_fall;
+  double slew_lower_rise, slew_upper_rise, slew_lower_fall, slew_upper_fall;
+  double slew_derate;  // slew_derate_from_library
+};
+
+struct Units {  // SI value of one library unit
+  double time, capacitance, voltage, leakage_power, current;
+};
+
+struct DelayGrid {
+  std::string template_name;  // lu_table_template of the twin's timing tables
+  std::vector<double> index_1;  // input_net_transition
+  std::vector<double> index_2;  // total_output_net_capacitance
+};
+
+class KitHeader {
+ public:
+  static KitHeader read(const std::string& hd_liberty_path);
+  const liberty::Group& library() const { return lib_; }
+  const std::string& file() const { return file_; }
+  const Thresholds& thresholds() const { return th_; }
+  const Units& units() const { return units_; }
+  // Twin cell group; throws liberty::LibertyError when the kit has no such cell.
+  const liberty::Group& twin(const std::string& name) const;
+  // The twin's combinational timing grid (its first timing table's indexes).
+  DelayGrid delay_grid(const std::string& twin_name) const;
+  double voltage_map(const std::string& name) const;  // throws when absent
+
+ private:
+  liberty::Group lib_;
+  std::string file_;
+  Thresholds th_{};
+  Units units_{};
+};
+
+// "1ns" -> 1e-9, "1nW" -> 1e-9, "1V" -> 1, "1mA" -> 1e-3; throws on anything else.
+double parse_unit(const std::string& text, const std::string& base);
+
+}  // namespace tockchar::kit

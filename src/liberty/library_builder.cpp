@@ -1,0 +1,189 @@
+#include "liberty/library_builder.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include "kit/inputs.h"
+
+namespace tockchar::liberty {
+
+const std::vector<std::string>& header_attribute_names() {
+  static const std::vector<std::string> names{
+      "technology", "delay_model", "time_unit", "voltage_unit", "leakage_power_unit", "current_unit",
+      "pulling_resistance_unit", "capacitive_load_unit", "default_max_transition",
+      "input_threshold_pct_fall", "input_threshold_pct_rise", "output_threshold_pct_fall",
+      "output_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+      "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_derate_from_library",
+      "nom_process", "nom_temperature", "nom_voltage", "default_operating_conditions"};
+  return names;
+}
+
+namespace {
+
+Group table_group(const std::string& type, const std::string& tmpl, const fit::Table2& t) {
+  Group g;
+  g.type = type;
+  g.args = {tmpl};
+  g.add_complex("index_1", {Value{join_numbers(t.index_1), true}});
+  g.add_complex("index_2", {Value{join_numbers(t.index_2), true}});
+  std::vector<Value> rows;
+  for (const auto& r : t.values) rows.push_back(Value{join_numbers(r), true});
+  g.add_complex("values", rows);
+  return g;
+}
+
+Group pg_pin(const std::string& name, const std::string& type, const std::string& bias) {
+  Group g;
+  g.type = "pg_pin";
+  g.args = {name};
+  g.set_simple("pg_type", type, false);
+  g.set_simple("voltage_name", name, true);
+  if (!bias.empty()) g.set_simple("related_bias_pin", bias, true);
+  return g;
+}
+
+}  // namespace
+
+Group build_library(const Group& kit, const std::string& name, const std::vector<CellData>& cells) {
+  Group lib;
+  lib.type = "library";
+  lib.args = {name};
+  for (const auto& n : header_attribute_names()) {
+    const Attribute* a = kit.attribute(n);
+    if (!a) throw LibertyError("kit library", kit.line, "header attribute '" + n + "' is missing");
+    lib.attributes.push_back(*a);
+  }
+  for (const auto& pg : kit::pg_pin_names()) {
+    const Attribute* found = nullptr;
+    for (const auto& a : kit.attributes)
+      if (a.name == "voltage_map" && !a.values.empty() && a.values[0].text == pg) found = &a;
+    if (!found) throw LibertyError("kit library", kit.line, "no voltage_map for " + pg);
+    lib.attributes.push_back(*found);
+  }
+  auto cond = kit.simple("default_operating_conditions");
+  const Group* oc = cond ? kit.child("operating_conditions", *cond) : nullptr;
+  if (!oc) throw LibertyError("kit library", kit.line, "no operating_conditions group for default_operating_conditions");
+  lib.add_child(*oc);
+  std::vector<std::string> templates;
+  for (const auto& c : cells)
+    for (const auto& o : c.outputs)
+      for (const auto& a : o.arcs)
+        if (std::find(templates.begin(), templates.end(), a.template_name) == templates.end())
+          templates.push_back(a.template_name);
+  for (const auto& t : templates) {
+    const Group* g = kit.child("lu_table_template", t);
+    if (!g) throw LibertyError("kit library", kit.line, "no lu_table_template '" + t + "'");
+    lib.add_child(*g);
+  }
+  for (const auto& c : cells) {
+    Group cell;
+    cell.type = "cell";
+    cell.args = {c.name};
+    cell.set_number("area", c.area);
+    double sum = 0;
+    for (const auto& l : c.leakage) sum += l.value;
+    if (!c.leakage.empty()) cell.set_number("cell_leakage_power", sum / static_cast<double>(c.leakage.size()));
+    for (const auto& l : c.leakage) {
+      Group g;
+      g.type = "leakage_power";
+      g.set_number("value", l.value);
+      g.set_simple("when", l.when, true);
+      cell.add_child(g);
+    }
+    cell.add_child(pg_pin("VGND", "primary_ground", "VNB"));
+    cell.add_child(pg_pin("VNB", "pwell", ""));
+    cell.add_child(pg_pin("VPB", "nwell", ""));
+    cell.add_child(pg_pin("VPWR", "primary_power", "VPB"));
+    for (const auto& in : c.inputs) {
+      Group p;
+      p.type = "pin";
+      p.args = {in.name};
+      p.set_simple("direction", "input", false);
+      p.set_number("capacitance", (in.rise_capacitance + in.fall_capacitance) / 2);
+      p.set_number("rise_capacitance", in.rise_capacitance);
+      p.set_number("fall_capacitance", in.fall_capacitance);
+      p.set_number("max_transition", in.max_transition);
+      p.set_simple("related_power_pin", "VPWR", true);
+      p.set_simple("related_ground_pin", "VGND", true);
+      cell.add_child(p);
+    }
+    for (const auto& out : c.outputs) {
+      Group p;
+      p.type = "pin";
+      p.args = {out.name};
+      p.set_simple("direction", "output", false);
+      p.set_simple("function", out.function, true);
+      p.set_number("max_capacitance", out.max_capacitance);
+      p.set_simple("related_power_pin", "VPWR", true);
+      p.set_simple("related_ground_pin", "VGND", true);
+      for (const auto& a : out.arcs) {
+        Group t;
+        t.type = "timing";
+        t.set_simple("related_pin", a.related_pin, true);
+        t.set_simple("timing_sense", a.timing_sense, false);
+        t.set_simple("timing_type", a.timing_type, false);
+        t.add_child(table_group("cell_rise", a.template_name, a.cell_rise));
+        t.add_child(table_group("rise_transition", a.template_name, a.rise_transition));
+        t.add_child(table_group("cell_fall", a.template_name, a.cell_fall));
+        t.add_child(table_group("fall_transition", a.template_name, a.fall_transition));
+        p.add_child(t);
+      }
+      cell.add_child(p);
+    }
+    lib.add_child(cell);
+  }
+  validate_library(lib, name);
+  return lib;
+}
+
+void validate_library(const Group& lib, const std::string& where) {
+  std::vector<std::string> mapped;
+  for (const auto& a : lib.attributes)
+    if (a.name == "voltage_map" && !a.values.empty()) mapped.push_back(a.values[0].text);
+  auto fail = [&](const Group& g, const std::string& what) { throw LibertyError(where, g.line, what); };
+  auto nonneg = [&](const Group& g, const std::string& attr, const std::string& ctx) {
+    auto v = g.number(attr);
+    if (v && (*v < 0 || !std::isfinite(*v))) fail(g, ctx + ": " + attr + " is negative");
+  };
+  for (const Group* cell : lib.children_of("cell")) {
+    const std::string cn = cell->args.empty() ? "?" : cell->args[0];
+    nonneg(*cell, "area", "cell " + cn);
+    nonneg(*cell, "cell_leakage_power", "cell " + cn);
+    std::vector<std::string> pgs;
+    for (const Group* pg : cell->children_of("pg_pin")) {
+      const std::string pn = pg->args.empty() ? "?" : pg->args[0];
+      pgs.push_back(pn);
+      auto vn = pg->simple("voltage_name");
+      if (!vn) fail(*pg, "cell " + cn + " pg_pin " + pn + " has no voltage_name");
+      if (std::find(mapped.begin(), mapped.end(), *vn) == mapped.end())
+        fail(*pg, "cell " + cn + " pg_pin " + pn + ": voltage_name " + *vn + " has no voltage_map");
+      if (!pg->simple("pg_type")) fail(*pg, "cell " + cn + " pg_pin " + pn + " has no pg_type");
+    }
+    for (const auto& need : kit::pg_pin_names())
+      if (std::find(pgs.begin(), pgs.end(), need) == pgs.end()) fail(*cell, "cell " + cn + " has no pg_pin " + need);
+    for (const Group* lp : cell->children_of("leakage_power")) nonneg(*lp, "value", "cell " + cn + " leakage_power");
+    for (const Group* pin : cell->children_of("pin")) {
+      const std::string ctx = "cell " + cn + " pin " + (pin->args.empty() ? "?" : pin->args[0]);
+      for (const char* a : {"capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"})
+        nonneg(*pin, a, ctx);
+      for (const char* a : {"related_power_pin", "related_ground_pin"}) {
+        auto v = pin->simple(a);
+        if (!v) fail(*pin, ctx + " has no " + a);
+        if (std::find(pgs.begin(), pgs.end(), *v) == pgs.end()) fail(*pin, ctx + ": " + a + " " + *v + " is not a pg_pin");
+      }
+      for (const Group* t : pin->children_of("timing")) {
+        for (const char* tt : {"rise_transition", "fall_transition"}) {
+          const Group* table = t->child(tt);
+          if (!table) continue;
+          const Attribute* vals = table->attribute("values");
+          if (!vals) fail(*table, ctx + " " + tt + " has no values");
+          for (const auto& row : vals->values)
+            for (double x : parse_number_list(row.text))
+              if (x < 0) fail(*table, ctx + " " + tt + " holds a negative value");
+        }
+      }
+    }
+  }
+}
+
+}  // namespace tockchar::liberty

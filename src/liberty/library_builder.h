@@ -1,0 +1,62 @@
+// From characterised numbers to a Liberty library: header attributes taken
+// from the kit's hd library, cells from tockchar's own runs.
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "fit/bilinear.h"
+#include "liberty/group.h"
+
+namespace tockchar::liberty {
+
+struct TimingArcData {
+  std::string related_pin;
+  std::string timing_sense;   // derived from the simulated truth table
+  std::string timing_type = "combinational";
+  std::string template_name;  // the kit's lu_table_template, e.g. del_1_7_7
+  fit::Table2 cell_rise, cell_fall, rise_transition, fall_transition;
+};
+
+struct InputPinData {
+  std::string name;
+  double rise_capacitance = 0, fall_capacitance = 0;  // library units
+  double max_transition = 0;
+};
+
+struct OutputPinData {
+  std::string name;
+  std::string function;
+  double max_capacitance = 0;
+  std::vector<TimingArcData> arcs;
+};
+
+struct LeakageData {
+  std::string when;
+  double value = 0;  // library leakage_power_unit
+};
+
+struct CellData {
+  std::string name;
+  double area = 0;  // um^2, from the twin's LEF
+  std::vector<InputPinData> inputs;
+  std::vector<OutputPinData> outputs;
+  std::vector<LeakageData> leakage;
+};
+
+// Header attributes copied, by their Liberty names, from the kit library.
+const std::vector<std::string>& header_attribute_names();
+
+// `kit_library` is the parsed hd library; its cells are not copied.
+Group build_library(const Group& kit_library, const std::string& name, const std::vector<CellData>& cells);
+
+// The checks OpenSTA does not make: every cell has pg_pin VPWR VGND VPB VNB,
+// each pg_pin's voltage_name has a voltage_map, related power/ground pins
+// exist, and no capacitance, transition, leakage, area or limit is negative
+// (cell_rise/cell_fall may be: a slow ramp into a light load can switch the
+// output before the input crosses its threshold; the kit's own tables hold
+// such values). Throws LibertyError naming the cell and attribute.
+void validate_library(const Group& lib, const std::string& where);
+
+}  // namespace tockchar::liberty

@@ -1,0 +1,278 @@
+// The twin gate: judging netgen reports, and the real Magic + netgen run of
+// cells/inv_1.spice against the kit's layout of sky130_fd_sc_hd__inv_1.
+#include "check/twin_gate.h"
+
+#include <gtest/gtest.h>
+#include <stdlib.h>
+
+#include <filesystem>
+#include <fstream>
+#include <optional>
+#include <sstream>
+#include <string>
+
+namespace fs = std::filesystem;
+using tockchar::check::CheckError;
+using tockchar::check::judge_netgen_report;
+using tockchar::check::run_twin_gate;
+using tockchar::check::TwinResult;
+
+namespace {
+
+const char* const kTwin = "sky130_fd_sc_hd__inv_1";
+
+// Shortened from netgen 1.5 reports of this gate (inv_1 vs the kit's inv_1).
+const char* const kMatchReport = R"(
+Subcircuit summary:
+Circuit 1: sky130_fd_sc_hd__inv_1          |Circuit 2: inv_1
+-------------------------------------------|-------------------------------------------
+sky130_fd_pr__nfet_01v8 (1)                |sky130_fd_pr__nfet_01v8 (1)
+sky130_fd_pr__pfet_01v8_hvt (1)            |sky130_fd_pr__pfet_01v8_hvt (1)
+Number of devices: 2                       |Number of devices: 2
+Number of nets: 6                          |Number of nets: 6
+---------------------------------------------------------------------------------------
+Netlists match uniquely.
+Cell pin lists are equivalent.
+Device classes sky130_fd_sc_hd__inv_1 and inv_1 are equivalent.
+
+Final result: Circuits match uniquely.
+.
+)";
+
+const char* const kPropertyErrorReport = R"(
+Subcircuit summary:
+Circuit 1: sky130_fd_sc_hd__inv_1          |Circuit 2: inv_1
+Number of devices: 2                       |Number of devices: 2
+Number of nets: 6                          |Number of nets: 6
+---------------------------------------------------------------------------------------
+Netlists match uniquely with property errors.
+sky130_fd_pr__nfet_01v8:0 vs. sky130_fd_pr__nfet_01v8:MN0:
+ w circuit1: 0.65   circuit2: 0.84   (delta=25.5%, cutoff=1%)
+Cell pin lists are equivalent.
+Device classes sky130_fd_sc_hd__inv_1 and inv_1 are equivalent.
+
+Final result: Circuits match uniquely.
+Property errors were found.
+
+The following cells had property errors:
+ sky130_fd_sc_hd__inv_1
+)";
+
+const char* const kDeviceCountReport = R"(
+Subcircuit summary:
+Circuit 1: sky130_fd_sc_hd__inv_1          |Circuit 2: inv_1
+-------------------------------------------|-------------------------------------------
+sky130_fd_pr__nfet_01v8 (1)                |sky130_fd_pr__nfet_01v8 (1)
+sky130_fd_pr__pfet_01v8_hvt (1)            |(no matching element)
+Number of devices: 2 **Mismatch**          |Number of devices: 1 **Mismatch**
+Number of nets: 6 **Mismatch**             |Number of nets: 4 **Mismatch**
+---------------------------------------------------------------------------------------
+Netlists do not match.
+Port matching may fail to disambiguate symmetries.
+
+Final result: Netlists do not match.
+Port matching may fail to disambiguate symmetries.
+)";
+
+std::string source_file(const std::string& rel) {
+  return (fs::path(TOCKCHAR_SOURCE_DIR) / rel).string();
+}
+
+std::string read_text(const fs::path& p) {
+  std::ifstream in(p);
+  std::ostringstream ss;
+  ss << in.rdbuf();
+  return ss.str();
+}
+
+// A fresh folder under the test framework's temporary folder (never the repo).
+std::string fresh_temp_dir(const std::string& tag) {
+  std::string templ = (fs::path(::testing::TempDir()) / ("tockchar_twin_" + tag + "_XXXXXX")).string();
+  if (::mkdtemp(templ.data()) == nullptr) throw std::runtime_error("mkdtemp failed for " + templ);
+  return templ;
+}
+
+// A copy of cells/inv_1.spice with the first `from` replaced by `to`.
+std::string mutated_netlist(const std::string& dir, const std::string& from, const std::string& to) {
+  std::string text = read_text(source_file("cells/inv_1.spice"));
+  size_t at = text.find(from);
+  if (at == std::string::npos) throw std::runtime_error("'" + from + "' not in cells/inv_1.spice");
+  text.replace(at, from.size(), to);
+  const std::string path = (fs::path(dir) / "inv_1_mutated.spice").string();
+  std::ofstream(path) << text;
+  return path;
+}
+
+// Sets (or unsets) an environment variable for one scope, then restores it.
+class ScopedEnv {
+ public:
+  ScopedEnv(const char* name, const char* value) : name_(name) {
+    if (const char* old = std::getenv(name)) old_ = std::string(old);
+    if (value) ::setenv(name, value, 1);
+    else ::unsetenv(name);
+  }
+  ~ScopedEnv() {
+    if (old_) ::setenv(name_, old_->c_str(), 1);
+    else ::unsetenv(name_);
+  }
+
+ private:
+  const char* name_;
+  std::optional<std::string> old_;
+};
+
+// Runs the gate and returns the CheckError's message; fails the test if the
+// gate returned instead of throwing.
+template <typename Fn>
+std::string check_error_of(Fn fn) {
+  try {
+    TwinResult r = fn();
+    ADD_FAILURE() << "the gate returned (passed=" << r.passed << ") instead of throwing";
+  } catch (const CheckError& e) {
+    return e.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+// ---- judging report texts ----
+
+TEST(TwinGate, UniqueMatchReportPasses) {
+  TwinResult r = judge_netgen_report(kMatchReport, "match report");
+  EXPECT_TRUE(r.circuits_match_uniquely);
+  EXPECT_FALSE(r.property_errors);
+  EXPECT_TRUE(r.passed);
+}
+
+TEST(TwinGate, UniqueMatchWithPropertyErrorsFails) {
+  TwinResult r = judge_netgen_report(kPropertyErrorReport, "property report");
+  EXPECT_TRUE(r.circuits_match_uniquely);
+  EXPECT_TRUE(r.property_errors);
+  EXPECT_FALSE(r.passed);
+}
+
+TEST(TwinGate, DeviceCountMismatchReportFails) {
+  TwinResult r = judge_netgen_report(kDeviceCountReport, "count report");
+  EXPECT_FALSE(r.circuits_match_uniquely);
+  EXPECT_FALSE(r.passed);
+}
+
+TEST(TwinGate, PortErrorsAndSymmetriesAreNotAUniqueMatch) {
+  EXPECT_FALSE(judge_netgen_report("Final result: Circuits match uniquely with port errors.\n", "r").passed);
+  EXPECT_FALSE(judge_netgen_report("Final result: Circuits match with 2 symmetries.\n", "r").passed);
+  EXPECT_FALSE(judge_netgen_report("Final result: Top level cell failed pin matching.\n", "r").passed);
+}
+
+TEST(TwinGate, PropertyErrorsAboveACutVerdictStillFail) {
+  // The report cut right after the verdict line still shows the
+  // per-subcircuit "... with property errors." above it.
+  std::string text = kPropertyErrorReport;
+  text = text.substr(0, text.find("Property errors were found."));
+  TwinResult r = judge_netgen_report(text, "cut property report");
+  EXPECT_TRUE(r.property_errors);
+  EXPECT_FALSE(r.passed);
+}
+
+TEST(TwinGate, EmptyReportThrows) {
+  EXPECT_THROW(judge_netgen_report("", "empty report"), CheckError);
+  EXPECT_THROW(judge_netgen_report("\n  \n", "blank report"), CheckError);
+}
+
+TEST(TwinGate, TruncatedReportThrows) {
+  const std::string full = kMatchReport;
+  // Cut before the final result, and cut inside the verdict itself.
+  EXPECT_THROW(judge_netgen_report(full.substr(0, full.find("Final result:")), "cut1"), CheckError);
+  EXPECT_THROW(judge_netgen_report(full.substr(0, full.find("uniquely.") + 4), "cut2"), CheckError);
+  EXPECT_THROW(judge_netgen_report("Final result: \n", "cut3"), CheckError);
+}
+
+TEST(TwinGate, GarbledReportThrowsNamingTheReport) {
+  try {
+    judge_netgen_report("Final result: all good, trust me\n", "tests/garbled_report");
+    FAIL() << "a garbled verdict was judged";
+  } catch (const CheckError& e) {
+    EXPECT_NE(std::string(e.what()).find("tests/garbled_report"), std::string::npos) << e.what();
+  }
+}
+
+// ---- the real Magic + netgen run ----
+
+TEST(TwinGate, ProjectInverterMatchesKitLayout) {
+  const std::string run_dir = fresh_temp_dir("match");
+  TwinResult r = run_twin_gate(kTwin, source_file("cells/inv_1.spice"), "inv_1", run_dir);
+  EXPECT_TRUE(r.circuits_match_uniquely) << r.report;
+  EXPECT_FALSE(r.property_errors) << r.report;
+  EXPECT_TRUE(r.passed) << r.report;
+  EXPECT_TRUE(fs::is_regular_file(fs::path(run_dir) / "twin_layout.spice"));
+  EXPECT_TRUE(fs::is_regular_file(fs::path(run_dir) / "lvs_report.txt"));
+}
+
+TEST(TwinGate, WiderNfetFailsWithPropertyErrors) {
+  const std::string dir = fresh_temp_dir("wide");
+  const std::string netlist = mutated_netlist(dir, "w=0.65", "w=0.84");
+  TwinResult r = run_twin_gate(kTwin, netlist, "inv_1", (fs::path(dir) / "run").string());
+  EXPECT_TRUE(r.property_errors) << r.report;
+  EXPECT_FALSE(r.passed) << r.report;
+}
+
+TEST(TwinGate, DoubledChannelLengthFails) {
+  const std::string dir = fresh_temp_dir("long");
+  const std::string netlist = mutated_netlist(dir, "l=0.15", "l=0.30");
+  TwinResult r = run_twin_gate(kTwin, netlist, "inv_1", (fs::path(dir) / "run").string());
+  EXPECT_TRUE(r.property_errors) << r.report;
+  EXPECT_FALSE(r.passed) << r.report;
+}
+
+TEST(TwinGate, MissingPfetFailsOnDeviceCount) {
+  const std::string dir = fresh_temp_dir("nopfet");
+  const std::string netlist = mutated_netlist(
+      dir, "XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15", "");
+  TwinResult r = run_twin_gate(kTwin, netlist, "inv_1", (fs::path(dir) / "run").string());
+  EXPECT_FALSE(r.circuits_match_uniquely) << r.report;
+  EXPECT_FALSE(r.passed) << r.report;
+}
+
+TEST(TwinGate, EmptyPathThrowsRatherThanPassing) {
+  const std::string run_dir = fresh_temp_dir("nopath");
+  ScopedEnv no_path("PATH", "");
+  std::string msg = check_error_of(
+      [&] { return run_twin_gate(kTwin, source_file("cells/inv_1.spice"), "inv_1", run_dir); });
+  EXPECT_NE(msg.find("cannot run magic"), std::string::npos) << msg;
+}
+
+TEST(TwinGate, UnsetPdkRootThrows) {
+  const std::string run_dir = fresh_temp_dir("nopdk");
+  ScopedEnv no_pdk("PDK_ROOT", nullptr);
+  std::string msg = check_error_of(
+      [&] { return run_twin_gate(kTwin, source_file("cells/inv_1.spice"), "inv_1", run_dir); });
+  EXPECT_NE(msg.find("PDK_ROOT is not set"), std::string::npos) << msg;
+}
+
+TEST(TwinGate, UnknownTwinCellThrows) {
+  const std::string run_dir = fresh_temp_dir("notwin");
+  std::string msg = check_error_of([&] {
+    return run_twin_gate("sky130_fd_sc_hd__no_such_cell_1", source_file("cells/inv_1.spice"), "inv_1",
+                         run_dir);
+  });
+  EXPECT_NE(msg.find("kit layout of the twin cell"), std::string::npos) << msg;
+}
+
+TEST(TwinGate, WrongSubcktNameThrows) {
+  // netgen cannot find the cell, stops before "LVS Done." without a report,
+  // and still exits 0.
+  const std::string run_dir = fresh_temp_dir("nocell");
+  std::string msg = check_error_of(
+      [&] { return run_twin_gate(kTwin, source_file("cells/inv_1.spice"), "inv_9", run_dir); });
+  EXPECT_NE(msg.find("netgen did not finish"), std::string::npos) << msg;
+  EXPECT_NE(msg.find("Cannot find cell inv_9"), std::string::npos) << msg;
+}
+
+TEST(TwinGate, RunFolderInsideTheRepoIsRefused) {
+  std::string msg = check_error_of([&] {
+    return run_twin_gate(kTwin, source_file("cells/inv_1.spice"), "inv_1",
+                         source_file("runs/twin_gate_should_not_exist"));
+  });
+  EXPECT_NE(msg.find("inside the source tree"), std::string::npos) << msg;
+  EXPECT_FALSE(fs::exists(source_file("runs/twin_gate_should_not_exist")));
+}
