@@ -9,6 +9,7 @@
 #include <set>
 #include <sstream>
 
+#include "check/kit_median.h"
 #include "deck/decks.h"
 #include "fit/table_fit.h"
 #include "kit/kit.h"
@@ -310,6 +311,25 @@ RunSummary characterise(const RunOptions& opt) {
         cd.outputs.push_back(op);
       }
       const std::string lib_name = "tockchar__" + cell.spec.name + "__" + pcn.corner.name;
+      // The model is judged against the twin before it is written: a class
+      // whose median misses the limit is left out (leakage), or the cell is
+      // (any timing or capacitance class), and stands on the misses list.
+      const std::string where = cd.name + " at " + pcn.corner.name;
+      auto km = check::kit_median(check::class_values_of_data(cd), check::class_values_of_cell(H.twin(cell.spec.twin), where),
+                                  opt.kit_median_limit, where);
+      summary.reports.push_back({(fs::path(opt.out_dir) / ("kit_median__" + cd.name + "__" + pcn.corner.name + ".txt")).string(),
+                                 check::kit_median_report(km, "tockchar kit-median report: " + cd.name + " at " + pcn.corner.name +
+                                                                  " against " + cell.spec.twin + " in the kit's " +
+                                                                  fs::path(pcn.hd_liberty).filename().string() +
+                                                                  " (run: tockchar run, the README's main job)")});
+      bool cell_out = false;
+      for (const auto& c : km.classes) {
+        if (!c.present || c.pass) continue;
+        summary.misses.push_back({cd.name, pcn.corner.name, c.cls, c.median, opt.kit_median_limit});
+        if (c.cls == "leakage") cd.leakage.clear();
+        else cell_out = true;
+      }
+      if (cell_out) continue;
       auto lib = liberty::build_library(H.library(), lib_name, {cd});
       std::string text = "/* tockchar: cell " + cd.name + " at corner " + pcn.corner.name +
                          "; header from the kit's sky130_fd_sc_hd Liberty for this corner, every table from tockchar's ngspice runs */\n" +
@@ -327,6 +347,20 @@ RunSummary characterise(const RunOptions& opt) {
     f << o.text;
     if (!f) throw liberty::LibertyError(o.path, 0, "cannot write");
     summary.written.push_back(o.path);
+  }
+  for (const auto& r : summary.reports) {
+    std::ofstream f(r.path);
+    f << r.text;
+    if (!f) throw liberty::LibertyError(r.path, 0, "cannot write");
+  }
+  {
+    std::ofstream f(fs::path(opt.out_dir) / "misses.txt");
+    f << "# tockchar misses: classes whose model misses the kit-median limit, left out of the written library\n";
+    f << "# cell corner class median_relative_error limit\n";
+    for (const auto& m : summary.misses)
+      f << m.cell << " " << m.corner << " " << m.cls << " " << liberty::format_number(m.median, 4) << " "
+        << liberty::format_number(m.limit, 4) << "\n";
+    if (!f) throw liberty::LibertyError("misses.txt", 0, "cannot write");
   }
   std::ofstream rep(fs::path(opt.out_dir) / "fit_report.txt");
   rep << "# tockchar fit report: worst residual of the fitted table against the dense runs it was fitted to\n";

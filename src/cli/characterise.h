@@ -20,6 +20,7 @@ struct RunOptions {
   int workers = 0;            // 0: the core count
   int dense_parts = 4;        // each grid interval split in 4: 3 sub-points inside it
   double fit_floor = 0.040;   // library time units: the fit's relative-error floor (40 ps)
+  double kit_median_limit = 0.25;  // the specification's limit on each class's median error
 };
 
 struct TableReport {
@@ -29,7 +30,18 @@ struct TableReport {
   double worst_x, worst_y;
 };
 
+struct Miss {
+  std::string cell, corner, cls;
+  double median, limit;
+};
+
+struct Report {
+  std::string path, text;
+};
+
 struct RunSummary {
+  std::vector<Miss> misses;     // left out of the written library
+  std::vector<Report> reports;  // kit-median reports
   std::vector<std::string> written;  // Liberty files
   std::vector<TableReport> fits;
   int jobs = 0;

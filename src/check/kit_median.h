@@ -1,0 +1,63 @@
+// The kit-median gate: for each arc class, the median relative error of
+// tockchar's values against the twin cell's values in the kit's hd Liberty.
+// Classes: cell_rise, cell_fall, rise_transition, fall_transition (every
+// table node; the grids must be the same), pin_capacitance (capacitance,
+// rise_capacitance, fall_capacitance of each input), leakage (each
+// leakage_power state and cell_leakage_power).
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "liberty/group.h"
+#include "liberty/library_builder.h"
+
+namespace tockchar::check {
+
+const std::vector<std::string>& kit_median_classes();
+
+struct ClassMedian {
+  std::string cls;
+  bool present = false;            // does our cell hold any value of this class?
+  std::vector<double> errors;      // relative errors, one per compared value
+  std::vector<std::string> labels; // what each value is, e.g. "Y/A cell_rise[2][3]"
+  double median = 0;               // set when present
+  bool pass = false;               // present and median <= limit
+};
+
+struct KitMedianResult {
+  double limit = 0.25;
+  std::vector<ClassMedian> classes;  // in kit_median_classes() order
+  // True when every present class passes. Absent classes are the caller's to
+  // account for (they must stand on the unmet list).
+  bool passed() const;
+  const ClassMedian& of(const std::string& cls) const;
+};
+
+// One judged value: its class, a key naming it (pin, arc, table and the grid
+// point's index values, so that a different grid finds no counterpart), and
+// the value in library units.
+struct ClassValue {
+  std::string cls;
+  std::string key;
+  double value;
+};
+
+// Every judged value of a cell group (ours as written, or the kit's twin).
+std::vector<ClassValue> class_values_of_cell(const liberty::Group& cell, const std::string& where);
+// The same values from characterised data, before any writer code runs: the
+// main job judges its model with this, the CI gate with the written file.
+std::vector<ClassValue> class_values_of_data(const liberty::CellData& cell);
+
+// Pairs every value of ours with the twin's value of the same key. Throws
+// CheckError when one has no counterpart or a number does not parse: an
+// undecided result never passes.
+KitMedianResult kit_median(const std::vector<ClassValue>& ours, const std::vector<ClassValue>& twin, double limit,
+                           const std::string& where);
+KitMedianResult kit_median(const liberty::Group& ours, const liberty::Group& twin, double limit,
+                           const std::string& where);
+
+// The committed report: per class the median, count, verdict and histogram.
+std::string kit_median_report(const KitMedianResult& r, const std::string& title);
+
+}  // namespace tockchar::check

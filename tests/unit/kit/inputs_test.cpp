@@ -1,0 +1,433 @@
+// The input files: the cell list, the corner file and the netlists. Every bad
+// input is refused with an error naming its file and line, and
+// cli::characterise given that input throws before it writes anything.
+#include "kit/inputs.h"
+
+#include <gtest/gtest.h>
+#include <stdlib.h>
+
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "cli/characterise.h"
+#include "kit/kit.h"
+
+namespace fs = std::filesystem;
+using tockchar::kit::CellSpec;
+using tockchar::kit::check_cell_against_netlist;
+using tockchar::kit::Corner;
+using tockchar::kit::InputError;
+using tockchar::kit::parse_cell_list;
+using tockchar::kit::parse_corner_file;
+using tockchar::kit::read_subckts;
+using tockchar::kit::resolve_models;
+
+namespace {
+
+class TempDir {
+ public:
+  TempDir() {
+    std::string pattern = (fs::temp_directory_path() / "tockchar_inputs_test_XXXXXX").string();
+    if (!::mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed for " + pattern);
+    path_ = pattern;
+  }
+  ~TempDir() {
+    std::error_code ec;
+    fs::remove_all(path_, ec);
+  }
+  const fs::path& path() const { return path_; }
+  std::string file(const std::string& name) const { return (path_ / name).string(); }
+
+ private:
+  fs::path path_;
+};
+
+// Sets an environment variable for the life of the guard, then restores it.
+class EnvGuard {
+ public:
+  EnvGuard(const char* name, const std::string& value) : name_(name) {
+    const char* old = std::getenv(name);
+    if (old) old_ = std::string(old);
+    ::setenv(name, value.c_str(), 1);
+  }
+  ~EnvGuard() {
+    if (old_) ::setenv(name_, old_->c_str(), 1);
+    else ::unsetenv(name_);
+  }
+
+ private:
+  const char* name_;
+  std::optional<std::string> old_;
+};
+
+std::string source_file(const std::string& rel) { return (fs::path(TOCKCHAR_SOURCE_DIR) / rel).string(); }
+
+void write_file(const std::string& path, const std::string& text) {
+  fs::create_directories(fs::path(path).parent_path());
+  std::ofstream out(path);
+  out << text;
+  if (!out) throw std::runtime_error("cannot write " + path);
+}
+
+// 1-based number of the first line that is neither blank nor a '#' comment.
+int first_entry_line(const std::string& path) {
+  std::ifstream in(path);
+  std::string l;
+  int n = 0;
+  while (std::getline(in, l)) {
+    ++n;
+    auto b = l.find_first_not_of(" \t\r");
+    if (b != std::string::npos && l[b] != '#') return n;
+  }
+  return 0;
+}
+
+// The InputError `f` throws, or nothing when it does not throw one.
+std::optional<InputError> input_error(const std::function<void()>& f) {
+  try {
+    f();
+  } catch (const InputError& e) {
+    return e;
+  }
+  return std::nullopt;
+}
+
+std::string at(const std::string& file, int line) { return file + ":" + std::to_string(line); }
+
+// Runs the characteriser on the inputs; it must throw, and out_dir must not
+// exist afterwards.
+void expect_characterise_writes_nothing(const std::string& cells, const std::string& corners, const TempDir& tmp) {
+  tockchar::cli::RunOptions opt;
+  opt.cells_file = cells;
+  opt.corners_file = corners;
+  opt.out_dir = tmp.file("out");
+  opt.templates_dir = source_file("templates");
+  opt.run_root = tmp.file("runs");
+  opt.workers = 1;
+  EXPECT_ANY_THROW(tockchar::cli::characterise(opt));
+  EXPECT_FALSE(fs::exists(opt.out_dir)) << "characterise wrote " << opt.out_dir << " for a bad input";
+}
+
+const char* const kGoodCorners =
+    "# name kit process voltage temperature\n"
+    "tt_025C_1v80    sky130A  tt       1.80     25\n";
+
+const char* const kGoodCells =
+    "# name netlist twin output\n"
+    "inv_1    inv_1.spice  sky130_fd_sc_hd__inv_1   Y=(!A)\n";
+
+// Copies the project's inv_1 netlist and writes the good cell list and
+// corner file beside it.
+void write_good_inputs(const TempDir& tmp) {
+  fs::copy_file(source_file("cells/inv_1.spice"), tmp.file("inv_1.spice"));
+  write_file(tmp.file("cells.txt"), kGoodCells);
+  write_file(tmp.file("corners.txt"), kGoodCorners);
+}
+
+}  // namespace
+
+// ---- The good inputs ----
+
+TEST(Inputs, CellListParsesToItsFields) {
+  const std::string path = source_file("cells/cells.txt");
+  auto cells = parse_cell_list(path);
+  ASSERT_EQ(cells.size(), 1u);
+  const CellSpec& c = cells[0];
+  EXPECT_EQ(c.name, "inv_1");
+  EXPECT_EQ(fs::path(c.netlist), (fs::path(TOCKCHAR_SOURCE_DIR) / "cells" / "inv_1.spice").lexically_normal());
+  EXPECT_EQ(c.twin, "sky130_fd_sc_hd__inv_1");
+  ASSERT_EQ(c.outputs.size(), 1u);
+  EXPECT_EQ(c.outputs[0].pin, "Y");
+  EXPECT_EQ(c.outputs[0].function, "(!A)");
+  EXPECT_EQ(c.file, path);
+  EXPECT_EQ(c.line, first_entry_line(path));
+}
+
+TEST(Inputs, CornerFileParsesToItsFields) {
+  const std::string path = source_file("corners/corners.txt");
+  auto corners = parse_corner_file(path);
+  ASSERT_EQ(corners.size(), 1u);
+  const Corner& c = corners[0];
+  EXPECT_EQ(c.name, "tt_025C_1v80");
+  EXPECT_EQ(c.kit, "sky130A");
+  EXPECT_EQ(c.process, "tt");
+  EXPECT_DOUBLE_EQ(c.voltage, 1.80);
+  EXPECT_DOUBLE_EQ(c.temperature, 25.0);
+  EXPECT_EQ(c.file, path);
+  EXPECT_EQ(c.line, first_entry_line(path));
+}
+
+TEST(Inputs, NetlistGivesTheSubcircuitPinsInOrder) {
+  const std::string path = source_file("cells/inv_1.spice");
+  auto subckts = read_subckts(path);
+  ASSERT_EQ(subckts.count("inv_1"), 1u);
+  const auto& s = subckts.at("inv_1");
+  EXPECT_EQ(s.pins, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+  EXPECT_EQ(s.file, path);
+  // The .subckt line, found independently.
+  std::ifstream in(path);
+  std::string l;
+  int n = 0, subckt_line = 0;
+  while (std::getline(in, l)) {
+    ++n;
+    if (l.rfind(".subckt", 0) == 0) subckt_line = n;
+  }
+  EXPECT_EQ(s.line, subckt_line);
+  EXPECT_EQ(s.text.rfind(".subckt inv_1", 0), 0u);
+  EXPECT_NE(s.text.find(".ends"), std::string::npos);
+}
+
+TEST(Inputs, ContinuationLinesAddSubcircuitPinsAndParametersEndThem) {
+  TempDir tmp;
+  const std::string path = tmp.file("cont.spice");
+  write_file(path,
+             "* header\n"
+             ".SUBCKT nand2 A B\n"
+             "+ VGND VNB VPB VPWR Y w=1\n"
+             "X1 a b c d\n"
+             ".ends\n");
+  auto s = read_subckts(path).at("nand2");
+  EXPECT_EQ(s.pins, (std::vector<std::string>{"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+  EXPECT_EQ(s.line, 2);
+}
+
+TEST(Inputs, GoodCellAgreesWithItsNetlist) {
+  auto cells = parse_cell_list(source_file("cells/cells.txt"));
+  auto subckts = read_subckts(cells[0].netlist);
+  EXPECT_NO_THROW(check_cell_against_netlist(cells[0], subckts, {"A"}));
+}
+
+TEST(Inputs, GoodCornerResolvesTheReducedFetModelSet) {
+  auto corners = parse_corner_file(source_file("corners/corners.txt"));
+  auto m = resolve_models(corners[0]);
+  std::vector<std::string> bases;
+  for (const auto& f : m.files) {
+    EXPECT_TRUE(fs::is_regular_file(f)) << f;
+    EXPECT_TRUE(fs::path(f).is_absolute()) << f;
+    bases.push_back(fs::path(f).filename().string());
+  }
+  EXPECT_EQ(bases, (std::vector<std::string>{"parameters_fet_tt.spice", "models_global.spice", "models_fet.spice"}));
+  EXPECT_FALSE(m.params.empty());
+  for (const auto& p : m.params) EXPECT_EQ(p.rfind(".param", 0), 0u) << p;
+  EXPECT_EQ(m.full_lib_section, "tt");
+  EXPECT_EQ(fs::path(m.full_lib_file).filename(), "sky130.lib.spice");
+  EXPECT_FALSE(m.spiceinit.empty());
+}
+
+// ---- Bad inputs: each names file:line, and characterise writes nothing ----
+
+TEST(Inputs, UnknownCellIsNamedAtItsCellListLine) {
+  TempDir tmp;
+  write_good_inputs(tmp);
+  const std::string cells = tmp.file("cells_unknown.txt");
+  write_file(cells,
+             "# a cell the netlist has no subcircuit for\n"
+             "nand_x   inv_1.spice  sky130_fd_sc_hd__inv_1   Y=(!A)\n");
+  auto list = parse_cell_list(cells);
+  auto subckts = read_subckts(list[0].netlist);
+  auto e = input_error([&] { check_cell_against_netlist(list[0], subckts, {"A"}); });
+  ASSERT_TRUE(e) << "an unknown cell was accepted";
+  EXPECT_NE(std::string(e->what()).find(at(cells, 2)), std::string::npos) << e->what();
+  EXPECT_NE(std::string(e->what()).find("nand_x"), std::string::npos) << e->what();
+  EXPECT_EQ(e->file(), cells);
+  EXPECT_EQ(e->line(), 2);
+  expect_characterise_writes_nothing(cells, tmp.file("corners.txt"), tmp);
+}
+
+TEST(Inputs, PinMissingFromSubcircuitIsNamedAtTheSubcktLine) {
+  TempDir tmp;
+  write_good_inputs(tmp);
+  const std::string netlist = tmp.file("inv_1_no_vpb.spice");
+  write_file(netlist,
+             "* inv_1 without its VPB pin\n"
+             "* (the pfet body tied to VPWR)\n"
+             ".subckt inv_1 A VGND VNB VPWR Y\n"
+             "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+             "XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+             ".ends inv_1\n");
+  const std::string cells = tmp.file("cells_no_vpb.txt");
+  write_file(cells, "inv_1    inv_1_no_vpb.spice  sky130_fd_sc_hd__inv_1   Y=(!A)\n");
+  auto list = parse_cell_list(cells);
+  ASSERT_EQ(list[0].netlist, netlist);
+  auto subckts = read_subckts(netlist);
+  auto e = input_error([&] { check_cell_against_netlist(list[0], subckts, {"A"}); });
+  ASSERT_TRUE(e) << "a subcircuit without VPB was accepted";
+  EXPECT_NE(std::string(e->what()).find(at(netlist, 3)), std::string::npos) << e->what();
+  EXPECT_NE(std::string(e->what()).find("'VPB'"), std::string::npos) << e->what();
+  expect_characterise_writes_nothing(cells, tmp.file("corners.txt"), tmp);
+}
+
+TEST(Inputs, UnknownProcessCornerIsNamedAtItsCornerLine) {
+  TempDir tmp;
+  write_good_inputs(tmp);
+  const std::string corners = tmp.file("corners_xx.txt");
+  write_file(corners,
+             "# name kit process voltage temperature\n"
+             "\n"
+             "tt_025C_1v80    sky130A  xx       1.80     25\n");
+  auto e = input_error([&] { parse_corner_file(corners); });
+  ASSERT_TRUE(e) << "process 'xx' was accepted";
+  EXPECT_NE(std::string(e->what()).find(at(corners, 3)), std::string::npos) << e->what();
+  EXPECT_NE(std::string(e->what()).find("'xx'"), std::string::npos) << e->what();
+  expect_characterise_writes_nothing(tmp.file("cells.txt"), corners, tmp);
+}
+
+TEST(Inputs, NonNumericTemperatureIsNamedAtItsCornerLine) {
+  TempDir tmp;
+  write_good_inputs(tmp);
+  const std::string corners = tmp.file("corners_warm.txt");
+  write_file(corners,
+             "# name kit process voltage temperature\n"
+             "ss_100C_1v60    sky130A  ss       1.60     100\n"
+             "tt_025C_1v80    sky130A  tt       1.80     warm\n");
+  auto e = input_error([&] { parse_corner_file(corners); });
+  ASSERT_TRUE(e) << "temperature 'warm' was accepted";
+  EXPECT_NE(std::string(e->what()).find(at(corners, 3)), std::string::npos) << e->what();
+  EXPECT_NE(std::string(e->what()).find("'warm'"), std::string::npos) << e->what();
+  expect_characterise_writes_nothing(tmp.file("cells.txt"), corners, tmp);
+}
+
+// strtod reads "nan" and "inf" as numbers; neither is a temperature.
+TEST(Inputs, NanOrInfiniteTemperatureIsNamedAtItsCornerLine) {
+  TempDir tmp;
+  write_good_inputs(tmp);
+  for (const std::string t : {"nan", "inf", "-inf", "1e999"}) {
+    const std::string corners = tmp.file("corners_" + t + ".txt");
+    write_file(corners, "# name kit process voltage temperature\ntt_025C_1v80    sky130A  tt       1.80     " + t + "\n");
+    auto e = input_error([&] { parse_corner_file(corners); });
+    EXPECT_TRUE(e) << "temperature '" << t << "' was accepted";
+    if (e) EXPECT_NE(std::string(e->what()).find(at(corners, 2)), std::string::npos) << e->what();
+  }
+}
+
+TEST(Inputs, UnknownKitIsNamedAtItsCornerLine) {
+  TempDir tmp;
+  write_good_inputs(tmp);
+  const std::string corners = tmp.file("corners_nokit.txt");
+  write_file(corners,
+             "# name kit process voltage temperature\n"
+             "tt_025C_1v80    nokit    tt       1.80     25\n");
+  auto parsed = parse_corner_file(corners);  // the kit is checked where it is used
+  ASSERT_EQ(parsed.size(), 1u);
+  for (const auto& f : std::vector<std::function<void()>>{[&] { resolve_models(parsed[0]); },
+                                                           [&] { tockchar::kit::hd_liberty_path(parsed[0]); },
+                                                           [&] { tockchar::kit::hd_lef_path(parsed[0]); }}) {
+    auto e = input_error(f);
+    ASSERT_TRUE(e) << "kit 'nokit' was accepted";
+    EXPECT_NE(std::string(e->what()).find(at(corners, 2)), std::string::npos) << e->what();
+    EXPECT_NE(std::string(e->what()).find("'nokit'"), std::string::npos) << e->what();
+  }
+  expect_characterise_writes_nothing(tmp.file("cells.txt"), corners, tmp);
+}
+
+TEST(Inputs, MissingModelFileIsNamedAtItsCornerLine) {
+  const char* root = std::getenv("PDK_ROOT");
+  ASSERT_TRUE(root && *root) << "PDK_ROOT is not set: this test needs the sky130A kit";
+  const fs::path kit = fs::path(root) / "sky130A" / "libs.tech";
+  TempDir tmp;
+  write_good_inputs(tmp);
+  // A kit copy with the combined library, the ngspice settings and every
+  // kept model file but continuous/models_fet.spice.
+  const fs::path fake = tmp.path() / "pdk";
+  const fs::path fake_kit = fake / "sky130A" / "libs.tech";
+  fs::create_directories(fake_kit / "combined" / "continuous");
+  fs::create_directories(fake_kit / "ngspice");
+  fs::copy_file(kit / "combined" / "sky130.lib.spice", fake_kit / "combined" / "sky130.lib.spice");
+  fs::copy_file(kit / "ngspice" / "spinit", fake_kit / "ngspice" / "spinit");
+  for (const char* f : {"parameters_fet_tt.spice", "models_global.spice"})
+    fs::copy_file(kit / "combined" / "continuous" / f, fake_kit / "combined" / "continuous" / f);
+  ASSERT_FALSE(fs::exists(fake_kit / "combined" / "continuous" / "models_fet.spice"));
+
+  const std::string corners = tmp.file("corners.txt");
+  {
+    EnvGuard env("PDK_ROOT", fake.string());
+    auto parsed = parse_corner_file(corners);
+    auto e = input_error([&] { resolve_models(parsed[0]); });
+    ASSERT_TRUE(e) << "a kit without models_fet.spice was accepted";
+    EXPECT_NE(std::string(e->what()).find(at(corners, 2)), std::string::npos) << e->what();
+    EXPECT_NE(std::string(e->what()).find("models_fet.spice"), std::string::npos) << e->what();
+    expect_characterise_writes_nothing(tmp.file("cells.txt"), corners, tmp);
+  }
+  const char* restored = std::getenv("PDK_ROOT");
+  ASSERT_TRUE(restored);
+  EXPECT_EQ(std::string(restored), std::string(root));
+}
+
+TEST(Inputs, UnsetPdkRootIsNamedAtTheCornerLine) {
+  TempDir tmp;
+  write_good_inputs(tmp);
+  const std::string corners = tmp.file("corners.txt");
+  auto parsed = parse_corner_file(corners);
+  EnvGuard env("PDK_ROOT", "");
+  auto e = input_error([&] { resolve_models(parsed[0]); });
+  ASSERT_TRUE(e);
+  EXPECT_NE(std::string(e->what()).find(at(corners, 2)), std::string::npos) << e->what();
+  EXPECT_NE(std::string(e->what()).find("PDK_ROOT"), std::string::npos) << e->what();
+}
+
+TEST(Inputs, MalformedCellListLinesAreNamed) {
+  TempDir tmp;
+  const std::string cells = tmp.file("cells.txt");
+  const std::vector<std::string> bad{
+      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1\n",         // no output
+      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 Y(!A)\n",   // no '='
+      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 =(!A)\n",   // no pin
+      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 Y=\n",      // no function
+  };
+  for (const auto& line : bad) {
+    write_file(cells, "# comment\n" + line);
+    auto e = input_error([&] { parse_cell_list(cells); });
+    ASSERT_TRUE(e) << "accepted: " << line;
+    EXPECT_NE(std::string(e->what()).find(at(cells, 2)), std::string::npos) << e->what();
+  }
+  write_file(cells, kGoodCells + std::string(kGoodCells));
+  auto twice = input_error([&] { parse_cell_list(cells); });
+  ASSERT_TRUE(twice) << "a cell listed twice was accepted";
+  EXPECT_NE(std::string(twice->what()).find(at(cells, 4)), std::string::npos) << twice->what();
+  write_file(cells, "# only comments\n\n");
+  EXPECT_THROW(parse_cell_list(cells), InputError);
+}
+
+TEST(Inputs, MalformedCornerLinesAreNamed) {
+  TempDir tmp;
+  const std::string corners = tmp.file("corners.txt");
+  const std::vector<std::string> bad{
+      "tt_025C_1v80 sky130A tt 1.80\n",          // four columns
+      "tt_025C_1v80 sky130A tt 1.80 25 extra\n",  // six columns
+      "tt_025C_1v80 sky130A tt 0 25\n",           // zero voltage
+      "tt_025C_1v80 sky130A tt -1.8 25\n",        // negative voltage
+      "tt_025C_1v80 sky130A tt 1.8V 25\n",        // a unit on the number
+      "tt_025C_1v80 sky130A tt 1.80 25C\n",
+  };
+  for (const auto& line : bad) {
+    write_file(corners, "# comment\n" + line);
+    auto e = input_error([&] { parse_corner_file(corners); });
+    ASSERT_TRUE(e) << "accepted: " << line;
+    EXPECT_NE(std::string(e->what()).find(at(corners, 2)), std::string::npos) << e->what();
+  }
+}
+
+TEST(Inputs, SubcircuitWithoutEndsIsNamedAtItsSubcktLine) {
+  TempDir tmp;
+  const std::string path = tmp.file("open.spice");
+  write_file(path, "* x\n\n.subckt inv_1 A VGND VNB VPB VPWR Y\nXMN0 Y A VGND VNB n w=1 l=1\n");
+  auto e = input_error([&] { read_subckts(path); });
+  ASSERT_TRUE(e);
+  EXPECT_NE(std::string(e->what()).find(at(path, 3)), std::string::npos) << e->what();
+}
+
+TEST(Inputs, ExtraSubcircuitPinIsNamedAtTheSubcktLine) {
+  TempDir tmp;
+  write_good_inputs(tmp);
+  const std::string netlist = tmp.file("inv_1.spice");
+  write_file(netlist, "* extra pin\n.subckt inv_1 A B VGND VNB VPB VPWR Y\n.ends\n");
+  auto list = parse_cell_list(tmp.file("cells.txt"));
+  auto e = input_error([&] { check_cell_against_netlist(list[0], read_subckts(netlist), {"A"}); });
+  ASSERT_TRUE(e);
+  EXPECT_NE(std::string(e->what()).find(at(netlist, 2)), std::string::npos) << e->what();
+  EXPECT_NE(std::string(e->what()).find("'B'"), std::string::npos) << e->what();
+}

@@ -1,0 +1,151 @@
+#include "support/gate_support.h"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "check/check_error.h"
+#include "check/sta_gate.h"
+#include "liberty/reader.h"
+#include "measure/measure_parser.h"
+#include "run/job_pool.h"
+
+namespace tockchar::testing_support {
+namespace fs = std::filesystem;
+
+std::string repo_path(const std::string& rel) { return std::string(TOCKCHAR_SOURCE_DIR) + "/" + rel; }
+
+std::string out_lib_dir() {
+  const char* e = std::getenv("TOCKCHAR_OUT_DIR");
+  return e && *e ? std::string(e) : repo_path("out/lib");
+}
+
+std::string main_library() { return out_lib_dir() + "/inv_1__tt_025C_1v80.lib"; }
+
+std::string fresh_temp_dir(const std::string& tag) {
+  std::string tmpl = (fs::temp_directory_path() / ("tockchar_" + tag + "_XXXXXX")).string();
+  if (!::mkdtemp(tmpl.data())) throw std::runtime_error("mkdtemp failed for " + tmpl);
+  return tmpl;
+}
+
+std::string read_text(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path);
+  std::stringstream ss;
+  ss << in.rdbuf();
+  return ss.str();
+}
+
+void write_text(const std::string& path, const std::string& text) {
+  std::ofstream out(path);
+  out << text;
+  if (!out) throw std::runtime_error("cannot write " + path);
+}
+
+std::vector<GridPoint> unseen_grid_points(const std::vector<double>& x, const std::vector<double>& y) {
+  if (x.size() < 3 || y.size() < 3) throw std::runtime_error("grid too small for the unseen points");
+  const size_t lx = x.size() - 2, ly = y.size() - 2;  // last interval of each axis
+  struct Pick {
+    size_t ix;
+    double fx;
+    size_t iy;
+    double fy;
+  };
+  const Pick picks[] = {
+      {0, 0.40, 0, 0.60},            // fast input, light load
+      {2, 0.60, 3, 0.30},            // middle of the grid
+      {std::min<size_t>(4, lx), 0.40, 1, 0.65},  // slow input, light load: cell_fall's bend
+      {lx, 0.60, 0, 0.40},           // last input-slew interval, light load
+      {3, 0.45, ly, 0.40},           // last load interval
+      {lx, 0.85, ly, 0.90},          // last interval of both axes
+      {1, 0.30, std::min<size_t>(4, ly), 0.80},
+      {std::min<size_t>(4, lx), 0.70, 2, 0.15},
+  };
+  std::vector<GridPoint> out;
+  for (const auto& p : picks)
+    out.push_back({x[p.ix] + p.fx * (x[p.ix + 1] - x[p.ix]), y[p.iy] + p.fy * (y[p.iy + 1] - y[p.iy])});
+  return out;
+}
+
+std::vector<SpiceReference> spice_references(const std::vector<GridPoint>& pts, const std::string& netlist) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
+  const std::string lib = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+  if (!fs::exists(lib)) throw std::runtime_error("missing " + lib);
+  const double vdd = 1.8, lo = 0.2, hi = 0.8, mid = 0.5;
+  std::vector<run::Job> jobs;
+  for (size_t k = 0; k < pts.size(); ++k) {
+    const double ramp = pts[k].slew * 1e-9 / (hi - lo);
+    const double width = 12e-9, delay = 1e-9;
+    const double stop = delay + 2 * ramp + 2 * width;
+    char deck[4096];
+    std::snprintf(deck, sizeof deck,
+                  "* unseen-point reference deck, written by the gate test (not a tockchar template)\n"
+                  ".option num_threads=1\n"
+                  ".temp 25\n"
+                  ".lib %s tt\n"
+                  ".include %s\n"
+                  "vsupply vdd 0 %.3f\n"
+                  "vdrive a 0 PULSE(0 %.3f %.6e %.6e %.6e %.6e %.6e)\n"
+                  "x0 a 0 0 vdd vdd y inv_1\n"
+                  "cload y 0 %.9e\n"
+                  ".tran 0.1p %.6e 0 0.5p\n"
+                  ".measure tran y_before FIND v(y) AT=%.6e\n"
+                  ".measure tran y_after FIND v(y) AT=%.6e\n"
+                  ".measure tran d_r TRIG v(a) VAL=%.4f RISE=1 TARG v(y) VAL=%.4f CROSS=1\n"
+                  ".measure tran s_r TRIG v(y) VAL=%.4f CROSS=1 TARG v(y) VAL=%.4f CROSS=1\n"
+                  ".measure tran d_f TRIG v(a) VAL=%.4f FALL=1 TARG v(y) VAL=%.4f CROSS=2\n"
+                  ".measure tran s_f TRIG v(y) VAL=%.4f CROSS=2 TARG v(y) VAL=%.4f CROSS=2\n"
+                  ".end\n",
+                  lib.c_str(), netlist.c_str(), vdd, vdd, delay, ramp, ramp, width, 2 * width + 2 * ramp,
+                  pts[k].load * 1e-12, stop, delay * 0.5, delay + ramp + width * 0.9, mid * vdd, mid * vdd, lo * vdd,
+                  hi * vdd, mid * vdd, mid * vdd, lo * vdd, hi * vdd);
+    jobs.push_back(run::Job{"unseen_reference_" + std::to_string(k), deck, {lib, netlist}, "set ngbehavior=hsa\nset ng_nomodcheck\n"});
+  }
+  run::PoolConfig cfg;
+  cfg.run_root = fresh_temp_dir("unseen_runs");
+  cfg.cache_dir = std::string(TOCKCHAR_BINARY_DIR) + "/reference-cache";
+  run::JobPool pool(cfg);
+  auto res = pool.run_all(jobs);
+  std::vector<SpiceReference> out;
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    auto m = measure::parse_measures(res[k].log, jobs[k].name, {"y_before", "y_after", "d_r", "s_r", "d_f", "s_f"},
+                                     res[k].status);
+    const auto& v = m.values;
+    SpiceReference r{};
+    r.output_falls_on_input_rise = v.at("y_after") < v.at("y_before");
+    r.delay_in_rise = v.at("d_r") * 1e9;
+    r.slew_in_rise = std::fabs(v.at("s_r")) * 1e9;
+    r.delay_in_fall = v.at("d_f") * 1e9;
+    r.slew_in_fall = std::fabs(v.at("s_f")) * 1e9;
+    out.push_back(r);
+  }
+  fs::remove_all(cfg.run_root);
+  return out;
+}
+
+std::vector<check::UnseenPoint> unseen_points(const std::string& library, const std::vector<GridPoint>& pts,
+                                              const std::vector<SpiceReference>& refs) {
+  std::vector<check::UnseenPoint> out;
+  const std::string dir = fresh_temp_dir("unseen_sta");
+  for (size_t k = 0; k < pts.size(); ++k) {
+    auto arcs = check::run_sta_dcalc(library, "inv_1", "A", "Y", pts[k].slew, pts[k].load, dir + "/p" + std::to_string(k));
+    const auto& r = refs[k];
+    for (const auto& a : arcs) {
+      const bool in_rise = a.in_edge == 'r';
+      const bool out_falls = in_rise ? r.output_falls_on_input_rise : !r.output_falls_on_input_rise;
+      const double d = in_rise ? r.delay_in_rise : r.delay_in_fall;
+      const double s = in_rise ? r.slew_in_rise : r.slew_in_fall;
+      out.push_back({out_falls ? "cell_fall" : "cell_rise", pts[k].slew, pts[k].load, d, a.delay});
+      out.push_back({out_falls ? "fall_transition" : "rise_transition", pts[k].slew, pts[k].load, s, a.slew});
+    }
+  }
+  fs::remove_all(dir);
+  return out;
+}
+
+}  // namespace tockchar::testing_support
