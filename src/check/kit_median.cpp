@@ -200,4 +200,12 @@ std::string kit_median_report(const KitMedianResult& r, const std::string& title
   return o.str();
 }
 
+void require_report_sections(const std::string& report, const std::string& where) {
+  for (const auto& c : kit_median_classes()) {
+    const std::string head = c + ":";
+    bool found = report.rfind(head, 0) == 0 || report.find("\n" + head) != std::string::npos;
+    if (!found) throw CheckError(where, "report has no section for " + c);
+  }
+}
+
 }  // namespace tockchar::check

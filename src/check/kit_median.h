@@ -59,5 +59,8 @@ KitMedianResult kit_median(const liberty::Group& ours, const liberty::Group& twi
 
 // The committed report: per class the median, count, verdict and histogram.
 std::string kit_median_report(const KitMedianResult& r, const std::string& title);
+// Throws CheckError unless the report has a section for every class: a
+// report with a section missing is never a pass.
+void require_report_sections(const std::string& report, const std::string& where);
 
 }  // namespace tockchar::check

@@ -179,6 +179,10 @@ TEST(Inputs, NetlistGivesTheSubcircuitPinsInOrder) {
   EXPECT_EQ(s.line, subckt_line);
   EXPECT_EQ(s.text.rfind(".subckt inv_1", 0), 0u);
   EXPECT_NE(s.text.find(".ends"), std::string::npos);
+  // And the project's cell agrees with it; without input A it would not.
+  auto cells = parse_cell_list(source_file("cells/cells.txt"));
+  EXPECT_NO_THROW(check_cell_against_netlist(cells[0], subckts, {"A"}));
+  EXPECT_THROW(check_cell_against_netlist(cells[0], subckts, {}), InputError);
 }
 
 TEST(Inputs, ContinuationLinesAddSubcircuitPinsAndParametersEndThem) {
@@ -195,12 +199,6 @@ TEST(Inputs, ContinuationLinesAddSubcircuitPinsAndParametersEndThem) {
   EXPECT_EQ(s.line, 2);
 }
 
-TEST(Inputs, GoodCellAgreesWithItsNetlist) {
-  auto cells = parse_cell_list(source_file("cells/cells.txt"));
-  auto subckts = read_subckts(cells[0].netlist);
-  EXPECT_NO_THROW(check_cell_against_netlist(cells[0], subckts, {"A"}));
-}
-
 TEST(Inputs, GoodCornerResolvesTheReducedFetModelSet) {
   auto corners = parse_corner_file(source_file("corners/corners.txt"));
   auto m = resolve_models(corners[0]);
@@ -210,7 +208,14 @@ TEST(Inputs, GoodCornerResolvesTheReducedFetModelSet) {
     EXPECT_TRUE(fs::path(f).is_absolute()) << f;
     bases.push_back(fs::path(f).filename().string());
   }
-  EXPECT_EQ(bases, (std::vector<std::string>{"parameters_fet_tt.spice", "models_global.spice", "models_fet.spice"}));
+  // continuous/parameters_*.spice of the section, then models_global and
+  // models_fet; no BJT, diode, resistor or capacitor models.
+  ASSERT_GE(bases.size(), 3u);
+  EXPECT_EQ(bases[0], "parameters_fet_tt.spice");
+  EXPECT_EQ(bases[bases.size() - 2], "models_global.spice");
+  EXPECT_EQ(bases.back(), "models_fet.spice");
+  for (size_t k = 0; k + 2 < bases.size(); ++k) EXPECT_EQ(bases[k].rfind("parameters_", 0), 0u) << bases[k];
+  for (const auto& f : m.files) EXPECT_EQ(fs::path(f).parent_path().filename(), "continuous") << f;
   EXPECT_FALSE(m.params.empty());
   for (const auto& p : m.params) EXPECT_EQ(p.rfind(".param", 0), 0u) << p;
   EXPECT_EQ(m.full_lib_section, "tt");
@@ -291,17 +296,44 @@ TEST(Inputs, NonNumericTemperatureIsNamedAtItsCornerLine) {
   expect_characterise_writes_nothing(tmp.file("cells.txt"), corners, tmp);
 }
 
-// strtod reads "nan" and "inf" as numbers; neither is a temperature.
-TEST(Inputs, NanOrInfiniteTemperatureIsNamedAtItsCornerLine) {
+// strtod reads "nan", "inf" and an overflowing "1e999" as numbers; none is a
+// temperature or a voltage. A NaN temperature even passes characterise's
+// comparison with the kit's nom_temperature (every comparison with NaN is
+// false) and is only stopped later, by the deck builder, with an error that
+// names no input file.
+TEST(Inputs, NonFiniteTemperatureOrVoltageIsNamedAtItsCornerLine) {
   TempDir tmp;
   write_good_inputs(tmp);
   for (const std::string t : {"nan", "inf", "-inf", "1e999"}) {
-    const std::string corners = tmp.file("corners_" + t + ".txt");
-    write_file(corners, "# name kit process voltage temperature\ntt_025C_1v80    sky130A  tt       1.80     " + t + "\n");
-    auto e = input_error([&] { parse_corner_file(corners); });
-    EXPECT_TRUE(e) << "temperature '" << t << "' was accepted";
-    if (e) EXPECT_NE(std::string(e->what()).find(at(corners, 2)), std::string::npos) << e->what();
+    for (const bool temp : {true, false}) {
+      const std::string corners = tmp.file(std::string("corners_") + (temp ? "temp_" : "volt_") + t + ".txt");
+      write_file(corners, "# name kit process voltage temperature\ntt_025C_1v80    sky130A  tt       " +
+                              (temp ? "1.80     " + t : t + "     25") + "\n");
+      const std::string what = std::string(temp ? "temperature '" : "voltage '") + t + "'";
+      auto e = input_error([&] { parse_corner_file(corners); });
+      EXPECT_TRUE(e) << what << " was accepted";
+      if (e) {
+        EXPECT_NE(std::string(e->what()).find(at(corners, 2)), std::string::npos) << e->what();
+      }
+    }
   }
+  // Through the characteriser: the error must still name the corner line.
+  const std::string corners = tmp.file("corners_temp_nan.txt");
+  tockchar::cli::RunOptions opt;
+  opt.cells_file = tmp.file("cells.txt");
+  opt.corners_file = corners;
+  opt.out_dir = tmp.file("out");
+  opt.templates_dir = source_file("templates");
+  opt.run_root = tmp.file("runs");
+  opt.workers = 1;
+  std::string error;
+  try {
+    tockchar::cli::characterise(opt);
+  } catch (const std::exception& x) {
+    error = x.what();
+  }
+  EXPECT_NE(error.find(at(corners, 2)), std::string::npos) << "characterise said: " << error;
+  EXPECT_FALSE(fs::exists(opt.out_dir));
 }
 
 TEST(Inputs, UnknownKitIsNamedAtItsCornerLine) {
@@ -338,8 +370,11 @@ TEST(Inputs, MissingModelFileIsNamedAtItsCornerLine) {
   fs::create_directories(fake_kit / "ngspice");
   fs::copy_file(kit / "combined" / "sky130.lib.spice", fake_kit / "combined" / "sky130.lib.spice");
   fs::copy_file(kit / "ngspice" / "spinit", fake_kit / "ngspice" / "spinit");
-  for (const char* f : {"parameters_fet_tt.spice", "models_global.spice"})
-    fs::copy_file(kit / "combined" / "continuous" / f, fake_kit / "combined" / "continuous" / f);
+  const auto real = resolve_models(parse_corner_file(tmp.file("corners.txt")).at(0));
+  for (const auto& f : real.files) {
+    const fs::path base = fs::path(f).filename();
+    if (base != "models_fet.spice") fs::copy_file(f, fake_kit / "combined" / "continuous" / base);
+  }
   ASSERT_FALSE(fs::exists(fake_kit / "combined" / "continuous" / "models_fet.spice"));
 
   const std::string corners = tmp.file("corners.txt");

@@ -1,0 +1,90 @@
+// The unmet list (UNMET.md): one file, printed by CI. Its rows must include
+// everything the spine issue leaves for later, and its `miss` rows must be
+// exactly what the main job measured and left out (out/lib/misses.txt).
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include "support/gate_support.h"
+
+namespace ts = tockchar::testing_support;
+
+namespace {
+
+struct Row {
+  std::string kind, name, reason;
+};
+
+std::vector<Row> rows(const std::string& text) {
+  std::vector<Row> out;
+  std::istringstream in(text);
+  std::string line;
+  const std::regex re("^- ([a-z]+): (.+?) \xE2\x80\x94 (.+)$");
+  while (std::getline(in, line)) {
+    std::smatch m;
+    if (line.rfind("- ", 0) != 0) continue;
+    if (!std::regex_match(line, m, re)) throw std::runtime_error("unparsed unmet row: " + line);
+    out.push_back({m[1], m[2], m[3]});
+  }
+  return out;
+}
+
+bool has(const std::vector<Row>& r, const std::string& kind, const std::string& name) {
+  for (const auto& x : r)
+    if (x.kind == kind && x.name == name) return true;
+  return false;
+}
+
+}  // namespace
+
+TEST(UnmetList, HoldsEveryRowTheSpineLeavesForLater) {
+  auto r = rows(ts::read_text(ts::repo_path("UNMET.md")));
+  for (const char* c : {"inv_2", "inv_4", "nand2", "nor2", "mux2", "dff", "sync2", "bang_bang_pd"}) EXPECT_TRUE(has(r, "cell", c)) << c;
+  for (const char* c : {"tt_n40C_1v80", "tt_125C_1v80", "ss_n40C_1v80", "ss_025C_1v80", "ss_125C_1v80", "ff_n40C_1v80",
+                        "ff_025C_1v80", "ff_125C_1v80", "n55C"})
+    EXPECT_TRUE(has(r, "corner", c)) << c;
+  for (const char* a : {"internal_power", "setup_rising", "hold_rising", "ff_group"}) EXPECT_TRUE(has(r, "arc", a)) << a;
+  for (const char* f : {"metastability_report", "monte_carlo_guard_band", "yield_multiplier",
+                        "synchroniser_counter_timed_path", "extracted_netlist_class"})
+    EXPECT_TRUE(has(r, "figure", f)) << f;
+  EXPECT_TRUE(has(r, "kit", "ihp-sg13g2"));
+  for (const char* f : {"latch_gate_a2_length_doubled", "tau_fitted_with_log10", "leading_lagging_swapped",
+                        "least_mtbf_reported_as_greatest"})
+    EXPECT_TRUE(has(r, "fault", f)) << f;
+}
+
+TEST(UnmetList, MissRowsAreExactlyTheMeasuredMisses) {
+  auto r = rows(ts::read_text(ts::repo_path("UNMET.md")));
+  std::map<std::string, double> measured;
+  std::istringstream in(ts::read_text(ts::out_lib_dir() + "/misses.txt"));
+  std::string line;
+  while (std::getline(in, line)) {
+    if (line.empty() || line[0] == '#') continue;
+    std::istringstream ls(line);
+    std::string cell, corner, cls;
+    double median = 0, limit = 0;
+    if (!(ls >> cell >> corner >> cls >> median >> limit)) FAIL() << "unparsed misses.txt line: " << line;
+    measured[cell + " " + corner + " " + cls] = median;
+  }
+  std::set<std::string> listed;
+  for (const auto& x : r) {
+    if (x.kind != "miss") continue;
+    listed.insert(x.name);
+    auto it = measured.find(x.name);
+    ASSERT_NE(it, measured.end()) << "UNMET.md lists " << x.name << " but the main job did not miss it";
+    char figure[32];
+    std::snprintf(figure, sizeof figure, "%.1f %%", it->second * 100);
+    EXPECT_NE(x.reason.find(figure), std::string::npos) << x.name << ": the row must give the measured " << figure;
+  }
+  for (const auto& [name, m] : measured) EXPECT_TRUE(listed.count(name)) << "missed but not on the unmet list: " << name;
+}
+
+TEST(UnmetList, AnUnparsedRowIsAnError) {
+  EXPECT_THROW(rows("- cell inv_2 not built\n"), std::runtime_error);
+  EXPECT_NO_THROW(rows("- cell: inv_2 \xE2\x80\x94 not built yet\n"));
+}

@@ -1,0 +1,179 @@
+// The kit header: the real sky130_fd_sc_hd tt Liberty under $PDK_ROOT, its
+// thresholds, units and the twin's delay grid.
+#include "kit/kit_header.h"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <fstream>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "liberty/group.h"
+
+using tockchar::kit::DelayGrid;
+using tockchar::kit::KitHeader;
+using tockchar::kit::parse_unit;
+using tockchar::liberty::LibertyError;
+
+namespace {
+
+const char* const kTwin = "sky130_fd_sc_hd__inv_1";
+
+std::string kit_liberty_path() {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) return "";
+  return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+}
+
+// The header, read once for the whole file; null when PDK_ROOT is not set
+// (every test then fails on its ASSERT).
+const KitHeader* header() {
+  static std::unique_ptr<KitHeader> h = [] {
+    const std::string p = kit_liberty_path();
+    return p.empty() ? nullptr : std::make_unique<KitHeader>(KitHeader::read(p));
+  }();
+  return h.get();
+}
+
+#define REQUIRE_KIT() \
+  ASSERT_NE(header(), nullptr) << "PDK_ROOT is not set: these tests read the sky130A kit's hd Liberty"
+
+// The numbers inside the first `name("...")` on or after line `from`.
+std::vector<double> quoted_numbers_after(const std::vector<std::string>& lines, size_t from, const std::string& name,
+                                         size_t* found_at) {
+  for (size_t i = from; i < lines.size(); ++i) {
+    auto p = lines[i].find(name + "(\"");
+    if (p == std::string::npos) continue;
+    auto b = p + name.size() + 2;
+    auto e = lines[i].find('"', b);
+    std::string list = lines[i].substr(b, e - b);
+    std::vector<double> out;
+    size_t k = 0;
+    while (k < list.size()) {
+      size_t c = list.find(',', k);
+      if (c == std::string::npos) c = list.size();
+      out.push_back(std::stod(list.substr(k, c - k)));
+      k = c + 1;
+    }
+    *found_at = i;
+    return out;
+  }
+  *found_at = lines.size();
+  return {};
+}
+
+}  // namespace
+
+TEST(KitHeader, ThresholdsAreHalfSupplyAndTwentyEightyWithUnitDerate) {
+  REQUIRE_KIT();
+  const auto& t = header()->thresholds();
+  EXPECT_DOUBLE_EQ(t.input_rise, 0.5);
+  EXPECT_DOUBLE_EQ(t.input_fall, 0.5);
+  EXPECT_DOUBLE_EQ(t.output_rise, 0.5);
+  EXPECT_DOUBLE_EQ(t.output_fall, 0.5);
+  EXPECT_DOUBLE_EQ(t.slew_lower_rise, 0.2);
+  EXPECT_DOUBLE_EQ(t.slew_lower_fall, 0.2);
+  EXPECT_DOUBLE_EQ(t.slew_upper_rise, 0.8);
+  EXPECT_DOUBLE_EQ(t.slew_upper_fall, 0.8);
+  EXPECT_DOUBLE_EQ(t.slew_derate, 1.0);
+}
+
+TEST(KitHeader, UnitsAreNanosecondPicofaradNanowatt) {
+  REQUIRE_KIT();
+  const auto& u = header()->units();
+  EXPECT_DOUBLE_EQ(u.time, 1e-9);
+  EXPECT_DOUBLE_EQ(u.capacitance, 1e-12);
+  EXPECT_DOUBLE_EQ(u.leakage_power, 1e-9);
+  EXPECT_DOUBLE_EQ(u.voltage, 1.0);
+  EXPECT_DOUBLE_EQ(u.current, 1e-3);
+}
+
+TEST(KitHeader, VoltageMapGivesTheSupplyAndRefusesAnUnknownName) {
+  REQUIRE_KIT();
+  EXPECT_DOUBLE_EQ(header()->voltage_map("VPWR"), 1.8);
+  EXPECT_DOUBLE_EQ(header()->voltage_map("VPB"), 1.8);
+  EXPECT_DOUBLE_EQ(header()->voltage_map("VGND"), 0.0);
+  EXPECT_DOUBLE_EQ(header()->voltage_map("VNB"), 0.0);
+  EXPECT_THROW(header()->voltage_map("NOSUCHRAIL"), LibertyError);
+}
+
+TEST(KitHeader, DelayGridIsTheTwinsCellRiseIndexesReadAsText) {
+  REQUIRE_KIT();
+  DelayGrid g = header()->delay_grid(kTwin);
+
+  // Independently: the first cell_rise of the twin's block in the file.
+  std::ifstream in(kit_liberty_path());
+  ASSERT_TRUE(in);
+  std::vector<std::string> lines;
+  for (std::string l; std::getline(in, l);) lines.push_back(l);
+  size_t cell_at = lines.size();
+  for (size_t i = 0; i < lines.size(); ++i)
+    if (lines[i].find(std::string("cell (\"") + kTwin + "\")") != std::string::npos) {
+      cell_at = i;
+      break;
+    }
+  ASSERT_LT(cell_at, lines.size()) << "no cell block for " << kTwin;
+  size_t rise_at = lines.size();
+  for (size_t i = cell_at + 1; i < lines.size(); ++i)
+    if (lines[i].find("cell_rise") != std::string::npos) {
+      rise_at = i;
+      break;
+    }
+  ASSERT_LT(rise_at, lines.size());
+  const std::string& rise_line = lines[rise_at];
+  auto q1 = rise_line.find('"');
+  auto q2 = rise_line.find('"', q1 + 1);
+  const std::string tmpl = rise_line.substr(q1 + 1, q2 - q1 - 1);
+  size_t i1_at = 0, i2_at = 0;
+  auto i1 = quoted_numbers_after(lines, rise_at, "index_1", &i1_at);
+  auto i2 = quoted_numbers_after(lines, rise_at, "index_2", &i2_at);
+  ASSERT_LT(i1_at, rise_at + 4);
+  ASSERT_LT(i2_at, rise_at + 4);
+
+  EXPECT_EQ(g.template_name, tmpl);
+  EXPECT_EQ(g.template_name, "del_1_7_7");
+  ASSERT_EQ(g.index_1.size(), 7u);
+  ASSERT_EQ(g.index_2.size(), 7u);
+  EXPECT_EQ(g.index_1, i1);
+  EXPECT_EQ(g.index_2, i2);
+  for (size_t k = 0; k + 1 < g.index_1.size(); ++k) EXPECT_LT(g.index_1[k], g.index_1[k + 1]);
+  for (size_t k = 0; k + 1 < g.index_2.size(); ++k) EXPECT_LT(g.index_2[k], g.index_2[k + 1]);
+}
+
+TEST(KitHeader, TwinThatDoesNotExistThrows) {
+  REQUIRE_KIT();
+  EXPECT_NO_THROW(header()->twin(kTwin));
+  EXPECT_THROW(header()->twin("sky130_fd_sc_hd__no_such_cell_1"), LibertyError);
+  EXPECT_THROW(header()->delay_grid("sky130_fd_sc_hd__no_such_cell_1"), LibertyError);
+}
+
+TEST(KitHeader, FileThatDoesNotExistThrows) {
+  EXPECT_THROW(KitHeader::read("/nonexistent/tockchar/kit.lib"), LibertyError);
+}
+
+TEST(ParseUnit, PrefixesScaleTheBaseUnit) {
+  EXPECT_DOUBLE_EQ(parse_unit("1ns", "s"), 1e-9);
+  EXPECT_DOUBLE_EQ(parse_unit("1ps", "s"), 1e-12);
+  EXPECT_DOUBLE_EQ(parse_unit("10ps", "s"), 1e-11);
+  EXPECT_DOUBLE_EQ(parse_unit("1s", "s"), 1.0);
+  EXPECT_DOUBLE_EQ(parse_unit("1nW", "W"), 1e-9);
+  EXPECT_DOUBLE_EQ(parse_unit("1uW", "W"), 1e-6);
+  EXPECT_DOUBLE_EQ(parse_unit("1V", "V"), 1.0);
+  EXPECT_DOUBLE_EQ(parse_unit("100mV", "V"), 0.1);
+  EXPECT_DOUBLE_EQ(parse_unit("1mA", "A"), 1e-3);
+  EXPECT_DOUBLE_EQ(parse_unit("1kohm", "ohm"), 1e3);
+  EXPECT_DOUBLE_EQ(parse_unit("pf", "f"), 1e-12);  // no number: one of the unit
+  EXPECT_DOUBLE_EQ(parse_unit("1ff", "f"), 1e-15);
+  EXPECT_DOUBLE_EQ(parse_unit("1 ns", "s"), 1e-9);
+}
+
+TEST(ParseUnit, WrongBaseOrUnknownPrefixThrows) {
+  EXPECT_THROW(parse_unit("1ns", "V"), std::invalid_argument);
+  EXPECT_THROW(parse_unit("1xs", "s"), std::invalid_argument);
+  EXPECT_THROW(parse_unit("1", "s"), std::invalid_argument);
+  EXPECT_THROW(parse_unit("", "s"), std::invalid_argument);
+  EXPECT_THROW(parse_unit("1nsec", "s"), std::invalid_argument);
+}

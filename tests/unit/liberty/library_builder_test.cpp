@@ -1,0 +1,281 @@
+// build_library on the real kit header ($PDK_ROOT's sky130_fd_sc_hd tt
+// Liberty) and validate_library's checks.
+#include "liberty/library_builder.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cstdlib>
+#include <functional>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "kit/kit_header.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+
+using namespace tockchar::liberty;
+using tockchar::fit::Table2;
+
+namespace {
+
+const tockchar::kit::KitHeader* header() {
+  static std::unique_ptr<tockchar::kit::KitHeader> h = []() -> std::unique_ptr<tockchar::kit::KitHeader> {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) return nullptr;
+    return std::make_unique<tockchar::kit::KitHeader>(tockchar::kit::KitHeader::read(
+        std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"));
+  }();
+  return h.get();
+}
+
+#define REQUIRE_KIT() \
+  ASSERT_NE(header(), nullptr) << "PDK_ROOT is not set: these tests read the sky130A kit's hd Liberty"
+
+// A 3x3 table whose nine values all differ: base + 0.1 i + 0.01 j (+ a
+// little per table so no two tables agree either).
+Table2 table(double base) {
+  Table2 t;
+  t.index_1 = {0.01, 0.1224745, 1.5};
+  t.index_2 = {0.0005, 0.0095206, 0.1812843};
+  for (int i = 0; i < 3; ++i) {
+    t.values.emplace_back();
+    for (int j = 0; j < 3; ++j) t.values.back().push_back(base + 0.1 * i + 0.01 * j + 0.001 * i * j);
+  }
+  return t;
+}
+
+CellData small_cell(const std::string& name) {
+  CellData c;
+  c.name = name;
+  c.area = 3.7536;
+  c.inputs.push_back({"A", 0.00232, 0.00221, 1.5});
+  OutputPinData y;
+  y.name = "Y";
+  y.function = "(!A)";
+  y.max_capacitance = 0.1812843;
+  TimingArcData a;
+  a.related_pin = "A";
+  a.timing_sense = "negative_unate";
+  a.template_name = "del_1_7_7";
+  a.cell_rise = table(0.02);
+  a.cell_fall = table(0.015);
+  a.rise_transition = table(0.03);
+  a.fall_transition = table(0.025);
+  y.arcs.push_back(a);
+  c.outputs.push_back(y);
+  c.leakage = {{"!A", 0.0123}, {"A", 0.0456}};
+  return c;
+}
+
+// Mutable access to the first descendant group of `type` (with first argument `arg0`).
+Group* find(Group& g, const std::string& type, const std::string& arg0 = {}) {
+  for (auto& c : g.children) {
+    if (c.type == type && (arg0.empty() || (!c.args.empty() && c.args[0] == arg0))) return &c;
+    if (Group* d = find(c, type, arg0)) return d;
+  }
+  return nullptr;
+}
+
+Attribute* attr(Group& g, const std::string& name) {
+  for (auto& a : g.attributes)
+    if (a.name == name) return &a;
+  return nullptr;
+}
+
+void expect_rejected(const Group& lib, const std::string& says) {
+  try {
+    validate_library(lib, "test_lib");
+    ADD_FAILURE() << "validate_library accepted a library that should say '" << says << "'";
+  } catch (const LibertyError& e) {
+    EXPECT_NE(std::string(e.what()).find(says), std::string::npos) << e.what();
+    EXPECT_EQ(std::string(e.what()).rfind("test_lib:", 0), 0u) << e.what();
+  }
+}
+
+}  // namespace
+
+TEST(LibraryBuilder, HeaderAttributesEqualTheKitsForEveryCopiedName) {
+  REQUIRE_KIT();
+  const Group& kit = header()->library();
+  Group built = build_library(kit, "tockchar__test", {small_cell("tc_inv")});
+  // Through the writer and back, as a user of the file would see it.
+  Group lib = parse_liberty(to_liberty_text(built), "built.lib");
+  EXPECT_EQ(lib.args, std::vector<std::string>{"tockchar__test"});
+  for (const auto& n : header_attribute_names()) {
+    const Attribute* k = kit.attribute(n);
+    const Attribute* w = lib.attribute(n);
+    ASSERT_NE(k, nullptr) << n;
+    ASSERT_NE(w, nullptr) << "written library has no " << n;
+    EXPECT_EQ(w->complex, k->complex) << n;
+    ASSERT_EQ(w->values.size(), k->values.size()) << n;
+    for (size_t i = 0; i < k->values.size(); ++i) {
+      EXPECT_EQ(w->values[i].text, k->values[i].text) << n;
+      EXPECT_EQ(w->values[i].quoted, k->values[i].quoted) << n;
+    }
+  }
+  // The default operating conditions and the arcs' template come along.
+  ASSERT_NE(lib.child("operating_conditions", *kit.simple("default_operating_conditions")), nullptr);
+  EXPECT_NE(lib.child("lu_table_template", "del_1_7_7"), nullptr);
+  EXPECT_EQ(lib.children_of("lu_table_template").size(), 1u);
+}
+
+TEST(LibraryBuilder, CellHasTheFourPgPinsEachWithAVoltageMap) {
+  REQUIRE_KIT();
+  Group lib = parse_liberty(to_liberty_text(build_library(header()->library(), "t", {small_cell("tc_inv")})), "b.lib");
+  const Group* cell = lib.child("cell", "tc_inv");
+  ASSERT_NE(cell, nullptr);
+  std::vector<std::string> names;
+  for (const Group* pg : cell->children_of("pg_pin")) {
+    ASSERT_FALSE(pg->args.empty());
+    names.push_back(pg->args[0]);
+    auto vn = pg->simple("voltage_name");
+    ASSERT_TRUE(vn) << pg->args[0];
+    EXPECT_EQ(*vn, pg->args[0]);
+    // The written voltage_map for that name, equal to the kit's.
+    const Attribute* vm = nullptr;
+    for (const auto& a : lib.attributes)
+      if (a.name == "voltage_map" && a.values.size() == 2 && a.values[0].text == *vn) vm = &a;
+    ASSERT_NE(vm, nullptr) << "no voltage_map for " << *vn;
+    EXPECT_DOUBLE_EQ(std::stod(vm->values[1].text), header()->voltage_map(*vn));
+  }
+  std::sort(names.begin(), names.end());
+  EXPECT_EQ(names, (std::vector<std::string>{"VGND", "VNB", "VPB", "VPWR"}));
+  EXPECT_EQ(*cell->child("pg_pin", "VPWR")->simple("pg_type"), "primary_power");
+  EXPECT_EQ(*cell->child("pg_pin", "VGND")->simple("pg_type"), "primary_ground");
+  EXPECT_EQ(*cell->child("pg_pin", "VPB")->simple("pg_type"), "nwell");
+  EXPECT_EQ(*cell->child("pg_pin", "VNB")->simple("pg_type"), "pwell");
+}
+
+TEST(LibraryBuilder, TablesAreWrittenRowByIndex1) {
+  REQUIRE_KIT();
+  const CellData cd = small_cell("tc_inv");
+  Group lib = parse_liberty(to_liberty_text(build_library(header()->library(), "t", {cd})), "b.lib");
+  const Group* timing = lib.child("cell", "tc_inv")->child("pin", "Y")->child("timing");
+  ASSERT_NE(timing, nullptr);
+  EXPECT_EQ(*timing->simple("related_pin"), "A");
+  EXPECT_EQ(*timing->simple("timing_sense"), "negative_unate");
+  const auto& arc = cd.outputs[0].arcs[0];
+  for (const auto& [name, t] : std::vector<std::pair<std::string, Table2>>{{"cell_rise", arc.cell_rise},
+                                                                          {"cell_fall", arc.cell_fall},
+                                                                          {"rise_transition", arc.rise_transition},
+                                                                          {"fall_transition", arc.fall_transition}}) {
+    const Group* g = timing->child(name);
+    ASSERT_NE(g, nullptr) << name;
+    EXPECT_EQ(g->args, std::vector<std::string>{"del_1_7_7"});
+    EXPECT_EQ(parse_number_list(g->attribute("index_1")->values[0].text), t.index_1) << name;
+    EXPECT_EQ(parse_number_list(g->attribute("index_2")->values[0].text), t.index_2) << name;
+    const auto& rows = g->attribute("values")->values;
+    ASSERT_EQ(rows.size(), 3u) << name;
+    for (size_t i = 0; i < 3; ++i) {
+      auto r = parse_number_list(rows[i].text);
+      ASSERT_EQ(r.size(), 3u);
+      for (size_t j = 0; j < 3; ++j) EXPECT_NEAR(r[j], t.values[i][j], 1e-10) << name << "[" << i << "][" << j << "]";
+    }
+  }
+  const Group* a = lib.child("cell", "tc_inv")->child("pin", "A");
+  EXPECT_DOUBLE_EQ(*a->number("rise_capacitance"), 0.00232);
+  EXPECT_DOUBLE_EQ(*a->number("fall_capacitance"), 0.00221);
+  EXPECT_NEAR(*a->number("capacitance"), (0.00232 + 0.00221) / 2, 1e-12);
+  EXPECT_NEAR(*lib.child("cell", "tc_inv")->number("cell_leakage_power"), (0.0123 + 0.0456) / 2, 1e-12);
+}
+
+TEST(ValidateLibrary, MissingPgPinIsRejectedForEachOfTheFour) {
+  REQUIRE_KIT();
+  const Group good = build_library(header()->library(), "t", {small_cell("tc_inv")});
+  for (const std::string pg : {"VPWR", "VGND", "VPB", "VNB"}) {
+    Group lib = good;
+    Group* cell = find(lib, "cell", "tc_inv");
+    ASSERT_NE(cell, nullptr);
+    auto& ch = cell->children;
+    size_t before = ch.size();
+    ch.erase(std::remove_if(ch.begin(), ch.end(),
+                            [&](const Group& g) { return g.type == "pg_pin" && !g.args.empty() && g.args[0] == pg; }),
+             ch.end());
+    ASSERT_EQ(ch.size(), before - 1) << pg;
+    expect_rejected(lib, "has no pg_pin " + pg);
+  }
+}
+
+TEST(ValidateLibrary, PgPinWhoseVoltageNameHasNoVoltageMapIsRejected) {
+  REQUIRE_KIT();
+  const Group good = build_library(header()->library(), "t", {small_cell("tc_inv")});
+  {
+    Group lib = good;
+    find(lib, "pg_pin", "VPB")->set_simple("voltage_name", "VPB_UNMAPPED", true);
+    expect_rejected(lib, "VPB_UNMAPPED has no voltage_map");
+  }
+  {  // The same through the library: drop VNB's voltage_map.
+    Group lib = good;
+    auto& at = lib.attributes;
+    at.erase(std::remove_if(at.begin(), at.end(),
+                            [](const Attribute& a) {
+                              return a.name == "voltage_map" && !a.values.empty() && a.values[0].text == "VNB";
+                            }),
+             at.end());
+    expect_rejected(lib, "voltage_name VNB has no voltage_map");
+  }
+}
+
+TEST(ValidateLibrary, NegativeCapacitanceIsRejected) {
+  REQUIRE_KIT();
+  const Group good = build_library(header()->library(), "t", {small_cell("tc_inv")});
+  for (const char* a : {"capacitance", "rise_capacitance", "fall_capacitance"}) {
+    Group lib = good;
+    find(lib, "pin", "A")->set_number(a, -0.001);
+    expect_rejected(lib, std::string(a) + " is negative");
+  }
+  // And build_library itself refuses such data.
+  CellData cd = small_cell("tc_inv");
+  cd.inputs[0].rise_capacitance = -0.002;
+  EXPECT_THROW(build_library(header()->library(), "t", {cd}), LibertyError);
+}
+
+TEST(ValidateLibrary, NegativeTransitionValueIsRejected) {
+  REQUIRE_KIT();
+  for (const char* tt : {"rise_transition", "fall_transition"}) {
+    Group lib = build_library(header()->library(), "t", {small_cell("tc_inv")});
+    Group* t = find(lib, tt);
+    ASSERT_NE(t, nullptr);
+    attr(*t, "values")->values[2].text = join_numbers({0.5, -0.0001, 0.7});
+    expect_rejected(lib, std::string(tt) + " holds a negative value");
+  }
+  CellData cd = small_cell("tc_inv");
+  cd.outputs[0].arcs[0].fall_transition.values[1][1] = -0.01;
+  EXPECT_THROW(build_library(header()->library(), "t", {cd}), LibertyError);
+}
+
+TEST(ValidateLibrary, NegativeLeakageValueIsRejected) {
+  REQUIRE_KIT();
+  {
+    Group lib = build_library(header()->library(), "t", {small_cell("tc_inv")});
+    find(lib, "leakage_power")->set_number("value", -0.001);
+    expect_rejected(lib, "leakage_power: value is negative");
+  }
+  {
+    Group lib = build_library(header()->library(), "t", {small_cell("tc_inv")});
+    find(lib, "cell", "tc_inv")->set_number("cell_leakage_power", -0.001);
+    expect_rejected(lib, "cell_leakage_power is negative");
+  }
+  CellData cd = small_cell("tc_inv");
+  cd.leakage[1].value = -1.0;
+  cd.leakage[0].value = -1.0;
+  EXPECT_THROW(build_library(header()->library(), "t", {cd}), LibertyError);
+}
+
+TEST(ValidateLibrary, NegativeCellFallIsAccepted) {
+  REQUIRE_KIT();
+  {
+    Group lib = build_library(header()->library(), "t", {small_cell("tc_inv")});
+    attr(*find(lib, "cell_fall"), "values")->values[0].text = join_numbers({-0.0123, 0.01, 0.02});
+    attr(*find(lib, "cell_rise"), "values")->values[0].text = join_numbers({-0.002, 0.01, 0.02});
+    EXPECT_NO_THROW(validate_library(lib, "test_lib"));
+  }
+  CellData cd = small_cell("tc_inv");
+  cd.outputs[0].arcs[0].cell_fall.values[2][0] = -0.0123;
+  Group lib;
+  ASSERT_NO_THROW(lib = build_library(header()->library(), "t", {cd}));
+  const Group* cf = find(lib, "cell_fall");
+  EXPECT_NEAR(parse_number_list(cf->attribute("values")->values[2].text)[0], -0.0123, 1e-12);
+}
