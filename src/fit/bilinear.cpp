@@ -8,7 +8,7 @@ size_t interval_of(const std::vector<double>& axis, double x) {
   if (axis.size() < 2) throw FitError("axis needs at least two nodes");
   for (size_t k = 0; k + 1 < axis.size(); ++k)
     if (!(axis[k] < axis[k + 1])) throw FitError("axis is not strictly increasing");
-  if (x < axis.front() || x > axis.back())
+  if (!(x >= axis.front() && x <= axis.back()))
     throw FitError("point " + std::to_string(x) + " is outside the grid [" + std::to_string(axis.front()) + ", " +
                    std::to_string(axis.back()) + "]");
   size_t k = 0;

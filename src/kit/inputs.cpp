@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -36,7 +37,7 @@ std::vector<std::string> read_lines(const std::string& path) {
 bool parse_double(const std::string& s, double* v) {
   char* end = nullptr;
   *v = std::strtod(s.c_str(), &end);
-  return end != s.c_str() && *end == '\0';
+  return end != s.c_str() && *end == '\0' && std::isfinite(*v);
 }
 
 std::string lower(std::string s) {
@@ -95,9 +96,9 @@ std::vector<Corner> parse_corner_file(const std::string& path) {
     if (c.process != "tt" && c.process != "ss" && c.process != "ff")
       throw InputError(path, ln, "unknown process corner '" + c.process + "' (tt, ss or ff)");
     if (!parse_double(w[3], &c.voltage) || !(c.voltage > 0))
-      throw InputError(path, ln, "voltage '" + w[3] + "' is not a positive number");
+      throw InputError(path, ln, "voltage '" + w[3] + "' is not a finite positive number");
     if (!parse_double(w[4], &c.temperature))
-      throw InputError(path, ln, "temperature '" + w[4] + "' is not a number");
+      throw InputError(path, ln, "temperature '" + w[4] + "' is not a finite number");
     c.file = path;
     c.line = ln;
     for (const auto& o : corners)

@@ -11,8 +11,10 @@
 namespace tockchar::kit {
 
 struct KitModels {
-  // The reduced set: the .param lines and the FET parameter and model files of
-  // the corner's section of libs.tech/combined/sky130.lib.spice.
+  // The reduced set: the .param lines, the parameter files
+  // (continuous/parameters_*.spice: FET, and the nominal resistor and
+  // capacitor parameters that models_global.spice refers to) and the FET
+  // model files of the corner's section of libs.tech/combined/sky130.lib.spice.
   std::vector<std::string> params;  // ".param MC_MM_SWITCH=0", ...
   std::vector<std::string> files;   // absolute paths, in include order
   // The full section, for the test that shows both give the same numbers.

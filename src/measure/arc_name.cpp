@@ -9,7 +9,8 @@ std::string arc_name(const ArcName& a) {
   if (a.table.empty() || a.related_pin.empty() || a.pin.empty())
     throw std::invalid_argument("arc name needs a table, a related pin and a pin");
   for (const auto* s : {&a.table, &a.related_pin, &a.pin})
-    if (s->find("__") != std::string::npos) throw std::invalid_argument("arc name part '" + *s + "' holds '__'");
+    if (s->find("__") != std::string::npos || s->front() == '_' || s->back() == '_')
+      throw std::invalid_argument("arc name part '" + *s + "' holds '__' or starts or ends with '_'");
   return a.table + "__" + a.related_pin + "__" + a.pin;
 }
 

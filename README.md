@@ -59,8 +59,9 @@ name `nokit`), a missing model file.
 ## What the main job does
 
 1. **Models.** From the corner's `.lib <process>` section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
-   it keeps the `.param` lines and the FET parameter and model files (`continuous/parameters_*.spice`,
-   `models_global.spice`, `models_fet.spice`). A one-point delay deck ran in 0.2 to 0.4 s with this set and in 5.2 s
+   it keeps the `.param` lines, the parameter files (`continuous/parameters_*.spice`: FET, and the nominal resistor and
+   capacitor parameters that `models_global.spice` refers to) and the FET model files (`models_global.spice`,
+   `models_fet.spice`). A one-point delay deck ran in 0.2 to 0.4 s with this set and in 5.2 s
    with the full section (`time ngspice -b`, on the machine of the spine issue), and a test
    (`ReducedModels.GiveTheSameDelaysAsTheFullLibSection`) shows the same delays and slews as the full `.lib … tt`.
    Beside each deck goes a `.spiceinit` with the kit's ngspice settings (the `set` lines of
