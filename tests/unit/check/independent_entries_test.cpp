@@ -6,7 +6,6 @@
 
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <map>
 #include <sstream>
@@ -25,27 +24,18 @@ using tockchar::liberty::Group;
 
 namespace {
 
-std::string pdk() {
-  const char* r = std::getenv("PDK_ROOT");
-  if (!r || !*r) throw std::runtime_error("PDK_ROOT is not set");
-  return r;
-}
-
-std::string full_lib() { return pdk() + "/sky130A/libs.tech/combined/sky130.lib.spice"; }
-
-Group kit_library() {
-  return tockchar::liberty::read_liberty_file(pdk() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
-}
+Group kit_library() { return tockchar::liberty::read_liberty_file(ts::kit_hd_liberty_path()); }
 
 std::map<std::string, double> run_deck(const std::string& name, const std::string& body, const std::vector<std::string>& measures) {
   const std::string netlist = ts::repo_path("cells/inv_1.spice");
+  const std::string full_lib = ts::kit_full_spice_library();
   std::string deck = "* " + name + ": written by the independent-entry test\n.option num_threads=1\n.temp 25\n.lib " +
-                     full_lib() + " tt\n.include " + netlist + "\n" + body + ".end\n";
+                     full_lib + " tt\n.include " + netlist + "\n" + body + ".end\n";
   tockchar::run::PoolConfig cfg;
   cfg.run_root = ts::fresh_temp_dir("independent");
   cfg.cache_dir = std::string(TOCKCHAR_BINARY_DIR) + "/reference-cache";
   tockchar::run::JobPool pool(cfg);
-  auto res = pool.run_all({tockchar::run::Job{name, deck, {full_lib(), netlist}, "set ngbehavior=hsa\nset ng_nomodcheck\n"}});
+  auto res = pool.run_all({tockchar::run::Job{name, deck, {full_lib, netlist}, "set ngbehavior=hsa\nset ng_nomodcheck\n"}});
   fs::remove_all(cfg.run_root);
   return tockchar::measure::parse_measures(res[0].log, name, measures, res[0].status).values;
 }

@@ -4,7 +4,6 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <map>
 #include <sstream>
@@ -22,12 +21,6 @@ using tockchar::liberty::Group;
 namespace {
 
 constexpr double kLimit = 0.25;
-
-std::string kit_lib_path() {
-  const char* r = std::getenv("PDK_ROOT");
-  if (!r) throw std::runtime_error("PDK_ROOT is not set");
-  return std::string(r) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-}
 
 // A cell whose values are the reference values times (1 + e[class]).
 std::string cell_text(const std::map<std::string, double>& e) {
@@ -60,7 +53,7 @@ Group cell(const std::map<std::string, double>& e) { return tockchar::liberty::p
 TEST(KitMedianGate, MainLibraryMeetsTheLimitOnEveryWrittenClass) {
   ASSERT_TRUE(std::filesystem::exists(ts::main_library())) << ts::main_library();
   auto ours_lib = tockchar::liberty::read_liberty_file(ts::main_library());
-  auto kit = tockchar::liberty::read_liberty_file(kit_lib_path());
+  auto kit = tockchar::liberty::read_liberty_file(ts::kit_hd_liberty_path());
   const Group* ours = ours_lib.child("cell", "inv_1");
   const Group* twin = kit.child("cell", "sky130_fd_sc_hd__inv_1");
   ASSERT_TRUE(ours && twin);

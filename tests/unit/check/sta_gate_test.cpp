@@ -3,34 +3,21 @@
 #include "check/sta_gate.h"
 
 #include <gtest/gtest.h>
-#include <stdlib.h>
 
 #include <array>
 #include <cmath>
-#include <fstream>
-#include <sstream>
 #include <string>
+
+#include "support/test_support.h"
 
 namespace tockchar::check {
 namespace {
 
-std::string case_path(const std::string& name) {
-  return std::string(TOCKCHAR_SOURCE_DIR) + "/tests/cases/sta/" + name;
-}
+using testing_support::fresh_temp_dir;
+using testing_support::read_text;
+using testing_support::ScopedEnv;
 
-// A fresh run folder under the test temporary folder, never in the repo.
-std::string fresh_run_dir(const std::string& tag) {
-  std::string templ = ::testing::TempDir() + "tockchar_" + tag + "_XXXXXX";
-  if (::mkdtemp(templ.data()) == nullptr) throw std::runtime_error("mkdtemp failed for " + templ);
-  return templ;
-}
-
-std::string read_file(const std::string& path) {
-  std::ifstream in(path);
-  std::ostringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
+std::string case_path(const std::string& name) { return testing_support::repo_path("tests/cases/sta/" + name); }
 
 // The 3x3 tables of tests/cases/sta/inv_good.lib, copied here so the test can
 // compute the bilinear value by hand. Rows follow index_1 (input transition),
@@ -76,7 +63,7 @@ constexpr double kTol = 1e-6;
 const std::string kCleanLog = std::string("some line\n") + kStaReadMarker + "\n";
 
 TEST(StaGate, GoodLibraryPasses) {
-  const auto r = run_sta_read_gate(case_path("inv_good.lib"), fresh_run_dir("sta_good"));
+  const auto r = run_sta_read_gate(case_path("inv_good.lib"), fresh_temp_dir("sta_good"));
   EXPECT_TRUE(r.passed) << r.log;
   EXPECT_EQ(r.status, 0);
   EXPECT_TRUE(r.warnings.empty());
@@ -84,7 +71,7 @@ TEST(StaGate, GoodLibraryPasses) {
 }
 
 TEST(StaGate, TableRowCountMismatchFails) {
-  const auto r = run_sta_read_gate(case_path("inv_bad_rows.lib"), fresh_run_dir("sta_rows"));
+  const auto r = run_sta_read_gate(case_path("inv_bad_rows.lib"), fresh_temp_dir("sta_rows"));
   EXPECT_FALSE(r.passed) << r.log;
   ASSERT_FALSE(r.warnings.empty()) << r.log;
   EXPECT_NE(r.warnings.front().find("Warning"), std::string::npos);
@@ -92,38 +79,37 @@ TEST(StaGate, TableRowCountMismatchFails) {
 }
 
 TEST(StaGate, UndefinedTemplateFails) {
-  const auto r = run_sta_read_gate(case_path("inv_bad_template.lib"), fresh_run_dir("sta_tmpl"));
+  const auto r = run_sta_read_gate(case_path("inv_bad_template.lib"), fresh_temp_dir("sta_tmpl"));
   EXPECT_FALSE(r.passed) << r.log;
   ASSERT_FALSE(r.warnings.empty()) << r.log;
   EXPECT_NE(r.log.find("del_4x4"), std::string::npos) << r.log;
 }
 
 TEST(StaGate, GarbledLibraryFails) {
-  const auto r = run_sta_read_gate(case_path("inv_garbled.lib"), fresh_run_dir("sta_garbled"));
+  const auto r = run_sta_read_gate(case_path("inv_garbled.lib"), fresh_temp_dir("sta_garbled"));
   EXPECT_FALSE(r.passed) << r.log;
   EXPECT_NE(r.status, 0);
   EXPECT_FALSE(r.errors.empty());
 }
 
 TEST(StaGate, MissingLibraryThrows) {
-  EXPECT_THROW(run_sta_read_gate(case_path("no_such.lib"), fresh_run_dir("sta_missing")),
+  EXPECT_THROW(run_sta_read_gate(case_path("no_such.lib"), fresh_temp_dir("sta_missing")),
                CheckError);
 }
 
 TEST(StaGate, MissingProgramThrows) {
   // An empty folder as the whole PATH: sta cannot be found, and the gate must
   // say so rather than fail or pass.
-  const std::string empty_dir = fresh_run_dir("sta_nopath");
-  const char* old = std::getenv("PATH");
-  const std::string saved = old ? old : "";
-  ::setenv("PATH", empty_dir.c_str(), 1);
+  const std::string empty_dir = fresh_temp_dir("sta_nopath");
   bool threw = false;
-  try {
-    run_sta_read_gate(case_path("inv_good.lib"), fresh_run_dir("sta_noprog"));
-  } catch (const CheckError&) {
-    threw = true;
+  {
+    ScopedEnv no_path("PATH", empty_dir);
+    try {
+      run_sta_read_gate(case_path("inv_good.lib"), fresh_temp_dir("sta_noprog"));
+    } catch (const CheckError&) {
+      threw = true;
+    }
   }
-  ::setenv("PATH", saved.c_str(), 1);
   EXPECT_TRUE(threw);
 }
 
@@ -174,12 +160,12 @@ TEST(StaDcalc, OffGridPointIsBilinear) {
   expect_distinct_corners(kCellFall);
   expect_distinct_corners(kFallTransition);
   // The copy above is the file's table.
-  const std::string lib_text = read_file(case_path("inv_good.lib"));
+  const std::string lib_text = read_text(case_path("inv_good.lib"));
   EXPECT_NE(lib_text.find("\"0.029, 0.047, 0.126\""), std::string::npos);
   EXPECT_NE(lib_text.find("\"0.035, 0.062, 0.189\""), std::string::npos);
 
   const auto arcs = run_sta_dcalc(case_path("inv_good.lib"), "inv_1", "A", "Y", kSlew, kLoad,
-                                  fresh_run_dir("dcalc_good"));
+                                  fresh_temp_dir("dcalc_good"));
   ASSERT_EQ(arcs.size(), 2u);
   bool saw_rise = false;
   bool saw_fall = false;
@@ -206,7 +192,7 @@ TEST(StaDcalc, OffGridPointIsBilinear) {
 
 TEST(StaDcalc, PositiveUnatePairsRiseWithRise) {
   const auto arcs = run_sta_dcalc(case_path("inv_positive_unate.lib"), "inv_1", "A", "Y", kSlew,
-                                  kLoad, fresh_run_dir("dcalc_pos"));
+                                  kLoad, fresh_temp_dir("dcalc_pos"));
   ASSERT_EQ(arcs.size(), 2u);
   bool saw_rise = false;
   for (const auto& a : arcs) {
@@ -221,13 +207,13 @@ TEST(StaDcalc, PositiveUnatePairsRiseWithRise) {
 
 TEST(StaDcalc, UnknownPinThrows) {
   EXPECT_THROW(run_sta_dcalc(case_path("inv_good.lib"), "inv_1", "B", "Y", kSlew, kLoad,
-                             fresh_run_dir("dcalc_pin")),
+                             fresh_temp_dir("dcalc_pin")),
                CheckError);
 }
 
 TEST(StaDcalc, WarningLibraryThrows) {
   EXPECT_THROW(run_sta_dcalc(case_path("inv_bad_rows.lib"), "inv_1", "A", "Y", kSlew, kLoad,
-                             fresh_run_dir("dcalc_warn")),
+                             fresh_temp_dir("dcalc_warn")),
                CheckError);
 }
 

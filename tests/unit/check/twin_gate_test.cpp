@@ -3,15 +3,15 @@
 #include "check/twin_gate.h"
 
 #include <gtest/gtest.h>
-#include <stdlib.h>
 
 #include <filesystem>
-#include <fstream>
-#include <optional>
-#include <sstream>
+#include <initializer_list>
 #include <string>
 
+#include "support/test_support.h"
+
 namespace fs = std::filesystem;
+namespace ts = tockchar::testing_support;
 using tockchar::check::CheckError;
 using tockchar::check::judge_netgen_report;
 using tockchar::check::run_twin_gate;
@@ -74,52 +74,32 @@ Final result: Netlists do not match.
 Port matching may fail to disambiguate symmetries.
 )";
 
-std::string source_file(const std::string& rel) {
-  return (fs::path(TOCKCHAR_SOURCE_DIR) / rel).string();
+// Runs the gate on a copy of cells/inv_1.spice with the first `from` replaced
+// by `to`, in a fresh folder.
+TwinResult run_on_mutated(const std::string& tag, const std::string& from, const std::string& to) {
+  const std::string dir = ts::fresh_temp_dir("twin_" + tag);
+  const std::string netlist = (fs::path(dir) / "inv_1_mutated.spice").string();
+  ts::write_text(netlist, ts::replace_once(ts::read_text(ts::repo_path("cells/inv_1.spice")), from, to));
+  return run_twin_gate(kTwin, netlist, "inv_1", (fs::path(dir) / "run").string());
 }
 
-std::string read_text(const fs::path& p) {
-  std::ifstream in(p);
-  std::ostringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-// A fresh folder under the test framework's temporary folder (never the repo).
-std::string fresh_temp_dir(const std::string& tag) {
-  std::string templ = (fs::path(::testing::TempDir()) / ("tockchar_twin_" + tag + "_XXXXXX")).string();
-  if (::mkdtemp(templ.data()) == nullptr) throw std::runtime_error("mkdtemp failed for " + templ);
-  return templ;
-}
-
-// A copy of cells/inv_1.spice with the first `from` replaced by `to`.
-std::string mutated_netlist(const std::string& dir, const std::string& from, const std::string& to) {
-  std::string text = read_text(source_file("cells/inv_1.spice"));
-  size_t at = text.find(from);
-  if (at == std::string::npos) throw std::runtime_error("'" + from + "' not in cells/inv_1.spice");
-  text.replace(at, from.size(), to);
-  const std::string path = (fs::path(dir) / "inv_1_mutated.spice").string();
-  std::ofstream(path) << text;
-  return path;
-}
-
-// Sets (or unsets) an environment variable for one scope, then restores it.
-class ScopedEnv {
- public:
-  ScopedEnv(const char* name, const char* value) : name_(name) {
-    if (const char* old = std::getenv(name)) old_ = std::string(old);
-    if (value) ::setenv(name, value, 1);
-    else ::unsetenv(name);
+// Each of `tos` in place of `from`: the gate passes.
+void expect_passes_with(const std::string& tag, const std::string& from, std::initializer_list<const char*> tos) {
+  for (const char* to : tos) {
+    TwinResult r = run_on_mutated(tag, from, to);
+    EXPECT_TRUE(r.passed) << to << "\n" << r.report;
   }
-  ~ScopedEnv() {
-    if (old_) ::setenv(name_, old_->c_str(), 1);
-    else ::unsetenv(name_);
-  }
+}
 
- private:
-  const char* name_;
-  std::optional<std::string> old_;
-};
+// Each of `tos` in place of `from`: netgen finds property errors and the gate fails.
+void expect_property_errors_with(const std::string& tag, const std::string& from,
+                                 std::initializer_list<const char*> tos) {
+  for (const char* to : tos) {
+    TwinResult r = run_on_mutated(tag, from, to);
+    EXPECT_TRUE(r.property_errors) << to << "\n" << r.report;
+    EXPECT_FALSE(r.passed) << to << "\n" << r.report;
+  }
+}
 
 // Runs the gate and returns the CheckError's message; fails the test if the
 // gate returned instead of throwing.
@@ -199,8 +179,8 @@ TEST(TwinGate, GarbledReportThrowsNamingTheReport) {
 // ---- the real Magic + netgen run ----
 
 TEST(TwinGate, ProjectInverterMatchesKitLayout) {
-  const std::string run_dir = fresh_temp_dir("match");
-  TwinResult r = run_twin_gate(kTwin, source_file("cells/inv_1.spice"), "inv_1", run_dir);
+  const std::string run_dir = ts::fresh_temp_dir("twin_match");
+  TwinResult r = run_twin_gate(kTwin, ts::repo_path("cells/inv_1.spice"), "inv_1", run_dir);
   EXPECT_TRUE(r.circuits_match_uniquely) << r.report;
   EXPECT_FALSE(r.property_errors) << r.report;
   EXPECT_TRUE(r.passed) << r.report;
@@ -208,51 +188,36 @@ TEST(TwinGate, ProjectInverterMatchesKitLayout) {
   EXPECT_TRUE(fs::is_regular_file(fs::path(run_dir) / "lvs_report.txt"));
 }
 
-TEST(TwinGate, WiderNfetFailsWithPropertyErrors) {
-  const std::string dir = fresh_temp_dir("wide");
-  const std::string netlist = mutated_netlist(dir, "w=0.65", "w=0.84");
-  TwinResult r = run_twin_gate(kTwin, netlist, "inv_1", (fs::path(dir) / "run").string());
-  EXPECT_TRUE(r.property_errors) << r.report;
-  EXPECT_FALSE(r.passed) << r.report;
-}
+TEST(TwinGate, WiderNfetFailsWithPropertyErrors) { expect_property_errors_with("wide", "w=0.65", {"w=0.84"}); }
 
-TEST(TwinGate, DoubledChannelLengthFails) {
-  const std::string dir = fresh_temp_dir("long");
-  const std::string netlist = mutated_netlist(dir, "l=0.15", "l=0.30");
-  TwinResult r = run_twin_gate(kTwin, netlist, "inv_1", (fs::path(dir) / "run").string());
-  EXPECT_TRUE(r.property_errors) << r.report;
-  EXPECT_FALSE(r.passed) << r.report;
-}
+TEST(TwinGate, DoubledChannelLengthFails) { expect_property_errors_with("long", "l=0.15", {"l=0.30"}); }
 
 TEST(TwinGate, MissingPfetFailsOnDeviceCount) {
-  const std::string dir = fresh_temp_dir("nopfet");
-  const std::string netlist = mutated_netlist(
-      dir, "XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15", "");
-  TwinResult r = run_twin_gate(kTwin, netlist, "inv_1", (fs::path(dir) / "run").string());
+  TwinResult r = run_on_mutated("nopfet", "XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15", "");
   EXPECT_FALSE(r.circuits_match_uniquely) << r.report;
   EXPECT_FALSE(r.passed) << r.report;
 }
 
 TEST(TwinGate, EmptyPathThrowsRatherThanPassing) {
-  const std::string run_dir = fresh_temp_dir("nopath");
-  ScopedEnv no_path("PATH", "");
+  const std::string run_dir = ts::fresh_temp_dir("twin_nopath");
+  ts::ScopedEnv no_path("PATH", "");
   std::string msg = check_error_of(
-      [&] { return run_twin_gate(kTwin, source_file("cells/inv_1.spice"), "inv_1", run_dir); });
+      [&] { return run_twin_gate(kTwin, ts::repo_path("cells/inv_1.spice"), "inv_1", run_dir); });
   EXPECT_NE(msg.find("cannot run magic"), std::string::npos) << msg;
 }
 
 TEST(TwinGate, UnsetPdkRootThrows) {
-  const std::string run_dir = fresh_temp_dir("nopdk");
-  ScopedEnv no_pdk("PDK_ROOT", nullptr);
+  const std::string run_dir = ts::fresh_temp_dir("twin_nopdk");
+  ts::ScopedEnv no_pdk("PDK_ROOT", nullptr);
   std::string msg = check_error_of(
-      [&] { return run_twin_gate(kTwin, source_file("cells/inv_1.spice"), "inv_1", run_dir); });
+      [&] { return run_twin_gate(kTwin, ts::repo_path("cells/inv_1.spice"), "inv_1", run_dir); });
   EXPECT_NE(msg.find("PDK_ROOT is not set"), std::string::npos) << msg;
 }
 
 TEST(TwinGate, UnknownTwinCellThrows) {
-  const std::string run_dir = fresh_temp_dir("notwin");
+  const std::string run_dir = ts::fresh_temp_dir("twin_notwin");
   std::string msg = check_error_of([&] {
-    return run_twin_gate("sky130_fd_sc_hd__no_such_cell_1", source_file("cells/inv_1.spice"), "inv_1",
+    return run_twin_gate("sky130_fd_sc_hd__no_such_cell_1", ts::repo_path("cells/inv_1.spice"), "inv_1",
                          run_dir);
   });
   EXPECT_NE(msg.find("kit layout of the twin cell"), std::string::npos) << msg;
@@ -261,18 +226,37 @@ TEST(TwinGate, UnknownTwinCellThrows) {
 TEST(TwinGate, WrongSubcktNameThrows) {
   // netgen cannot find the cell, stops before "LVS Done." without a report,
   // and still exits 0.
-  const std::string run_dir = fresh_temp_dir("nocell");
+  const std::string run_dir = ts::fresh_temp_dir("twin_nocell");
   std::string msg = check_error_of(
-      [&] { return run_twin_gate(kTwin, source_file("cells/inv_1.spice"), "inv_9", run_dir); });
+      [&] { return run_twin_gate(kTwin, ts::repo_path("cells/inv_1.spice"), "inv_9", run_dir); });
   EXPECT_NE(msg.find("netgen did not finish"), std::string::npos) << msg;
   EXPECT_NE(msg.find("Cannot find cell inv_9"), std::string::npos) << msg;
 }
 
 TEST(TwinGate, RunFolderInsideTheRepoIsRefused) {
   std::string msg = check_error_of([&] {
-    return run_twin_gate(kTwin, source_file("cells/inv_1.spice"), "inv_1",
-                         source_file("runs/twin_gate_should_not_exist"));
+    return run_twin_gate(kTwin, ts::repo_path("cells/inv_1.spice"), "inv_1",
+                         ts::repo_path("runs/twin_gate_should_not_exist"));
   });
   EXPECT_NE(msg.find("inside the source tree"), std::string::npos) << msg;
-  EXPECT_FALSE(fs::exists(source_file("runs/twin_gate_should_not_exist")));
+  EXPECT_FALSE(fs::exists(ts::repo_path("runs/twin_gate_should_not_exist")));
+}
+
+// The twin gate's limit is netgen's property tolerance in the kit's
+// sky130A_setup.tcl: w and l within 1 % (netgen's delta is |a - b| over their
+// mean). Just inside passes and just past fails, on each side, for w and l.
+TEST(TwinGate, WidthJustInsideTheToleranceOnEitherSidePasses) {
+  expect_passes_with("w_in", "w=0.65", {"w=0.655", "w=0.645"});
+}
+
+TEST(TwinGate, WidthJustPastTheToleranceOnEitherSideFails) {
+  expect_property_errors_with("w_out", "w=0.65", {"w=0.657", "w=0.643"});
+}
+
+TEST(TwinGate, LengthJustInsideTheToleranceOnEitherSidePasses) {
+  expect_passes_with("l_in", "l=0.15", {"l=0.1512", "l=0.1488"});
+}
+
+TEST(TwinGate, LengthJustPastTheToleranceOnEitherSideFails) {
+  expect_property_errors_with("l_out", "l=0.15", {"l=0.1517", "l=0.1483"});
 }

@@ -3,25 +3,17 @@
 #include "check/yosys_gate.h"
 
 #include <gtest/gtest.h>
-#include <stdlib.h>
 
 #include <cmath>
-#include <fstream>
 #include <string>
+
+#include "support/test_support.h"
 
 namespace tockchar::check {
 namespace {
 
-std::string source_path(const std::string& rel) {
-  return std::string(TOCKCHAR_SOURCE_DIR) + "/" + rel;
-}
-
-// A fresh run folder under the test temporary folder, never in the repo.
-std::string fresh_run_dir(const std::string& tag) {
-  std::string templ = ::testing::TempDir() + "tockchar_" + tag + "_XXXXXX";
-  if (::mkdtemp(templ.data()) == nullptr) throw std::runtime_error("mkdtemp failed for " + templ);
-  return templ;
-}
+using testing_support::fresh_temp_dir;
+using testing_support::repo_path;
 
 // inv_1's area in tests/cases/sta/inv_good.lib, and the number of inverters
 // inv_chain.v needs: outputs y, z and w are 3, 5 and 1 inversions of a, b, c,
@@ -30,9 +22,9 @@ constexpr double kInvArea = 3.7536;
 constexpr int kInverters = 3;
 
 TEST(YosysGate, GoodLibraryMapsInverterChain) {
-  const auto r = run_yosys_gate(source_path("tests/cases/sta/inv_good.lib"),
-                                source_path("tests/cases/yosys/inv_chain.v"), "inv_chain",
-                                fresh_run_dir("yosys_good"));
+  const auto r = run_yosys_gate(repo_path("tests/cases/sta/inv_good.lib"),
+                                repo_path("tests/cases/yosys/inv_chain.v"), "inv_chain",
+                                fresh_temp_dir("yosys_good"));
   EXPECT_TRUE(r.passed) << r.log;
   EXPECT_EQ(r.status, 0);
   EXPECT_TRUE(r.errors.empty());
@@ -41,9 +33,9 @@ TEST(YosysGate, GoodLibraryMapsInverterChain) {
 }
 
 TEST(YosysGate, GarbledLibraryFails) {
-  const auto r = run_yosys_gate(source_path("tests/cases/sta/inv_garbled.lib"),
-                                source_path("tests/cases/yosys/inv_chain.v"), "inv_chain",
-                                fresh_run_dir("yosys_garbled"));
+  const auto r = run_yosys_gate(repo_path("tests/cases/sta/inv_garbled.lib"),
+                                repo_path("tests/cases/yosys/inv_chain.v"), "inv_chain",
+                                fresh_temp_dir("yosys_garbled"));
   EXPECT_FALSE(r.passed);
   EXPECT_NE(r.status, 0);
   ASSERT_FALSE(r.errors.empty());
@@ -54,19 +46,19 @@ TEST(YosysGate, GarbledLibraryFails) {
 TEST(YosysGate, DesignBeyondTheLibraryFails) {
   // An AND cannot be built from inverters alone: ABC must reach for a
   // scaffold cell, and the gate must fail rather than count it.
-  const std::string dir = fresh_run_dir("yosys_and");
+  const std::string dir = fresh_temp_dir("yosys_and");
   const std::string v = dir + "/and2.v";
-  std::ofstream(v) << "module and2 (input a, input b, output y);\n  assign y = a & b;\nendmodule\n";
-  const auto r = run_yosys_gate(source_path("tests/cases/sta/inv_good.lib"), v, "and2", dir);
+  testing_support::write_text(v, "module and2 (input a, input b, output y);\n  assign y = a & b;\nendmodule\n");
+  const auto r = run_yosys_gate(repo_path("tests/cases/sta/inv_good.lib"), v, "and2", dir);
   EXPECT_FALSE(r.passed) << r.log;
   ASSERT_FALSE(r.errors.empty());
   EXPECT_NE(r.errors.front().find("tockchar_scaffold_"), std::string::npos) << r.errors.front();
 }
 
 TEST(YosysGate, MissingVerilogThrows) {
-  EXPECT_THROW(run_yosys_gate(source_path("tests/cases/sta/inv_good.lib"),
-                              source_path("tests/cases/yosys/no_such.v"), "inv_chain",
-                              fresh_run_dir("yosys_missing")),
+  EXPECT_THROW(run_yosys_gate(repo_path("tests/cases/sta/inv_good.lib"),
+                              repo_path("tests/cases/yosys/no_such.v"), "inv_chain",
+                              fresh_temp_dir("yosys_missing")),
                CheckError);
 }
 

@@ -3,12 +3,7 @@
 #include "cli/merge.h"
 
 #include <gtest/gtest.h>
-#include <stdlib.h>
 
-#include <cstdlib>
-#include <filesystem>
-#include <fstream>
-#include <memory>
 #include <string>
 #include <vector>
 
@@ -16,82 +11,26 @@
 #include "liberty/library_builder.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "support/test_support.h"
 
-namespace fs = std::filesystem;
+namespace ts = tockchar::testing_support;
 using tockchar::cli::merge_libraries;
 using namespace tockchar::liberty;
 
 namespace {
 
-class TempDir {
- public:
-  TempDir() {
-    std::string pattern = (fs::temp_directory_path() / "tockchar_merge_test_XXXXXX").string();
-    if (!::mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed for " + pattern);
-    path_ = pattern;
-  }
-  ~TempDir() {
-    std::error_code ec;
-    fs::remove_all(path_, ec);
-  }
-  std::string file(const std::string& name) const { return (path_ / name).string(); }
-
- private:
-  fs::path path_;
-};
-
-const tockchar::kit::KitHeader* header() {
-  static std::unique_ptr<tockchar::kit::KitHeader> h = []() -> std::unique_ptr<tockchar::kit::KitHeader> {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root) return nullptr;
-    return std::make_unique<tockchar::kit::KitHeader>(tockchar::kit::KitHeader::read(
-        std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"));
-  }();
-  return h.get();
-}
-
-#define REQUIRE_KIT() \
-  ASSERT_NE(header(), nullptr) << "PDK_ROOT is not set: these tests read the sky130A kit's hd Liberty"
-
-tockchar::fit::Table2 table(double base) {
-  tockchar::fit::Table2 t;
-  t.index_1 = {0.01, 0.1224745, 1.5};
-  t.index_2 = {0.0005, 0.0095206, 0.1812843};
-  for (int i = 0; i < 3; ++i) {
-    t.values.emplace_back();
-    for (int j = 0; j < 3; ++j) t.values.back().push_back(base + 0.1 * i + 0.01 * j);
-  }
-  return t;
-}
-
 CellData cell(const std::string& name, double scale) {
-  CellData c;
-  c.name = name;
-  c.area = 3.7536 * scale;
-  c.inputs.push_back({"A", 0.0023 * scale, 0.0022 * scale, 1.5});
-  OutputPinData y;
-  y.name = "Y";
-  y.function = "(!A)";
-  y.max_capacitance = 0.18;
-  TimingArcData a;
-  a.related_pin = "A";
-  a.timing_sense = "negative_unate";
-  a.template_name = "del_1_7_7";
-  a.cell_rise = table(0.02 * scale);
-  a.cell_fall = table(0.015 * scale);
-  a.rise_transition = table(0.03 * scale);
-  a.fall_transition = table(0.025 * scale);
-  y.arcs.push_back(a);
-  c.outputs.push_back(y);
-  c.leakage = {{"!A", 0.01 * scale}, {"A", 0.02 * scale}};
-  return c;
+  // area, rise/fall capacitance, max_capacitance, leakage when !A / A, table scale and i*j term
+  return ts::inverter_cell(name, {3.7536 * scale, 0.0023 * scale, 0.0022 * scale, 0.18, 0.01 * scale, 0.02 * scale,
+                                  scale, 0.0});
 }
 
-std::string write_lib(const TempDir& tmp, const std::string& file, const Group& kit, const CellData& c) {
+// A per-cell library of `c` on the header `kit` (the kit's own by default).
+std::string write_lib(const ts::TempDir& tmp, const std::string& file, const CellData& c,
+                      const Group& kit = ts::kit_header()->library()) {
   const std::string path = tmp.file(file);
-  std::ofstream out(path);
-  out << "/* per-cell library " << c.name << " */\n";
-  write_liberty(out, build_library(kit, "tockchar__" + c.name, {c}));
+  ts::write_liberty_file(path, build_library(kit, "tockchar__" + c.name, {c}),
+                         "/* per-cell library " + c.name + " */\n");
   return path;
 }
 
@@ -115,10 +54,10 @@ std::string header_text(Group g) {
 
 TEST(Merge, TwoPerCellLibrariesKeepTheHeaderAndBothCells) {
   REQUIRE_KIT();
-  TempDir tmp;
-  const Group& kit = header()->library();
-  const auto a = write_lib(tmp, "tc_inv_a.lib", kit, cell("tc_inv_a", 1.0));
-  const auto b = write_lib(tmp, "tc_inv_b.lib", kit, cell("tc_inv_b", 2.0));
+  ts::TempDir tmp;
+  const Group& kit = ts::kit_header()->library();
+  const auto a = write_lib(tmp, "tc_inv_a.lib", cell("tc_inv_a", 1.0), kit);
+  const auto b = write_lib(tmp, "tc_inv_b.lib", cell("tc_inv_b", 2.0), kit);
   Group merged = merge_libraries({a, b}, "tockchar_tt");
   EXPECT_EQ(merged.type, "library");
   EXPECT_EQ(merged.args, std::vector<std::string>{"tockchar_tt"});
@@ -142,22 +81,21 @@ TEST(Merge, TwoPerCellLibrariesKeepTheHeaderAndBothCells) {
 
 TEST(Merge, CellsAreTakenInTheOrderGiven) {
   REQUIRE_KIT();
-  TempDir tmp;
-  const Group& kit = header()->library();
-  const auto a = write_lib(tmp, "a.lib", kit, cell("tc_inv_a", 1.0));
-  const auto b = write_lib(tmp, "b.lib", kit, cell("tc_inv_b", 1.0));
-  const auto c = write_lib(tmp, "c.lib", kit, cell("tc_inv_c", 1.0));
+  ts::TempDir tmp;
+  const auto a = write_lib(tmp, "a.lib", cell("tc_inv_a", 1.0));
+  const auto b = write_lib(tmp, "b.lib", cell("tc_inv_b", 1.0));
+  const auto c = write_lib(tmp, "c.lib", cell("tc_inv_c", 1.0));
   EXPECT_EQ(cell_names(merge_libraries({c, a, b}, "m")), (std::vector<std::string>{"tc_inv_c", "tc_inv_a", "tc_inv_b"}));
 }
 
 TEST(Merge, DifferingHeadersThrow) {
   REQUIRE_KIT();
-  TempDir tmp;
-  Group other_kit = header()->library();
+  ts::TempDir tmp;
+  Group other_kit = ts::kit_header()->library();
   for (auto& at : other_kit.attributes)
     if (at.name == "nom_temperature") at.values = {Value{"85.000000000", false}};
-  const auto a = write_lib(tmp, "a.lib", header()->library(), cell("tc_inv_a", 1.0));
-  const auto b = write_lib(tmp, "b.lib", other_kit, cell("tc_inv_b", 1.0));
+  const auto a = write_lib(tmp, "a.lib", cell("tc_inv_a", 1.0));
+  const auto b = write_lib(tmp, "b.lib", cell("tc_inv_b", 1.0), other_kit);
   try {
     merge_libraries({a, b}, "m");
     FAIL() << "libraries with different headers were merged";
@@ -168,10 +106,9 @@ TEST(Merge, DifferingHeadersThrow) {
 
 TEST(Merge, DuplicateCellThrows) {
   REQUIRE_KIT();
-  TempDir tmp;
-  const Group& kit = header()->library();
-  const auto a = write_lib(tmp, "a.lib", kit, cell("tc_inv_a", 1.0));
-  const auto a2 = write_lib(tmp, "a2.lib", kit, cell("tc_inv_a", 2.0));  // same name, other numbers
+  ts::TempDir tmp;
+  const auto a = write_lib(tmp, "a.lib", cell("tc_inv_a", 1.0));
+  const auto a2 = write_lib(tmp, "a2.lib", cell("tc_inv_a", 2.0));  // same name, other numbers
   try {
     merge_libraries({a, a2}, "m");
     FAIL() << "a cell was merged twice";

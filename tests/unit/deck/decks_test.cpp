@@ -110,6 +110,20 @@ double val_of(const std::string& line, int which) {  // which-th VAL= on the lin
   return std::stod(line.substr(p));
 }
 
+using Edges = std::pair<std::string, std::string>;
+
+// The TRIG and TARG edges of the deck's `.measure tran <name>` line.
+Edges edges_of(const std::string& deck, const std::string& name) {
+  return measure_edges(one_line(deck, ".measure tran " + name));
+}
+
+// The TRIG and TARG levels (VAL=, volts) of the deck's `.measure tran <name>` line.
+void expect_levels(const std::string& deck, const std::string& name, double trig, double targ) {
+  const std::string line = one_line(deck, ".measure tran " + name);
+  EXPECT_NEAR(val_of(line, 0), trig, 1e-9) << line;
+  EXPECT_NEAR(val_of(line, 1), targ, 1e-9) << line;
+}
+
 }  // namespace
 
 TEST(DelayJob, DeckRunsOneThreadAtTheCornerTemperature) {
@@ -168,27 +182,21 @@ TEST(DelayJob, LoadIsInFarads) {
 
 TEST(DelayJob, NegativeArcMeasuresFallingOutputAfterRisingInput) {
   auto job = delay_job(context(), {"A", "Y", {}, true}, 0.1, 0.01, "t");
-  EXPECT_EQ(measure_edges(one_line(job.deck, ".measure tran delay_in_rise")), std::make_pair(std::string("RISE"), std::string("FALL")));
-  EXPECT_EQ(measure_edges(one_line(job.deck, ".measure tran delay_in_fall")), std::make_pair(std::string("FALL"), std::string("RISE")));
-  EXPECT_EQ(measure_edges(one_line(job.deck, ".measure tran slew_in_rise")), std::make_pair(std::string("FALL"), std::string("FALL")));
-  EXPECT_EQ(measure_edges(one_line(job.deck, ".measure tran slew_in_fall")), std::make_pair(std::string("RISE"), std::string("RISE")));
+  EXPECT_EQ(edges_of(job.deck, "delay_in_rise"), Edges("RISE", "FALL"));
+  EXPECT_EQ(edges_of(job.deck, "delay_in_fall"), Edges("FALL", "RISE"));
+  EXPECT_EQ(edges_of(job.deck, "slew_in_rise"), Edges("FALL", "FALL"));
+  EXPECT_EQ(edges_of(job.deck, "slew_in_fall"), Edges("RISE", "RISE"));
   // Falling output slew runs from 80 % down to 20 % of 1.8 V.
-  const std::string s = one_line(job.deck, ".measure tran slew_in_rise");
-  EXPECT_NEAR(val_of(s, 0), 0.8 * 1.8, 1e-9);
-  EXPECT_NEAR(val_of(s, 1), 0.2 * 1.8, 1e-9);
-  const std::string d = one_line(job.deck, ".measure tran delay_in_rise");
-  EXPECT_NEAR(val_of(d, 0), 0.9, 1e-9);
-  EXPECT_NEAR(val_of(d, 1), 0.9, 1e-9);
+  expect_levels(job.deck, "slew_in_rise", 0.8 * 1.8, 0.2 * 1.8);
+  expect_levels(job.deck, "delay_in_rise", 0.9, 0.9);
 }
 
 TEST(DelayJob, PositiveArcMeasuresRisingOutputAfterRisingInput) {
   auto job = delay_job(context(), {"A", "Y", {}, false}, 0.1, 0.01, "t");
-  EXPECT_EQ(measure_edges(one_line(job.deck, ".measure tran delay_in_rise")), std::make_pair(std::string("RISE"), std::string("RISE")));
-  EXPECT_EQ(measure_edges(one_line(job.deck, ".measure tran delay_in_fall")), std::make_pair(std::string("FALL"), std::string("FALL")));
-  EXPECT_EQ(measure_edges(one_line(job.deck, ".measure tran slew_in_rise")), std::make_pair(std::string("RISE"), std::string("RISE")));
-  const std::string s = one_line(job.deck, ".measure tran slew_in_rise");
-  EXPECT_NEAR(val_of(s, 0), 0.2 * 1.8, 1e-9);
-  EXPECT_NEAR(val_of(s, 1), 0.8 * 1.8, 1e-9);
+  EXPECT_EQ(edges_of(job.deck, "delay_in_rise"), Edges("RISE", "RISE"));
+  EXPECT_EQ(edges_of(job.deck, "delay_in_fall"), Edges("FALL", "FALL"));
+  EXPECT_EQ(edges_of(job.deck, "slew_in_rise"), Edges("RISE", "RISE"));
+  expect_levels(job.deck, "slew_in_rise", 0.2 * 1.8, 0.8 * 1.8);
 }
 
 TEST(DelayJob, DutPinsFollowTheSubcircuitOrderAndSideInputsGetSources) {

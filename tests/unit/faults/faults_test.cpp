@@ -80,11 +80,8 @@ struct Verdicts {
 };
 
 Verdicts judge(const std::string& lib_path) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root) throw std::runtime_error("PDK_ROOT is not set");
   auto ours = tockchar::liberty::read_liberty_file(lib_path);
-  auto kit = tockchar::liberty::read_liberty_file(std::string(root) +
-                                                  "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+  auto kit = tockchar::liberty::read_liberty_file(ts::kit_hd_liberty_path());
   const auto* cell = ours.child("cell", "inv_1");
   if (!cell) throw std::runtime_error(lib_path + " has no cell inv_1");
   Verdicts v;
@@ -112,33 +109,34 @@ void say_caught(const std::string& fault, const Verdicts& v) {
                 << " ps > bound " << c.worst_bound * 1000 << " ps\n";
 }
 
+// Applies the fault's patch to a copy of the tree, builds and runs the copy,
+// judges the library it wrote, and says which gate caught the fault.
+Verdicts judged_fault(const std::string& fault) {
+  const std::string copy = patched_copy(fault);
+  auto v = judge(build_and_run(copy));
+  fs::remove_all(copy);
+  say_caught(fault, v);
+  return v;
+}
+
 }  // namespace
 
 TEST(Faults, RiseAndFallSwappedInTheWriterIsCaught) {
-  const std::string copy = patched_copy("swap_rise_fall");
-  auto v = judge(build_and_run(copy));
-  fs::remove_all(copy);
-  say_caught("swap_rise_fall", v);
+  const auto v = judged_fault("swap_rise_fall");
   EXPECT_FALSE(v.kit.of("cell_rise").pass);
   EXPECT_FALSE(v.kit.of("cell_fall").pass);
   EXPECT_FALSE(v.unseen.passed);
 }
 
 TEST(Faults, CapacitanceOffByAThousandIsCaught) {
-  const std::string copy = patched_copy("capacitance_in_ff");
-  auto v = judge(build_and_run(copy));
-  fs::remove_all(copy);
-  say_caught("capacitance_in_ff", v);
+  const auto v = judged_fault("capacitance_in_ff");
   ASSERT_TRUE(v.kit.of("pin_capacitance").present);
   EXPECT_GT(v.kit.of("pin_capacitance").median, 100.0);
   EXPECT_FALSE(v.kit.passed());
 }
 
 TEST(Faults, TimingSenseInvertedIsCaught) {
-  const std::string copy = patched_copy("timing_sense_inverted");
-  auto v = judge(build_and_run(copy));
-  fs::remove_all(copy);
-  say_caught("timing_sense_inverted", v);
+  const auto v = judged_fault("timing_sense_inverted");
   std::cout << v.unseen_text;
   EXPECT_FALSE(v.unseen.passed);
 }

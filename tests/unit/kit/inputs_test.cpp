@@ -4,8 +4,8 @@
 #include "kit/inputs.h"
 
 #include <gtest/gtest.h>
-#include <stdlib.h>
 
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -15,8 +15,10 @@
 
 #include "cli/characterise.h"
 #include "kit/kit.h"
+#include "support/test_support.h"
 
 namespace fs = std::filesystem;
+namespace ts = tockchar::testing_support;
 using tockchar::kit::CellSpec;
 using tockchar::kit::check_cell_against_netlist;
 using tockchar::kit::Corner;
@@ -27,51 +29,6 @@ using tockchar::kit::read_subckts;
 using tockchar::kit::resolve_models;
 
 namespace {
-
-class TempDir {
- public:
-  TempDir() {
-    std::string pattern = (fs::temp_directory_path() / "tockchar_inputs_test_XXXXXX").string();
-    if (!::mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed for " + pattern);
-    path_ = pattern;
-  }
-  ~TempDir() {
-    std::error_code ec;
-    fs::remove_all(path_, ec);
-  }
-  const fs::path& path() const { return path_; }
-  std::string file(const std::string& name) const { return (path_ / name).string(); }
-
- private:
-  fs::path path_;
-};
-
-// Sets an environment variable for the life of the guard, then restores it.
-class EnvGuard {
- public:
-  EnvGuard(const char* name, const std::string& value) : name_(name) {
-    const char* old = std::getenv(name);
-    if (old) old_ = std::string(old);
-    ::setenv(name, value.c_str(), 1);
-  }
-  ~EnvGuard() {
-    if (old_) ::setenv(name_, old_->c_str(), 1);
-    else ::unsetenv(name_);
-  }
-
- private:
-  const char* name_;
-  std::optional<std::string> old_;
-};
-
-std::string source_file(const std::string& rel) { return (fs::path(TOCKCHAR_SOURCE_DIR) / rel).string(); }
-
-void write_file(const std::string& path, const std::string& text) {
-  fs::create_directories(fs::path(path).parent_path());
-  std::ofstream out(path);
-  out << text;
-  if (!out) throw std::runtime_error("cannot write " + path);
-}
 
 // 1-based number of the first line that is neither blank nor a '#' comment.
 int first_entry_line(const std::string& path) {
@@ -98,16 +55,22 @@ std::optional<InputError> input_error(const std::function<void()>& f) {
 
 std::string at(const std::string& file, int line) { return file + ":" + std::to_string(line); }
 
-// Runs the characteriser on the inputs; it must throw, and out_dir must not
-// exist afterwards.
-void expect_characterise_writes_nothing(const std::string& cells, const std::string& corners, const TempDir& tmp) {
+// The characteriser's options for these inputs, writing into `tmp`.
+tockchar::cli::RunOptions run_options(const std::string& cells, const std::string& corners, const ts::TempDir& tmp) {
   tockchar::cli::RunOptions opt;
   opt.cells_file = cells;
   opt.corners_file = corners;
   opt.out_dir = tmp.file("out");
-  opt.templates_dir = source_file("templates");
+  opt.templates_dir = ts::repo_path("templates");
   opt.run_root = tmp.file("runs");
   opt.workers = 1;
+  return opt;
+}
+
+// Runs the characteriser on the inputs; it must throw, and out_dir must not
+// exist afterwards.
+void expect_characterise_writes_nothing(const std::string& cells, const std::string& corners, const ts::TempDir& tmp) {
+  const tockchar::cli::RunOptions opt = run_options(cells, corners, tmp);
   EXPECT_ANY_THROW(tockchar::cli::characterise(opt));
   EXPECT_FALSE(fs::exists(opt.out_dir)) << "characterise wrote " << opt.out_dir << " for a bad input";
 }
@@ -122,10 +85,38 @@ const char* const kGoodCells =
 
 // Copies the project's inv_1 netlist and writes the good cell list and
 // corner file beside it.
-void write_good_inputs(const TempDir& tmp) {
-  fs::copy_file(source_file("cells/inv_1.spice"), tmp.file("inv_1.spice"));
-  write_file(tmp.file("cells.txt"), kGoodCells);
-  write_file(tmp.file("corners.txt"), kGoodCorners);
+void write_good_inputs(const ts::TempDir& tmp) {
+  fs::copy_file(ts::repo_path("cells/inv_1.spice"), tmp.file("inv_1.spice"));
+  ts::write_text(tmp.file("cells.txt"), kGoodCells);
+  ts::write_text(tmp.file("corners.txt"), kGoodCorners);
+}
+
+// A corner file `name` holding `text`, beside the good inputs: parse_corner_file
+// refuses it naming its line `line` and `word` (the `what` it is), and
+// characterise writes nothing.
+void expect_corner_file_refused(const std::string& name, const std::string& text, int line, const std::string& what,
+                                const std::string& word) {
+  ts::TempDir tmp;
+  write_good_inputs(tmp);
+  const std::string corners = tmp.file(name);
+  ts::write_text(corners, text);
+  auto e = input_error([&] { parse_corner_file(corners); });
+  ASSERT_TRUE(e) << what << " " << word << " was accepted";
+  EXPECT_NE(std::string(e->what()).find(at(corners, line)), std::string::npos) << e->what();
+  EXPECT_NE(std::string(e->what()).find(word), std::string::npos) << e->what();
+  expect_characterise_writes_nothing(tmp.file("cells.txt"), corners, tmp);
+}
+
+// Each of `bad` as the second line of `path`, after a comment: `parse` refuses
+// it naming that line.
+template <typename Parse>
+void expect_second_lines_refused(const std::string& path, const std::vector<std::string>& bad, Parse parse) {
+  for (const auto& line : bad) {
+    ts::write_text(path, "# comment\n" + line);
+    auto e = input_error([&] { parse(path); });
+    ASSERT_TRUE(e) << "accepted: " << line;
+    EXPECT_NE(std::string(e->what()).find(at(path, 2)), std::string::npos) << e->what();
+  }
 }
 
 }  // namespace
@@ -133,7 +124,7 @@ void write_good_inputs(const TempDir& tmp) {
 // ---- The good inputs ----
 
 TEST(Inputs, CellListParsesToItsFields) {
-  const std::string path = source_file("cells/cells.txt");
+  const std::string path = ts::repo_path("cells/cells.txt");
   auto cells = parse_cell_list(path);
   ASSERT_EQ(cells.size(), 1u);
   const CellSpec& c = cells[0];
@@ -148,7 +139,7 @@ TEST(Inputs, CellListParsesToItsFields) {
 }
 
 TEST(Inputs, CornerFileParsesToItsFields) {
-  const std::string path = source_file("corners/corners.txt");
+  const std::string path = ts::repo_path("corners/corners.txt");
   auto corners = parse_corner_file(path);
   ASSERT_EQ(corners.size(), 1u);
   const Corner& c = corners[0];
@@ -162,7 +153,7 @@ TEST(Inputs, CornerFileParsesToItsFields) {
 }
 
 TEST(Inputs, NetlistGivesTheSubcircuitPinsInOrder) {
-  const std::string path = source_file("cells/inv_1.spice");
+  const std::string path = ts::repo_path("cells/inv_1.spice");
   auto subckts = read_subckts(path);
   ASSERT_EQ(subckts.count("inv_1"), 1u);
   const auto& s = subckts.at("inv_1");
@@ -180,27 +171,27 @@ TEST(Inputs, NetlistGivesTheSubcircuitPinsInOrder) {
   EXPECT_EQ(s.text.rfind(".subckt inv_1", 0), 0u);
   EXPECT_NE(s.text.find(".ends"), std::string::npos);
   // And the project's cell agrees with it; without input A it would not.
-  auto cells = parse_cell_list(source_file("cells/cells.txt"));
+  auto cells = parse_cell_list(ts::repo_path("cells/cells.txt"));
   EXPECT_NO_THROW(check_cell_against_netlist(cells[0], subckts, {"A"}));
   EXPECT_THROW(check_cell_against_netlist(cells[0], subckts, {}), InputError);
 }
 
 TEST(Inputs, ContinuationLinesAddSubcircuitPinsAndParametersEndThem) {
-  TempDir tmp;
+  ts::TempDir tmp;
   const std::string path = tmp.file("cont.spice");
-  write_file(path,
-             "* header\n"
-             ".SUBCKT nand2 A B\n"
-             "+ VGND VNB VPB VPWR Y w=1\n"
-             "X1 a b c d\n"
-             ".ends\n");
+  ts::write_text(path,
+                 "* header\n"
+                 ".SUBCKT nand2 A B\n"
+                 "+ VGND VNB VPB VPWR Y w=1\n"
+                 "X1 a b c d\n"
+                 ".ends\n");
   auto s = read_subckts(path).at("nand2");
   EXPECT_EQ(s.pins, (std::vector<std::string>{"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"}));
   EXPECT_EQ(s.line, 2);
 }
 
 TEST(Inputs, GoodCornerResolvesTheReducedFetModelSet) {
-  auto corners = parse_corner_file(source_file("corners/corners.txt"));
+  auto corners = parse_corner_file(ts::repo_path("corners/corners.txt"));
   auto m = resolve_models(corners[0]);
   std::vector<std::string> bases;
   for (const auto& f : m.files) {
@@ -226,12 +217,12 @@ TEST(Inputs, GoodCornerResolvesTheReducedFetModelSet) {
 // ---- Bad inputs: each names file:line, and characterise writes nothing ----
 
 TEST(Inputs, UnknownCellIsNamedAtItsCellListLine) {
-  TempDir tmp;
+  ts::TempDir tmp;
   write_good_inputs(tmp);
   const std::string cells = tmp.file("cells_unknown.txt");
-  write_file(cells,
-             "# a cell the netlist has no subcircuit for\n"
-             "nand_x   inv_1.spice  sky130_fd_sc_hd__inv_1   Y=(!A)\n");
+  ts::write_text(cells,
+                 "# a cell the netlist has no subcircuit for\n"
+                 "nand_x   inv_1.spice  sky130_fd_sc_hd__inv_1   Y=(!A)\n");
   auto list = parse_cell_list(cells);
   auto subckts = read_subckts(list[0].netlist);
   auto e = input_error([&] { check_cell_against_netlist(list[0], subckts, {"A"}); });
@@ -244,18 +235,18 @@ TEST(Inputs, UnknownCellIsNamedAtItsCellListLine) {
 }
 
 TEST(Inputs, PinMissingFromSubcircuitIsNamedAtTheSubcktLine) {
-  TempDir tmp;
+  ts::TempDir tmp;
   write_good_inputs(tmp);
   const std::string netlist = tmp.file("inv_1_no_vpb.spice");
-  write_file(netlist,
-             "* inv_1 without its VPB pin\n"
-             "* (the pfet body tied to VPWR)\n"
-             ".subckt inv_1 A VGND VNB VPWR Y\n"
-             "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
-             "XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
-             ".ends inv_1\n");
+  ts::write_text(netlist,
+                 "* inv_1 without its VPB pin\n"
+                 "* (the pfet body tied to VPWR)\n"
+                 ".subckt inv_1 A VGND VNB VPWR Y\n"
+                 "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                 "XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                 ".ends inv_1\n");
   const std::string cells = tmp.file("cells_no_vpb.txt");
-  write_file(cells, "inv_1    inv_1_no_vpb.spice  sky130_fd_sc_hd__inv_1   Y=(!A)\n");
+  ts::write_text(cells, "inv_1    inv_1_no_vpb.spice  sky130_fd_sc_hd__inv_1   Y=(!A)\n");
   auto list = parse_cell_list(cells);
   ASSERT_EQ(list[0].netlist, netlist);
   auto subckts = read_subckts(netlist);
@@ -267,33 +258,19 @@ TEST(Inputs, PinMissingFromSubcircuitIsNamedAtTheSubcktLine) {
 }
 
 TEST(Inputs, UnknownProcessCornerIsNamedAtItsCornerLine) {
-  TempDir tmp;
-  write_good_inputs(tmp);
-  const std::string corners = tmp.file("corners_xx.txt");
-  write_file(corners,
-             "# name kit process voltage temperature\n"
-             "\n"
-             "tt_025C_1v80    sky130A  xx       1.80     25\n");
-  auto e = input_error([&] { parse_corner_file(corners); });
-  ASSERT_TRUE(e) << "process 'xx' was accepted";
-  EXPECT_NE(std::string(e->what()).find(at(corners, 3)), std::string::npos) << e->what();
-  EXPECT_NE(std::string(e->what()).find("'xx'"), std::string::npos) << e->what();
-  expect_characterise_writes_nothing(tmp.file("cells.txt"), corners, tmp);
+  expect_corner_file_refused("corners_xx.txt",
+                             "# name kit process voltage temperature\n"
+                             "\n"
+                             "tt_025C_1v80    sky130A  xx       1.80     25\n",
+                             3, "process", "'xx'");
 }
 
 TEST(Inputs, NonNumericTemperatureIsNamedAtItsCornerLine) {
-  TempDir tmp;
-  write_good_inputs(tmp);
-  const std::string corners = tmp.file("corners_warm.txt");
-  write_file(corners,
-             "# name kit process voltage temperature\n"
-             "ss_100C_1v60    sky130A  ss       1.60     100\n"
-             "tt_025C_1v80    sky130A  tt       1.80     warm\n");
-  auto e = input_error([&] { parse_corner_file(corners); });
-  ASSERT_TRUE(e) << "temperature 'warm' was accepted";
-  EXPECT_NE(std::string(e->what()).find(at(corners, 3)), std::string::npos) << e->what();
-  EXPECT_NE(std::string(e->what()).find("'warm'"), std::string::npos) << e->what();
-  expect_characterise_writes_nothing(tmp.file("cells.txt"), corners, tmp);
+  expect_corner_file_refused("corners_warm.txt",
+                             "# name kit process voltage temperature\n"
+                             "ss_100C_1v60    sky130A  ss       1.60     100\n"
+                             "tt_025C_1v80    sky130A  tt       1.80     warm\n",
+                             3, "temperature", "'warm'");
 }
 
 // strtod reads "nan", "inf" and an overflowing "1e999" as numbers; none is a
@@ -302,13 +279,13 @@ TEST(Inputs, NonNumericTemperatureIsNamedAtItsCornerLine) {
 // false) and is only stopped later, by the deck builder, with an error that
 // names no input file.
 TEST(Inputs, NonFiniteTemperatureOrVoltageIsNamedAtItsCornerLine) {
-  TempDir tmp;
+  ts::TempDir tmp;
   write_good_inputs(tmp);
   for (const std::string t : {"nan", "inf", "-inf", "1e999"}) {
     for (const bool temp : {true, false}) {
       const std::string corners = tmp.file(std::string("corners_") + (temp ? "temp_" : "volt_") + t + ".txt");
-      write_file(corners, "# name kit process voltage temperature\ntt_025C_1v80    sky130A  tt       " +
-                              (temp ? "1.80     " + t : t + "     25") + "\n");
+      ts::write_text(corners, "# name kit process voltage temperature\ntt_025C_1v80    sky130A  tt       " +
+                                  (temp ? "1.80     " + t : t + "     25") + "\n");
       const std::string what = std::string(temp ? "temperature '" : "voltage '") + t + "'";
       auto e = input_error([&] { parse_corner_file(corners); });
       EXPECT_TRUE(e) << what << " was accepted";
@@ -319,13 +296,7 @@ TEST(Inputs, NonFiniteTemperatureOrVoltageIsNamedAtItsCornerLine) {
   }
   // Through the characteriser: the error must still name the corner line.
   const std::string corners = tmp.file("corners_temp_nan.txt");
-  tockchar::cli::RunOptions opt;
-  opt.cells_file = tmp.file("cells.txt");
-  opt.corners_file = corners;
-  opt.out_dir = tmp.file("out");
-  opt.templates_dir = source_file("templates");
-  opt.run_root = tmp.file("runs");
-  opt.workers = 1;
+  const tockchar::cli::RunOptions opt = run_options(tmp.file("cells.txt"), corners, tmp);
   std::string error;
   try {
     tockchar::cli::characterise(opt);
@@ -337,12 +308,12 @@ TEST(Inputs, NonFiniteTemperatureOrVoltageIsNamedAtItsCornerLine) {
 }
 
 TEST(Inputs, UnknownKitIsNamedAtItsCornerLine) {
-  TempDir tmp;
+  ts::TempDir tmp;
   write_good_inputs(tmp);
   const std::string corners = tmp.file("corners_nokit.txt");
-  write_file(corners,
-             "# name kit process voltage temperature\n"
-             "tt_025C_1v80    nokit    tt       1.80     25\n");
+  ts::write_text(corners,
+                 "# name kit process voltage temperature\n"
+                 "tt_025C_1v80    nokit    tt       1.80     25\n");
   auto parsed = parse_corner_file(corners);  // the kit is checked where it is used
   ASSERT_EQ(parsed.size(), 1u);
   for (const auto& f : std::vector<std::function<void()>>{[&] { resolve_models(parsed[0]); },
@@ -360,7 +331,7 @@ TEST(Inputs, MissingModelFileIsNamedAtItsCornerLine) {
   const char* root = std::getenv("PDK_ROOT");
   ASSERT_TRUE(root && *root) << "PDK_ROOT is not set: this test needs the sky130A kit";
   const fs::path kit = fs::path(root) / "sky130A" / "libs.tech";
-  TempDir tmp;
+  ts::TempDir tmp;
   write_good_inputs(tmp);
   // A kit copy with the combined library, the ngspice settings and every
   // kept model file but continuous/models_fet.spice.
@@ -379,7 +350,7 @@ TEST(Inputs, MissingModelFileIsNamedAtItsCornerLine) {
 
   const std::string corners = tmp.file("corners.txt");
   {
-    EnvGuard env("PDK_ROOT", fake.string());
+    ts::ScopedEnv env("PDK_ROOT", fake.string());
     auto parsed = parse_corner_file(corners);
     auto e = input_error([&] { resolve_models(parsed[0]); });
     ASSERT_TRUE(e) << "a kit without models_fet.spice was accepted";
@@ -393,11 +364,11 @@ TEST(Inputs, MissingModelFileIsNamedAtItsCornerLine) {
 }
 
 TEST(Inputs, UnsetPdkRootIsNamedAtTheCornerLine) {
-  TempDir tmp;
+  ts::TempDir tmp;
   write_good_inputs(tmp);
   const std::string corners = tmp.file("corners.txt");
   auto parsed = parse_corner_file(corners);
-  EnvGuard env("PDK_ROOT", "");
+  ts::ScopedEnv env("PDK_ROOT", "");
   auto e = input_error([&] { resolve_models(parsed[0]); });
   ASSERT_TRUE(e);
   EXPECT_NE(std::string(e->what()).find(at(corners, 2)), std::string::npos) << e->what();
@@ -405,7 +376,7 @@ TEST(Inputs, UnsetPdkRootIsNamedAtTheCornerLine) {
 }
 
 TEST(Inputs, MalformedCellListLinesAreNamed) {
-  TempDir tmp;
+  ts::TempDir tmp;
   const std::string cells = tmp.file("cells.txt");
   const std::vector<std::string> bad{
       "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1\n",         // no output
@@ -413,22 +384,17 @@ TEST(Inputs, MalformedCellListLinesAreNamed) {
       "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 =(!A)\n",   // no pin
       "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 Y=\n",      // no function
   };
-  for (const auto& line : bad) {
-    write_file(cells, "# comment\n" + line);
-    auto e = input_error([&] { parse_cell_list(cells); });
-    ASSERT_TRUE(e) << "accepted: " << line;
-    EXPECT_NE(std::string(e->what()).find(at(cells, 2)), std::string::npos) << e->what();
-  }
-  write_file(cells, kGoodCells + std::string(kGoodCells));
+  ASSERT_NO_FATAL_FAILURE(expect_second_lines_refused(cells, bad, parse_cell_list));
+  ts::write_text(cells, kGoodCells + std::string(kGoodCells));
   auto twice = input_error([&] { parse_cell_list(cells); });
   ASSERT_TRUE(twice) << "a cell listed twice was accepted";
   EXPECT_NE(std::string(twice->what()).find(at(cells, 4)), std::string::npos) << twice->what();
-  write_file(cells, "# only comments\n\n");
+  ts::write_text(cells, "# only comments\n\n");
   EXPECT_THROW(parse_cell_list(cells), InputError);
 }
 
 TEST(Inputs, MalformedCornerLinesAreNamed) {
-  TempDir tmp;
+  ts::TempDir tmp;
   const std::string corners = tmp.file("corners.txt");
   const std::vector<std::string> bad{
       "tt_025C_1v80 sky130A tt 1.80\n",          // four columns
@@ -438,28 +404,23 @@ TEST(Inputs, MalformedCornerLinesAreNamed) {
       "tt_025C_1v80 sky130A tt 1.8V 25\n",        // a unit on the number
       "tt_025C_1v80 sky130A tt 1.80 25C\n",
   };
-  for (const auto& line : bad) {
-    write_file(corners, "# comment\n" + line);
-    auto e = input_error([&] { parse_corner_file(corners); });
-    ASSERT_TRUE(e) << "accepted: " << line;
-    EXPECT_NE(std::string(e->what()).find(at(corners, 2)), std::string::npos) << e->what();
-  }
+  expect_second_lines_refused(corners, bad, parse_corner_file);
 }
 
 TEST(Inputs, SubcircuitWithoutEndsIsNamedAtItsSubcktLine) {
-  TempDir tmp;
+  ts::TempDir tmp;
   const std::string path = tmp.file("open.spice");
-  write_file(path, "* x\n\n.subckt inv_1 A VGND VNB VPB VPWR Y\nXMN0 Y A VGND VNB n w=1 l=1\n");
+  ts::write_text(path, "* x\n\n.subckt inv_1 A VGND VNB VPB VPWR Y\nXMN0 Y A VGND VNB n w=1 l=1\n");
   auto e = input_error([&] { read_subckts(path); });
   ASSERT_TRUE(e);
   EXPECT_NE(std::string(e->what()).find(at(path, 3)), std::string::npos) << e->what();
 }
 
 TEST(Inputs, ExtraSubcircuitPinIsNamedAtTheSubcktLine) {
-  TempDir tmp;
+  ts::TempDir tmp;
   write_good_inputs(tmp);
   const std::string netlist = tmp.file("inv_1.spice");
-  write_file(netlist, "* extra pin\n.subckt inv_1 A B VGND VNB VPB VPWR Y\n.ends\n");
+  ts::write_text(netlist, "* extra pin\n.subckt inv_1 A B VGND VNB VPB VPWR Y\n.ends\n");
   auto list = parse_cell_list(tmp.file("cells.txt"));
   auto e = input_error([&] { check_cell_against_netlist(list[0], read_subckts(netlist), {"A"}); });
   ASSERT_TRUE(e);

@@ -4,15 +4,15 @@
 
 #include <gtest/gtest.h>
 
-#include <cstdlib>
 #include <fstream>
-#include <memory>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "liberty/group.h"
+#include "support/test_support.h"
 
+namespace ts = tockchar::testing_support;
 using tockchar::kit::DelayGrid;
 using tockchar::kit::KitHeader;
 using tockchar::kit::parse_unit;
@@ -21,25 +21,6 @@ using tockchar::liberty::LibertyError;
 namespace {
 
 const char* const kTwin = "sky130_fd_sc_hd__inv_1";
-
-std::string kit_liberty_path() {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root || !*root) return "";
-  return std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-}
-
-// The header, read once for the whole file; null when PDK_ROOT is not set
-// (every test then fails on its ASSERT).
-const KitHeader* header() {
-  static std::unique_ptr<KitHeader> h = [] {
-    const std::string p = kit_liberty_path();
-    return p.empty() ? nullptr : std::make_unique<KitHeader>(KitHeader::read(p));
-  }();
-  return h.get();
-}
-
-#define REQUIRE_KIT() \
-  ASSERT_NE(header(), nullptr) << "PDK_ROOT is not set: these tests read the sky130A kit's hd Liberty"
 
 // The numbers inside the first `name("...")` on or after line `from`.
 std::vector<double> quoted_numbers_after(const std::vector<std::string>& lines, size_t from, const std::string& name,
@@ -69,7 +50,7 @@ std::vector<double> quoted_numbers_after(const std::vector<std::string>& lines, 
 
 TEST(KitHeader, ThresholdsAreHalfSupplyAndTwentyEightyWithUnitDerate) {
   REQUIRE_KIT();
-  const auto& t = header()->thresholds();
+  const auto& t = ts::kit_header()->thresholds();
   EXPECT_DOUBLE_EQ(t.input_rise, 0.5);
   EXPECT_DOUBLE_EQ(t.input_fall, 0.5);
   EXPECT_DOUBLE_EQ(t.output_rise, 0.5);
@@ -83,7 +64,7 @@ TEST(KitHeader, ThresholdsAreHalfSupplyAndTwentyEightyWithUnitDerate) {
 
 TEST(KitHeader, UnitsAreNanosecondPicofaradNanowatt) {
   REQUIRE_KIT();
-  const auto& u = header()->units();
+  const auto& u = ts::kit_header()->units();
   EXPECT_DOUBLE_EQ(u.time, 1e-9);
   EXPECT_DOUBLE_EQ(u.capacitance, 1e-12);
   EXPECT_DOUBLE_EQ(u.leakage_power, 1e-9);
@@ -93,19 +74,19 @@ TEST(KitHeader, UnitsAreNanosecondPicofaradNanowatt) {
 
 TEST(KitHeader, VoltageMapGivesTheSupplyAndRefusesAnUnknownName) {
   REQUIRE_KIT();
-  EXPECT_DOUBLE_EQ(header()->voltage_map("VPWR"), 1.8);
-  EXPECT_DOUBLE_EQ(header()->voltage_map("VPB"), 1.8);
-  EXPECT_DOUBLE_EQ(header()->voltage_map("VGND"), 0.0);
-  EXPECT_DOUBLE_EQ(header()->voltage_map("VNB"), 0.0);
-  EXPECT_THROW(header()->voltage_map("NOSUCHRAIL"), LibertyError);
+  EXPECT_DOUBLE_EQ(ts::kit_header()->voltage_map("VPWR"), 1.8);
+  EXPECT_DOUBLE_EQ(ts::kit_header()->voltage_map("VPB"), 1.8);
+  EXPECT_DOUBLE_EQ(ts::kit_header()->voltage_map("VGND"), 0.0);
+  EXPECT_DOUBLE_EQ(ts::kit_header()->voltage_map("VNB"), 0.0);
+  EXPECT_THROW(ts::kit_header()->voltage_map("NOSUCHRAIL"), LibertyError);
 }
 
 TEST(KitHeader, DelayGridIsTheTwinsCellRiseIndexesReadAsText) {
   REQUIRE_KIT();
-  DelayGrid g = header()->delay_grid(kTwin);
+  DelayGrid g = ts::kit_header()->delay_grid(kTwin);
 
   // Independently: the first cell_rise of the twin's block in the file.
-  std::ifstream in(kit_liberty_path());
+  std::ifstream in(ts::kit_hd_liberty_path());
   ASSERT_TRUE(in);
   std::vector<std::string> lines;
   for (std::string l; std::getline(in, l);) lines.push_back(l);
@@ -145,9 +126,9 @@ TEST(KitHeader, DelayGridIsTheTwinsCellRiseIndexesReadAsText) {
 
 TEST(KitHeader, TwinThatDoesNotExistThrows) {
   REQUIRE_KIT();
-  EXPECT_NO_THROW(header()->twin(kTwin));
-  EXPECT_THROW(header()->twin("sky130_fd_sc_hd__no_such_cell_1"), LibertyError);
-  EXPECT_THROW(header()->delay_grid("sky130_fd_sc_hd__no_such_cell_1"), LibertyError);
+  EXPECT_NO_THROW(ts::kit_header()->twin(kTwin));
+  EXPECT_THROW(ts::kit_header()->twin("sky130_fd_sc_hd__no_such_cell_1"), LibertyError);
+  EXPECT_THROW(ts::kit_header()->delay_grid("sky130_fd_sc_hd__no_such_cell_1"), LibertyError);
 }
 
 TEST(KitHeader, FileThatDoesNotExistThrows) {

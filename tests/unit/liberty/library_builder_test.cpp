@@ -5,68 +5,25 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
-#include <cstdlib>
 #include <functional>
-#include <memory>
 #include <string>
 #include <vector>
 
 #include "kit/kit_header.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "support/test_support.h"
 
+namespace ts = tockchar::testing_support;
 using namespace tockchar::liberty;
 using tockchar::fit::Table2;
 
 namespace {
 
-const tockchar::kit::KitHeader* header() {
-  static std::unique_ptr<tockchar::kit::KitHeader> h = []() -> std::unique_ptr<tockchar::kit::KitHeader> {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root) return nullptr;
-    return std::make_unique<tockchar::kit::KitHeader>(tockchar::kit::KitHeader::read(
-        std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"));
-  }();
-  return h.get();
-}
-
-#define REQUIRE_KIT() \
-  ASSERT_NE(header(), nullptr) << "PDK_ROOT is not set: these tests read the sky130A kit's hd Liberty"
-
-// A 3x3 table whose nine values all differ: base + 0.1 i + 0.01 j (+ a
-// little per table so no two tables agree either).
-Table2 table(double base) {
-  Table2 t;
-  t.index_1 = {0.01, 0.1224745, 1.5};
-  t.index_2 = {0.0005, 0.0095206, 0.1812843};
-  for (int i = 0; i < 3; ++i) {
-    t.values.emplace_back();
-    for (int j = 0; j < 3; ++j) t.values.back().push_back(base + 0.1 * i + 0.01 * j + 0.001 * i * j);
-  }
-  return t;
-}
-
 CellData small_cell(const std::string& name) {
-  CellData c;
-  c.name = name;
-  c.area = 3.7536;
-  c.inputs.push_back({"A", 0.00232, 0.00221, 1.5});
-  OutputPinData y;
-  y.name = "Y";
-  y.function = "(!A)";
-  y.max_capacitance = 0.1812843;
-  TimingArcData a;
-  a.related_pin = "A";
-  a.timing_sense = "negative_unate";
-  a.template_name = "del_1_7_7";
-  a.cell_rise = table(0.02);
-  a.cell_fall = table(0.015);
-  a.rise_transition = table(0.03);
-  a.fall_transition = table(0.025);
-  y.arcs.push_back(a);
-  c.outputs.push_back(y);
-  c.leakage = {{"!A", 0.0123}, {"A", 0.0456}};
-  return c;
+  // area, rise/fall capacitance, max_capacitance, leakage when !A / A, table scale and i*j term: the
+  // tables' nine values all differ (base + 0.1 i + 0.01 j + 0.001 i j), and no two tables agree either.
+  return ts::inverter_cell(name, {3.7536, 0.00232, 0.00221, 0.1812843, 0.0123, 0.0456, 1.0, 0.001});
 }
 
 // Mutable access to the first descendant group of `type` (with first argument `arg0`).
@@ -98,7 +55,7 @@ void expect_rejected(const Group& lib, const std::string& says) {
 
 TEST(LibraryBuilder, HeaderAttributesEqualTheKitsForEveryCopiedName) {
   REQUIRE_KIT();
-  const Group& kit = header()->library();
+  const Group& kit = ts::kit_header()->library();
   Group built = build_library(kit, "tockchar__test", {small_cell("tc_inv")});
   // Through the writer and back, as a user of the file would see it.
   Group lib = parse_liberty(to_liberty_text(built), "built.lib");
@@ -123,7 +80,8 @@ TEST(LibraryBuilder, HeaderAttributesEqualTheKitsForEveryCopiedName) {
 
 TEST(LibraryBuilder, CellHasTheFourPgPinsEachWithAVoltageMap) {
   REQUIRE_KIT();
-  Group lib = parse_liberty(to_liberty_text(build_library(header()->library(), "t", {small_cell("tc_inv")})), "b.lib");
+  Group lib =
+      parse_liberty(to_liberty_text(build_library(ts::kit_header()->library(), "t", {small_cell("tc_inv")})), "b.lib");
   const Group* cell = lib.child("cell", "tc_inv");
   ASSERT_NE(cell, nullptr);
   std::vector<std::string> names;
@@ -138,7 +96,7 @@ TEST(LibraryBuilder, CellHasTheFourPgPinsEachWithAVoltageMap) {
     for (const auto& a : lib.attributes)
       if (a.name == "voltage_map" && a.values.size() == 2 && a.values[0].text == *vn) vm = &a;
     ASSERT_NE(vm, nullptr) << "no voltage_map for " << *vn;
-    EXPECT_DOUBLE_EQ(std::stod(vm->values[1].text), header()->voltage_map(*vn));
+    EXPECT_DOUBLE_EQ(std::stod(vm->values[1].text), ts::kit_header()->voltage_map(*vn));
   }
   std::sort(names.begin(), names.end());
   EXPECT_EQ(names, (std::vector<std::string>{"VGND", "VNB", "VPB", "VPWR"}));
@@ -151,7 +109,7 @@ TEST(LibraryBuilder, CellHasTheFourPgPinsEachWithAVoltageMap) {
 TEST(LibraryBuilder, TablesAreWrittenRowByIndex1) {
   REQUIRE_KIT();
   const CellData cd = small_cell("tc_inv");
-  Group lib = parse_liberty(to_liberty_text(build_library(header()->library(), "t", {cd})), "b.lib");
+  Group lib = parse_liberty(to_liberty_text(build_library(ts::kit_header()->library(), "t", {cd})), "b.lib");
   const Group* timing = lib.child("cell", "tc_inv")->child("pin", "Y")->child("timing");
   ASSERT_NE(timing, nullptr);
   EXPECT_EQ(*timing->simple("related_pin"), "A");
@@ -183,7 +141,7 @@ TEST(LibraryBuilder, TablesAreWrittenRowByIndex1) {
 
 TEST(ValidateLibrary, MissingPgPinIsRejectedForEachOfTheFour) {
   REQUIRE_KIT();
-  const Group good = build_library(header()->library(), "t", {small_cell("tc_inv")});
+  const Group good = build_library(ts::kit_header()->library(), "t", {small_cell("tc_inv")});
   for (const std::string pg : {"VPWR", "VGND", "VPB", "VNB"}) {
     Group lib = good;
     Group* cell = find(lib, "cell", "tc_inv");
@@ -200,7 +158,7 @@ TEST(ValidateLibrary, MissingPgPinIsRejectedForEachOfTheFour) {
 
 TEST(ValidateLibrary, PgPinWhoseVoltageNameHasNoVoltageMapIsRejected) {
   REQUIRE_KIT();
-  const Group good = build_library(header()->library(), "t", {small_cell("tc_inv")});
+  const Group good = build_library(ts::kit_header()->library(), "t", {small_cell("tc_inv")});
   {
     Group lib = good;
     find(lib, "pg_pin", "VPB")->set_simple("voltage_name", "VPB_UNMAPPED", true);
@@ -220,7 +178,7 @@ TEST(ValidateLibrary, PgPinWhoseVoltageNameHasNoVoltageMapIsRejected) {
 
 TEST(ValidateLibrary, NegativeCapacitanceIsRejected) {
   REQUIRE_KIT();
-  const Group good = build_library(header()->library(), "t", {small_cell("tc_inv")});
+  const Group good = build_library(ts::kit_header()->library(), "t", {small_cell("tc_inv")});
   for (const char* a : {"capacitance", "rise_capacitance", "fall_capacitance"}) {
     Group lib = good;
     find(lib, "pin", "A")->set_number(a, -0.001);
@@ -229,13 +187,13 @@ TEST(ValidateLibrary, NegativeCapacitanceIsRejected) {
   // And build_library itself refuses such data.
   CellData cd = small_cell("tc_inv");
   cd.inputs[0].rise_capacitance = -0.002;
-  EXPECT_THROW(build_library(header()->library(), "t", {cd}), LibertyError);
+  EXPECT_THROW(build_library(ts::kit_header()->library(), "t", {cd}), LibertyError);
 }
 
 TEST(ValidateLibrary, NegativeTransitionValueIsRejected) {
   REQUIRE_KIT();
   for (const char* tt : {"rise_transition", "fall_transition"}) {
-    Group lib = build_library(header()->library(), "t", {small_cell("tc_inv")});
+    Group lib = build_library(ts::kit_header()->library(), "t", {small_cell("tc_inv")});
     Group* t = find(lib, tt);
     ASSERT_NE(t, nullptr);
     attr(*t, "values")->values[2].text = join_numbers({0.5, -0.0001, 0.7});
@@ -243,31 +201,31 @@ TEST(ValidateLibrary, NegativeTransitionValueIsRejected) {
   }
   CellData cd = small_cell("tc_inv");
   cd.outputs[0].arcs[0].fall_transition.values[1][1] = -0.01;
-  EXPECT_THROW(build_library(header()->library(), "t", {cd}), LibertyError);
+  EXPECT_THROW(build_library(ts::kit_header()->library(), "t", {cd}), LibertyError);
 }
 
 TEST(ValidateLibrary, NegativeLeakageValueIsRejected) {
   REQUIRE_KIT();
   {
-    Group lib = build_library(header()->library(), "t", {small_cell("tc_inv")});
+    Group lib = build_library(ts::kit_header()->library(), "t", {small_cell("tc_inv")});
     find(lib, "leakage_power")->set_number("value", -0.001);
     expect_rejected(lib, "leakage_power: value is negative");
   }
   {
-    Group lib = build_library(header()->library(), "t", {small_cell("tc_inv")});
+    Group lib = build_library(ts::kit_header()->library(), "t", {small_cell("tc_inv")});
     find(lib, "cell", "tc_inv")->set_number("cell_leakage_power", -0.001);
     expect_rejected(lib, "cell_leakage_power is negative");
   }
   CellData cd = small_cell("tc_inv");
   cd.leakage[1].value = -1.0;
   cd.leakage[0].value = -1.0;
-  EXPECT_THROW(build_library(header()->library(), "t", {cd}), LibertyError);
+  EXPECT_THROW(build_library(ts::kit_header()->library(), "t", {cd}), LibertyError);
 }
 
 TEST(ValidateLibrary, NegativeCellFallIsAccepted) {
   REQUIRE_KIT();
   {
-    Group lib = build_library(header()->library(), "t", {small_cell("tc_inv")});
+    Group lib = build_library(ts::kit_header()->library(), "t", {small_cell("tc_inv")});
     attr(*find(lib, "cell_fall"), "values")->values[0].text = join_numbers({-0.0123, 0.01, 0.02});
     attr(*find(lib, "cell_rise"), "values")->values[0].text = join_numbers({-0.002, 0.01, 0.02});
     EXPECT_NO_THROW(validate_library(lib, "test_lib"));
@@ -275,7 +233,7 @@ TEST(ValidateLibrary, NegativeCellFallIsAccepted) {
   CellData cd = small_cell("tc_inv");
   cd.outputs[0].arcs[0].cell_fall.values[2][0] = -0.0123;
   Group lib;
-  ASSERT_NO_THROW(lib = build_library(header()->library(), "t", {cd}));
+  ASSERT_NO_THROW(lib = build_library(ts::kit_header()->library(), "t", {cd}));
   const Group* cf = find(lib, "cell_fall");
   EXPECT_NEAR(parse_number_list(cf->attribute("values")->values[2].text)[0], -0.0123, 1e-12);
 }

@@ -2,11 +2,8 @@
 // reader's syntax (comments, continuations, quoted strings, define lines);
 // its errors name the line; number formatting and number lists.
 #include <gtest/gtest.h>
-#include <stdlib.h>
 
 #include <cmath>
-#include <filesystem>
-#include <fstream>
 #include <limits>
 #include <random>
 #include <regex>
@@ -16,28 +13,12 @@
 #include "liberty/group.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "support/test_support.h"
 
-namespace fs = std::filesystem;
+namespace ts = tockchar::testing_support;
 using namespace tockchar::liberty;
 
 namespace {
-
-class TempDir {
- public:
-  TempDir() {
-    std::string pattern = (fs::temp_directory_path() / "tockchar_liberty_test_XXXXXX").string();
-    if (!::mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed for " + pattern);
-    path_ = pattern;
-  }
-  ~TempDir() {
-    std::error_code ec;
-    fs::remove_all(path_, ec);
-  }
-  std::string file(const std::string& name) const { return (path_ / name).string(); }
-
- private:
-  fs::path path_;
-};
 
 // Same structure and text, line numbers aside.
 void expect_same(const Group& a, const Group& b, const std::string& where) {
@@ -130,13 +111,10 @@ TEST(LibertyRoundTrip, WrittenGroupReadsBackWithTheSameAttributesAndValues) {
 }
 
 TEST(LibertyRoundTrip, WrittenFileReadsBackFromDisk) {
-  TempDir tmp;
+  ts::TempDir tmp;
   const Group lib = sample_library();
   const std::string path = tmp.file("lib.lib");
-  {
-    std::ofstream out(path);
-    write_liberty(out, lib);
-  }
+  tockchar::testing_support::write_liberty_file(path, lib);
   expect_same(lib, read_liberty_file(path), "library");
 }
 

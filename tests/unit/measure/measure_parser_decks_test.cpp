@@ -2,18 +2,15 @@
 // fails in one way, goes through JobPool (real ngspice, run folders and cache
 // in a temporary folder), and parse_measures must reject its log.
 #include <gtest/gtest.h>
-#include <stdlib.h>
 
-#include <filesystem>
-#include <fstream>
-#include <sstream>
 #include <string>
 #include <vector>
 
 #include "measure/measure_parser.h"
 #include "run/job_pool.h"
+#include "support/test_support.h"
 
-namespace fs = std::filesystem;
+namespace ts = tockchar::testing_support;
 using tockchar::measure::MeasureError;
 using tockchar::measure::parse_measures;
 using tockchar::run::Job;
@@ -23,36 +20,16 @@ using tockchar::run::PoolConfig;
 
 namespace {
 
-class TempDir {
- public:
-  TempDir() {
-    std::string pattern = (fs::temp_directory_path() / "tockchar_measure_test_XXXXXX").string();
-    if (!::mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed for " + pattern);
-    path_ = pattern;
-  }
-  ~TempDir() {
-    std::error_code ec;
-    fs::remove_all(path_, ec);
-  }
-  const fs::path& path() const { return path_; }
-
- private:
-  fs::path path_;
-};
-
 // Runs tests/cases/decks/<file> once through a fresh JobPool.
 JobResult run_case(const std::string& file) {
-  std::ifstream in(fs::path(TOCKCHAR_SOURCE_DIR) / "tests" / "cases" / "decks" / file, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read deck " + file);
-  std::ostringstream deck;
-  deck << in.rdbuf();
-  TempDir tmp;
+  const std::string deck = ts::read_text(ts::repo_path("tests/cases/decks/" + file));
+  ts::TempDir tmp;
   PoolConfig cfg;
   cfg.workers = 1;
   cfg.run_root = (tmp.path() / "runs").string();
   cfg.cache_dir = (tmp.path() / "cache").string();
   JobPool pool(cfg);
-  return pool.run_all({Job{file, deck.str(), {}, ""}}).at(0);
+  return pool.run_all({Job{file, deck, {}, ""}}).at(0);
 }
 
 // The error text parse_measures throws for this run, or "" when it does not throw.
@@ -65,8 +42,6 @@ std::string rejection(const JobResult& r, const std::vector<std::string>& expect
   }
   return "";
 }
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 }  // namespace
 
@@ -84,9 +59,9 @@ TEST(MeasureParser, ReadsTheValuesOfARealPassingDeck) {
 TEST(MeasureParser, RejectsARealNonConvergentDeck) {
   const JobResult r = run_case("nonconvergence_timestep.sp");
   const std::string what = rejection(r, {"vmax"});
-  EXPECT_TRUE(contains(what, "deck nonconvergence_timestep.sp: line ")) << what;
-  EXPECT_TRUE(contains(what, "ngspice did not converge")) << what;
-  EXPECT_TRUE(contains(what, "Timestep too small")) << what;
+  EXPECT_TRUE(ts::contains(what, "deck nonconvergence_timestep.sp: line ")) << what;
+  EXPECT_TRUE(ts::contains(what, "ngspice did not converge")) << what;
+  EXPECT_TRUE(ts::contains(what, "Timestep too small")) << what;
   // The log alone rejects it, whatever the exit status.
   EXPECT_THROW(parse_measures(r.log, r.name, {"vmax"}, 0), MeasureError);
 }
@@ -95,7 +70,7 @@ TEST(MeasureParser, RejectsARealDeckWithAnOutOfIntervalMeasure) {
   const JobResult r = run_case("measure_out_of_interval.sp");
   EXPECT_EQ(r.status, 0) << "ngspice 45 exits 0 after a failed measure; the log must be read";
   const std::string what = rejection(r, {"vmax", "cell_rise_late"});
-  EXPECT_TRUE(contains(what, "measure 'cell_rise_late' failed: out of interval")) << what;
+  EXPECT_TRUE(ts::contains(what, "measure 'cell_rise_late' failed: out of interval")) << what;
   // Also when the failed measure is not one the caller expects.
   EXPECT_THROW(parse_measures(r.log, r.name, {"vmax"}, r.status), MeasureError);
 }
@@ -112,5 +87,5 @@ TEST(MeasureParser, RejectsARealDeckThatExitsNonZero) {
   EXPECT_NE(r.status, 0) << r.log;
   EXPECT_EQ(r.attempts, 2);
   const std::string what = rejection(r, {"vmax"});
-  EXPECT_TRUE(contains(what, "ngspice exited with status " + std::to_string(r.status))) << what;
+  EXPECT_TRUE(ts::contains(what, "ngspice exited with status " + std::to_string(r.status))) << what;
 }

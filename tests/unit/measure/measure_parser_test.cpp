@@ -7,6 +7,9 @@
 #include <string>
 #include <vector>
 
+#include "support/test_support.h"
+
+namespace ts = tockchar::testing_support;
 using tockchar::measure::MeasureError;
 using tockchar::measure::Measurements;
 using tockchar::measure::parse_measures;
@@ -40,8 +43,6 @@ std::string rejection(const std::string& log, const std::vector<std::string>& ex
   return "";
 }
 
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
-
 }  // namespace
 
 TEST(MeasureParser, ReadsEveryExpectedValue) {
@@ -70,13 +71,13 @@ TEST(MeasureParser, RejectsOutOfInterval) {
 TEST(MeasureParser, RejectsAFailedMeasureEchoLine) {
   const std::string log = std::string(kGoodLog) + " .measure tran never when v(out)=5 failed!\n";
   const std::string what = rejection(log, {"cell_fall"});
-  EXPECT_TRUE(contains(what, "line 16: measure 'never' failed")) << what;
+  EXPECT_TRUE(ts::contains(what, "line 16: measure 'never' failed")) << what;
 }
 
 TEST(MeasureParser, RejectsAMeasureFailureGluedToAnotherLine) {
   // stderr and buffered stdout share the log, so a failure can land mid-line.
   const std::string log = std::string(kGoodLog) + "ok2    =  1.0e-09Error: measure  x  when(WHEN) : out of interval\n";
-  EXPECT_TRUE(contains(rejection(log, {"ok"}), "measure 'x' failed: out of interval"));
+  EXPECT_TRUE(ts::contains(rejection(log, {"ok"}), "measure 'x' failed: out of interval"));
 }
 
 TEST(MeasureParser, RejectsTimestepTooSmallEvenWithExitStatusZero) {
@@ -85,7 +86,7 @@ TEST(MeasureParser, RejectsTimestepTooSmallEvenWithExitStatusZero) {
       "run simulation(s) aborted\n" +
       std::string(kGoodLog);
   const std::string what = rejection(log, {"ok"}, 0);
-  EXPECT_TRUE(contains(what, "line 1: ngspice did not converge: 'doAnalyses: TRAN:  Timestep too small")) << what;
+  EXPECT_TRUE(ts::contains(what, "line 1: ngspice did not converge: 'doAnalyses: TRAN:  Timestep too small")) << what;
 }
 
 TEST(MeasureParser, RejectsEveryNonConvergenceMessageOfNgspice45) {
@@ -105,7 +106,7 @@ TEST(MeasureParser, RejectsEveryNonConvergenceMessageOfNgspice45) {
   };
   for (const auto& message : messages) {
     const std::string what = rejection(std::string(kGoodLog) + message + "\n", {"ok"});
-    EXPECT_TRUE(contains(what, "ngspice did not converge")) << message << " -> " << what;
+    EXPECT_TRUE(ts::contains(what, "ngspice did not converge")) << message << " -> " << what;
   }
 }
 
@@ -125,7 +126,7 @@ TEST(MeasureParser, RejectsANonZeroExitStatus) {
             "deck inv_1__tt_025C_1v80__delay__s3_l5: ngspice exited with status 1; first error at log line 2: "
             "'Error on line 8 or its substitute:'");
   // Even a log that holds every value is rejected when ngspice crashed.
-  EXPECT_TRUE(contains(rejection(kGoodLog, {"ok"}, 139), "status 139"));
+  EXPECT_TRUE(ts::contains(rejection(kGoodLog, {"ok"}, 139), "status 139"));
 }
 
 TEST(MeasureParser, RejectsAMissingExpectedValue) {
@@ -138,17 +139,17 @@ TEST(MeasureParser, RejectsAValueThatIsNotANumber) {
     std::string log = kGoodLog;
     log.replace(log.find("1.381420e+00"), 12, bad);
     const std::string what = rejection(log, {"ok"});
-    EXPECT_TRUE(contains(what, "line 12: measure 'ok' value '" + bad + "' is not a number")) << what;
+    EXPECT_TRUE(ts::contains(what, "line 12: measure 'ok' value '" + bad + "' is not a number")) << what;
   }
 }
 
 TEST(MeasureParser, RejectsAValuePrintedTwice) {
   const std::string log = std::string(kGoodLog) + "ok                  =  2.0\n";
-  EXPECT_TRUE(contains(rejection(log, {"ok"}), "printed 2 times"));
+  EXPECT_TRUE(ts::contains(rejection(log, {"ok"}), "printed 2 times"));
 }
 
 TEST(MeasureParser, IgnoresStatisticsLinesThatLookLikeAssignments) {
   // "Stack = 0 bytes." is ngspice's memory report, not a measure.
-  EXPECT_TRUE(contains(rejection(kGoodLog, {"stacks"}), "'stacks' is missing"));
+  EXPECT_TRUE(ts::contains(rejection(kGoodLog, {"stacks"}), "'stacks' is missing"));
   EXPECT_EQ(parse_measures(kGoodLog, "rc", {}, 0).values.size(), 0u);
 }

@@ -5,15 +5,16 @@
 #include "run/job_pool.h"
 
 #include <gtest/gtest.h>
-#include <stdlib.h>
 
 #include <filesystem>
 #include <fstream>
-#include <sstream>
 #include <string>
 #include <vector>
 
+#include "support/test_support.h"
+
 namespace fs = std::filesystem;
+namespace ts = tockchar::testing_support;
 using tockchar::run::cache_key;
 using tockchar::run::Job;
 using tockchar::run::JobPool;
@@ -24,52 +25,15 @@ using tockchar::run::RunError;
 
 namespace {
 
-class TempDir {
- public:
-  TempDir() {
-    std::string pattern = (fs::temp_directory_path() / "tockchar_run_test_XXXXXX").string();
-    if (!::mkdtemp(pattern.data())) throw std::runtime_error("mkdtemp failed for " + pattern);
-    path_ = pattern;
-  }
-  ~TempDir() {
-    std::error_code ec;
-    fs::remove_all(path_, ec);
-  }
-  const fs::path& path() const { return path_; }
-
- private:
-  fs::path path_;
-};
-
-std::string read_text(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read " + path.string());
-  std::ostringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-  std::ofstream out(path, std::ios::binary | std::ios::trunc);
-  out << text;
-  if (!out) throw std::runtime_error("cannot write " + path.string());
-}
-
 std::string case_deck(const std::string& file) {
-  return read_text(fs::path(TOCKCHAR_SOURCE_DIR) / "tests" / "cases" / "decks" / file);
-}
-
-std::string replace_once(std::string text, const std::string& from, const std::string& to) {
-  const auto pos = text.find(from);
-  if (pos == std::string::npos) throw std::runtime_error("'" + from + "' not in text");
-  return text.replace(pos, from.size(), to);
+  return ts::read_text(ts::repo_path("tests/cases/decks/" + file));
 }
 
 // A stand-in for ngspice that notes each run in <dir>/ngspice_runs, then
 // becomes the real ngspice from PATH.
 std::string counting_ngspice(const fs::path& dir) {
   const fs::path script = dir / "ngspice_counting.sh";
-  write_text(script, "#!/bin/sh\necho run >> '" + (dir / "ngspice_runs").string() + "'\nexec ngspice \"$@\"\n");
+  ts::write_text(script, "#!/bin/sh\necho run >> '" + (dir / "ngspice_runs").string() + "'\nexec ngspice \"$@\"\n");
   fs::permissions(script, fs::perms::owner_all);
   return script.string();
 }
@@ -82,7 +46,7 @@ int ngspice_runs(const fs::path& dir) {
   return n;
 }
 
-PoolConfig pool_config(const TempDir& tmp, int workers = 1) {
+PoolConfig pool_config(const ts::TempDir& tmp, int workers = 1) {
   PoolConfig cfg;
   cfg.workers = workers;
   cfg.run_root = (tmp.path() / "runs").string();
@@ -124,7 +88,7 @@ TEST(NormaliseDeck, KeepsCaseAndTextAfterDollarOrSemicolon) {
 TEST(CacheKey, IsSharedByDecksDifferingOnlyInCommentsAndWhiteSpace) {
   Job a = rc_job("a");
   Job b = rc_job("b");
-  b.deck = "* another title\n\n" + replace_once(b.deck, "R1 in out 1k", "R1   in\tout  1k   \n* a note\n");
+  b.deck = "* another title\n\n" + ts::replace_once(b.deck, "R1 in out 1k", "R1   in\tout  1k   \n* a note\n");
   EXPECT_EQ(normalise_deck(a.deck), normalise_deck(b.deck));
   EXPECT_EQ(cache_key(a), cache_key(b));
   EXPECT_EQ(cache_key(a).size(), 64u);
@@ -133,7 +97,7 @@ TEST(CacheKey, IsSharedByDecksDifferingOnlyInCommentsAndWhiteSpace) {
 TEST(CacheKey, ChangesWhenTheDeckOrSpiceinitChanges) {
   const Job a = rc_job("a");
   Job deck_changed = a;
-  deck_changed.deck = replace_once(a.deck, "R1 in out 1k", "R1 in out 2k");
+  deck_changed.deck = ts::replace_once(a.deck, "R1 in out 1k", "R1 in out 2k");
   Job init_changed = a;
   init_changed.spiceinit = "set ngbehavior=hsa\n";
   EXPECT_NE(cache_key(a), cache_key(deck_changed));
@@ -141,20 +105,20 @@ TEST(CacheKey, ChangesWhenTheDeckOrSpiceinitChanges) {
 }
 
 TEST(CacheKey, ChangesWhenOneByteOfAModelFileChanges) {
-  TempDir tmp;
+  ts::TempDir tmp;
   const fs::path model = tmp.path() / "test_diode.lib";
   const std::string original = case_deck("test_diode.lib");
-  write_text(model, original);
+  ts::write_text(model, original);
   const Job job{"diode", diode_deck(model), {model.string()}, ""};
   const std::string before = cache_key(job);
-  write_text(model, replace_once(original, "N=1.0", "N=1.1"));
+  ts::write_text(model, ts::replace_once(original, "N=1.0", "N=1.1"));
   EXPECT_NE(cache_key(job), before);
-  write_text(model, original);
+  ts::write_text(model, original);
   EXPECT_EQ(cache_key(job), before);
 }
 
 TEST(CacheKey, ThrowsNamingTheJobAndAMissingModelFile) {
-  TempDir tmp;
+  ts::TempDir tmp;
   const fs::path model = tmp.path() / "absent.lib";
   const Job job{"diode_missing", diode_deck(model), {model.string()}, ""};
   try {
@@ -167,7 +131,7 @@ TEST(CacheKey, ThrowsNamingTheJobAndAMissingModelFile) {
 }
 
 TEST(JobPool, RunsTheSameDeckTwiceOnlyOnceThroughTheCache) {
-  TempDir tmp;
+  ts::TempDir tmp;
   JobPool pool(pool_config(tmp));
   const auto first = pool.run_all({rc_job("rc_first")});
   const auto second = pool.run_all({rc_job("rc_second")});
@@ -187,7 +151,7 @@ TEST(JobPool, RunsTheSameDeckTwiceOnlyOnceThroughTheCache) {
 }
 
 TEST(JobPool, RunsTheSameDeckTwiceInOneBatchOnlyOnce) {
-  TempDir tmp;
+  ts::TempDir tmp;
   JobPool pool(pool_config(tmp, 2));
   Job copy = rc_job("rc_copy");
   copy.deck = "* the same deck with other comments\n" + copy.deck;
@@ -202,14 +166,14 @@ TEST(JobPool, RunsTheSameDeckTwiceInOneBatchOnlyOnce) {
 }
 
 TEST(JobPool, RerunsNgspiceWhenOneByteOfAModelFileChanges) {
-  TempDir tmp;
+  ts::TempDir tmp;
   const fs::path model = tmp.path() / "test_diode.lib";
   const std::string original = case_deck("test_diode.lib");
-  write_text(model, original);
+  ts::write_text(model, original);
   JobPool pool(pool_config(tmp));
   const Job job{"diode", diode_deck(model), {model.string()}, ""};
   const auto first = pool.run_all({job});
-  write_text(model, replace_once(original, "N=1.0", "N=1.1"));
+  ts::write_text(model, ts::replace_once(original, "N=1.0", "N=1.1"));
   const auto second = pool.run_all({job});
   EXPECT_EQ(first[0].status, 0) << first[0].log;
   EXPECT_EQ(second[0].status, 0) << second[0].log;
@@ -218,10 +182,10 @@ TEST(JobPool, RerunsNgspiceWhenOneByteOfAModelFileChanges) {
 }
 
 TEST(JobPool, RefusesADeckLackingNumThreads) {
-  TempDir tmp;
+  ts::TempDir tmp;
   JobPool pool(pool_config(tmp));
   Job job = rc_job("rc_no_threads");
-  job.deck = replace_once(job.deck, ".option num_threads=1\n", "");
+  job.deck = ts::replace_once(job.deck, ".option num_threads=1\n", "");
   try {
     pool.run_all({job});
     FAIL() << "a deck without num_threads was run";
@@ -233,27 +197,27 @@ TEST(JobPool, RefusesADeckLackingNumThreads) {
 }
 
 TEST(JobPool, RefusesADeckSettingNumThreadsOtherThanOne) {
-  TempDir tmp;
+  ts::TempDir tmp;
   JobPool pool(pool_config(tmp));
   Job job = rc_job("rc_four_threads");
-  job.deck = replace_once(job.deck, "num_threads=1", "num_threads = 4");
+  job.deck = ts::replace_once(job.deck, "num_threads=1", "num_threads = 4");
   EXPECT_THROW(pool.run_all({job}), RunError);
 }
 
 TEST(JobPool, RefusesNumThreadsSetOnlyInTheTitleLine) {
   // ngspice takes the first line as the title and ignores it.
-  TempDir tmp;
+  ts::TempDir tmp;
   JobPool pool(pool_config(tmp));
   Job job = rc_job("rc_title");
-  job.deck = ".option num_threads=1\n" + replace_once(job.deck, ".option num_threads=1\n", "");
+  job.deck = ".option num_threads=1\n" + ts::replace_once(job.deck, ".option num_threads=1\n", "");
   EXPECT_THROW(pool.run_all({job}), RunError);
 }
 
 TEST(JobPool, RefusesADeckLackingTemp) {
-  TempDir tmp;
+  ts::TempDir tmp;
   JobPool pool(pool_config(tmp));
   Job job = rc_job("rc_no_temp");
-  job.deck = replace_once(job.deck, ".temp 25\n", "");
+  job.deck = ts::replace_once(job.deck, ".temp 25\n", "");
   try {
     pool.run_all({job});
     FAIL() << "a deck without .temp was run";
@@ -265,9 +229,9 @@ TEST(JobPool, RefusesADeckLackingTemp) {
 }
 
 TEST(JobPool, RefusesAnIncludeMissingFromModelFiles) {
-  TempDir tmp;
+  ts::TempDir tmp;
   const fs::path model = tmp.path() / "test_diode.lib";
-  write_text(model, case_deck("test_diode.lib"));
+  ts::write_text(model, case_deck("test_diode.lib"));
   JobPool pool(pool_config(tmp));
   const Job job{"diode_unlisted", diode_deck(model), {}, ""};
   EXPECT_THROW(pool.run_all({job}), RunError);
@@ -275,7 +239,7 @@ TEST(JobPool, RefusesAnIncludeMissingFromModelFiles) {
 }
 
 TEST(JobPool, RetriesAFailingDeckMaxAttemptsTimesAndNeverCachesIt) {
-  TempDir tmp;
+  ts::TempDir tmp;
   PoolConfig cfg = pool_config(tmp);
   cfg.max_attempts = 3;
   JobPool pool(cfg);
@@ -296,14 +260,14 @@ TEST(JobPool, RetriesAFailingDeckMaxAttemptsTimesAndNeverCachesIt) {
 }
 
 TEST(JobPool, ReturnsResultsInJobOrderWithSeveralWorkers) {
-  TempDir tmp;
+  ts::TempDir tmp;
   PoolConfig cfg = pool_config(tmp, 3);
   cfg.cache_dir.clear();
   JobPool pool(cfg);
   std::vector<Job> jobs;
   for (int t = 10; t <= 70; t += 10) {
     Job job = rc_job("rc_temp_" + std::to_string(t));
-    job.deck = replace_once(job.deck, ".temp 25", ".temp " + std::to_string(t));
+    job.deck = ts::replace_once(job.deck, ".temp 25", ".temp " + std::to_string(t));
     jobs.push_back(job);
   }
   const auto results = pool.run_all(jobs);
@@ -320,18 +284,18 @@ TEST(JobPool, ReturnsResultsInJobOrderWithSeveralWorkers) {
 }
 
 TEST(JobPool, WritesDeckAndSpiceinitIntoTheWorkerFolderWhereNgspiceReadsThem) {
-  TempDir tmp;
+  ts::TempDir tmp;
   JobPool pool(pool_config(tmp));
   Job job = rc_job("rc_spiceinit");
   job.spiceinit = "echo tockchar-spiceinit-was-read\n";
   const auto results = pool.run_all({job});
   EXPECT_NE(results[0].log.find("tockchar-spiceinit-was-read"), std::string::npos) << results[0].log;
-  EXPECT_EQ(read_text(tmp.path() / "runs" / "w0" / "deck.sp"), job.deck);
-  EXPECT_EQ(read_text(tmp.path() / "runs" / "w0" / ".spiceinit"), job.spiceinit);
+  EXPECT_EQ(ts::read_text(tmp.path() / "runs" / "w0" / "deck.sp"), job.deck);
+  EXPECT_EQ(ts::read_text(tmp.path() / "runs" / "w0" / ".spiceinit"), job.spiceinit);
 }
 
 TEST(JobPool, ThrowsRunErrorWhenNgspiceCannotBeStarted) {
-  TempDir tmp;
+  ts::TempDir tmp;
   PoolConfig cfg = pool_config(tmp);
   cfg.ngspice = "tockchar-no-such-ngspice";
   JobPool pool(cfg);

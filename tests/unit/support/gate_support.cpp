@@ -4,8 +4,6 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
-#include <sstream>
 #include <stdexcept>
 
 #include "check/check_error.h"
@@ -17,34 +15,12 @@
 namespace tockchar::testing_support {
 namespace fs = std::filesystem;
 
-std::string repo_path(const std::string& rel) { return std::string(TOCKCHAR_SOURCE_DIR) + "/" + rel; }
-
 std::string out_lib_dir() {
   const char* e = std::getenv("TOCKCHAR_OUT_DIR");
   return e && *e ? std::string(e) : repo_path("out/lib");
 }
 
 std::string main_library() { return out_lib_dir() + "/inv_1__tt_025C_1v80.lib"; }
-
-std::string fresh_temp_dir(const std::string& tag) {
-  std::string tmpl = (fs::temp_directory_path() / ("tockchar_" + tag + "_XXXXXX")).string();
-  if (!::mkdtemp(tmpl.data())) throw std::runtime_error("mkdtemp failed for " + tmpl);
-  return tmpl;
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path);
-  std::stringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-  std::ofstream out(path);
-  out << text;
-  if (!out) throw std::runtime_error("cannot write " + path);
-}
 
 std::vector<GridPoint> unseen_grid_points(const std::vector<double>& x, const std::vector<double>& y) {
   if (x.size() < 3 || y.size() < 3) throw std::runtime_error("grid too small for the unseen points");
@@ -72,10 +48,7 @@ std::vector<GridPoint> unseen_grid_points(const std::vector<double>& x, const st
 }
 
 std::vector<SpiceReference> spice_references(const std::vector<GridPoint>& pts, const std::string& netlist) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
-  const std::string lib = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
-  if (!fs::exists(lib)) throw std::runtime_error("missing " + lib);
+  const std::string lib = kit_full_spice_library();
   const double vdd = 1.8, lo = 0.2, hi = 0.8, mid = 0.5;
   std::vector<run::Job> jobs;
   for (size_t k = 0; k < pts.size(); ++k) {

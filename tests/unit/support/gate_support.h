@@ -7,16 +7,13 @@
 #include <vector>
 
 #include "check/unseen_points.h"
+#include "support/test_support.h"  // repo_path, fresh_temp_dir, read_text, write_text, ...
 
 namespace tockchar::testing_support {
 
 // The main job's output folder: $TOCKCHAR_OUT_DIR, else <repo>/out/lib.
 std::string out_lib_dir();
 std::string main_library();      // out_lib_dir()/inv_1__tt_025C_1v80.lib
-std::string repo_path(const std::string& rel);
-std::string fresh_temp_dir(const std::string& tag);
-std::string read_text(const std::string& path);   // throws when missing
-void write_text(const std::string& path, const std::string& text);
 
 struct GridPoint {
   double slew, load;
