@@ -1,5 +1,5 @@
 /* tockchar test library: one inverter with small NLDM tables whose corners
-   are all distinct, so a bilinear look-up off the grid is checkable by hand.
+   are all distinct, so the test can check a bilinear look-up off the grid.
    Tables are 3x3: ABC (inside Yosys) derives its gate delay from the first
    and second-to-last load points and divides by zero on a 2-point index.
    Units: ns, pF, V, mA, nW, kohm. Written by the project for the unit tests. */

@@ -20,7 +20,7 @@ using testing_support::ScopedEnv;
 std::string case_path(const std::string& name) { return testing_support::repo_path("tests/cases/sta/" + name); }
 
 // The 3x3 tables of tests/cases/sta/inv_good.lib, copied here so the test can
-// compute the bilinear value by hand. Rows follow index_1 (input transition),
+// compute the bilinear value itself. Rows follow index_1 (input transition),
 // columns index_2 (output load).
 constexpr std::array<double, 3> kSlewIndex = {0.05, 0.2, 0.8};
 constexpr std::array<double, 3> kLoadIndex = {0.002, 0.01, 0.05};
@@ -186,7 +186,7 @@ TEST(StaDcalc, OffGridPointIsBilinear) {
   }
   EXPECT_TRUE(saw_rise);
   EXPECT_TRUE(saw_fall);
-  // Worked by hand: cell_fall at (0.3, 0.02) is 0.0727083..., not a corner.
+  // Worked out in the test: cell_fall at (0.3, 0.02) is 0.0727083..., not a corner.
   EXPECT_NEAR(bilinear(kCellFall), 0.07270833333, 1e-10);
 }
 

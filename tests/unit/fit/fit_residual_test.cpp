@@ -30,7 +30,7 @@ TEST(FitResidual, WorstResidualsAreTheGreatestInEitherSampleOrder) {
   auto forward = tockchar::fit::fit_table(i1, i2, s, 0.04);
   std::reverse(s.begin(), s.end());
   auto backward = tockchar::fit::fit_table(i1, i2, s, 0.04);
-  // Recompute by hand from the fitted table.
+  // Recompute them here from the fitted table.
   double max_abs = 0, max_rel = 0, wx = -1, wy = -1;
   for (const auto& p : s) {
     double r = std::fabs(tockchar::fit::bilinear(forward.table, p.x, p.y) - p.value);

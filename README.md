@@ -21,7 +21,7 @@ Both need `PDK_ROOT` set to the folder holding `sky130A`, and the machine's EDA 
 (`sta`), Yosys, Magic and netgen. `make` installs the Debian packages it builds with when they are missing (cmake, g++,
 make, patch, libeigen3-dev, libgtest-dev; as root, with `apt-get`). Every package the project uses came from Debian's
 registry; none was refused, so no substitute was needed. `JOBS=N` sets the number of ngspice workers (default: the core
-count). Never build with `-march=native`: the CMake flags are a plain `-O2`.
+count). The CMake flags are a plain `-O2`, never a host-tuned `-march` (gcc 12 miscompiles under it on some hosts).
 
 ## Inputs
 
