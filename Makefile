@@ -11,7 +11,7 @@ DEB_PACKAGES := cmake g++ make patch libeigen3-dev libgtest-dev
 # Corners named in the corner file (first column of its non-comment lines).
 CORNER_NAMES = $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(CORNERS))
 
-.PHONY: all deps build lib merge test unmet clean
+.PHONY: all deps build lib merge test score unmet clean
 
 all: merge
 
@@ -38,6 +38,10 @@ merge: lib
 test: merge
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
 	@$(MAKE) --no-print-directory unmet
+
+# A score, not a gate: 90 random off-grid points (seed 42) against SPICE.
+score: merge
+	$(BUILD)/tockchar_unseen_score $(OUT)/lib/inv_1__tt_025C_1v80.lib 90
 
 unmet:
 	@echo "==== the unmet list (UNMET.md) ===="

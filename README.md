@@ -17,6 +17,8 @@ make          # set up, build, and run the main job on the default inputs: out/t
 make test     # the same, then the GoogleTest suite through ctest, then the unmet list (.ci/run calls this)
 ```
 
+`make score` draws 90 random off-grid points (seed 42) through the unseen-point reference: a score, not a gate.
+
 Both need `PDK_ROOT` set to the folder holding `sky130A`, and the machine's EDA tools on `PATH`: ngspice 45, OpenSTA
 (`sta`), Yosys, Magic and netgen. `make` installs the Debian packages it builds with when they are missing (cmake, g++,
 make, patch, libeigen3-dev, libgtest-dev; as root, with `apt-get`). Every package the project uses came from Debian's
@@ -124,6 +126,11 @@ All from `make test` on this repository at tt_025C_1v80 (main job: 628 ngspice r
 - Unseen points (run: `UnseenPointGate.MainLibraryMeetsTheBoundOnEveryTableType`): worst errors cell_rise 1.6 ps
   (bound 8.5 ps), cell_fall 1.3 ps (bound 2 ps), rise_transition 0.9 ps (bound 5.1 ps), fall_transition 1.6 ps
   (bound 3.3 ps).
+- Unseen-point score, not a gate (run: `make score`, 90 random points, seed 42): 0 of 360 point-and-table values
+  outside the bound; greatest errors 13.5 ps (cell_rise), 16.5 ps (cell_fall), 14.0 ps (rise_transition) and 13.4 ps
+  (fall_transition), each on a large value, within its 5 %.
+- Main job wall time on 2 cores (run: `.ci/run` on a clean clone, pinned to 2 cores): 39.9 s with an empty cache,
+  0.4 s with a warm one.
 - Faults (run: `Faults.*`): rise and fall swapped — caught by the kit-median gate (cell_rise median 42.8 %) and the
   unseen-point gate (cell_fall off by 242 ps); capacitance in fF under a pF header — kit-median gate (pin capacitance
   median 89257 %); timing sense inverted — unseen-point gate (cell_fall off by 242 ps against a 2 ps bound); nfet
