@@ -69,7 +69,7 @@ name `nokit`), a missing model file.
    Beside each deck goes a `.spiceinit` with the kit's ngspice settings (the `set` lines of
    `libs.tech/ngspice/spinit`: `set ngbehavior=hsa`, `set ng_nomodcheck`).
 2. **Decks** (`templates/`): one template per arc kind — `combinational_delay.sp` (delay and output slew for both input
-   edges), `pin_capacitance.sp` (charge into the input over each edge), `leakage.sp` (one input state; also gives the
+   edges), `pin_capacitance.sp` (charge into the input over each edge, at the grid's middle input slew and lightest load), `leakage.sp` (one input state; also gives the
    truth table). Each sets `.temp` and `.option num_threads=1` (ngspice 45 otherwise runs two threads, and ignores
    OMP_NUM_THREADS).
 3. **Job pool** (`src/run`): N workers, one run folder a worker, one ngspice process a job, a retry limit by count. The
@@ -129,8 +129,8 @@ All from `make test` on this repository at tt_025C_1v80 (main job: 628 ngspice r
 - Unseen-point score, not a gate (run: `make score`, 90 random points, seed 42): 0 of 360 point-and-table values
   outside the bound; greatest errors 13.5 ps (cell_rise), 16.5 ps (cell_fall), 14.0 ps (rise_transition) and 13.4 ps
   (fall_transition), each on a large value, within its 5 %.
-- Main job wall time on 2 cores (run: `.ci/run` on a clean clone, pinned to 2 cores): 39.9 s with an empty cache,
-  0.4 s with a warm one.
+- Main job wall time on 2 cores (runs: `.ci/run` on a clean clone, pinned to 2 cores): 39.9 s and 48.2 s in two runs
+  with an empty cache, 0.4 s with a warm one.
 - Faults (run: `Faults.*`): rise and fall swapped — caught by the kit-median gate (cell_rise median 42.8 %) and the
   unseen-point gate (cell_fall off by 242 ps); capacitance in fF under a pF header — kit-median gate (pin capacitance
   median 89257 %); timing sense inverted — unseen-point gate (cell_fall off by 242 ps against a 2 ps bound); nfet
