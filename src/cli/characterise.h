@@ -52,13 +52,6 @@ struct RunSummary {
 // the checking phase leaves out_dir untouched.
 RunSummary characterise(const RunOptions& opt);
 
-// The characterised cell data without writing (used by tests).
-struct CornerCells {
-  kit::Corner corner;
-  std::string hd_liberty;
-  std::vector<liberty::CellData> cells;
-};
-
 // Liberty file name of a cell at a corner: <cell>__<corner>.lib
 std::string liberty_file_name(const std::string& cell, const std::string& corner);
 
