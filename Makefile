@@ -1,19 +1,27 @@
 # tockchar: the README's two commands.
-#   make        set up, build, characterise the default cells at the default corners, merge one library a corner
-#   make test   the same, then the GoogleTest suite (ctest), then the unmet list
+#   make        set up, build, characterise every cell of the cell list at every corner of the corner file,
+#               merge one library a corner (the release run)
+#   make test   set up, build, characterise CI's fixed sample (ci/sample.txt), merge, run the GoogleTest
+#               suite (ctest) on what was built, print the unmet list (.ci/run calls this)
+# and the others:
+#   make bench  the release run timed: cold and warm, and one ngspice process a point (a benchmark, not a test)
+#   make score  random off-grid points against SPICE (a score, not a gate)
 JOBS     ?= $(shell nproc)
 BUILD    ?= build
 OUT      ?= out
 CELLS    ?= cells/cells.txt
 CORNERS  ?= corners/corners.txt
+SAMPLE   ?= ci/sample.txt
 CACHE    ?= $(OUT)/cache
 DEB_PACKAGES := cmake g++ make patch libeigen3-dev libgtest-dev
 # Corners named in the corner file (first column of its non-comment lines).
 CORNER_NAMES = $(shell awk '!/^[ \t]*(\#|$$)/ {print $$1}' $(CORNERS))
+RUN = $(BUILD)/tockchar run --cells $(CELLS) --corners $(CORNERS) --out $(OUT)/lib --cache $(CACHE) --runs $(OUT)/runs --jobs $(JOBS)
 
-.PHONY: all deps build lib merge test score unmet clean
+.PHONY: all deps build lib sample merge test score bench unmet clean
 
-all: merge
+all: lib
+	@$(MAKE) --no-print-directory merge
 
 deps:
 	@missing=""; for p in $(DEB_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
@@ -25,23 +33,38 @@ build: deps
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD) -j $(JOBS)
 
+# The release run: every cell at every corner.
 lib: build
 	rm -rf $(OUT)/lib
-	$(BUILD)/tockchar run --cells $(CELLS) --corners $(CORNERS) --out $(OUT)/lib --cache $(CACHE) --runs $(OUT)/runs --jobs $(JOBS)
+	$(RUN)
 
-# One library a corner, merged from the per-cell files.
-merge: lib
+# CI's sample: the (cell, corner) pairs of $(SAMPLE).
+sample: build
+	rm -rf $(OUT)/lib
+	$(RUN) --sample $(SAMPLE)
+
+# One library a corner, merged from the per-cell files of that corner that were written.
+merge:
 	@for c in $(CORNER_NAMES); do \
-	  $(BUILD)/tockchar merge --name tockchar_sky130A_$$c --out $(OUT)/tockchar_sky130A_$$c.lib $(OUT)/lib/*__$$c.lib || exit 1; \
+	  set -- $(OUT)/lib/*__$$c.lib; \
+	  if [ ! -e "$$1" ]; then echo "merge: no library was written at $$c (see $(OUT)/lib/misses.txt)"; continue; fi; \
+	  $(BUILD)/tockchar merge --name tockchar_sky130A_$$c --out $(OUT)/tockchar_sky130A_$$c.lib "$$@" || exit 1; \
 	done
 
-test: merge
-	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+test: sample
+	@$(MAKE) --no-print-directory merge
+	cd $(BUILD) && TOCKCHAR_SAMPLE=$(CURDIR)/$(SAMPLE) ctest --output-on-failure -j $(JOBS)
 	@$(MAKE) --no-print-directory unmet
 
-# A score, not a gate: 90 random off-grid points (seed 42) against SPICE.
-score: merge
-	$(BUILD)/tockchar_unseen_score $(OUT)/lib/inv_1__tt_025C_1v80.lib 90
+# A score, not a gate: random off-grid points (seed 42), slews and loads drawn log-uniformly, the box of slow
+# input slew and light load reported apart.
+score: all
+	$(BUILD)/tockchar_unseen_score
+
+# A benchmark, not a test: the release run cold, warm, and one ngspice process a point; figures as a ratio to the
+# ngspice analysis limit (the summed analysis time of the runs shared among the workers).
+bench: build
+	bash tools/bench.sh $(BUILD)/tockchar $(CELLS) $(CORNERS) $(OUT)/bench $(JOBS)
 
 unmet:
 	@echo "==== the unmet list (UNMET.md) ===="

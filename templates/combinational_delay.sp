@@ -1,11 +1,13 @@
-* tockchar deck template -- arc kind: combinational delay and output slew, both input edges.
-* Cell {cell}, arc {related_pin} -> {pin}, corner {corner}.
-* input_net_transition = {input_net_transition} (library time unit), total_output_net_capacitance = {total_output_net_capacitance} (library capacitance unit).
-* Measures:
-*   delay_in_rise  input crossing {input_threshold_pct_rise}% rising  -> output crossing its threshold (edge {out_edge_after_rise})
-*   slew_in_rise   output slew between the slew thresholds on that edge
-*   delay_in_fall  input crossing {input_threshold_pct_fall}% falling -> output crossing its threshold (edge {out_edge_after_fall})
-*   slew_in_fall   output slew between the slew thresholds on that edge
+* tockchar deck template -- arc kind: combinational delay and output slew, both input edges, one input slew, a sweep of loads.
+* Cell {cell}, arc {related_pin} -> {pin}, corner {corner}, input_net_transition = {input_net_transition} (library time unit).
+* The .control block runs one transient for each load point (templates/combinational_delay_point.sp): it sets the
+* load and the input's timing, runs the transient and makes the point's measures, each named with the point's tag:
+*   delay_in_rise_<tag>   input crossing {input_threshold_pct_rise}% rising  -> output crossing its threshold (edge {out_edge_after_rise})
+*   slew_in_rise_<tag>    output slew between the slew thresholds on that edge
+*   delay_in_fall_<tag>   input crossing {input_threshold_pct_fall}% falling -> output crossing its threshold (edge {out_edge_after_fall})
+*   slew_in_fall_<tag>    output slew between the slew thresholds on that edge
+*   level_before_fall_<tag>, level_at_end_<tag>   the output at the end of each settle window (the reader checks the rail)
+* rusage prints ngspice's own analysis time, which make bench adds up.
 .option num_threads=1
 .temp {temperature}
 {model_includes}
@@ -14,14 +16,13 @@ VPWR vpwr 0 {voltage}
 VGND vgnd 0 0
 VPB vpb 0 {voltage}
 VNB vnb 0 0
-* ideal ramp: rises {t_rise_start}..{t_rise_end}, falls {t_fall_start}..{t_fall_end} (s)
-VIN in 0 PWL(0 0 {t_rise_start} 0 {t_rise_end} {voltage} {t_fall_start} {voltage} {t_fall_end} 0)
+* ideal ramps; each point sets its own timing with alter
+VIN in 0 PULSE(0 {voltage} {t_rise_start} {t_ramp_rise} {t_ramp_fall} 1e-9 1)
 {side_inputs}
 XDUT {dut_pins} {cell}
-CLOAD out 0 {load_farad}
-.tran 1p {t_stop} 0 {t_max_step}
-.measure tran delay_in_rise TRIG v(in) VAL={v_in_rise} RISE=1 TARG v(out) VAL={v_out_after_rise} {out_edge_after_rise}=1
-.measure tran slew_in_rise TRIG v(out) VAL={v_slew_start_after_rise} {out_edge_after_rise}=1 TARG v(out) VAL={v_slew_end_after_rise} {out_edge_after_rise}=1
-.measure tran delay_in_fall TRIG v(in) VAL={v_in_fall} FALL=1 TARG v(out) VAL={v_out_after_fall} {out_edge_after_fall}=1
-.measure tran slew_in_fall TRIG v(out) VAL={v_slew_start_after_fall} {out_edge_after_fall}=1 TARG v(out) VAL={v_slew_end_after_fall} {out_edge_after_fall}=1
+CLOAD out 0 1e-15
+.control
+{load_points}
+rusage
+.endc
 .end

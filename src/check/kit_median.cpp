@@ -208,4 +208,16 @@ void require_report_sections(const std::string& report, const std::string& where
   }
 }
 
+KitMedianSummary judge_kit_median_cases(const std::vector<std::pair<std::string, KitMedianResult>>& cases) {
+  if (cases.empty()) throw CheckError("kit median", "no case to judge");
+  KitMedianSummary s;
+  s.passed = true;
+  for (const auto& [name, r] : cases) {
+    for (const auto& c : r.classes)
+      if (c.present && !c.pass) s.failing.push_back(name + ": " + c.cls);
+    s.passed = s.passed && r.passed();
+  }
+  return s;
+}
+
 }  // namespace tockchar::check

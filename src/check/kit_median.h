@@ -57,6 +57,15 @@ KitMedianResult kit_median(const std::vector<ClassValue>& ours, const std::vecto
 KitMedianResult kit_median(const liberty::Group& ours, const liberty::Group& twin, double limit,
                            const std::string& where);
 
+// The gate over every (cell, corner) where the kit has a table: passed when
+// every case passes; `failing` names "<case>: <class>" for each class that
+// misses. No case throws CheckError (an undecided result).
+struct KitMedianSummary {
+  std::vector<std::string> failing;
+  bool passed = false;
+};
+KitMedianSummary judge_kit_median_cases(const std::vector<std::pair<std::string, KitMedianResult>>& cases);
+
 // The committed report: per class the median, count, verdict and histogram.
 std::string kit_median_report(const KitMedianResult& r, const std::string& title);
 // Throws CheckError unless the report has a section for every class: a

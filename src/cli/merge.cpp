@@ -26,10 +26,12 @@ std::string header_text(Group g) {
 Group merge_libraries(const std::vector<std::string>& files, const std::string& name) {
   if (files.empty()) throw LibertyError("merge", 0, "no Liberty files to merge");
   Group out = liberty::read_liberty_file(files.front());
+  liberty::validate_library(out, files.front());
   out.args = {name};
   const std::string head = header_text(out);
   for (size_t k = 1; k < files.size(); ++k) {
     Group g = liberty::read_liberty_file(files[k]);
+    liberty::validate_library(g, files[k]);
     if (header_text(g) != head) throw LibertyError(files[k], 0, "header differs from " + files.front() + "'s");
     for (auto& c : g.children) {
       if (c.type != "cell") continue;

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 
 #include "deck/template.h"
 
@@ -63,26 +64,6 @@ run::Job make_job(const DeckContext& ctx, const std::string& name, const std::st
   return j;
 }
 
-struct Timeline {
-  double rise_start, rise_end, fall_start, fall_end, stop, max_step;
-};
-
-// Input low, rising ramp, a settle time, falling ramp, settle. The settle time
-// covers the slowest output edge on the grid: 10 ns plus twice the ramp.
-Timeline timeline(const kit::Thresholds& th, double slew_s) {
-  const double tr = ramp_time(th, slew_s, true);
-  const double tf = ramp_time(th, slew_s, false);
-  const double settle = 10e-9 + 2.0 * std::max(tr, tf);
-  Timeline t{};
-  t.rise_start = 0.2e-9;
-  t.rise_end = t.rise_start + tr;
-  t.fall_start = t.rise_end + settle;
-  t.fall_end = t.fall_start + tf;
-  t.stop = t.fall_end + settle;
-  t.max_step = std::clamp(std::min(tr, tf) / 10.0, 0.5e-12, 5e-12);
-  return t;
-}
-
 }  // namespace
 
 double ramp_time(const kit::Thresholds& th, double slew_s, bool rise) {
@@ -91,29 +72,61 @@ double ramp_time(const kit::Thresholds& th, double slew_s, bool rise) {
   return slew_s * th.slew_derate / span;
 }
 
-run::Job delay_job(const DeckContext& ctx, const ArcPins& arc, double slew, double load, const std::string& tag) {
+PointTiming generous_timing(const kit::Thresholds& th, double slew_s) {
+  PointTiming t;
+  t.ramp_rise = ramp_time(th, slew_s, true);
+  t.ramp_fall = ramp_time(th, slew_s, false);
+  t.settle_after_rise = t.settle_after_fall = 20e-9 + 2.0 * std::max(t.ramp_rise, t.ramp_fall);
+  t.max_step = std::clamp(std::min(t.ramp_rise, t.ramp_fall) / kRampStepFraction, 0.5e-12, 5e-12);
+  return t;
+}
+
+// Invariant: each window ends no earlier than kSettleEdges expected output
+// edges after the later of the ramp's end and the expected crossing, so the
+// window grows with the load and the slew and never cuts an edge the
+// estimate foresaw.
+PointTiming sized_timing(const kit::Thresholds& th, double slew_s, const Response& r) {
+  for (double v : {r.cross_after_rise, r.edge_after_rise, r.cross_after_fall, r.edge_after_fall})
+    if (!std::isfinite(v)) throw DeckError("sized_timing", "expected response is not finite");
+  if (!(r.edge_after_rise > 0) || !(r.edge_after_fall > 0)) throw DeckError("sized_timing", "expected output edge is not positive");
+  // The output cannot cross its threshold before the input starts to move.
+  if (!(r.cross_after_rise > 0) || !(r.cross_after_fall > 0)) throw DeckError("sized_timing", "expected crossing is not positive");
+  PointTiming t;
+  t.ramp_rise = ramp_time(th, slew_s, true);
+  t.ramp_fall = ramp_time(th, slew_s, false);
+  t.settle_after_rise = std::max(0.0, r.cross_after_rise - t.ramp_rise) + kSettleEdges * r.edge_after_rise;
+  t.settle_after_fall = std::max(0.0, r.cross_after_fall - t.ramp_fall) + kSettleEdges * r.edge_after_fall;
+  t.max_step = std::max(0.05e-12, std::min(std::min(t.ramp_rise, t.ramp_fall) / kRampStepFraction,
+                                           std::min(r.edge_after_rise, r.edge_after_fall) / kEdgeStepFraction));
+  return t;
+}
+
+std::vector<std::string> delay_measure_names(const std::string& tag) {
+  std::vector<std::string> out;
+  for (const char* m : {"delay_in_rise", "slew_in_rise", "delay_in_fall", "slew_in_fall", "level_before_fall", "level_at_end"})
+    out.push_back(std::string(m) + "_" + tag);
+  return out;
+}
+
+run::Job delay_sweep_job(const DeckContext& ctx, const ArcPins& arc, double slew, const std::vector<LoadPoint>& points,
+                         const std::string& kind, const std::string& tag) {
+  if (points.empty()) throw DeckError("delay_sweep_job", "no load point");
   const auto& th = ctx.thresholds;
   const double vdd = ctx.corner.voltage;
-  const double slew_s = slew * ctx.units.time;
-  Timeline t = timeline(th, slew_s);
   auto v = common_values(ctx);
   v["related_pin"] = arc.input;
   v["pin"] = arc.output;
   v["input_net_transition"] = liberty::format_number(slew);
-  v["total_output_net_capacitance"] = liberty::format_number(load);
   v["input_threshold_pct_rise"] = liberty::format_number(th.input_rise * 100, 4);
   v["input_threshold_pct_fall"] = liberty::format_number(th.input_fall * 100, 4);
-  v["t_rise_start"] = spice_number(t.rise_start);
-  v["t_rise_end"] = spice_number(t.rise_end);
-  v["t_fall_start"] = spice_number(t.fall_start);
-  v["t_fall_end"] = spice_number(t.fall_end);
-  v["t_stop"] = spice_number(t.stop);
-  v["t_max_step"] = spice_number(t.max_step);
   v["side_inputs"] = side_sources(arc.side, vdd);
   v["dut_pins"] = dut_pins(ctx.subckt, arc.input, arc.output);
-  v["load_farad"] = spice_number(load * ctx.units.capacitance);
   v["v_in_rise"] = spice_number(th.input_rise * vdd);
   v["v_in_fall"] = spice_number(th.input_fall * vdd);
+  const PointTiming& first = points.front().timing;
+  v["t_rise_start"] = spice_number(first.rise_start);
+  v["t_ramp_rise"] = spice_number(first.ramp_rise);
+  v["t_ramp_fall"] = spice_number(first.ramp_fall);
   // The output edge that follows each input edge: opposite for negative_unate.
   const bool out_rises_after_rise = !arc.negative;
   auto edge_values = [&](const std::string& suffix, bool out_rises) {
@@ -126,21 +139,45 @@ run::Job delay_job(const DeckContext& ctx, const ArcPins& arc, double slew, doub
   };
   edge_values("rise", out_rises_after_rise);
   edge_values("fall", !out_rises_after_rise);
-  const std::string name = ctx.subckt.name + "__" + ctx.corner.name + "__delay__" + arc.input + "__" + arc.output + "__" + tag;
+  const std::string point_template = read_template(ctx.templates_dir, "combinational_delay_point.sp");
+  std::string blocks;
+  const double ramp_rise = ramp_time(th, slew * ctx.units.time, true), ramp_fall = ramp_time(th, slew * ctx.units.time, false);
+  for (const auto& p : points) {
+    const PointTiming& t = p.timing;
+    if (std::fabs(t.ramp_rise - ramp_rise) > 1e-9 * ramp_rise || std::fabs(t.ramp_fall - ramp_fall) > 1e-9 * ramp_fall)
+      throw DeckError("delay_sweep_job", "point " + p.tag + "'s ramps are not those of input_net_transition " +
+                                             liberty::format_number(slew));
+    auto pv = v;
+    pv["tag"] = p.tag;
+    pv["total_output_net_capacitance"] = liberty::format_number(p.load);
+    pv["load_farad"] = spice_number(p.load * ctx.units.capacitance);
+    pv["t_rise_start"] = spice_number(t.rise_start);
+    pv["t_ramp_rise"] = spice_number(t.ramp_rise);
+    pv["t_ramp_fall"] = spice_number(t.ramp_fall);
+    pv["t_high"] = spice_number(t.settle_after_rise);
+    pv["t_fall_start"] = spice_number(t.fall_start());
+    pv["t_stop"] = spice_number(t.stop());
+    pv["t_tran_stop"] = spice_number(t.stop() + 2 * t.max_step);  // past the last measure, which reads the level at t_stop
+    pv["t_max_step"] = spice_number(t.max_step);
+    blocks += fill_template(point_template, pv, "combinational_delay_point.sp");
+  }
+  v["load_points"] = blocks;
+  const std::string name =
+      ctx.subckt.name + "__" + ctx.corner.name + "__" + kind + "__" + arc.input + "__" + arc.output + "__" + tag;
   return make_job(ctx, name, fill_template(read_template(ctx.templates_dir, "combinational_delay.sp"), v, "combinational_delay.sp"));
 }
 
 run::Job pin_capacitance_job(const DeckContext& ctx, const ArcPins& arc, double slew, double load) {
   const double vdd = ctx.corner.voltage;
-  Timeline t = timeline(ctx.thresholds, slew * ctx.units.time);
+  const PointTiming t = generous_timing(ctx.thresholds, slew * ctx.units.time);
   auto v = common_values(ctx);
   v["related_pin"] = arc.input;
   v["total_output_net_capacitance"] = liberty::format_number(load);
   v["t_rise_start"] = spice_number(t.rise_start);
-  v["t_rise_end"] = spice_number(t.rise_end);
-  v["t_fall_start"] = spice_number(t.fall_start);
-  v["t_fall_end"] = spice_number(t.fall_end);
-  v["t_stop"] = spice_number(t.stop);
+  v["t_rise_end"] = spice_number(t.rise_start + t.ramp_rise);
+  v["t_fall_start"] = spice_number(t.fall_start());
+  v["t_fall_end"] = spice_number(t.fall_start() + t.ramp_fall);
+  v["t_stop"] = spice_number(t.stop());
   v["t_max_step"] = spice_number(t.max_step);
   v["side_inputs"] = side_sources(arc.side, vdd);
   v["dut_pins"] = dut_pins(ctx.subckt, arc.input, arc.output);

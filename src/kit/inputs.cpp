@@ -1,5 +1,7 @@
 #include "kit/inputs.h"
 
+#include "kit/number.h"
+
 #include <algorithm>
 #include <cctype>
 #include <cmath>
@@ -34,11 +36,6 @@ std::vector<std::string> read_lines(const std::string& path) {
   return lines;
 }
 
-bool parse_double(const std::string& s, double* v) {
-  char* end = nullptr;
-  *v = std::strtod(s.c_str(), &end);
-  return end != s.c_str() && *end == '\0' && std::isfinite(*v);
-}
 
 std::string lower(std::string s) {
   for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -88,17 +85,18 @@ std::vector<Corner> parse_corner_file(const std::string& path) {
     int ln = static_cast<int>(i + 1);
     auto w = split_ws(strip_comment(lines[i]));
     if (w.empty()) continue;
-    if (w.size() != 5) throw InputError(path, ln, "expected: name kit process voltage temperature");
+    if (w.size() != 6) throw InputError(path, ln, "expected: name kit process voltage temperature header");
     Corner c;
     c.name = w[0];
     c.kit = w[1];
     c.process = w[2];
     if (c.process != "tt" && c.process != "ss" && c.process != "ff")
       throw InputError(path, ln, "unknown process corner '" + c.process + "' (tt, ss or ff)");
-    if (!parse_double(w[3], &c.voltage) || !(c.voltage > 0))
+    if (!parse_finite_number(w[3], &c.voltage) || !(c.voltage > 0))
       throw InputError(path, ln, "voltage '" + w[3] + "' is not a finite positive number");
-    if (!parse_double(w[4], &c.temperature))
+    if (!parse_finite_number(w[4], &c.temperature))
       throw InputError(path, ln, "temperature '" + w[4] + "' is not a finite number");
+    c.header = w[5];
     c.file = path;
     c.line = ln;
     for (const auto& o : corners)
@@ -146,6 +144,14 @@ std::map<std::string, Subckt> read_subckts(const std::string& path) {
         s.text += raw[j] + "\n";
         ++j;
       }
+      // A pin listed twice (two ports on one node) is refused at the .subckt
+      // line; ngspice folds names to lower case, so "A" and "a" are one pin.
+      for (size_t a = 0; a < s.pins.size(); ++a)
+        for (size_t b = 0; b < a; ++b)
+          if (lower(s.pins[a]) == lower(s.pins[b]))
+            throw InputError(path, ln, "subcircuit '" + cur_name + "' lists pin '" + s.pins[b] + "' twice" +
+                                           (s.pins[a] == s.pins[b] ? std::string()
+                                                                   : " (as '" + s.pins[a] + "' too; SPICE ignores case)"));
       i = j - 1;
       out[cur_name] = std::move(s);
       cur = &out[cur_name];

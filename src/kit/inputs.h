@@ -41,6 +41,7 @@ struct Corner {
   std::string process;  // tt, ss, ff
   double voltage = 0;   // V
   double temperature = 0;  // C
+  std::string header;   // the kit Liberty whose header and grid are written: sky130_fd_sc_hd__tt_025C_1v80
   std::string file;
   int line = 0;
 };

@@ -1,5 +1,7 @@
 #include "kit/kit.h"
 
+#include "kit/number.h"
+
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -95,12 +97,15 @@ KitModels resolve_models(const Corner& c) {
   return m;
 }
 
-std::string hd_liberty_path(const Corner& c) {
+std::string hd_liberty_dir(const Corner& c) {
   require_kit(c);
-  fs::path p = fs::path(pdk_root(c.file, c.line)) / c.kit / "libs.ref" / "sky130_fd_sc_hd" / "lib" /
-               ("sky130_fd_sc_hd__" + c.name + ".lib");
+  return (fs::path(pdk_root(c.file, c.line)) / c.kit / "libs.ref" / "sky130_fd_sc_hd" / "lib").string();
+}
+
+std::string hd_liberty_path(const Corner& c) {
+  fs::path p = fs::path(hd_liberty_dir(c)) / (c.header + ".lib");
   if (!fs::is_regular_file(p))
-    throw InputError(c.file, c.line, "no sky130_fd_sc_hd Liberty for corner '" + c.name + "': " + p.string());
+    throw InputError(c.file, c.line, "the corner's header Liberty '" + c.header + "' is not in the kit: " + p.string());
   return p.string();
 }
 
@@ -123,8 +128,16 @@ double twin_area_from_lef(const std::string& lef_path, const std::string& twin) 
     if (w.empty()) continue;
     if (w[0] == "MACRO" && w.size() >= 2) inside = w[1] == twin;
     if (inside && w[0] == "SIZE") {
-      if (w.size() < 4 || w[2] != "BY") throw InputError(lef_path, ln, "SIZE line not understood");
-      return std::stod(w[1]) * std::stod(w[3]);
+      // Exactly "SIZE <width> BY <height> ;", each side one whole finite
+      // positive number: "1.38x", "1.2.3" or a missing ';' is refused here.
+      if (w.size() != 5 || w[2] != "BY" || w[4] != ";")
+        throw InputError(lef_path, ln, "MACRO " + twin + ": SIZE line not understood (expected: SIZE <width> BY <height> ;)");
+      double width = 0, height = 0;
+      if (!parse_finite_number(w[1], &width) || !(width > 0))
+        throw InputError(lef_path, ln, "MACRO " + twin + ": SIZE width '" + w[1] + "' is not a finite positive number");
+      if (!parse_finite_number(w[3], &height) || !(height > 0))
+        throw InputError(lef_path, ln, "MACRO " + twin + ": SIZE height '" + w[3] + "' is not a finite positive number");
+      return width * height;
     }
     if (inside && w[0] == "END" && w.size() >= 2 && w[1] == twin) break;
   }

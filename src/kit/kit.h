@@ -34,7 +34,9 @@ std::string pdk_root(const std::string& file, int line);
 // (anything but sky130A for now) or a model file that is not there.
 KitModels resolve_models(const Corner& corner);
 
-// The kit's sky130_fd_sc_hd Liberty for this corner (sky130_fd_sc_hd__<name>.lib).
+// The kit's sky130_fd_sc_hd Liberty folder, and the header Liberty the corner
+// names (<folder>/<header>.lib); InputError at the corner's line when absent.
+std::string hd_liberty_dir(const Corner& corner);
 std::string hd_liberty_path(const Corner& corner);
 std::string hd_lef_path(const Corner& corner);
 

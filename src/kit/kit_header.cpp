@@ -1,37 +1,75 @@
 #include "kit/kit_header.h"
 
 #include <cctype>
-#include <cstdlib>
+#include <stdexcept>
 
+#include "kit/number.h"
 #include "liberty/reader.h"
 
 namespace tockchar::kit {
 using liberty::Group;
 using liberty::LibertyError;
 
-double parse_unit(const std::string& text, const std::string& base) {
-  char* end = nullptr;
-  double mult = std::strtod(text.c_str(), &end);
-  if (end == text.c_str()) mult = 1.0;
-  std::string rest(end);
-  while (!rest.empty() && std::isspace(static_cast<unsigned char>(rest.front()))) rest.erase(rest.begin());
-  std::string lower;
-  for (char c : rest) lower += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  std::string b;
-  for (char c : base) b += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  if (lower.size() < b.size() || lower.substr(lower.size() - b.size()) != b)
-    throw std::invalid_argument("unit '" + text + "' is not in " + base);
-  std::string prefix = lower.substr(0, lower.size() - b.size());
+namespace {
+
+std::string lower(const std::string& s) {
+  std::string out;
+  for (char c : s) out += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return out;
+}
+
+std::string trim(const std::string& s) {
+  const auto b = s.find_first_not_of(" \t\r\n");
+  if (b == std::string::npos) return "";
+  const auto e = s.find_last_not_of(" \t\r\n");
+  return s.substr(b, e - b + 1);
+}
+
+// Splits "<number><prefix><base>" (case ignored, white space allowed between
+// the number and the unit) into the number's text and the prefix's scale.
+struct SplitUnit {
+  std::string number;  // trimmed; empty when the text has none
   double scale;
-  if (prefix.empty()) scale = 1;
-  else if (prefix == "m") scale = 1e-3;
-  else if (prefix == "u") scale = 1e-6;
-  else if (prefix == "n") scale = 1e-9;
-  else if (prefix == "p") scale = 1e-12;
-  else if (prefix == "f") scale = 1e-15;
-  else if (prefix == "k") scale = 1e3;
-  else throw std::invalid_argument("unit '" + text + "' has an unknown prefix");
-  return mult * scale;
+};
+
+SplitUnit split_unit(const std::string& text, const std::string& base) {
+  const std::string t = lower(trim(text));
+  const std::string b = lower(base);
+  if (b.empty() || t.size() < b.size() || t.compare(t.size() - b.size(), b.size(), b) != 0)
+    throw std::invalid_argument("unit '" + text + "' is not in " + base);
+  std::string rest = t.substr(0, t.size() - b.size());
+  double scale = 1;
+  if (!rest.empty() && std::isalpha(static_cast<unsigned char>(rest.back()))) {
+    switch (rest.back()) {
+      case 'm': scale = 1e-3; break;
+      case 'u': scale = 1e-6; break;
+      case 'n': scale = 1e-9; break;
+      case 'p': scale = 1e-12; break;
+      case 'f': scale = 1e-15; break;
+      case 'k': scale = 1e3; break;
+      default: throw std::invalid_argument("unit '" + text + "' has an unknown prefix");
+    }
+    rest.pop_back();
+  }
+  return {trim(rest), scale};
+}
+
+}  // namespace
+
+double parse_unit(const std::string& text, const std::string& base) {
+  const SplitUnit u = split_unit(text, base);
+  if (u.number.empty()) throw std::invalid_argument("unit '" + text + "' has no number (e.g. \"1" + text + "\")");
+  double mult = 0;
+  if (!parse_finite_number(u.number, &mult) || !(mult > 0))
+    throw std::invalid_argument("unit '" + text + "': '" + u.number + "' is not a finite positive number");
+  return mult * u.scale;
+}
+
+double unit_scale(const std::string& text, const std::string& base) {
+  const SplitUnit u = split_unit(text, base);
+  if (!u.number.empty())
+    throw std::invalid_argument("unit name '" + text + "' carries text before its unit ('" + u.number + "')");
+  return u.scale;
 }
 
 KitHeader KitHeader::read(const std::string& path) {
@@ -40,9 +78,12 @@ KitHeader KitHeader::read(const std::string& path) {
   h.lib_ = liberty::read_liberty_file(path);
   const Group& L = h.lib_;
   auto num = [&](const char* name) {
-    auto v = L.number(name);
-    if (!v) throw LibertyError(path, L.line, std::string("kit header has no numeric '") + name + "'");
-    return *v;
+    const auto* a = L.attribute(name);
+    if (!a || a->values.size() != 1) throw LibertyError(path, L.line, std::string("kit header has no '") + name + "'");
+    double v = 0;
+    if (!parse_finite_number(a->values[0].text, &v))
+      throw LibertyError(path, a->line, std::string(name) + ": '" + a->values[0].text + "' is not a finite number");
+    return v;
   };
   auto pct = [&](const char* name) { return num(name) / 100.0; };
   h.th_.input_rise = pct("input_threshold_pct_rise");
@@ -55,12 +96,12 @@ KitHeader KitHeader::read(const std::string& path) {
   h.th_.slew_upper_fall = pct("slew_upper_threshold_pct_fall");
   h.th_.slew_derate = num("slew_derate_from_library");
   auto unit = [&](const char* name, const char* base) {
-    auto s = L.simple(name);
-    if (!s) throw LibertyError(path, L.line, std::string("kit header has no '") + name + "'");
+    const auto* a = L.attribute(name);
+    if (!a || a->values.size() != 1) throw LibertyError(path, L.line, std::string("kit header has no '") + name + "'");
     try {
-      return parse_unit(*s, base);
+      return parse_unit(a->values[0].text, base);
     } catch (const std::invalid_argument& e) {
-      throw LibertyError(path, L.line, e.what());
+      throw LibertyError(path, a->line, std::string(name) + ": " + e.what());
     }
   };
   h.units_.time = unit("time_unit", "s");
@@ -69,10 +110,24 @@ KitHeader KitHeader::read(const std::string& path) {
   h.units_.current = unit("current_unit", "A");
   const auto* cap = L.attribute("capacitive_load_unit");
   if (!cap || cap->values.size() != 2) throw LibertyError(path, L.line, "kit header has no capacitive_load_unit(n, unit)");
+  double cap_count = 0;
+  if (!parse_finite_number(cap->values[0].text, &cap_count) || !(cap_count > 0))
+    throw LibertyError(path, cap->line,
+                       "capacitive_load_unit: '" + cap->values[0].text + "' is not a finite positive number");
   try {
-    h.units_.capacitance = std::stod(cap->values[0].text) * parse_unit(cap->values[1].text, "f");
-  } catch (const std::exception& e) {
+    h.units_.capacitance = cap_count * unit_scale(cap->values[1].text, "f");
+  } catch (const std::invalid_argument& e) {
     throw LibertyError(path, cap->line, std::string("capacitive_load_unit: ") + e.what());
+  }
+  // Every voltage_map is checked here, before any run: (name, one finite
+  // number). voltage_map() checks the one it is asked for again.
+  for (const auto& a : L.attributes) {
+    if (a.name != "voltage_map") continue;
+    double v = 0;
+    if (a.values.size() != 2) throw LibertyError(path, a.line, "voltage_map is not (name, voltage)");
+    if (!parse_finite_number(a.values[1].text, &v))
+      throw LibertyError(path, a.line,
+                         "voltage_map " + a.values[0].text + ": '" + a.values[1].text + "' is not a finite number");
   }
   return h;
 }
@@ -106,7 +161,11 @@ DelayGrid KitHeader::delay_grid(const std::string& twin_name) const {
 
 double KitHeader::voltage_map(const std::string& name) const {
   for (const auto& a : lib_.attributes) {
-    if (a.name == "voltage_map" && a.values.size() == 2 && a.values[0].text == name) return std::stod(a.values[1].text);
+    if (a.name != "voltage_map" || a.values.size() != 2 || a.values[0].text != name) continue;
+    double v = 0;
+    if (!parse_finite_number(a.values[1].text, &v))
+      throw LibertyError(file_, a.line, "voltage_map " + name + ": '" + a.values[1].text + "' is not a finite number");
+    return v;
   }
   throw LibertyError(file_, lib_.line, "kit header has no voltage_map for '" + name + "'");
 }

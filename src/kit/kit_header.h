@@ -38,7 +38,10 @@ class KitHeader {
   const liberty::Group& twin(const std::string& name) const;
   // The twin's combinational timing grid (its first timing table's indexes).
   DelayGrid delay_grid(const std::string& twin_name) const;
-  double voltage_map(const std::string& name) const;  // throws when absent
+  // The voltage of voltage_map(name, v). Throws LibertyError at the
+  // attribute's line when v is not one whole finite number ("1.8x"), and at
+  // the library's line when there is no voltage_map for `name`.
+  double voltage_map(const std::string& name) const;
 
  private:
   liberty::Group lib_;
@@ -47,7 +50,16 @@ class KitHeader {
   Units units_{};
 };
 
-// "1ns" -> 1e-9, "1nW" -> 1e-9, "1V" -> 1, "1mA" -> 1e-3; throws on anything else.
+// A unit with its number, as the header's *_unit attributes write it:
+// "1ns" -> 1e-9, "1nW" -> 1e-9, "1V" -> 1, "1mA" -> 1e-3, "10ps" -> 1e-11.
+// Throws std::invalid_argument on anything else: no number ("ns"), a number
+// that is not one finite positive number ("1.0xns", "0ns", "nanns"), another
+// base or an unknown prefix.
 double parse_unit(const std::string& text, const std::string& base);
+
+// A unit name without a number, as capacitive_load_unit's second value:
+// "pf" -> 1e-12, "ff" -> 1e-15, "f" -> 1. Throws std::invalid_argument on a
+// number ("1pf"), another base or an unknown prefix.
+double unit_scale(const std::string& text, const std::string& base);
 
 }  // namespace tockchar::kit

@@ -2,8 +2,10 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
 
 #include "kit/inputs.h"
+#include "kit/number.h"
 
 namespace tockchar::liberty {
 
@@ -44,7 +46,8 @@ Group pg_pin(const std::string& name, const std::string& type, const std::string
 
 }  // namespace
 
-Group build_library(const Group& kit, const std::string& name, const std::vector<CellData>& cells) {
+Group build_library(const Group& kit, const std::string& name, const std::vector<CellData>& cells,
+                    const std::optional<OperatingPoint>& corner) {
   Group lib;
   lib.type = "library";
   lib.args = {name};
@@ -57,13 +60,35 @@ Group build_library(const Group& kit, const std::string& name, const std::vector
     const Attribute* found = nullptr;
     for (const auto& a : kit.attributes)
       if (a.name == "voltage_map" && !a.values.empty() && a.values[0].text == pg) found = &a;
-    if (!found) throw LibertyError("kit library", kit.line, "no voltage_map for " + pg);
+    if (!found || found->values.size() != 2) throw LibertyError("kit library", kit.line, "no voltage_map for " + pg);
     lib.attributes.push_back(*found);
   }
   auto cond = kit.simple("default_operating_conditions");
   const Group* oc = cond ? kit.child("operating_conditions", *cond) : nullptr;
   if (!oc) throw LibertyError("kit library", kit.line, "no operating_conditions group for default_operating_conditions");
-  lib.add_child(*oc);
+  Group conditions = *oc;
+  if (corner) {
+    auto set_attr = [&](Group& g, const std::string& attr, const std::string& text, bool quoted) {
+      for (auto& a : g.attributes)
+        if (a.name == attr) a.values = {Value{text, quoted}};
+    };
+    set_attr(lib, "nom_voltage", format_number(corner->voltage), false);
+    set_attr(lib, "nom_temperature", format_number(corner->temperature), false);
+    set_attr(lib, "default_operating_conditions", corner->name, true);
+    for (auto& a : lib.attributes) {
+      if (a.name != "voltage_map") continue;
+      double kit_v = 0;
+      if (!kit::parse_finite_number(a.values[1].text, &kit_v))
+        throw LibertyError("kit library", a.line, "voltage_map value '" + a.values[1].text + "' is not a number");
+      a.values[1] = Value{format_number(kit_v != 0 ? corner->voltage : 0.0), false};
+    }
+    conditions.args = {corner->name};
+    if (!conditions.attribute("voltage") || !conditions.attribute("temperature"))
+      throw LibertyError("kit library", oc->line, "operating_conditions has no voltage or temperature");
+    set_attr(conditions, "voltage", format_number(corner->voltage), false);
+    set_attr(conditions, "temperature", format_number(corner->temperature), false);
+  }
+  lib.add_child(conditions);
   std::vector<std::string> templates;
   for (const auto& c : cells)
     for (const auto& o : c.outputs)
@@ -114,6 +139,7 @@ Group build_library(const Group& kit, const std::string& name, const std::vector
       p.set_simple("direction", "output", false);
       p.set_simple("function", out.function, true);
       p.set_number("max_capacitance", out.max_capacitance);
+      if (out.max_transition) p.set_number("max_transition", *out.max_transition);
       p.set_simple("related_power_pin", "VPWR", true);
       p.set_simple("related_ground_pin", "VGND", true);
       for (const auto& a : out.arcs) {
@@ -141,9 +167,21 @@ void validate_library(const Group& lib, const std::string& where) {
   for (const auto& a : lib.attributes)
     if (a.name == "voltage_map" && !a.values.empty()) mapped.push_back(a.values[0].text);
   auto fail = [&](const Group& g, const std::string& what) { throw LibertyError(where, g.line, what); };
+  // An attribute's own line when it was read from a file, else its group's.
+  auto fail_at = [&](const Group& g, const Attribute& a, const std::string& what) {
+    throw LibertyError(where, a.line > 0 ? a.line : g.line, what);
+  };
+  // A present attribute must be one finite number, and not negative; one that
+  // does not parse ("abc", "1.2.3", "nan") is an error, never skipped.
   auto nonneg = [&](const Group& g, const std::string& attr, const std::string& ctx) {
-    auto v = g.number(attr);
-    if (v && (*v < 0 || !std::isfinite(*v))) fail(g, ctx + ": " + attr + " is negative");
+    const Attribute* a = g.attribute(attr);
+    if (!a) return;
+    if (a->values.size() != 1)
+      fail_at(g, *a, ctx + ": " + attr + " holds " + std::to_string(a->values.size()) + " values, not one number");
+    double v = 0;
+    if (!kit::parse_finite_number(a->values[0].text, &v))
+      fail_at(g, *a, ctx + ": " + attr + " '" + a->values[0].text + "' is not a finite number");
+    if (v < 0) fail_at(g, *a, ctx + ": " + attr + " is negative");
   };
   for (const Group* cell : lib.children_of("cell")) {
     const std::string cn = cell->args.empty() ? "?" : cell->args[0];
@@ -172,14 +210,27 @@ void validate_library(const Group& lib, const std::string& where) {
         if (std::find(pgs.begin(), pgs.end(), *v) == pgs.end()) fail(*pin, ctx + ": " + a + " " + *v + " is not a pg_pin");
       }
       for (const Group* t : pin->children_of("timing")) {
-        for (const char* tt : {"rise_transition", "fall_transition"}) {
+        // Every row of every table must parse; only the transitions must also
+        // be non-negative (cell_rise and cell_fall may be negative).
+        for (const std::string tt : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
           const Group* table = t->child(tt);
           if (!table) continue;
           const Attribute* vals = table->attribute("values");
           if (!vals) fail(*table, ctx + " " + tt + " has no values");
-          for (const auto& row : vals->values)
-            for (double x : parse_number_list(row.text))
-              if (x < 0) fail(*table, ctx + " " + tt + " holds a negative value");
+          const bool transition = tt == "rise_transition" || tt == "fall_transition";
+          for (size_t r = 0; r < vals->values.size(); ++r) {
+            const std::string row_ctx = ctx + " " + tt + " values row " + std::to_string(r + 1);
+            std::vector<double> row;
+            try {
+              row = parse_number_list(vals->values[r].text);
+            } catch (const std::invalid_argument& e) {
+              fail_at(*table, *vals, row_ctx + " does not parse: " + e.what());
+            }
+            for (double x : row) {
+              if (!std::isfinite(x)) fail_at(*table, *vals, row_ctx + " holds a value that is not finite");
+              if (transition && x < 0) fail_at(*table, *vals, ctx + " " + tt + " holds a negative value");
+            }
+          }
         }
       }
     }

@@ -29,6 +29,7 @@ struct OutputPinData {
   std::string name;
   std::string function;
   double max_capacitance = 0;
+  std::optional<double> max_transition;  // written when set
   std::vector<TimingArcData> arcs;
 };
 
@@ -48,8 +49,19 @@ struct CellData {
 // Header attributes copied, by their Liberty names, from the kit library.
 const std::vector<std::string>& header_attribute_names();
 
-// `kit_library` is the parsed hd library; its cells are not copied.
-Group build_library(const Group& kit_library, const std::string& name, const std::vector<CellData>& cells);
+// The corner a library is written for: it names the operating_conditions
+// group and sets nom_voltage, nom_temperature, the group's voltage and
+// temperature, and the voltage_map of the power pins (the kit header's pins
+// at a non-zero voltage; ground pins stay at 0).
+struct OperatingPoint {
+  std::string name;  // tt_025C_1v80
+  double voltage = 0, temperature = 0;
+};
+
+// `kit_library` is the parsed hd library; its cells are not copied. Without
+// `corner` the kit header's own operating conditions are kept.
+Group build_library(const Group& kit_library, const std::string& name, const std::vector<CellData>& cells,
+                    const std::optional<OperatingPoint>& corner = std::nullopt);
 
 // The checks OpenSTA does not make: every cell has pg_pin VPWR VGND VPB VNB,
 // each pg_pin's voltage_name has a voltage_map, related power/ground pins

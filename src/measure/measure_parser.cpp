@@ -194,4 +194,39 @@ Measurements parse_measures(const std::string& log, const std::string& deck_name
   return out;
 }
 
+std::vector<std::string> split_transients(const std::string& log, const std::string& deck_name, size_t expected) {
+  const std::string header = "Initial Transient Solution";
+  std::vector<std::string> parts;
+  std::string preamble;
+  std::istringstream in(log);
+  std::string line;
+  while (std::getline(in, line)) {
+    if (line.find(header) != std::string::npos) parts.emplace_back(parts.empty() ? preamble : std::string());
+    (parts.empty() ? preamble : parts.back()) += line + "\n";
+  }
+  if (parts.size() != expected)
+    throw MeasureError(deck_name, 0, "the log holds " + std::to_string(parts.size()) + " transients; the deck runs " +
+                                         std::to_string(expected));
+  return parts;
+}
+
+double analysis_seconds(const std::string& log, const std::string& deck_name) {
+  const std::string marker = "Total analysis time (seconds) =";
+  std::istringstream in(log);
+  std::string line, last;
+  int number = 0, last_line = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    const auto pos = line.find(marker);
+    if (pos == std::string::npos) continue;
+    last = trim(line.substr(pos + marker.size()));
+    last_line = number;
+  }
+  if (last_line == 0) throw MeasureError(deck_name, 0, "the log has no '" + marker + "' line");
+  double v = 0;
+  if (!parse_number(last, &v) || v < 0)
+    throw MeasureError(deck_name, last_line, "analysis time '" + last + "' is not a number");
+  return v;
+}
+
 }  // namespace tockchar::measure

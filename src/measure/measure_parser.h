@@ -47,4 +47,18 @@ struct Measurements {
 Measurements parse_measures(const std::string& log, const std::string& deck_name,
                             const std::vector<std::string>& expected, int exit_status);
 
+// The log of a deck whose .control block runs several transients, split into
+// one part a transient: part k runs from the k-th "Initial Transient
+// Solution" header (which ngspice prints as each transient starts) to the
+// next; the text before the first header goes with part 0. Throws
+// MeasureError naming the deck when the count is not `expected`.
+std::vector<std::string> split_transients(const std::string& log, const std::string& deck_name, size_t expected);
+
+// ngspice's own analysis time for a run: the last "Total analysis time
+// (seconds) = X" line of its log (ngspice prints a running total, in batch
+// mode at the end and in a .control block at each rusage). Throws
+// MeasureError naming the deck when the log has no such line or X is not a
+// number.
+double analysis_seconds(const std::string& log, const std::string& deck_name);
+
 }  // namespace tockchar::measure

@@ -4,11 +4,13 @@
 
 #include <algorithm>
 #include <atomic>
+#include <chrono>
 #include <cctype>
 #include <exception>
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <mutex>
 #include <sstream>
 #include <thread>
 
@@ -163,9 +165,79 @@ std::string cache_key(const Job& job) {
   return cache_key(job, &memo);
 }
 
-// Each model file enters the key as the SHA-256 of its contents; `memo`
-// keeps those digests for one run_all call, so a 2 MB model file is read
-// once a batch rather than once a job.
+namespace {
+
+// One `.include PATH` or `.lib PATH SECTION` line of a deck or model file:
+// the path as written (quotes stripped) and the section (empty for .include).
+struct IncludeLine {
+  std::string path, section;
+};
+
+// The include lines among `statements` (already folded). When `section` is
+// given, only the lines between `.lib SECTION` and `.endl` count, as ngspice
+// reads a `.lib FILE SECTION` line.
+std::vector<IncludeLine> include_lines(const std::vector<std::string>& statements, const std::string& section) {
+  std::vector<IncludeLine> out;
+  bool inside = section.empty();
+  for (const auto& st : statements) {
+    const auto t = tokens_of(st);
+    if (t.empty()) continue;
+    const std::string head = lower(t[0]);
+    if (!section.empty()) {
+      if (head == ".lib" && t.size() == 2 && t[1] == section) inside = true;
+      else if (head == ".endl" && inside) break;
+      if (!inside || (head == ".lib" && t.size() == 2)) continue;
+    }
+    if ((head == ".include" || head == ".inc") && t.size() >= 2) out.push_back({unquote(t[1]), ""});
+    else if (head == ".lib" && t.size() >= 3) out.push_back({unquote(t[1]), t[2]});
+  }
+  return out;
+}
+
+// Statements of a model file: every line (no title line to skip), comments
+// dropped, white space folded.
+std::vector<std::string> model_statements(const std::string& text) {
+  std::vector<std::string> out;
+  for (const auto& line : split_lines(text)) {
+    std::string f = fold_spaces(line);
+    if (f.empty() || f[0] == '*') continue;
+    out.push_back(f);
+  }
+  return out;
+}
+
+// The digest of all that one include line reaches: the file's bytes, then,
+// in order, the digest of each include line inside it (inside its section,
+// for a .lib line), with relative paths resolved against the including
+// file's folder, as ngspice resolves them. Invariant: a change to any byte of
+// any file reached changes the digest. A (file, section) already being
+// followed (a file that names itself) adds its name only, so the walk ends.
+std::string reach_digest(const std::string& path, const std::string& section, const std::string& where,
+                         std::map<std::string, std::string>* memo, std::vector<std::string>* walking) {
+  const std::string key = path + "\n" + section;
+  if (auto it = memo->find(key); it != memo->end()) return it->second;
+  if (std::find(walking->begin(), walking->end(), key) != walking->end()) return "cycle " + key;
+  walking->push_back(key);
+  const std::string text = read_file_or_throw(path, where, "model file");
+  Sha256 h;
+  h.update("file " + std::to_string(text.size()) + "\n");
+  h.update(text);
+  const fs::path dir = fs::path(path).parent_path();
+  for (const auto& inc : include_lines(model_statements(text), section)) {
+    fs::path p(inc.path);
+    if (p.is_relative()) p = dir / p;
+    const std::string d = reach_digest(p.lexically_normal().string(), inc.section, where, memo, walking);
+    h.update("\nreach " + inc.path + " " + inc.section + " " + d);
+  }
+  walking->pop_back();
+  return memo->emplace(key, h.hex()).first->second;
+}
+
+}  // namespace
+
+// Each include line of the deck enters the key as the digest of all it
+// reaches (reach_digest); `memo` keeps those digests for one run_all call, so
+// a 2 MB model file is read once a batch rather than once a job.
 std::string cache_key(const Job& job, std::map<std::string, std::string>* memo) {
   Sha256 h;
   auto part = [&h](const std::string& tag, const std::string& body) {
@@ -173,18 +245,22 @@ std::string cache_key(const Job& job, std::map<std::string, std::string>* memo) 
     h.update(body);
     h.update("\n");
   };
-  part("tockchar-run-cache", "1");
+  part("tockchar-run-cache", "2");
   part("deck", normalise_deck(job.deck));
   part("spiceinit", job.spiceinit);
-  for (const auto& path : job.model_files)
-  {
-    auto it = memo->find(path);
+  std::vector<std::string> walking;
+  for (const auto& inc : include_lines(statements_of(job.deck), ""))
+    part("model", inc.path + " " + inc.section + " " + reach_digest(inc.path, inc.section, job_where(job), memo, &walking));
+  // The model files as listed (check_job has shown that every include line
+  // of the deck names one of them); their nested files came in above.
+  for (const auto& path : job.model_files) {
+    auto it = memo->find("bytes\n" + path);
     if (it == memo->end()) {
       Sha256 m;
       m.update(read_file_or_throw(path, job_where(job), "model file"));
-      it = memo->emplace(path, m.hex()).first;
+      it = memo->emplace("bytes\n" + path, m.hex()).first;
     }
-    part("model", path + " " + it->second);
+    part("model file", path + " " + it->second);
   }
   return h.hex();
 }
@@ -280,7 +356,9 @@ JobResult JobPool::run_one(const Job& job, const std::string& key, const std::st
 // failed, as failures are not cached). Each pass hands job indices to the
 // workers through an atomic counter; worker t only touches run_root/w<t> and
 // results[i] of the indices it took, so no two threads share a file or slot.
-std::vector<JobResult> JobPool::run_all(const std::vector<Job>& jobs) {
+std::vector<JobResult> JobPool::run_all(const std::vector<Job>& jobs) { return run_all(jobs, DoneCallback()); }
+
+std::vector<JobResult> JobPool::run_all(const std::vector<Job>& jobs, const DoneCallback& on_done) {
   for (const auto& job : jobs) check_job(job);
   std::vector<JobResult> results(jobs.size());
   if (jobs.empty()) return results;
@@ -310,6 +388,7 @@ std::vector<JobResult> JobPool::run_all(const std::vector<Job>& jobs) {
   }
 
   std::vector<std::exception_ptr> errors(jobs.size());
+  std::mutex done_mutex;
   auto run_pass = [&](const std::vector<std::size_t>& indices) {
     if (indices.empty()) return;
     std::atomic<std::size_t> next{0};
@@ -324,7 +403,13 @@ std::vector<JobResult> JobPool::run_all(const std::vector<Job>& jobs) {
           if (k >= indices.size()) break;
           const std::size_t i = indices[k];
           try {
+            const auto t0 = std::chrono::steady_clock::now();
             results[i] = run_one(jobs[i], keys[i], folder);
+            results[i].seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+            if (on_done) {
+              std::lock_guard<std::mutex> lock(done_mutex);
+              on_done(i, results[i]);
+            }
           } catch (...) {
             errors[i] = std::current_exception();
             stop = true;

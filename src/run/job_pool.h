@@ -14,6 +14,7 @@
 // reader sees either no entry or a complete one. A failed run is never cached.
 #pragma once
 
+#include <functional>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -48,6 +49,7 @@ struct JobResult {
   int status = -1;     // exit status of the last attempt; 128 + signal for a crash; 0 from the cache
   bool from_cache = false;  // true: ngspice was not run, the log came from cache_dir
   int attempts = 0;    // ngspice runs made for this job (0 for a cache hit)
+  double seconds = 0;  // wall time spent on this job by its worker (ngspice runs, or reading the cache)
 };
 
 struct PoolConfig {
@@ -69,6 +71,10 @@ class JobPool {
   // after max_attempts is returned with that status and log: no exception, the
   // measure stage rejects it. Throws RunError when a job cannot be run at all.
   std::vector<JobResult> run_all(const std::vector<Job>& jobs);
+  // The same; `on_done(i, result)` is called as job i finishes, one call at a
+  // time (the pool holds a lock around it), from the worker that ran it.
+  using DoneCallback = std::function<void(std::size_t, const JobResult&)>;
+  std::vector<JobResult> run_all(const std::vector<Job>& jobs, const DoneCallback& on_done);
 
   const PoolConfig& config() const { return cfg_; }
 
@@ -85,7 +91,8 @@ class JobPool {
 std::string normalise_deck(const std::string& deck);
 
 // Hex SHA-256 over normalise_deck(deck), the .spiceinit text and the contents
-// of every model file, in list order (each part length-framed, so no two
+// of every model file, in list order, and of every file those reach through
+// nested `.include` and `.lib` lines (each part length-framed, so no two
 // different inputs concatenate alike). Throws RunError naming the job and the
 // file when a model file cannot be read.
 std::string cache_key(const Job& job);

@@ -14,9 +14,8 @@
 #include "check/stats.h"
 #include "liberty/function.h"
 #include "liberty/reader.h"
-#include "measure/measure_parser.h"
-#include "run/job_pool.h"
 #include "support/gate_support.h"
+#include "support/reference_spice.h"
 
 namespace fs = std::filesystem;
 namespace ts = tockchar::testing_support;
@@ -26,18 +25,13 @@ namespace {
 
 Group kit_library() { return tockchar::liberty::read_liberty_file(ts::kit_hd_liberty_path()); }
 
+// The main job's corner, from the corner file by the reference's own reader;
+// each deck goes through the reference module (its own ngspice launch, output
+// reading and cache), never the product's job pool or measure parser.
 std::map<std::string, double> run_deck(const std::string& name, const std::string& body, const std::vector<std::string>& measures) {
-  const std::string netlist = ts::repo_path("cells/inv_1.spice");
-  const std::string full_lib = ts::kit_full_spice_library();
-  std::string deck = "* " + name + ": written by the independent-entry test\n.option num_threads=1\n.temp 25\n.lib " +
-                     full_lib + " tt\n.include " + netlist + "\n" + body + ".end\n";
-  tockchar::run::PoolConfig cfg;
-  cfg.run_root = ts::fresh_temp_dir("independent");
-  cfg.cache_dir = std::string(TOCKCHAR_BINARY_DIR) + "/reference-cache";
-  tockchar::run::JobPool pool(cfg);
-  auto res = pool.run_all({tockchar::run::Job{name, deck, {full_lib, netlist}, "set ngbehavior=hsa\nset ng_nomodcheck\n"}});
-  fs::remove_all(cfg.run_root);
-  return tockchar::measure::parse_measures(res[0].log, name, measures, res[0].status).values;
+  namespace ref = ts::reference;
+  const auto corner = ref::find_corner(ref::read_corner_file(ts::repo_path("corners/corners.txt")), "tt_025C_1v80");
+  return ref::run_measure_deck(corner, ts::repo_path("cells/inv_1.spice"), body, measures, name);
 }
 
 // DC state: supply currents and the output level with input A at `a` volts.
@@ -133,7 +127,7 @@ TEST(IndependentEntries, HeaderEqualsTheKitHeaderForEveryCopiedAttribute) {
                            "input_threshold_pct_fall", "input_threshold_pct_rise", "output_threshold_pct_fall",
                            "output_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
                            "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_derate_from_library",
-                           "nom_process", "nom_temperature", "nom_voltage", "default_operating_conditions"}) {
+                           "nom_process"}) {
     const auto* a = ours.attribute(name);
     const auto* b = kit.attribute(name);
     ASSERT_TRUE(a && b) << name;

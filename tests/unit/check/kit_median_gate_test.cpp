@@ -5,6 +5,8 @@
 
 #include <cmath>
 #include <filesystem>
+#include <algorithm>
+#include <iostream>
 #include <map>
 #include <sstream>
 
@@ -12,7 +14,7 @@
 #include "check/kit_median.h"
 #include "check/stats.h"
 #include "liberty/reader.h"
-#include "support/gate_support.h"
+#include "support/built_set.h"
 
 namespace ts = tockchar::testing_support;
 using tockchar::check::kit_median;
@@ -50,44 +52,104 @@ Group cell(const std::map<std::string, double>& e) { return tockchar::liberty::p
 
 }  // namespace
 
-TEST(KitMedianGate, MainLibraryMeetsTheLimitOnEveryWrittenClass) {
-  ASSERT_TRUE(std::filesystem::exists(ts::main_library())) << ts::main_library();
-  auto ours_lib = tockchar::liberty::read_liberty_file(ts::main_library());
-  auto kit = tockchar::liberty::read_liberty_file(ts::kit_hd_liberty_path());
-  const Group* ours = ours_lib.child("cell", "inv_1");
-  const Group* twin = kit.child("cell", "sky130_fd_sc_hd__inv_1");
-  ASSERT_TRUE(ours && twin);
-  auto r = kit_median(*ours, *twin, kLimit, "main library");
-  std::cout << tockchar::check::kit_median_report(r, "kit median of the written library");
-  EXPECT_TRUE(r.passed());
-  // A class the library lacks must be a measured miss of the main job.
-  const std::string misses = ts::read_text(ts::out_lib_dir() + "/misses.txt");
-  for (const auto& c : r.classes) {
-    if (c.present) continue;
-    EXPECT_NE(misses.find("inv_1 tt_025C_1v80 " + c.cls + " "), std::string::npos)
-        << c.cls << " is absent from the library but not a listed miss";
+// Every built pair at a corner where the kit ships a table: each written
+// class meets the limit, and a class the library lacks is a measured miss.
+TEST(KitMedianGate, EveryBuiltPairWithAKitTableMeetsTheLimitOnEveryWrittenClass) {
+  std::vector<std::pair<std::string, tockchar::check::KitMedianResult>> cases;
+  for (const auto& pair : ts::built_pairs()) {
+    const std::string kit_path = ts::kit_table_at(pair.corner);
+    if (kit_path.empty()) continue;
+    ASSERT_TRUE(std::filesystem::exists(pair.library)) << pair.library;
+    auto ours_lib = tockchar::liberty::read_liberty_file(pair.library);
+    auto kit = tockchar::liberty::read_liberty_file(kit_path);
+    const Group* ours = ours_lib.child("cell", pair.cell.name);
+    const Group* twin = kit.child("cell", pair.cell.twin);
+    ASSERT_TRUE(ours && twin);
+    const std::string name = pair.cell.name + " at " + pair.corner.name;
+    auto r = kit_median(*ours, *twin, kLimit, name);
+    std::cout << tockchar::check::kit_median_report(r, "kit median of the written library: " + name);
+    const std::string misses = ts::read_text(ts::out_lib_dir() + "/misses.txt");
+    for (const auto& c : r.classes) {
+      if (c.present) continue;
+      EXPECT_NE(misses.find(pair.cell.name + " " + pair.corner.name + " " + c.cls + " "), std::string::npos)
+          << name << ": " << c.cls << " is absent from the library but not a listed miss";
+    }
+    for (const char* c : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "pin_capacitance"})
+      EXPECT_TRUE(r.of(c).present) << name << ": " << c;
+    cases.push_back({name, r});
   }
-  // The timing and capacitance classes must be there.
-  for (const char* c : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "pin_capacitance"})
-    EXPECT_TRUE(r.of(c).present) << c;
+  ASSERT_FALSE(cases.empty()) << "no built pair stands at a corner where the kit has a table";
+  const auto s = tockchar::check::judge_kit_median_cases(cases);
+  for (const auto& f : s.failing) ADD_FAILURE() << "misses the limit: " << f;
+  EXPECT_TRUE(s.passed);
 }
 
-TEST(KitMedianGate, CommittedReportIsTheOneTheMainJobWrote) {
-  const std::string made = ts::read_text(ts::out_lib_dir() + "/kit_median__inv_1__tt_025C_1v80.txt");
-  const std::string committed = ts::read_text(ts::repo_path("reports/kit_median__inv_1__tt_025C_1v80.txt"));
-  EXPECT_EQ(made, committed);
-  EXPECT_NO_THROW(tockchar::check::require_report_sections(committed, "committed report"));
-  EXPECT_EQ(ts::read_text(ts::out_lib_dir() + "/fit_report.txt"),
-            ts::read_text(ts::repo_path("reports/fit_report__tt_025C_1v80.txt")));
+// Every built pair's report: where the kit has a table, the kit-median
+// section with every class; elsewhere the plain statement that the kit has
+// no table there. And the -55 C corners say they extrapolate the models.
+TEST(KitMedianGate, EveryReportSaysWhetherTheKitHasATableAndWhetherItExtrapolates) {
+  double lowest = 1e9;
+  for (const auto& h : ts::kit_liberty_headers()) lowest = std::min(lowest, h.temperature);
+  for (const auto& pair : ts::built_pairs()) {
+    const std::string report = ts::read_text(pair.report);
+    const bool has_table = !ts::kit_table_at(pair.corner).empty();
+    const bool says_none = report.find("the kit has no table at this corner and no kit median is judged here") != std::string::npos;
+    EXPECT_EQ(says_none, !has_table) << pair.report;
+    if (has_table) {
+      EXPECT_NO_THROW(tockchar::check::require_report_sections(report, pair.report));
+    }
+    const bool says_extrapolates = report.find("this corner extrapolates the models") != std::string::npos;
+    EXPECT_EQ(says_extrapolates, pair.corner.temperature < lowest) << pair.report;
+    if (std::filesystem::exists(pair.library)) {
+      const std::string lib = ts::read_text(pair.library);
+      const std::string first = lib.substr(0, lib.find('\n'));
+      EXPECT_EQ(first.find("this corner extrapolates the models") != std::string::npos, pair.corner.temperature < lowest)
+          << pair.library;
+    }
+  }
+}
+
+TEST(KitMedianGate, CommittedReportsAndSamplesAreTheOnesTheRunWrote) {
+  for (const auto& pair : ts::built_pairs()) {
+    const std::string name = "report__" + pair.cell.name + "__" + pair.corner.name + ".txt";
+    EXPECT_EQ(ts::read_text(pair.report), ts::read_text(ts::repo_path("reports/" + name))) << name;
+    if (!std::filesystem::exists(pair.library)) continue;
+    const std::string lib = pair.cell.name + "__" + pair.corner.name + ".lib";
+    EXPECT_EQ(ts::read_text(pair.library), ts::read_text(ts::repo_path("samples/" + lib))) << lib;
+    EXPECT_LT(std::filesystem::file_size(ts::repo_path("samples/" + lib)), 50u * 1024u) << lib;
+    EXPECT_LT(std::filesystem::file_size(ts::repo_path("reports/" + name)), 50u * 1024u) << name;
+  }
 }
 
 TEST(KitMedianGate, AReportWithASectionMissingIsNeverAPass) {
-  const std::string made = ts::read_text(ts::out_lib_dir() + "/kit_median__inv_1__tt_025C_1v80.txt");
+  std::string made;
+  for (const auto& pair : ts::built_pairs())
+    if (made.empty() && !ts::kit_table_at(pair.corner).empty()) made = ts::read_text(pair.report);
+  ASSERT_FALSE(made.empty());
   std::string cut = made;
   cut.replace(cut.find("\nleakage:"), 9, "\nleakag_:");
   EXPECT_THROW(tockchar::check::require_report_sections(cut, "garbled"), tockchar::check::CheckError);
-  EXPECT_THROW(tockchar::check::require_report_sections(made.substr(0, made.size() / 3), "truncated"),
+  EXPECT_THROW(tockchar::check::require_report_sections(made.substr(0, made.find("pin_capacitance:")), "truncated"),
                tockchar::check::CheckError);
+}
+
+// Over corners: one corner of three fails while the rest pass, once above and
+// once below the twin, for each class.
+TEST(KitMedianGate, OneCornerFailingAloneFailsTheGateAndIsNamed) {
+  for (const auto& bad : tockchar::check::kit_median_classes()) {
+    for (double e : {0.251, -0.251}) {
+      std::vector<std::pair<std::string, tockchar::check::KitMedianResult>> cases;
+      for (int k = 0; k < 3; ++k)
+        cases.push_back({"corner_" + std::to_string(k), kit_median(cell(k == 1 ? std::map<std::string, double>{{bad, e}}
+                                                                                : std::map<std::string, double>{{bad, 0.2}}),
+                                                                   cell({}), kLimit, "planted")});
+      const auto s = tockchar::check::judge_kit_median_cases(cases);
+      EXPECT_FALSE(s.passed) << bad << " " << e;
+      ASSERT_EQ(s.failing.size(), 1u) << bad << " " << e;
+      EXPECT_EQ(s.failing[0], "corner_1: " + bad);
+    }
+  }
+  EXPECT_THROW(tockchar::check::judge_kit_median_cases({}), tockchar::check::CheckError);
 }
 
 TEST(KitMedianGate, JustInsideTheLimitPassesOnEachSide) {

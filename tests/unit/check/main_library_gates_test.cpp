@@ -1,49 +1,186 @@
-// Gates a and b on the main job's library: OpenSTA reads it with no warning,
-// and Yosys maps a small design with it and reports the area.
+// Gates a and b on every library the run built: OpenSTA reads each per-cell
+// library and each corner's merged library with no warning, and Yosys maps a
+// design of each cell's own function onto its library and reports the cell's
+// area (the twin's LEF size). The header each library writes is compared
+// with the specification's values: the header Liberty's units, thresholds,
+// slew derate and templates, the corner file's operating conditions and
+// voltage_map, the twin's max_transition and max_capacitance.
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <filesystem>
+#include <fstream>
+#include <set>
+#include <sstream>
 
 #include "check/sta_gate.h"
 #include "check/yosys_gate.h"
-#include "support/gate_support.h"
+#include "liberty/reader.h"
+#include "support/built_set.h"
 
+namespace fs = std::filesystem;
 namespace ts = tockchar::testing_support;
+using tockchar::liberty::Group;
 
-TEST(MainLibrary, OpenStaReadsItWithoutWarning) {
-  ASSERT_TRUE(std::filesystem::exists(ts::main_library())) << ts::main_library();
-  const std::string dir = ts::fresh_temp_dir("main_sta");
-  auto r = tockchar::check::run_sta_read_gate(ts::main_library(), dir);
-  EXPECT_TRUE(r.passed) << r.log;
-  EXPECT_EQ(r.status, 0);
-  EXPECT_TRUE(r.warnings.empty());
-  std::filesystem::remove_all(dir);
+namespace {
+
+// The twin's area from the kit's LEF, read by the test: SIZE w BY h of its MACRO.
+double lef_area(const std::string& twin) {
+  std::ifstream in(ts::pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+  std::string line;
+  bool inside = false;
+  while (std::getline(in, line)) {
+    std::istringstream ls(line);
+    std::vector<std::string> w;
+    for (std::string t; ls >> t;) w.push_back(t);
+    if (w.size() >= 2 && w[0] == "MACRO") inside = w[1] == twin;
+    if (inside && w.size() >= 4 && w[0] == "SIZE") return std::stod(w[1]) * std::stod(w[3]);
+  }
+  throw std::runtime_error("no SIZE for " + twin);
 }
 
-TEST(MainLibrary, MergedLibraryOpenStaReadsItWithoutWarning) {
-  const std::string merged = ts::out_lib_dir() + "/../tockchar_sky130A_tt_025C_1v80.lib";
-  ASSERT_TRUE(std::filesystem::exists(merged)) << "make's merged library is missing: " << merged;
-  const std::string dir = ts::fresh_temp_dir("merged_sta");
-  auto r = tockchar::check::run_sta_read_gate(merged, dir);
-  EXPECT_TRUE(r.passed) << r.log;
-  std::filesystem::remove_all(dir);
+// A Verilog module whose one output is the cell's function of its inputs
+// (Liberty's !, &, |, ^ and parentheses, which are Verilog's ~, &, |, ^).
+std::string function_module(const ts::reference::Cell& cell, const Group& lib) {
+  const Group* c = lib.child("cell", cell.name);
+  std::set<std::string> inputs;
+  for (const Group* p : c->children_of("pin"))
+    if (p->simple("direction") == std::string("input")) inputs.insert(p->args.at(0));
+  std::string ports, body;
+  for (const auto& in : inputs) ports += "input " + in + ", ";
+  for (size_t k = 0; k < cell.outputs.size(); ++k) {
+    std::string expr = cell.outputs[k].second;
+    for (auto& ch : expr)
+      if (ch == '!') ch = '~';
+    ports += "output " + cell.outputs[k].first + (k + 1 < cell.outputs.size() ? ", " : "");
+    body += "  assign " + cell.outputs[k].first + " = " + expr + ";\n";
+  }
+  return "module cell_function(" + ports + ");\n" + body + "endmodule\n";
 }
 
-TEST(MainLibrary, YosysMapsTheInverterChainAndReportsItsArea) {
-  ASSERT_TRUE(std::filesystem::exists(ts::main_library())) << ts::main_library();
-  const std::string dir = ts::fresh_temp_dir("main_yosys");
-  auto r = tockchar::check::run_yosys_gate(ts::main_library(), ts::repo_path("tests/cases/yosys/inv_chain.v"), "inv_chain", dir);
-  EXPECT_TRUE(r.passed) << r.log;
-  // inv_chain maps to three inverters; inv_1's area is the twin's LEF size, 1.38 um x 2.72 um.
-  EXPECT_NEAR(r.area, 3 * 1.38 * 2.72, 1e-4);
-  std::filesystem::remove_all(dir);
+}  // namespace
+
+TEST(MainLibrary, OpenStaReadsEveryBuiltLibraryWithoutWarning) {
+  for (const auto& pair : ts::built_pairs()) {
+    if (!fs::exists(pair.library)) {
+      EXPECT_TRUE(ts::cell_left_out(pair.cell.name, pair.corner.name)) << pair.library << " is missing and not a listed miss";
+      continue;
+    }
+    ts::TempDir dir("main_sta");
+    auto r = tockchar::check::run_sta_read_gate(pair.library, dir.path().string());
+    EXPECT_TRUE(r.passed) << pair.library << "\n" << r.log;
+    EXPECT_EQ(r.status, 0);
+    EXPECT_TRUE(r.warnings.empty());
+  }
 }
 
-TEST(MainLibrary, LibraryIsUnderFiftyKilobytes) {
-  ASSERT_TRUE(std::filesystem::exists(ts::main_library()));
-  EXPECT_LT(std::filesystem::file_size(ts::main_library()), 50u * 1024u);
+TEST(MainLibrary, OpenStaReadsEveryCornersMergedLibraryWithoutWarning) {
+  std::set<std::string> corners;
+  for (const auto& pair : ts::built_pairs())
+    if (fs::exists(pair.library)) corners.insert(pair.corner.name);
+  ASSERT_FALSE(corners.empty());
+  for (const auto& c : corners) {
+    const std::string merged = ts::out_lib_dir() + "/../tockchar_sky130A_" + c + ".lib";
+    ASSERT_TRUE(fs::exists(merged)) << "make's merged library is missing: " << merged;
+    ts::TempDir dir("merged_sta");
+    auto r = tockchar::check::run_sta_read_gate(merged, dir.path().string());
+    EXPECT_TRUE(r.passed) << merged << "\n" << r.log;
+  }
 }
 
-TEST(MainLibrary, CommittedSampleIsTheOneTheMainJobWrote) {
-  EXPECT_EQ(ts::read_text(ts::repo_path("samples/inv_1__tt_025C_1v80.lib")), ts::read_text(ts::main_library()));
+TEST(MainLibrary, YosysMapsEachCellsFunctionOntoItAndReportsItsArea) {
+  for (const auto& pair : ts::built_pairs()) {
+    if (!fs::exists(pair.library)) continue;
+    ts::TempDir dir("main_yosys");
+    const auto lib = tockchar::liberty::read_liberty_file(pair.library);
+    ts::write_text(dir.file("cell_function.v"), function_module(pair.cell, lib));
+    auto r = tockchar::check::run_yosys_gate(pair.library, dir.file("cell_function.v"), "cell_function",
+                                             dir.file("run"));
+    EXPECT_TRUE(r.passed) << pair.library << "\n" << r.log;
+    EXPECT_NEAR(r.area, lef_area(pair.cell.twin), 1e-4) << pair.library;
+  }
+}
+
+TEST(MainLibrary, EveryLibraryIsUnderFiftyKilobytes) {
+  for (const auto& pair : ts::built_pairs())
+    if (fs::exists(pair.library)) {
+      EXPECT_LT(fs::file_size(pair.library), 50u * 1024u) << pair.library;
+    }
+}
+
+// ---- the header, against the specification's values ----
+
+TEST(MainLibrary, EveryHeaderIsTheHeaderLibertysTheCornersAndTheTwins) {
+  for (const auto& pair : ts::built_pairs()) {
+    if (!fs::exists(pair.library)) continue;
+    const auto ours = tockchar::liberty::read_liberty_file(pair.library);
+    const auto head = tockchar::liberty::read_liberty_file(ts::pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/" +
+                                                           pair.header + ".lib");
+    const std::string where = pair.library;
+    // Units, thresholds, slew derate: as the header Liberty writes them.
+    for (const char* a : {"time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit",
+                          "delay_model"})
+      EXPECT_EQ(ours.simple(a), head.simple(a)) << where << " " << a;
+    for (const char* a : {"input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                          "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                          "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+                          "nom_process", "default_max_transition"}) {
+      ASSERT_TRUE(ours.number(a) && head.number(a)) << where << " " << a;
+      EXPECT_DOUBLE_EQ(*ours.number(a), *head.number(a)) << where << " " << a;
+    }
+    const auto* cap_ours = ours.attribute("capacitive_load_unit");
+    const auto* cap_head = head.attribute("capacitive_load_unit");
+    ASSERT_TRUE(cap_ours && cap_head);
+    EXPECT_DOUBLE_EQ(std::stod(cap_ours->values.at(0).text), std::stod(cap_head->values.at(0).text));
+    EXPECT_EQ(cap_ours->values.at(1).text, cap_head->values.at(1).text);
+    // Templates: each one written is the header Liberty's, index for index.
+    for (const Group* t : ours.children_of("lu_table_template")) {
+      const Group* h = head.child("lu_table_template", t->args.at(0));
+      ASSERT_TRUE(h) << where << " " << t->args.at(0);
+      for (const char* a : {"variable_1", "variable_2"}) EXPECT_EQ(t->simple(a), h->simple(a));
+      for (const char* a : {"index_1", "index_2"})
+        EXPECT_EQ(tockchar::liberty::parse_number_list(t->attribute(a)->values.at(0).text),
+                  tockchar::liberty::parse_number_list(h->attribute(a)->values.at(0).text));
+    }
+    // Operating conditions and voltage_map: the corner file's.
+    EXPECT_DOUBLE_EQ(*ours.number("nom_voltage"), pair.corner.voltage) << where;
+    EXPECT_DOUBLE_EQ(*ours.number("nom_temperature"), pair.corner.temperature) << where;
+    EXPECT_EQ(ours.simple("default_operating_conditions"), pair.corner.name) << where;
+    const Group* oc = ours.child("operating_conditions", pair.corner.name);
+    ASSERT_TRUE(oc) << where;
+    EXPECT_DOUBLE_EQ(*oc->number("voltage"), pair.corner.voltage);
+    EXPECT_DOUBLE_EQ(*oc->number("temperature"), pair.corner.temperature);
+    int maps = 0;
+    for (const auto& a : ours.attributes) {
+      if (a.name != "voltage_map") continue;
+      ++maps;
+      const bool power = a.values.at(0).text == "VPWR" || a.values.at(0).text == "VPB";
+      EXPECT_DOUBLE_EQ(std::stod(a.values.at(1).text), power ? pair.corner.voltage : 0.0) << where << " " << a.values.at(0).text;
+    }
+    EXPECT_EQ(maps, 4) << where;
+    // Limits: the twin's in the header Liberty.
+    const Group* cell = ours.child("cell", pair.cell.name);
+    const Group* twin = head.child("cell", pair.cell.twin);
+    ASSERT_TRUE(cell && twin) << where;
+    for (const Group* pin : cell->children_of("pin")) {
+      const Group* tp = twin->child("pin", pin->args.at(0));
+      ASSERT_TRUE(tp) << where << " pin " << pin->args.at(0);
+      for (const char* a : {"max_transition", "max_capacitance"}) {
+        EXPECT_EQ(pin->number(a).has_value(), tp->number(a).has_value()) << where << " " << a;
+        if (pin->number(a) && tp->number(a)) {
+          EXPECT_DOUBLE_EQ(*pin->number(a), *tp->number(a)) << where << " " << a;
+        }
+      }
+    }
+  }
+}
+
+TEST(MainLibrary, TheSampleHoldsEveryCellAndEveryCorner) {
+  std::set<std::string> cells, corners;
+  for (const auto& pair : ts::built_pairs()) {
+    cells.insert(pair.cell.name);
+    corners.insert(pair.corner.name);
+  }
+  for (const auto& c : ts::reference::read_cell_list(ts::cell_list_path())) EXPECT_TRUE(cells.count(c.name)) << c.name;
+  for (const auto& c : ts::reference::read_corner_file(ts::corner_file_path())) EXPECT_TRUE(corners.count(c.name)) << c.name;
 }

@@ -102,15 +102,43 @@ TEST(StaGate, MissingProgramThrows) {
   // say so rather than fail or pass.
   const std::string empty_dir = fresh_temp_dir("sta_nopath");
   bool threw = false;
+  std::string msg;
   {
     ScopedEnv no_path("PATH", empty_dir);
     try {
-      run_sta_read_gate(case_path("inv_good.lib"), fresh_temp_dir("sta_noprog"));
-    } catch (const CheckError&) {
+      const auto r = run_sta_read_gate(case_path("inv_good.lib"), fresh_temp_dir("sta_noprog"));
+      ADD_FAILURE() << "the read gate returned (passed=" << r.passed << ") without sta on PATH";
+    } catch (const CheckError& e) {
       threw = true;
+      msg = e.what();
     }
   }
   EXPECT_TRUE(threw);
+  EXPECT_NE(msg.find("cannot run OpenSTA"), std::string::npos) << msg;
+  EXPECT_NE(msg.find("'sta' not found on PATH"), std::string::npos) << msg;
+}
+
+TEST(StaDcalc, MissingProgramThrowsRatherThanReturningNoArcs) {
+  // The same for the delay query: without sta on PATH it must throw, never
+  // return an empty list of arcs.
+  testing_support::TempDir empty_dir("dcalc_nopath");
+  testing_support::TempDir run_dir("dcalc_noprog");
+  bool threw = false;
+  std::string msg;
+  {
+    ScopedEnv no_path("PATH", empty_dir.path().string());
+    try {
+      const auto arcs =
+          run_sta_dcalc(case_path("inv_good.lib"), "inv_1", "A", "Y", kSlew, kLoad, run_dir.path().string());
+      ADD_FAILURE() << "run_sta_dcalc returned " << arcs.size() << " arcs without sta on PATH";
+    } catch (const CheckError& e) {
+      threw = true;
+      msg = e.what();
+    }
+  }
+  EXPECT_TRUE(threw);
+  EXPECT_NE(msg.find("cannot run OpenSTA"), std::string::npos) << msg;
+  EXPECT_NE(msg.find("'sta' not found on PATH"), std::string::npos) << msg;
 }
 
 TEST(StaGateJudge, CleanLogWithMarkerPasses) {

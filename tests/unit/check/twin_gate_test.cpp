@@ -4,10 +4,16 @@
 
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
+#include <cstdlib>
 #include <filesystem>
 #include <initializer_list>
+#include <sstream>
+#include <stdexcept>
 #include <string>
 
+#include "run/process.h"
 #include "support/test_support.h"
 
 namespace fs = std::filesystem;
@@ -114,6 +120,30 @@ std::string check_error_of(Fn fn) {
   return "";
 }
 
+// Fills `dir` with a link to every program on the current PATH (the first of
+// each name, as a shell would find it) except `left_out`, and returns how many
+// links it made. With PATH set to `dir`, everything runs as before but
+// `left_out` cannot be found.
+int link_programs_except(const fs::path& dir, const std::string& left_out) {
+  const char* path = std::getenv("PATH");
+  if (!path) throw std::runtime_error("PATH is not set");
+  int links = 0;
+  std::stringstream ss(path);
+  std::string folder;
+  while (std::getline(ss, folder, ':')) {
+    std::error_code ec;
+    if (folder.empty() || !fs::is_directory(folder, ec)) continue;
+    for (const auto& e : fs::directory_iterator(folder, ec)) {
+      const std::string name = e.path().filename().string();
+      if (name == left_out || fs::exists(fs::symlink_status(dir / name))) continue;
+      if (!fs::is_regular_file(e.path(), ec) || ::access(e.path().c_str(), X_OK) != 0) continue;
+      fs::create_symlink(fs::absolute(e.path()), dir / name);
+      ++links;
+    }
+  }
+  return links;
+}
+
 }  // namespace
 
 // ---- judging report texts ----
@@ -204,6 +234,44 @@ TEST(TwinGate, EmptyPathThrowsRatherThanPassing) {
   std::string msg = check_error_of(
       [&] { return run_twin_gate(kTwin, ts::repo_path("cells/inv_1.spice"), "inv_1", run_dir); });
   EXPECT_NE(msg.find("cannot run magic"), std::string::npos) << msg;
+}
+
+TEST(TwinGate, MissingMagicThrowsRatherThanPassing) {
+  // A fresh empty folder as the whole PATH: magic, the first tool, cannot be
+  // found, and the gate must throw naming it.
+  ts::TempDir empty_dir("twin_nomagic_path");
+  ts::TempDir run_dir("twin_nomagic");
+  std::string msg;
+  {
+    ts::ScopedEnv no_path("PATH", empty_dir.path().string());
+    msg = check_error_of(
+        [&] { return run_twin_gate(kTwin, ts::repo_path("cells/inv_1.spice"), "inv_1", run_dir.path().string()); });
+  }
+  EXPECT_NE(msg.find("cannot run magic"), std::string::npos) << msg;
+  EXPECT_NE(msg.find("'magic' not found on PATH"), std::string::npos) << msg;
+}
+
+TEST(TwinGate, MissingNetgenThrowsRatherThanPassing) {
+  // PATH holds links to every program but netgen: Magic extracts the twin's
+  // layout as usual, then netgen cannot be found and the gate must throw
+  // naming it, never judge a report that was not written.
+  ts::TempDir tools("twin_nonetgen_path");
+  ASSERT_TRUE(tockchar::run::find_on_path("netgen")) << "netgen is not on PATH to begin with";
+  ASSERT_GT(link_programs_except(tools.path(), "netgen"), 0);
+  ts::TempDir run_dir("twin_nonetgen");
+  std::string msg;
+  {
+    ts::ScopedEnv only_others("PATH", tools.path().string());
+    ASSERT_FALSE(tockchar::run::find_on_path("netgen"));
+    ASSERT_TRUE(tockchar::run::find_on_path("magic"));
+    msg = check_error_of(
+        [&] { return run_twin_gate(kTwin, ts::repo_path("cells/inv_1.spice"), "inv_1", run_dir.path().string()); });
+  }
+  EXPECT_NE(msg.find("cannot run netgen"), std::string::npos) << msg;
+  EXPECT_NE(msg.find("'netgen' not found on PATH"), std::string::npos) << msg;
+  // Magic ran and wrote the extracted netlist; no LVS report exists.
+  EXPECT_TRUE(fs::is_regular_file(run_dir.path() / "twin_layout.spice"));
+  EXPECT_FALSE(fs::exists(run_dir.path() / "lvs_report.txt"));
 }
 
 TEST(TwinGate, UnsetPdkRootThrows) {

@@ -1,6 +1,6 @@
 // The unmet list (UNMET.md): one file, printed by CI. Its rows must include
-// everything the spine issue leaves for later, and its `miss` rows must be
-// exactly what the main job measured and left out (out/lib/misses.txt).
+// everything not yet built, and its `miss` rows must be exactly what the run
+// measured and left out (out/lib/misses.txt), each with its measured figure.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -10,7 +10,7 @@
 #include <set>
 #include <sstream>
 
-#include "support/gate_support.h"
+#include "support/built_set.h"
 
 namespace ts = tockchar::testing_support;
 
@@ -45,9 +45,6 @@ bool has(const std::vector<Row>& r, const std::string& kind, const std::string& 
 TEST(UnmetList, HoldsEveryRowTheSpineLeavesForLater) {
   auto r = rows(ts::read_text(ts::repo_path("UNMET.md")));
   for (const char* c : {"inv_2", "inv_4", "nand2", "nor2", "mux2", "dff", "sync2", "bang_bang_pd"}) EXPECT_TRUE(has(r, "cell", c)) << c;
-  for (const char* c : {"tt_n40C_1v80", "tt_125C_1v80", "ss_n40C_1v80", "ss_025C_1v80", "ss_125C_1v80", "ff_n40C_1v80",
-                        "ff_025C_1v80", "ff_125C_1v80", "n55C"})
-    EXPECT_TRUE(has(r, "corner", c)) << c;
   for (const char* a : {"internal_power", "setup_rising", "hold_rising", "ff_group"}) EXPECT_TRUE(has(r, "arc", a)) << a;
   for (const char* f : {"metastability_report", "monte_carlo_guard_band", "yield_multiplier",
                         "synchroniser_counter_timed_path", "extracted_netlist_class"})
@@ -56,6 +53,13 @@ TEST(UnmetList, HoldsEveryRowTheSpineLeavesForLater) {
   for (const char* f : {"latch_gate_a2_length_doubled", "tau_fitted_with_log10", "leading_lagging_swapped",
                         "least_mtbf_reported_as_greatest"})
     EXPECT_TRUE(has(r, "fault", f)) << f;
+}
+
+// A corner of the corner file that the run built is not on the list as
+// unbuilt; one whose model misses stands there as a `miss` row instead.
+TEST(UnmetList, NoCornerTheRunBuiltStandsAsNotBuilt) {
+  auto r = rows(ts::read_text(ts::repo_path("UNMET.md")));
+  for (const auto& pair : ts::built_pairs()) EXPECT_FALSE(has(r, "corner", pair.corner.name)) << pair.corner.name;
 }
 
 TEST(UnmetList, MissRowsAreExactlyTheMeasuredMisses) {

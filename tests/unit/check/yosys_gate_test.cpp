@@ -55,6 +55,29 @@ TEST(YosysGate, DesignBeyondTheLibraryFails) {
   EXPECT_NE(r.errors.front().find("tockchar_scaffold_"), std::string::npos) << r.errors.front();
 }
 
+TEST(YosysGate, MissingYosysThrowsRatherThanPassing) {
+  // An empty folder as the whole PATH: yosys cannot be found, and the gate
+  // must throw rather than pass or report a failed run.
+  testing_support::TempDir empty_dir("yosys_nopath");
+  testing_support::TempDir run_dir("yosys_noprog");
+  bool threw = false;
+  std::string msg;
+  {
+    testing_support::ScopedEnv no_path("PATH", empty_dir.path().string());
+    try {
+      const auto r = run_yosys_gate(repo_path("tests/cases/sta/inv_good.lib"), repo_path("tests/cases/yosys/inv_chain.v"),
+                                    "inv_chain", run_dir.path().string());
+      ADD_FAILURE() << "the gate returned (passed=" << r.passed << ") without yosys on PATH";
+    } catch (const CheckError& e) {
+      threw = true;
+      msg = e.what();
+    }
+  }
+  EXPECT_TRUE(threw);
+  EXPECT_NE(msg.find("cannot run Yosys"), std::string::npos) << msg;
+  EXPECT_NE(msg.find("'yosys' not found on PATH"), std::string::npos) << msg;
+}
+
 TEST(YosysGate, MissingVerilogThrows) {
   EXPECT_THROW(run_yosys_gate(repo_path("tests/cases/sta/inv_good.lib"),
                               repo_path("tests/cases/yosys/no_such.v"), "inv_chain",

@@ -1,14 +1,18 @@
 // Gate e, the faults: each patch under tests/faults is a deliberate test bug.
-// The test applies it to a copy of the tree, builds and runs that copy, and
-// judges what the copy wrote with the gates of THIS tree: the kit-median gate
-// (against the kit's twin), the unseen-point gate (OpenSTA on the copy's
-// library against SPICE runs of this tree's netlist) and the twin gate. The
+// The test applies it to a copy of the tree, builds and runs that copy at the
+// corners where the fault must be caught (lines of THIS tree's corner file,
+// chosen by process and temperature), and judges what the copy wrote with the
+// gates of THIS tree: the kit-median gate (against the kit's twin, where the
+// kit has a table at the corner), the unseen-point gate (OpenSTA on the
+// copy's library against the independent SPICE reference at the corner's
+// process and temperature, with this tree's netlist) and the twin gate. The
 // reference never comes from the patched copy. A fault counts as caught only
 // when a gate ran to its verdict and a value fell outside its tolerance.
 #include <gtest/gtest.h>
 
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <thread>
@@ -18,7 +22,7 @@
 #include "check/unseen_points.h"
 #include "liberty/reader.h"
 #include "run/process.h"
-#include "support/gate_support.h"
+#include "support/built_set.h"
 
 namespace fs = std::filesystem;
 namespace ts = tockchar::testing_support;
@@ -60,85 +64,159 @@ std::string patched_copy(const std::string& patch_name) {
   return dst;
 }
 
-// Builds the copy's tockchar and runs its main job with the shared ngspice
-// cache; returns the copy's library for inv_1 at tt_025C_1v80.
-std::string build_and_run(const std::string& copy) {
+// The lines of this tree's corner file whose process and temperature match;
+// throws when one is missing, so a fault is never judged at no corner.
+std::string corner_lines(const std::vector<std::pair<std::string, double>>& wanted) {
+  std::ifstream in(ts::corner_file_path());
+  std::string text, line;
+  for (const auto& [process, temperature] : wanted) {
+    bool found = false;
+    for (const auto& c : tockchar::testing_support::reference::read_corner_file(ts::corner_file_path()))
+      if (!found && c.process == process && c.temperature == temperature) {
+        std::ifstream again(ts::corner_file_path());
+        while (std::getline(again, line)) {
+          std::istringstream ls(line);
+          std::string name;
+          if (ls >> name && name == c.name) text += line + "\n";
+        }
+        found = true;
+      }
+    if (!found)
+      throw std::runtime_error("the corner file has no " + process + " corner at " + std::to_string(temperature) + " C");
+  }
+  return text;
+}
+
+// Builds the copy's tockchar and runs its main job at the given corners with
+// this tree's cell list (copied) and the shared ngspice cache; returns the
+// copy's output folder.
+std::string build_and_run(const std::string& copy, const std::string& corners_text) {
   const std::string jobs = std::to_string(std::max(1u, std::thread::hardware_concurrency()));
   run_ok({"cmake", "-S", copy, "-B", copy + "/build", "-DCMAKE_BUILD_TYPE=Release", "-DTOCKCHAR_TESTS=OFF"}, copy);
   run_ok({"cmake", "--build", copy + "/build", "--target", "tockchar", "-j", jobs}, copy);
-  run_ok({copy + "/build/tockchar", "run", "--cells", copy + "/cells/cells.txt", "--corners", copy + "/corners/corners.txt",
+  ts::write_text(copy + "/corners/fault_corners.txt", corners_text);
+  run_ok({copy + "/build/tockchar", "run", "--cells", copy + "/cells/cells.txt", "--corners", copy + "/corners/fault_corners.txt",
           "--out", copy + "/out/lib", "--runs", copy + "/out/runs", "--cache", std::string(TOCKCHAR_SOURCE_DIR) + "/out/cache",
           "--jobs", jobs},
          copy);
-  return copy + "/out/lib/inv_1__tt_025C_1v80.lib";
+  return copy + "/out/lib";
 }
 
 struct Verdicts {
-  tockchar::check::KitMedianResult kit;
-  tockchar::check::UnseenVerdict unseen;
-  std::string unseen_text;
+  std::vector<std::pair<std::string, tockchar::check::KitMedianResult>> kit;  // where the kit has a table
+  std::vector<tockchar::check::UnseenCase> cases;
+  tockchar::check::UnseenSummary unseen;
 };
 
-Verdicts judge(const std::string& lib_path) {
-  auto ours = tockchar::liberty::read_liberty_file(lib_path);
-  auto kit = tockchar::liberty::read_liberty_file(ts::kit_hd_liberty_path());
-  const auto* cell = ours.child("cell", "inv_1");
-  if (!cell) throw std::runtime_error(lib_path + " has no cell inv_1");
+// The gates of this tree on the copy's libraries: every cell of this tree's
+// cell list at each corner the copy ran.
+Verdicts judge(const std::string& copy_out, const std::string& corners_text) {
   Verdicts v;
-  v.kit = tockchar::check::kit_median(*cell, *kit.child("cell", "sky130_fd_sc_hd__inv_1"), 0.25, lib_path);
-  const auto* tab = cell->child("pin", "Y")->child("timing")->child("cell_rise");
-  auto x = tockchar::liberty::parse_number_list(tab->attribute("index_1")->values.front().text);
-  auto y = tockchar::liberty::parse_number_list(tab->attribute("index_2")->values.front().text);
-  auto pts = ts::unseen_grid_points(x, y);
-  // The reference: this tree's netlist, never the copy's.
-  auto refs = ts::spice_references(pts, ts::repo_path("cells/inv_1.spice"));
-  auto points = ts::unseen_points(lib_path, pts, refs);
-  v.unseen = tockchar::check::judge_unseen(points, 0.05, 0.002);
-  v.unseen_text = tockchar::check::unseen_report(points, v.unseen, 0.05, 0.002);
+  const auto kit = tockchar::liberty::read_liberty_file(ts::kit_hd_liberty_path());
+  const auto cells = ts::reference::read_cell_list(ts::cell_list_path());
+  const auto corners = ts::reference::read_corner_file(ts::corner_file_path());
+  std::istringstream in(corners_text);
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream ls(line);
+    std::string corner_name;
+    if (!(ls >> corner_name)) continue;
+    for (const auto& cell : cells) {
+      ts::BuiltPair pair{cell, ts::reference::find_corner(corners, corner_name), "", "", ""};
+      const std::string lib_path = copy_out + "/" + cell.name + "__" + corner_name + ".lib";
+      const auto lib = tockchar::liberty::read_liberty_file(lib_path);
+      const auto* ours = lib.child("cell", cell.name);
+      if (!ours) throw std::runtime_error(lib_path + " has no cell " + cell.name);
+      // The kit median where the kit's table is at this corner: tt, 1.8 V, 25 C.
+      if (pair.corner.process == "tt" && pair.corner.temperature == 25 && pair.corner.voltage == 1.8)
+        v.kit.push_back({corner_name, tockchar::check::kit_median(*ours, *kit.child("cell", cell.twin), 0.25, lib_path)});
+      for (const auto& arc : ts::library_arcs(lib, cell.name)) {
+        auto pts = ts::unseen_grid_points(arc.index_1, arc.index_2);
+        v.cases.push_back({cell.name + " at " + corner_name + ": " + arc.input + " -> " + arc.output,
+                           ts::unseen_points_of(pair, lib_path, arc, pts)});
+      }
+    }
+  }
+  v.unseen = tockchar::check::judge_unseen_cases(v.cases, 1e-9);
   return v;
 }
 
 void say_caught(const std::string& fault, const Verdicts& v) {
   std::cout << "fault " << fault << ":\n";
-  for (const auto& c : v.kit.classes)
-    if (c.present && !c.pass)
-      std::cout << "  caught by the kit-median gate: " << c.cls << " median " << c.median * 100 << "% > 25%\n";
-  for (const auto& c : v.unseen.classes)
-    if (!c.pass)
-      std::cout << "  caught by the unseen-point gate: " << c.table << " worst error " << c.worst_error * 1000
-                << " ps > bound " << c.worst_bound * 1000 << " ps\n";
+  for (const auto& [corner, r] : v.kit)
+    for (const auto& c : r.classes)
+      if (c.present && !c.pass)
+        std::cout << "  caught by the kit-median gate at " << corner << ": " << c.cls << " median " << c.median * 100 << "% > 25%\n";
+  for (size_t k = 0; k < v.cases.size(); ++k)
+    for (const auto& c : v.unseen.verdicts[k].classes)
+      if (!c.pass)
+        std::cout << "  caught by the unseen-point gate, " << v.cases[k].name << ": " << c.table << " off by " << c.worst_error * 1000
+                  << " ps against a bound of " << c.worst_bound * 1000 << " ps\n";
 }
 
-// Applies the fault's patch to a copy of the tree, builds and runs the copy,
-// judges the library it wrote, and says which gate caught the fault.
-Verdicts judged_fault(const std::string& fault) {
+// Applies the fault's patch to a copy of the tree, builds and runs the copy
+// at the corners, judges what it wrote, and says which gate caught the fault.
+Verdicts judged_fault(const std::string& fault, const std::vector<std::pair<std::string, double>>& at) {
+  const std::string corners = corner_lines(at);
   const std::string copy = patched_copy(fault);
-  auto v = judge(build_and_run(copy));
+  auto v = judge(build_and_run(copy, corners), corners);
   fs::remove_all(copy);
   say_caught(fault, v);
   return v;
 }
 
+// True when the unseen-point gate misses at every case of `corner`'s name.
+bool unseen_caught_at(const Verdicts& v, const std::string& corner_part) {
+  bool any = false;
+  for (size_t k = 0; k < v.cases.size(); ++k)
+    if (v.cases[k].name.find(" at " + corner_part) != std::string::npos) {
+      any = true;
+      if (v.unseen.verdicts[k].passed) return false;
+    }
+  return any;
+}
+
+std::string corner_named(double temperature, const std::string& process) {
+  for (const auto& c : ts::reference::read_corner_file(ts::corner_file_path()))
+    if (c.process == process && c.temperature == temperature) return c.name;
+  throw std::runtime_error("no such corner");
+}
+
 }  // namespace
 
 TEST(Faults, RiseAndFallSwappedInTheWriterIsCaught) {
-  const auto v = judged_fault("swap_rise_fall");
-  EXPECT_FALSE(v.kit.of("cell_rise").pass);
-  EXPECT_FALSE(v.kit.of("cell_fall").pass);
+  const auto v = judged_fault("swap_rise_fall", {{"tt", 25}});
+  ASSERT_EQ(v.kit.size(), 1u);
+  EXPECT_FALSE(v.kit[0].second.of("cell_rise").pass);
+  EXPECT_FALSE(v.kit[0].second.of("cell_fall").pass);
   EXPECT_FALSE(v.unseen.passed);
 }
 
 TEST(Faults, CapacitanceOffByAThousandIsCaught) {
-  const auto v = judged_fault("capacitance_in_ff");
-  ASSERT_TRUE(v.kit.of("pin_capacitance").present);
-  EXPECT_GT(v.kit.of("pin_capacitance").median, 100.0);
-  EXPECT_FALSE(v.kit.passed());
+  const auto v = judged_fault("capacitance_in_ff", {{"tt", 25}});
+  ASSERT_EQ(v.kit.size(), 1u);
+  ASSERT_TRUE(v.kit[0].second.of("pin_capacitance").present);
+  EXPECT_GT(v.kit[0].second.of("pin_capacitance").median, 100.0);
+  EXPECT_FALSE(v.kit[0].second.passed());
 }
 
 TEST(Faults, TimingSenseInvertedIsCaught) {
-  const auto v = judged_fault("timing_sense_inverted");
-  std::cout << v.unseen_text;
+  const auto v = judged_fault("timing_sense_inverted", {{"tt", 25}});
   EXPECT_FALSE(v.unseen.passed);
+}
+
+// The decks lose .temp: caught at -40 C and at 125 C, each on its own.
+TEST(Faults, TemperatureIgnoredIsCaughtAtTheColdAndTheHotCorner) {
+  const auto v = judged_fault("temperature_ignored", {{"tt", -40}, {"tt", 125}});
+  EXPECT_TRUE(unseen_caught_at(v, corner_named(-40, "tt"))) << "not caught at -40 C";
+  EXPECT_TRUE(unseen_caught_at(v, corner_named(125, "tt"))) << "not caught at 125 C";
+}
+
+// Every corner takes the tt models: caught at an ss and at an ff corner, each on its own.
+TEST(Faults, ProcessSectionIgnoredIsCaughtAtAnSsAndAnFfCorner) {
+  const auto v = judged_fault("process_ignored", {{"ss", 25}, {"ff", 25}});
+  EXPECT_TRUE(unseen_caught_at(v, corner_named(25, "ss"))) << "not caught at ss";
+  EXPECT_TRUE(unseen_caught_at(v, corner_named(25, "ff"))) << "not caught at ff";
 }
 
 TEST(Faults, ChannelLengthDoubledInTheNetlistIsCaught) {
@@ -160,5 +238,5 @@ TEST(Faults, EveryPatchSaysItIsADeliberateTestBug) {
     ++n;
     EXPECT_EQ(ts::read_text(e.path().string()).rfind("DELIBERATE TEST BUG", 0), 0u) << e.path();
   }
-  EXPECT_EQ(n, 4);
+  EXPECT_EQ(n, 6);
 }

@@ -5,12 +5,18 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <functional>
 #include <optional>
+#include <set>
+#include <sstream>
+#include <stdexcept>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "cli/characterise.h"
@@ -27,6 +33,7 @@ using tockchar::kit::parse_cell_list;
 using tockchar::kit::parse_corner_file;
 using tockchar::kit::read_subckts;
 using tockchar::kit::resolve_models;
+using tockchar::kit::twin_area_from_lef;
 
 namespace {
 
@@ -77,7 +84,7 @@ void expect_characterise_writes_nothing(const std::string& cells, const std::str
 
 const char* const kGoodCorners =
     "# name kit process voltage temperature\n"
-    "tt_025C_1v80    sky130A  tt       1.80     25\n";
+    "tt_025C_1v80    sky130A  tt       1.80     25           sky130_fd_sc_hd__tt_025C_1v80\n";
 
 const char* const kGoodCells =
     "# name netlist twin output\n"
@@ -119,6 +126,90 @@ void expect_second_lines_refused(const std::string& path, const std::vector<std:
   }
 }
 
+std::string kit_case(const std::string& name) { return ts::repo_path("tests/cases/kit/" + name); }
+
+// 1-based number of the line of `text` holding `part` at or after byte `from`; 0 when none does.
+int line_of(const std::string& text, const std::string& part, size_t from = 0) {
+  const size_t at = text.find(part, from);
+  if (at == std::string::npos) return 0;
+  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + static_cast<std::ptrdiff_t>(at), '\n'));
+}
+
+// The project's corner file cut to its comments and its tt_025C_1v80 line,
+// written into `tmp`: whatever columns the corner file has, one corner that
+// matches the kit's tt_025C_1v80 header.
+std::string one_corner_file(const ts::TempDir& tmp) {
+  std::istringstream in(ts::read_text(ts::repo_path("corners/corners.txt")));
+  std::string kept, line;
+  int corners = 0;
+  while (std::getline(in, line)) {
+    std::istringstream w(line);
+    std::string first;
+    w >> first;
+    if (first.empty() || first[0] == '#') kept += line + "\n";
+    else if (first == "tt_025C_1v80") kept += line + "\n", ++corners;
+  }
+  if (corners != 1) throw std::runtime_error("corners/corners.txt has no single tt_025C_1v80 line");
+  const std::string path = tmp.file("corners_tt_025C_1v80.txt");
+  ts::write_text(path, kept);
+  return path;
+}
+
+// A PDK_ROOT in `tmp` whose sky130A is the real kit's, every file and folder
+// a link to the real one, except the file at `rel` (under sky130A): a copy
+// with the first `from` after the first `after` replaced by `to`. Returns the
+// root; *changed is the copy's path and *line the line of `to` in it.
+std::string kit_with_one_change(const ts::TempDir& tmp, const std::string& rel, const std::string& after,
+                                const std::string& from, const std::string& to, std::string* changed, int* line) {
+  const fs::path real = fs::path(ts::pdk_root()) / "sky130A";
+  const fs::path root = tmp.path() / "pdk";
+  std::vector<std::string> parts;
+  for (const auto& p : fs::path(rel)) parts.push_back(p.string());
+  fs::path real_dir = real, fake_dir = root / "sky130A";
+  for (size_t k = 0; k < parts.size(); ++k) {
+    fs::create_directories(fake_dir);
+    for (const auto& e : fs::directory_iterator(real_dir))
+      if (e.path().filename() != parts[k]) fs::create_symlink(e.path(), fake_dir / e.path().filename());
+    real_dir /= parts[k];
+    fake_dir /= parts[k];
+  }
+  std::string text = ts::read_text(real_dir.string());
+  const size_t a = text.find(after);
+  if (a == std::string::npos) throw std::runtime_error("'" + after + "' not in " + real_dir.string());
+  const size_t f = text.find(from, a);
+  if (f == std::string::npos) throw std::runtime_error("'" + from + "' not after '" + after + "' in " + real_dir.string());
+  text.replace(f, from.size(), to);
+  ts::write_text(fake_dir.string(), text);
+  *changed = fake_dir.string();
+  *line = line_of(text, to, a);
+  return root.string();
+}
+
+// characterise on the project's inv_1 and one corner, with PDK_ROOT set to a
+// kit with one change: it throws naming `changed`:`line` and `says`, and
+// writes nothing.
+void expect_kit_change_stops_characterise(const std::string& rel, const std::string& after, const std::string& from,
+                                          const std::string& to, const std::string& says) {
+  ts::TempDir tmp("kit_change");
+  std::string changed;
+  int line = 0;
+  const std::string root = kit_with_one_change(tmp, rel, after, from, to, &changed, &line);
+  ASSERT_GT(line, 0);
+  const tockchar::cli::RunOptions opt = run_options(ts::repo_path("cells/cells.txt"), one_corner_file(tmp), tmp);
+  ts::ScopedEnv env("PDK_ROOT", root);
+  std::string error;
+  try {
+    tockchar::cli::characterise(opt);
+    ADD_FAILURE() << "characterise accepted a kit with '" << to << "' in " << changed;
+  } catch (const std::exception& e) {
+    error = e.what();
+  }
+  EXPECT_NE(error.find(at(changed, line) + ":"), std::string::npos) << error;
+  EXPECT_NE(error.find(says), std::string::npos) << error;
+  EXPECT_FALSE(fs::exists(opt.out_dir)) << "characterise wrote " << opt.out_dir;
+  EXPECT_FALSE(fs::exists(opt.run_root)) << "characterise wrote " << opt.run_root;
+}
+
 }  // namespace
 
 // ---- The good inputs ----
@@ -138,18 +229,34 @@ TEST(Inputs, CellListParsesToItsFields) {
   EXPECT_EQ(c.line, first_entry_line(path));
 }
 
-TEST(Inputs, CornerFileParsesToItsFields) {
+// The release's corner file against the specification: tt, ss and ff at
+// 1.8 V and -40, 25 and 125 C, and at -55 C; named in the kit's style
+// (process_temperature_voltage, n for minus); every corner's header Liberty
+// the kit's sky130_fd_sc_hd tt_025C_1v80.
+TEST(Inputs, CornerFileHoldsTheReleasesTwelveCorners) {
   const std::string path = ts::repo_path("corners/corners.txt");
   auto corners = parse_corner_file(path);
-  ASSERT_EQ(corners.size(), 1u);
-  const Corner& c = corners[0];
-  EXPECT_EQ(c.name, "tt_025C_1v80");
-  EXPECT_EQ(c.kit, "sky130A");
-  EXPECT_EQ(c.process, "tt");
-  EXPECT_DOUBLE_EQ(c.voltage, 1.80);
-  EXPECT_DOUBLE_EQ(c.temperature, 25.0);
-  EXPECT_EQ(c.file, path);
-  EXPECT_EQ(c.line, first_entry_line(path));
+  ASSERT_EQ(corners.size(), 12u);
+  std::set<std::string> seen;
+  for (const char* process : {"tt", "ss", "ff"})
+    for (int t : {-40, 25, 125, -55}) {
+      char temp[8];
+      std::snprintf(temp, sizeof temp, t < 0 ? "n%d" : "%03d", t < 0 ? -t : t);
+      const std::string n = std::string(process) + "_" + temp + "C_1v80";
+      const Corner* c = nullptr;
+      for (const auto& x : corners)
+        if (x.name == n) c = &x;
+      ASSERT_TRUE(c) << n;
+      EXPECT_EQ(c->kit, "sky130A") << n;
+      EXPECT_EQ(c->process, process) << n;
+      EXPECT_DOUBLE_EQ(c->voltage, 1.80) << n;
+      EXPECT_DOUBLE_EQ(c->temperature, t) << n;
+      EXPECT_EQ(c->header, "sky130_fd_sc_hd__tt_025C_1v80") << n;
+      EXPECT_EQ(c->file, path);
+      seen.insert(n);
+    }
+  EXPECT_EQ(seen.size(), 12u);
+  EXPECT_EQ(corners[0].line, first_entry_line(path));
 }
 
 TEST(Inputs, NetlistGivesTheSubcircuitPinsInOrder) {
@@ -261,15 +368,15 @@ TEST(Inputs, UnknownProcessCornerIsNamedAtItsCornerLine) {
   expect_corner_file_refused("corners_xx.txt",
                              "# name kit process voltage temperature\n"
                              "\n"
-                             "tt_025C_1v80    sky130A  xx       1.80     25\n",
+                             "tt_025C_1v80    sky130A  xx       1.80     25 sky130_fd_sc_hd__tt_025C_1v80\n",
                              3, "process", "'xx'");
 }
 
 TEST(Inputs, NonNumericTemperatureIsNamedAtItsCornerLine) {
   expect_corner_file_refused("corners_warm.txt",
                              "# name kit process voltage temperature\n"
-                             "ss_100C_1v60    sky130A  ss       1.60     100\n"
-                             "tt_025C_1v80    sky130A  tt       1.80     warm\n",
+                             "ss_100C_1v60    sky130A  ss       1.60     100  sky130_fd_sc_hd__tt_025C_1v80\n"
+                             "tt_025C_1v80    sky130A  tt       1.80     warm sky130_fd_sc_hd__tt_025C_1v80\n",
                              3, "temperature", "'warm'");
 }
 
@@ -285,7 +392,7 @@ TEST(Inputs, NonFiniteTemperatureOrVoltageIsNamedAtItsCornerLine) {
     for (const bool temp : {true, false}) {
       const std::string corners = tmp.file(std::string("corners_") + (temp ? "temp_" : "volt_") + t + ".txt");
       ts::write_text(corners, "# name kit process voltage temperature\ntt_025C_1v80    sky130A  tt       " +
-                                  (temp ? "1.80     " + t : t + "     25") + "\n");
+                                  (temp ? "1.80     " + t : t + "     25") + " sky130_fd_sc_hd__tt_025C_1v80\n");
       const std::string what = std::string(temp ? "temperature '" : "voltage '") + t + "'";
       auto e = input_error([&] { parse_corner_file(corners); });
       EXPECT_TRUE(e) << what << " was accepted";
@@ -313,7 +420,7 @@ TEST(Inputs, UnknownKitIsNamedAtItsCornerLine) {
   const std::string corners = tmp.file("corners_nokit.txt");
   ts::write_text(corners,
                  "# name kit process voltage temperature\n"
-                 "tt_025C_1v80    nokit    tt       1.80     25\n");
+                 "tt_025C_1v80    nokit    tt       1.80     25 sky130_fd_sc_hd__tt_025C_1v80\n");
   auto parsed = parse_corner_file(corners);  // the kit is checked where it is used
   ASSERT_EQ(parsed.size(), 1u);
   for (const auto& f : std::vector<std::function<void()>>{[&] { resolve_models(parsed[0]); },
@@ -397,12 +504,13 @@ TEST(Inputs, MalformedCornerLinesAreNamed) {
   ts::TempDir tmp;
   const std::string corners = tmp.file("corners.txt");
   const std::vector<std::string> bad{
-      "tt_025C_1v80 sky130A tt 1.80\n",          // four columns
-      "tt_025C_1v80 sky130A tt 1.80 25 extra\n",  // six columns
-      "tt_025C_1v80 sky130A tt 0 25\n",           // zero voltage
-      "tt_025C_1v80 sky130A tt -1.8 25\n",        // negative voltage
-      "tt_025C_1v80 sky130A tt 1.8V 25\n",        // a unit on the number
-      "tt_025C_1v80 sky130A tt 1.80 25C\n",
+      "tt_025C_1v80 sky130A tt 1.80\n",                                     // four columns
+      "tt_025C_1v80 sky130A tt 1.80 25\n",                                  // five: no header Liberty
+      "tt_025C_1v80 sky130A tt 1.80 25 sky130_fd_sc_hd__tt_025C_1v80 x\n",  // seven columns
+      "tt_025C_1v80 sky130A tt 0 25 sky130_fd_sc_hd__tt_025C_1v80\n",       // zero voltage
+      "tt_025C_1v80 sky130A tt -1.8 25 sky130_fd_sc_hd__tt_025C_1v80\n",    // negative voltage
+      "tt_025C_1v80 sky130A tt 1.8V 25 sky130_fd_sc_hd__tt_025C_1v80\n",    // a unit on the number
+      "tt_025C_1v80 sky130A tt 1.80 25C sky130_fd_sc_hd__tt_025C_1v80\n",
   };
   expect_second_lines_refused(corners, bad, parse_corner_file);
 }
@@ -426,4 +534,115 @@ TEST(Inputs, ExtraSubcircuitPinIsNamedAtTheSubcktLine) {
   ASSERT_TRUE(e);
   EXPECT_NE(std::string(e->what()).find(at(netlist, 2)), std::string::npos) << e->what();
   EXPECT_NE(std::string(e->what()).find("'B'"), std::string::npos) << e->what();
+}
+
+// ---- A pin listed twice ----
+
+TEST(ReadSubckts, APinListedTwiceIsAnError) {
+  const std::string netlist = kit_case("inv_1_pin_twice.spice");
+  const int subckt_line = line_of(ts::read_text(netlist), ".subckt inv_1 A A ");
+  ASSERT_GT(subckt_line, 0);
+  auto e = input_error([&] { read_subckts(netlist); });
+  ASSERT_TRUE(e) << "a subcircuit with pin A listed twice was accepted";
+  EXPECT_NE(std::string(e->what()).find(at(netlist, subckt_line) + ":"), std::string::npos) << e->what();
+  EXPECT_NE(std::string(e->what()).find("pin 'A' twice"), std::string::npos) << e->what();
+  EXPECT_EQ(e->file(), netlist);
+  EXPECT_EQ(e->line(), subckt_line);
+
+  // Through the characteriser, from the case's own cell list: the same
+  // error, and nothing written.
+  ts::TempDir tmp;
+  const tockchar::cli::RunOptions opt = run_options(kit_case("cells_pin_twice.txt"), one_corner_file(tmp), tmp);
+  std::string error;
+  try {
+    tockchar::cli::characterise(opt);
+    ADD_FAILURE() << "characterise accepted a subcircuit with pin A listed twice";
+  } catch (const std::exception& x) {
+    error = x.what();
+  }
+  EXPECT_NE(error.find(at(netlist, subckt_line) + ":"), std::string::npos) << "characterise said: " << error;
+  EXPECT_FALSE(fs::exists(opt.out_dir)) << "characterise wrote " << opt.out_dir;
+  EXPECT_FALSE(fs::exists(opt.run_root)) << "characterise wrote " << opt.run_root;
+}
+
+// ngspice folds names to lower case, so "A" and "a" are one pin; and a pin
+// on a '+' line counts as on the .subckt line, where the error points.
+TEST(ReadSubckts, APinListedTwiceInAnotherCaseOrOnAContinuationLineIsAnError) {
+  ts::TempDir tmp;
+  const std::string good = ts::read_text(ts::repo_path("cells/inv_1.spice"));
+  const std::string subckt = ".subckt inv_1 A VGND VNB VPB VPWR Y";
+  const int subckt_line = line_of(good, subckt);
+  ASSERT_GT(subckt_line, 0);
+  for (const auto& [tag, to, says] : std::vector<std::tuple<std::string, std::string, std::string>>{
+           {"case", ".subckt inv_1 A VGND VNB VPB VPWR Y a", "SPICE ignores case"},
+           {"continued", ".subckt inv_1 A VGND VNB\n+ VPB VPWR Y VNB", "pin 'VNB' twice"}}) {
+    const std::string path = tmp.file("inv_1_" + tag + ".spice");
+    ts::write_text(path, ts::replace_once(good, subckt, to));
+    auto e = input_error([&] { read_subckts(path); });
+    ASSERT_TRUE(e) << tag << ": accepted";
+    EXPECT_NE(std::string(e->what()).find(at(path, subckt_line) + ":"), std::string::npos) << e->what();
+    EXPECT_NE(std::string(e->what()).find(says), std::string::npos) << e->what();
+  }
+}
+
+// ---- The LEF's SIZE line ----
+
+TEST(TwinAreaFromLef, SizeOfTheNamedMacroGivesItsArea) {
+  EXPECT_DOUBLE_EQ(twin_area_from_lef(kit_case("two_macros.lef"), "sky130_fd_sc_hd__inv_1"), 1.38 * 2.72);
+  EXPECT_DOUBLE_EQ(twin_area_from_lef(kit_case("two_macros.lef"), "tockchar_test_other"), 0.46 * 2.72);
+}
+
+TEST(TwinAreaFromLef, SizeWithTrailingTextIsAnErrorAtItsLine) {
+  ts::TempDir tmp;
+  const std::string good = ts::read_text(kit_case("two_macros.lef"));
+  const std::string macro = "MACRO sky130_fd_sc_hd__inv_1\n";
+  const std::string size = "SIZE 1.380 BY 2.720 ;";
+  ASSERT_NE(good.find(size, good.find(macro)), std::string::npos);
+  int k = 0;
+  for (const auto& [to, says] : std::vector<std::pair<std::string, std::string>>{
+           {"SIZE 1.38x BY 2.720 ;", "'1.38x'"},
+           {"SIZE 1.380 BY 2.72x ;", "'2.72x'"},
+           {"SIZE 1.2.3 BY 2.720 ;", "'1.2.3'"},
+           {"SIZE nan BY 2.720 ;", "'nan'"},
+           {"SIZE 1.380 BY 1e999 ;", "'1e999'"},
+           {"SIZE -1.380 BY 2.720 ;", "'-1.380'"},
+           {"SIZE 1.380 BY 0 ;", "'0'"},
+           {"SIZE 1.380 BY 2.720", "not understood"},
+           {"SIZE 1.380 BY 2.720 ; 4", "not understood"},
+           {"SIZE 1.380 x 2.720 ;", "not understood"}}) {
+    std::string text = good;
+    const size_t at_size = text.find(size, text.find(macro));
+    text.replace(at_size, size.size(), to);
+    const std::string path = tmp.file("garbled_" + std::to_string(k++) + ".lef");
+    ts::write_text(path, text);
+    auto e = input_error([&] { twin_area_from_lef(path, "sky130_fd_sc_hd__inv_1"); });
+    ASSERT_TRUE(e) << "accepted: " << to;
+    EXPECT_NE(std::string(e->what()).find(at(path, line_of(text, to, text.find(macro))) + ":"), std::string::npos)
+        << e->what();
+    EXPECT_NE(std::string(e->what()).find(says), std::string::npos) << e->what();
+  }
+}
+
+// ---- A garbled kit stops characterise before it writes anything ----
+
+TEST(GarbledKit, LefSizeWithTrailingTextStopsCharacteriseBeforeItWrites) {
+  expect_kit_change_stops_characterise("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+                                       "MACRO sky130_fd_sc_hd__inv_1\n", "SIZE 1.380 BY", "SIZE 1.38x BY", "'1.38x'");
+}
+
+TEST(GarbledKit, VoltageMapWithTrailingTextStopsCharacteriseBeforeItWrites) {
+  expect_kit_change_stops_characterise("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", "library (",
+                                       "voltage_map(\"VPWR\", 1.8000000000);", "voltage_map(\"VPWR\", 1.8x);",
+                                       "'1.8x'");
+}
+
+TEST(GarbledKit, CapacitiveLoadUnitWithTrailingTextStopsCharacteriseBeforeItWrites) {
+  expect_kit_change_stops_characterise("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", "library (",
+                                       "capacitive_load_unit(1.0000000000, \"pf\");",
+                                       "capacitive_load_unit(1.0abc, \"pf\");", "'1.0abc'");
+}
+
+TEST(GarbledKit, TimeUnitWithoutItsNumberStopsCharacteriseBeforeItWrites) {
+  expect_kit_change_stops_characterise("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", "library (",
+                                       "time_unit : \"1ns\";", "time_unit : \"ns\";", "has no number");
 }

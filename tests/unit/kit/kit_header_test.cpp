@@ -16,9 +16,48 @@ namespace ts = tockchar::testing_support;
 using tockchar::kit::DelayGrid;
 using tockchar::kit::KitHeader;
 using tockchar::kit::parse_unit;
+using tockchar::kit::unit_scale;
 using tockchar::liberty::LibertyError;
 
 namespace {
+
+// ---- tests/cases/kit/header_only.lib, and copies of it with one line garbled ----
+
+std::string header_case() { return ts::repo_path("tests/cases/kit/header_only.lib"); }
+
+// 1-based number of the line of `text` that holds `part`; 0 when none does.
+int line_holding(const std::string& text, const std::string& part) {
+  int n = 1;
+  for (size_t at = 0; at < text.size();) {
+    const size_t nl = text.find('\n', at);
+    const std::string line = text.substr(at, nl == std::string::npos ? std::string::npos : nl - at);
+    if (line.find(part) != std::string::npos) return n;
+    if (nl == std::string::npos) break;
+    at = nl + 1;
+    ++n;
+  }
+  return 0;
+}
+
+// Writes header_only.lib with `from` replaced by `to` into `tmp`, then
+// KitHeader::read must throw a LibertyError naming that file, the line of
+// `to` and `says`.
+void expect_garbled_header_refused(const std::string& from, const std::string& to, const std::string& says) {
+  ts::TempDir tmp("kit_header");
+  const std::string text = ts::replace_once(ts::read_text(header_case()), from, to);
+  const std::string path = tmp.file("header_garbled.lib");
+  ts::write_text(path, text);
+  const int line = line_holding(text, to);
+  ASSERT_GT(line, 0) << to;
+  try {
+    KitHeader::read(path);
+    ADD_FAILURE() << "KitHeader::read accepted '" << to << "'";
+  } catch (const LibertyError& e) {
+    const std::string what = e.what();
+    EXPECT_NE(what.find(path + ":" + std::to_string(line) + ":"), std::string::npos) << what;
+    EXPECT_NE(what.find(says), std::string::npos) << what;
+  }
+}
 
 const char* const kTwin = "sky130_fd_sc_hd__inv_1";
 
@@ -146,7 +185,7 @@ TEST(ParseUnit, PrefixesScaleTheBaseUnit) {
   EXPECT_DOUBLE_EQ(parse_unit("100mV", "V"), 0.1);
   EXPECT_DOUBLE_EQ(parse_unit("1mA", "A"), 1e-3);
   EXPECT_DOUBLE_EQ(parse_unit("1kohm", "ohm"), 1e3);
-  EXPECT_DOUBLE_EQ(parse_unit("pf", "f"), 1e-12);  // no number: one of the unit
+  EXPECT_DOUBLE_EQ(parse_unit("1pf", "f"), 1e-12);
   EXPECT_DOUBLE_EQ(parse_unit("1ff", "f"), 1e-15);
   EXPECT_DOUBLE_EQ(parse_unit("1 ns", "s"), 1e-9);
 }
@@ -157,4 +196,69 @@ TEST(ParseUnit, WrongBaseOrUnknownPrefixThrows) {
   EXPECT_THROW(parse_unit("1", "s"), std::invalid_argument);
   EXPECT_THROW(parse_unit("", "s"), std::invalid_argument);
   EXPECT_THROW(parse_unit("1nsec", "s"), std::invalid_argument);
+}
+
+TEST(ParseUnit, AUnitWithoutItsNumberIsAnError) {
+  for (const auto& [text, base] : std::vector<std::pair<std::string, std::string>>{
+           {"ns", "s"}, {"s", "s"}, {"nW", "W"}, {"V", "V"}, {"mA", "A"}, {" ns", "s"}}) {
+    try {
+      parse_unit(text, base);
+      ADD_FAILURE() << "parse_unit accepted '" << text << "' without a number";
+    } catch (const std::invalid_argument& e) {
+      EXPECT_NE(std::string(e.what()).find("has no number"), std::string::npos) << e.what();
+    }
+  }
+}
+
+TEST(ParseUnit, ANumberThatIsNotOneFinitePositiveNumberIsAnError) {
+  for (const char* text : {"1.0.0ns", "1x0ns", "0ns", "-1ns", "nanns", "infs", "1e999ns", "1 2ns"})
+    EXPECT_THROW(parse_unit(text, "s"), std::invalid_argument) << text;
+}
+
+TEST(UnitScale, AUnitNameGivesItsPrefixAndRefusesANumber) {
+  EXPECT_DOUBLE_EQ(unit_scale("pf", "f"), 1e-12);
+  EXPECT_DOUBLE_EQ(unit_scale("pF", "f"), 1e-12);
+  EXPECT_DOUBLE_EQ(unit_scale("ff", "f"), 1e-15);
+  EXPECT_DOUBLE_EQ(unit_scale("f", "f"), 1.0);
+  for (const char* text : {"1pf", "1.0pf", "xpf", "pv", ""}) EXPECT_THROW(unit_scale(text, "f"), std::invalid_argument) << text;
+}
+
+// The case file itself reads, to the kit's own units and voltages: the
+// garbled copies below differ from it by one line each.
+TEST(KitHeader, HeaderOnlyCaseReadsToTheKitsUnitsAndVoltages) {
+  const KitHeader h = KitHeader::read(header_case());
+  EXPECT_DOUBLE_EQ(h.units().time, 1e-9);
+  EXPECT_DOUBLE_EQ(h.units().capacitance, 1e-12);
+  EXPECT_DOUBLE_EQ(h.units().voltage, 1.0);
+  EXPECT_DOUBLE_EQ(h.units().leakage_power, 1e-9);
+  EXPECT_DOUBLE_EQ(h.units().current, 1e-3);
+  EXPECT_DOUBLE_EQ(h.voltage_map("VPWR"), 1.8);
+  EXPECT_DOUBLE_EQ(h.voltage_map("VGND"), 0.0);
+  EXPECT_DOUBLE_EQ(h.thresholds().slew_upper_rise, 0.8);
+}
+
+TEST(KitHeader, VoltageMapWithTrailingTextIsAnErrorAtItsLine) {
+  expect_garbled_header_refused("voltage_map(\"VPWR\", 1.8000000000);", "voltage_map(\"VPWR\", 1.8x);", "'1.8x'");
+  expect_garbled_header_refused("voltage_map(\"VNB\", 0.0000000000);", "voltage_map(\"VNB\", 0.0.0);", "'0.0.0'");
+  expect_garbled_header_refused("voltage_map(\"VPB\", 1.8000000000);", "voltage_map(\"VPB\", nan);", "'nan'");
+}
+
+TEST(KitHeader, CapacitiveLoadUnitWithTrailingTextIsAnErrorAtItsLine) {
+  expect_garbled_header_refused("capacitive_load_unit(1.0000000000, \"pf\");", "capacitive_load_unit(1.0abc, \"pf\");",
+                                "'1.0abc'");
+  expect_garbled_header_refused("capacitive_load_unit(1.0000000000, \"pf\");", "capacitive_load_unit(0, \"pf\");",
+                                "capacitive_load_unit");
+  expect_garbled_header_refused("capacitive_load_unit(1.0000000000, \"pf\");", "capacitive_load_unit(1.0, \"1pf\");",
+                                "capacitive_load_unit");
+}
+
+TEST(KitHeader, UnitWithoutItsNumberIsAnErrorAtItsLine) {
+  expect_garbled_header_refused("time_unit : \"1ns\";", "time_unit : \"ns\";", "has no number");
+  expect_garbled_header_refused("leakage_power_unit : \"1nW\";", "leakage_power_unit : \"nW\";", "has no number");
+  expect_garbled_header_refused("time_unit : \"1ns\";", "time_unit : \"1.0xns\";", "time_unit");
+}
+
+TEST(KitHeader, ThresholdThatIsNotAFiniteNumberIsAnErrorAtItsLine) {
+  expect_garbled_header_refused("slew_derate_from_library : 1.0000000000;", "slew_derate_from_library : 1.0x;", "'1.0x'");
+  expect_garbled_header_refused("input_threshold_pct_rise : 50.000000000;", "input_threshold_pct_rise : nan;", "'nan'");
 }

@@ -51,6 +51,37 @@ void expect_rejected(const Group& lib, const std::string& says) {
   }
 }
 
+// 1-based number of the line of `text` holding `part` at or after the first
+// `anchor`; 0 when there is none.
+int line_after(const std::string& text, const std::string& anchor, const std::string& part) {
+  const size_t a = text.find(anchor);
+  if (a == std::string::npos) return 0;
+  const size_t at = text.find(part, a);
+  if (at == std::string::npos) return 0;
+  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + static_cast<std::ptrdiff_t>(at), '\n'));
+}
+
+// `lib` written to a file in `tmp`, read back (so every attribute has its
+// line) and validated: validate_library must throw a LibertyError naming the
+// file, the line of `part` after `anchor` in the written text, and `says`.
+void expect_written_library_rejected(const Group& lib, const std::string& anchor, const std::string& part,
+                                     const std::string& says) {
+  ts::TempDir tmp("validate");
+  const std::string path = tmp.file("garbled.lib");
+  const std::string text = to_liberty_text(lib);
+  ts::write_text(path, text);
+  const int line = line_after(text, anchor, part);
+  ASSERT_GT(line, 0) << "'" << part << "' after '" << anchor << "' is not in the written text";
+  const Group back = read_liberty_file(path);
+  try {
+    validate_library(back, path);
+    ADD_FAILURE() << "validate_library accepted a library that should say '" << says << "'";
+  } catch (const LibertyError& e) {
+    EXPECT_EQ(std::string(e.what()).rfind(path + ":" + std::to_string(line) + ": ", 0), 0u) << e.what();
+    EXPECT_NE(std::string(e.what()).find(says), std::string::npos) << e.what();
+  }
+}
+
 }  // namespace
 
 TEST(LibraryBuilder, HeaderAttributesEqualTheKitsForEveryCopiedName) {
@@ -236,4 +267,50 @@ TEST(ValidateLibrary, NegativeCellFallIsAccepted) {
   ASSERT_NO_THROW(lib = build_library(ts::kit_header()->library(), "t", {cd}));
   const Group* cf = find(lib, "cell_fall");
   EXPECT_NEAR(parse_number_list(cf->attribute("values")->values[2].text)[0], -0.0123, 1e-12);
+}
+
+// The written-and-read library the cases below garble passes as it is.
+TEST(ValidateLibrary, AWrittenLibraryReadBackPasses) {
+  REQUIRE_KIT();
+  ts::TempDir tmp("validate");
+  const std::string path = tmp.file("good.lib");
+  ts::write_text(path, to_liberty_text(build_library(ts::kit_header()->library(), "t", {small_cell("tc_inv")})));
+  EXPECT_NO_THROW(validate_library(read_liberty_file(path), path));
+}
+
+TEST(ValidateLibrary, AnAttributeThatDoesNotParseIsAnErrorNamingCellAttributeAndLine) {
+  REQUIRE_KIT();
+  const Group good = build_library(ts::kit_header()->library(), "t", {small_cell("tc_inv")});
+  struct Case {
+    std::string type, arg0, attr, text, anchor, says;
+  };
+  for (const Case& c : std::vector<Case>{
+           {"pin", "A", "capacitance", "abc", "pin (\"A\")", "cell tc_inv pin A: capacitance 'abc' is not a finite number"},
+           {"pin", "A", "rise_capacitance", "0.002x", "pin (\"A\")", "cell tc_inv pin A: rise_capacitance '0.002x'"},
+           {"pin", "A", "max_transition", "nan", "pin (\"A\")", "cell tc_inv pin A: max_transition 'nan'"},
+           {"pin", "Y", "max_capacitance", "inf", "pin (\"Y\")", "cell tc_inv pin Y: max_capacitance 'inf'"},
+           {"cell", "tc_inv", "area", "1.2.3", "cell (\"tc_inv\")", "cell tc_inv: area '1.2.3' is not a finite number"},
+           {"cell", "tc_inv", "cell_leakage_power", "0.03e", "cell (\"tc_inv\")", "cell tc_inv: cell_leakage_power '0.03e'"},
+           {"leakage_power", "", "value", "0.01x", "leakage_power ()", "cell tc_inv leakage_power: value '0.01x'"}}) {
+    Group lib = good;
+    Group* g = find(lib, c.type, c.arg0);
+    ASSERT_NE(g, nullptr) << c.type << " " << c.arg0;
+    ASSERT_NE(attr(*g, c.attr), nullptr) << c.attr;
+    g->set_simple(c.attr, c.text, false);
+    expect_written_library_rejected(lib, c.anchor, c.attr + " : " + c.text, c.says);
+  }
+}
+
+TEST(ValidateLibrary, ATableRowThatDoesNotParseIsAnErrorNamingCellTableAndLine) {
+  REQUIRE_KIT();
+  const Group good = build_library(ts::kit_header()->library(), "t", {small_cell("tc_inv")});
+  for (const std::string tt : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+    for (const std::string row : {"0.1, 0.2x, 0.3", "0.1, , 0.3", "0.1, nan, 0.3", "0.1 0.2 0.3"}) {
+      Group lib = good;
+      Group* t = find(lib, tt);
+      ASSERT_NE(t, nullptr) << tt;
+      attr(*t, "values")->values[1].text = row;
+      expect_written_library_rejected(lib, tt + " (", "values(", "cell tc_inv pin Y " + tt + " values row 2");
+    }
+  }
 }

@@ -8,6 +8,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -302,10 +303,156 @@ TEST(JobPool, ThrowsRunErrorWhenNgspiceCannotBeStarted) {
   EXPECT_THROW(pool.run_all({rc_job("rc_no_ngspice")}), RunError);
 }
 
+TEST(JobPool, ThrowsRunErrorWhenNgspiceIsNotOnPath) {
+  // PoolConfig.ngspice left at its default, "ngspice", and PATH a fresh empty
+  // folder: run_all must throw, never return a result or cache a log.
+  ts::TempDir tmp;
+  ts::TempDir empty_dir("no_ngspice_path");
+  PoolConfig cfg;
+  ASSERT_EQ(cfg.ngspice, "ngspice");
+  cfg.workers = 1;
+  cfg.run_root = (tmp.path() / "runs").string();
+  cfg.cache_dir = (tmp.path() / "cache").string();
+  JobPool pool(cfg);
+  bool threw = false;
+  std::string msg;
+  {
+    ts::ScopedEnv no_path("PATH", empty_dir.path().string());
+    try {
+      const auto results = pool.run_all({rc_job("rc_no_ngspice_on_path")});
+      ADD_FAILURE() << "run_all returned " << results.size() << " results without ngspice on PATH";
+    } catch (const RunError& e) {
+      threw = true;
+      msg = e.what();
+    }
+  }
+  EXPECT_TRUE(threw);
+  EXPECT_NE(msg.find("rc_no_ngspice_on_path"), std::string::npos) << msg;
+  EXPECT_NE(msg.find("cannot run ngspice"), std::string::npos) << msg;
+  EXPECT_NE(msg.find("'ngspice' not found on PATH"), std::string::npos) << msg;
+  EXPECT_EQ(cache_entries(tmp.path() / "cache"), 0);
+}
+
 TEST(JobPool, RefusesAConfigurationWithoutRunRootOrAttempts) {
   PoolConfig cfg;
   EXPECT_THROW(JobPool{cfg}, RunError);
   cfg.run_root = "runs";
   cfg.max_attempts = 0;
   EXPECT_THROW(JobPool{cfg}, RunError);
+}
+
+namespace {
+
+// A copy of tests/cases/run/<name> in `dir`, so a test can edit its files.
+fs::path copy_case_folder(const std::string& name, const fs::path& dir) {
+  const fs::path to = dir / name;
+  fs::copy(ts::repo_path("tests/cases/run/" + name), to, fs::copy_options::recursive);
+  return to;
+}
+
+// The diode deck reading its model through a `.lib FILE SECTION` line.
+std::string diode_lib_deck(const fs::path& lib, const std::string& section) {
+  return ts::replace_once(diode_deck(lib), ".include \"" + lib.string() + "\"", ".lib \"" + lib.string() + "\" " + section);
+}
+
+// The value of the deck's `va` measure: the log line "va  =  <value> ...".
+double measured_va(const JobResult& r) {
+  std::istringstream in(r.log);
+  for (std::string line; std::getline(in, line);) {
+    std::istringstream ls(line);
+    std::string name, eq;
+    double v = 0;
+    if (ls >> name >> eq >> v && name == "va" && eq == "=") return v;
+  }
+  ADD_FAILURE() << "no va measure in the log:\n" << r.log;
+  return 0;
+}
+
+}  // namespace
+
+TEST(CacheKey, ANestedModelFileEditMissesTheCache) {
+  ts::TempDir tmp;
+  JobPool pool(pool_config(tmp));
+
+  // .include of a file that .include's the model by a relative path.
+  const fs::path nested = copy_case_folder("nested_include", tmp.path());
+  const fs::path outer = nested / "outer.spice", inner = nested / "models" / "diode_model.spice";
+  const Job inc{"diode_nested", diode_deck(outer), {outer.string()}, ""};
+  const std::string inner_text = ts::read_text(inner);
+  const std::string inc_before = cache_key(inc);
+  const auto first = pool.run_all({inc});
+  ASSERT_EQ(first[0].status, 0) << first[0].log;
+  ts::write_text(inner, ts::replace_once(inner_text, "N=1.0", "N=1.1"));
+  EXPECT_NE(cache_key(inc), inc_before) << "an edit two includes down left the key as it was";
+  const auto edited = pool.run_all({inc});
+  EXPECT_FALSE(edited[0].from_cache);
+  // ngspice did read the nested file: the edit moved the measured voltage.
+  EXPECT_NE(measured_va(edited[0]), measured_va(first[0]));
+  EXPECT_EQ(ngspice_runs(tmp.path()), 2);
+  ts::write_text(inner, inner_text);
+  EXPECT_EQ(cache_key(inc), inc_before);
+
+  // .lib FILE SECTION: the section's nested file counts, another section's does not.
+  const fs::path sections = copy_case_folder("sections", tmp.path());
+  const fs::path lib = sections / "sections.lib";
+  const fs::path in_a = sections / "section_a.spice", in_b = sections / "section_b.spice";
+  const Job lib_job{"diode_section_a", diode_lib_deck(lib, "diode_a"), {lib.string()}, ""};
+  const std::string lib_before = cache_key(lib_job);
+  const auto lib_first = pool.run_all({lib_job});
+  ASSERT_EQ(lib_first[0].status, 0) << lib_first[0].log;
+  EXPECT_EQ(ngspice_runs(tmp.path()), 3);
+
+  const std::string b_text = ts::read_text(in_b);
+  ts::write_text(in_b, ts::replace_once(b_text, "N=1.5", "N=1.7"));
+  EXPECT_EQ(cache_key(lib_job), lib_before) << "an edit only another section reaches changed the key";
+  const auto after_b = pool.run_all({lib_job});
+  EXPECT_TRUE(after_b[0].from_cache);
+  EXPECT_EQ(ngspice_runs(tmp.path()), 3);
+
+  const std::string a_text = ts::read_text(in_a);
+  ts::write_text(in_a, ts::replace_once(a_text, "N=1.0", "N=1.1"));
+  EXPECT_NE(cache_key(lib_job), lib_before) << "an edit of the section's nested file left the key as it was";
+  const auto after_a = pool.run_all({lib_job});
+  EXPECT_FALSE(after_a[0].from_cache);
+  EXPECT_NE(measured_va(after_a[0]), measured_va(lib_first[0]));
+  EXPECT_EQ(ngspice_runs(tmp.path()), 4);
+}
+
+TEST(JobPool, CallsOnDoneOncePerJobWithItsIndexAndTimesEachRun) {
+  ts::TempDir tmp;
+  PoolConfig cfg = pool_config(tmp, 3);
+  JobPool pool(cfg);
+  std::vector<Job> jobs;
+  for (int t = 10; t <= 50; t += 10) {
+    Job job = rc_job("rc_done_" + std::to_string(t));
+    job.deck = ts::replace_once(job.deck, ".temp 25", ".temp " + std::to_string(t));
+    jobs.push_back(job);
+  }
+  jobs.push_back(rc_job("rc_done_copy_a"));
+  jobs.push_back(rc_job("rc_done_copy_b"));  // the same deck: a cache hit in the same batch
+  std::vector<int> calls(jobs.size(), 0);
+  std::vector<JobResult> seen(jobs.size());
+  const auto results = pool.run_all(jobs, [&](std::size_t i, const JobResult& r) {
+    ASSERT_LT(i, jobs.size());
+    ++calls[i];
+    seen[i] = r;
+  });
+  ASSERT_EQ(results.size(), jobs.size());
+  int hits = 0;
+  for (std::size_t i = 0; i < jobs.size(); ++i) {
+    EXPECT_EQ(calls[i], 1) << jobs[i].name;
+    EXPECT_EQ(seen[i].name, jobs[i].name) << "on_done's index " << i << " names another job";
+    EXPECT_EQ(seen[i].log, results[i].log) << jobs[i].name;
+    EXPECT_EQ(seen[i].seconds, results[i].seconds) << jobs[i].name;
+    EXPECT_EQ(results[i].status, 0) << results[i].log;
+    hits += results[i].from_cache ? 1 : 0;
+    if (!results[i].from_cache) {
+      EXPECT_GT(results[i].seconds, 0.0) << jobs[i].name;
+    }
+    EXPECT_GE(results[i].seconds, 0.0) << jobs[i].name;
+  }
+  EXPECT_EQ(hits, 1);
+  EXPECT_EQ(ngspice_runs(tmp.path()), 6);
+  // Without a callback the same batch still returns every result.
+  EXPECT_EQ(pool.run_all(jobs).size(), jobs.size());
 }

@@ -9,8 +9,7 @@
 #include "check/check_error.h"
 #include "check/sta_gate.h"
 #include "liberty/reader.h"
-#include "measure/measure_parser.h"
-#include "run/job_pool.h"
+#include "support/reference_spice.h"
 
 namespace tockchar::testing_support {
 namespace fs = std::filesystem;
@@ -50,7 +49,7 @@ std::vector<GridPoint> unseen_grid_points(const std::vector<double>& x, const st
 std::vector<SpiceReference> spice_references(const std::vector<GridPoint>& pts, const std::string& netlist) {
   const std::string lib = kit_full_spice_library();
   const double vdd = 1.8, lo = 0.2, hi = 0.8, mid = 0.5;
-  std::vector<run::Job> jobs;
+  std::vector<SpiceReference> out;
   for (size_t k = 0; k < pts.size(); ++k) {
     const double ramp = pts[k].slew * 1e-9 / (hi - lo);
     const double width = 12e-9, delay = 1e-9;
@@ -77,18 +76,11 @@ std::vector<SpiceReference> spice_references(const std::vector<GridPoint>& pts, 
                   lib.c_str(), netlist.c_str(), vdd, vdd, delay, ramp, ramp, width, 2 * width + 2 * ramp,
                   pts[k].load * 1e-12, stop, delay * 0.5, delay + ramp + width * 0.9, mid * vdd, mid * vdd, lo * vdd,
                   hi * vdd, mid * vdd, mid * vdd, lo * vdd, hi * vdd);
-    jobs.push_back(run::Job{"unseen_reference_" + std::to_string(k), deck, {lib, netlist}, "set ngbehavior=hsa\nset ng_nomodcheck\n"});
-  }
-  run::PoolConfig cfg;
-  cfg.run_root = fresh_temp_dir("unseen_runs");
-  cfg.cache_dir = std::string(TOCKCHAR_BINARY_DIR) + "/reference-cache";
-  run::JobPool pool(cfg);
-  auto res = pool.run_all(jobs);
-  std::vector<SpiceReference> out;
-  for (size_t k = 0; k < jobs.size(); ++k) {
-    auto m = measure::parse_measures(res[k].log, jobs[k].name, {"y_before", "y_after", "d_r", "s_r", "d_f", "s_f"},
-                                     res[k].status);
-    const auto& v = m.values;
+    // One deck a point, this function's own PULSE source and measures, run
+    // through the reference module's ngspice launch, output reading and cache
+    // (never the product's job pool or measure parser).
+    auto v = reference::run_deck("unseen_reference_" + std::to_string(k), deck,
+                                 {"y_before", "y_after", "d_r", "s_r", "d_f", "s_f"});
     SpiceReference r{};
     r.output_falls_on_input_rise = v.at("y_after") < v.at("y_before");
     r.delay_in_rise = v.at("d_r") * 1e9;
@@ -97,16 +89,17 @@ std::vector<SpiceReference> spice_references(const std::vector<GridPoint>& pts, 
     r.slew_in_fall = std::fabs(v.at("s_f")) * 1e9;
     out.push_back(r);
   }
-  fs::remove_all(cfg.run_root);
   return out;
 }
 
-std::vector<check::UnseenPoint> unseen_points(const std::string& library, const std::vector<GridPoint>& pts,
+std::vector<check::UnseenPoint> unseen_points(const std::string& library, const std::string& cell, const std::string& input,
+                                              const std::string& output, const std::vector<GridPoint>& pts,
                                               const std::vector<SpiceReference>& refs) {
+  if (refs.size() != pts.size()) throw std::runtime_error("one reference a point is needed");
   std::vector<check::UnseenPoint> out;
   const std::string dir = fresh_temp_dir("unseen_sta");
   for (size_t k = 0; k < pts.size(); ++k) {
-    auto arcs = check::run_sta_dcalc(library, "inv_1", "A", "Y", pts[k].slew, pts[k].load, dir + "/p" + std::to_string(k));
+    auto arcs = check::run_sta_dcalc(library, cell, input, output, pts[k].slew, pts[k].load, dir + "/p" + std::to_string(k));
     const auto& r = refs[k];
     for (const auto& a : arcs) {
       const bool in_rise = a.in_edge == 'r';

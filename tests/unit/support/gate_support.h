@@ -30,12 +30,18 @@ struct SpiceReference {
 
 // One reference transient a point, for cell inv_1 of `netlist`, at tt 25 C 1.8 V,
 // thresholds 50 % and slews 20-80 % (the specification's values, typed here on
-// purpose: the reference does not read the kit header tockchar reads).
+// purpose: the reference does not read the kit header tockchar reads). Each
+// deck runs through reference::run_deck (support/reference_spice.h): its own
+// ngspice launch, output reading and cache, not the product's. Superseded by
+// reference::simulate_arc, which puts all points in one deck; kept while
+// ReferenceSpice.InverterAtTwoCornersIsSlowerAtSs compares the two.
 std::vector<SpiceReference> spice_references(const std::vector<GridPoint>& pts, const std::string& netlist);
 
-// OpenSTA's values for the same points from `library`; the table type of each
-// value comes from the SPICE reference's output edge.
-std::vector<check::UnseenPoint> unseen_points(const std::string& library, const std::vector<GridPoint>& pts,
+// OpenSTA's values for the same points from `library`, for the arc `input` ->
+// `output` of `cell`; the table type of each value comes from the SPICE
+// reference's output edge.
+std::vector<check::UnseenPoint> unseen_points(const std::string& library, const std::string& cell, const std::string& input,
+                                              const std::string& output, const std::vector<GridPoint>& pts,
                                               const std::vector<SpiceReference>& refs);
 
 }  // namespace tockchar::testing_support

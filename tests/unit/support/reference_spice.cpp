@@ -1,0 +1,762 @@
+#include "support/reference_spice.h"
+
+#include <fcntl.h>
+#include <sys/stat.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <atomic>
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
+#include <mutex>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace tockchar::testing_support::reference {
+namespace fs = std::filesystem;
+
+namespace {
+
+// ---- small text helpers ----
+
+std::string lower(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+std::string trim(const std::string& s) {
+  const auto b = s.find_first_not_of(" \t\r\n");
+  if (b == std::string::npos) return "";
+  const auto e = s.find_last_not_of(" \t\r\n");
+  return s.substr(b, e - b + 1);
+}
+
+std::vector<std::string> words(const std::string& s) {
+  std::istringstream in(s);
+  std::vector<std::string> out;
+  for (std::string w; in >> w;) out.push_back(w);
+  return out;
+}
+
+bool iequal(const std::string& a, const std::string& b) { return lower(a) == lower(b); }
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("reference: cannot read " + path);
+  std::ostringstream ss;
+  ss << in.rdbuf();
+  if (in.bad()) throw std::runtime_error("reference: error reading " + path);
+  return ss.str();
+}
+
+void spill(const std::string& path, const std::string& text) {
+  std::ofstream out(path, std::ios::binary | std::ios::trunc);
+  out << text;
+  out.close();
+  if (!out) throw std::runtime_error("reference: cannot write " + path);
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+  std::vector<std::string> out;
+  std::istringstream in(text);
+  for (std::string l; std::getline(in, l);) {
+    if (!l.empty() && l.back() == '\r') l.pop_back();
+    out.push_back(l);
+  }
+  return out;
+}
+
+// The whole token as a finite number, or nullopt-like false.
+bool parse_number(const std::string& token, double& value) {
+  if (token.empty()) return false;
+  char* end = nullptr;
+  errno = 0;
+  const double v = std::strtod(token.c_str(), &end);
+  if (errno != 0 || end != token.c_str() + token.size() || !std::isfinite(v)) return false;
+  value = v;
+  return true;
+}
+
+std::string fmt(double v) {
+  char b[64];
+  std::snprintf(b, sizeof b, "%.10e", v);
+  return b;
+}
+
+// A fresh folder under the system temporary folder; the caller removes it.
+std::string temp_folder(const std::string& tag) {
+  std::string tmpl = (fs::temp_directory_path() / ("tockchar_reference_" + tag + "_XXXXXX")).string();
+  if (!::mkdtemp(tmpl.data())) throw std::runtime_error("reference: mkdtemp failed for " + tmpl + ": " + std::strerror(errno));
+  return tmpl;
+}
+
+struct FolderGuard {
+  std::string path;
+  ~FolderGuard() {
+    std::error_code ec;
+    if (!path.empty()) fs::remove_all(path, ec);
+  }
+};
+
+// ---- process launch ----
+
+// The first executable `program` on $PATH; throws when there is none.
+std::string find_on_path(const std::string& program) {
+  const char* p = std::getenv("PATH");
+  const std::string path = p ? p : "";
+  std::string dir;
+  std::istringstream in(path);
+  while (std::getline(in, dir, ':')) {
+    if (dir.empty()) dir = ".";
+    const std::string candidate = dir + "/" + program;
+    struct stat st {};
+    if (::stat(candidate.c_str(), &st) == 0 && S_ISREG(st.st_mode) && ::access(candidate.c_str(), X_OK) == 0)
+      return candidate;
+  }
+  throw std::runtime_error("reference: " + program + " is not on PATH (PATH=" + path + ")");
+}
+
+// Runs argv (argv[0] an executable path) in `cwd` with stdin from /dev/null
+// and stdout and stderr both into `output_file`; waits for it, however long
+// it takes, and returns its exit status (128 + signal for a signal). Throws
+// when the program cannot be started.
+int run_program(const std::vector<std::string>& argv, const std::string& cwd, const std::string& output_file) {
+  int report[2];  // the child writes errno here when exec fails; closed on exec
+  if (::pipe2(report, O_CLOEXEC) != 0) throw std::runtime_error(std::string("reference: pipe2: ") + std::strerror(errno));
+  std::vector<char*> args;
+  for (const auto& a : argv) args.push_back(const_cast<char*>(a.c_str()));
+  args.push_back(nullptr);
+  const pid_t pid = ::fork();
+  if (pid < 0) {
+    ::close(report[0]);
+    ::close(report[1]);
+    throw std::runtime_error(std::string("reference: fork: ") + std::strerror(errno));
+  }
+  if (pid == 0) {
+    int err = 0;
+    const int out = ::open(output_file.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    const int in = ::open("/dev/null", O_RDONLY);
+    if (out < 0 || in < 0 || ::dup2(in, 0) < 0 || ::dup2(out, 1) < 0 || ::dup2(out, 2) < 0 || ::chdir(cwd.c_str()) != 0)
+      err = errno;
+    if (!err) {
+      ::execv(args[0], args.data());
+      err = errno;
+    }
+    const ssize_t ignored = ::write(report[1], &err, sizeof err);
+    (void)ignored;
+    ::_exit(127);
+  }
+  ::close(report[1]);
+  int child_errno = 0;
+  ssize_t got;
+  do got = ::read(report[0], &child_errno, sizeof child_errno);
+  while (got < 0 && errno == EINTR);
+  ::close(report[0]);
+  int status = 0;
+  while (::waitpid(pid, &status, 0) < 0) {
+    if (errno != EINTR) throw std::runtime_error(std::string("reference: waitpid: ") + std::strerror(errno));
+  }
+  if (got == static_cast<ssize_t>(sizeof child_errno))
+    throw std::runtime_error("reference: cannot start " + argv[0] + ": " + std::strerror(child_errno));
+  if (WIFEXITED(status)) return WEXITSTATUS(status);
+  if (WIFSIGNALED(status)) return 128 + WTERMSIG(status);
+  throw std::runtime_error("reference: " + argv[0] + " ended in an unknown state");
+}
+
+// ---- SHA-256 by sha256sum ----
+
+// The digests of `paths`, in order, from one sha256sum run. sha256sum prints
+// one line per file, "<64 hex>  <name>", with a leading '\' when it escaped
+// the name; only the digest is read, so the order carries the pairing.
+std::vector<std::string> sha256sum_files(const std::vector<std::string>& paths) {
+  std::vector<std::string> out;
+  if (paths.empty()) return out;
+  const std::string tool = find_on_path("sha256sum");
+  FolderGuard dir{temp_folder("sha")};
+  std::vector<std::string> argv{tool, "--binary", "--"};
+  argv.insert(argv.end(), paths.begin(), paths.end());
+  const std::string log = dir.path + "/sha256sum.out";
+  const int status = run_program(argv, dir.path, log);
+  const std::string text = slurp(log);
+  if (status != 0) throw std::runtime_error("reference: sha256sum exited " + std::to_string(status) + ": " + text);
+  for (const auto& raw : lines_of(text)) {
+    if (raw.empty()) continue;
+    const std::string l = raw[0] == '\\' ? raw.substr(1) : raw;
+    const std::string hex = l.substr(0, 64);
+    if (hex.size() != 64 || hex.find_first_not_of("0123456789abcdef") != std::string::npos)
+      throw std::runtime_error("reference: unparsed sha256sum line: " + raw);
+    out.push_back(hex);
+  }
+  if (out.size() != paths.size())
+    throw std::runtime_error("reference: sha256sum gave " + std::to_string(out.size()) + " digests for " +
+                             std::to_string(paths.size()) + " files");
+  return out;
+}
+
+struct Stamp {
+  long long size = -1, sec = 0, nsec = 0;
+  bool operator==(const Stamp& o) const { return size == o.size && sec == o.sec && nsec == o.nsec; }
+};
+
+Stamp stamp_of(const std::string& path) {
+  struct stat st {};
+  if (::stat(path.c_str(), &st) != 0 || !S_ISREG(st.st_mode))
+    throw std::runtime_error("reference: missing file " + path);
+  return {static_cast<long long>(st.st_size), static_cast<long long>(st.st_mtim.tv_sec),
+          static_cast<long long>(st.st_mtim.tv_nsec)};
+}
+
+std::mutex digest_mutex;
+std::map<std::string, std::pair<Stamp, std::string>> digest_memo;
+
+// The digests of `paths`. Invariant: a memoised digest is used only while
+// the file's size and modification time (to the nanosecond) are those seen
+// when it was computed; every other file is hashed, all in one sha256sum run.
+std::vector<std::string> digests(const std::vector<std::string>& paths) {
+  std::lock_guard<std::mutex> lock(digest_mutex);
+  std::vector<Stamp> stamps;
+  std::vector<std::string> todo;
+  for (const auto& p : paths) {
+    stamps.push_back(stamp_of(p));
+    auto it = digest_memo.find(p);
+    if (it == digest_memo.end() || !(it->second.first == stamps.back())) todo.push_back(p);
+  }
+  constexpr size_t kBatch = 200;  // keeps each argument list far below ARG_MAX
+  for (size_t b = 0; b < todo.size(); b += kBatch) {
+    std::vector<std::string> part(todo.begin() + b, todo.begin() + std::min(todo.size(), b + kBatch));
+    auto d = sha256sum_files(part);
+    for (size_t k = 0; k < part.size(); ++k) digest_memo[part[k]] = {stamp_of(part[k]), d[k]};
+  }
+  std::vector<std::string> out;
+  for (size_t k = 0; k < paths.size(); ++k) {
+    const auto& m = digest_memo.at(paths[k]);
+    if (!(m.first == stamps[k])) throw std::runtime_error("reference: " + paths[k] + " changed while it was hashed");
+    out.push_back(m.second);
+  }
+  return out;
+}
+
+// ---- .include / .lib following ----
+
+// Splits a SPICE control line into words; a word in single or double quotes
+// may hold blanks and loses its quotes.
+std::vector<std::string> spice_words(const std::string& line) {
+  std::vector<std::string> out;
+  size_t i = 0;
+  while (i < line.size()) {
+    while (i < line.size() && std::isspace(static_cast<unsigned char>(line[i]))) ++i;
+    if (i >= line.size()) break;
+    if (line[i] == '"' || line[i] == '\'') {
+      const char q = line[i];
+      const auto end = line.find(q, i + 1);
+      if (end == std::string::npos) throw std::runtime_error("reference: unclosed quote in: " + line);
+      out.push_back(line.substr(i + 1, end - i - 1));
+      i = end + 1;
+    } else {
+      size_t j = i;
+      while (j < line.size() && !std::isspace(static_cast<unsigned char>(line[j]))) ++j;
+      out.push_back(line.substr(i, j - i));
+      i = j;
+    }
+  }
+  return out;
+}
+
+bool is_include(const std::string& w) {
+  const std::string l = lower(w);
+  return l == ".include" || l == ".inc" || l == ".incl";
+}
+
+std::string resolve(const std::string& raw, const std::string& including_file) {
+  fs::path p(raw);
+  if (p.is_relative()) {
+    if (including_file.empty())
+      throw std::runtime_error("reference: a deck's own .include/.lib paths must be absolute (the deck runs in a fresh "
+                               "folder): " + raw);
+    p = fs::path(including_file).parent_path() / p;
+  }
+  return p.lexically_normal().string();
+}
+
+struct Walker {
+  std::vector<ReachedFile> out;
+  std::set<std::pair<std::string, std::string>> seen;
+
+  // The active dot lines of `text`: with an empty section, every line outside
+  // a `.lib NAME` ... `.endl` definition; with a section, the lines between
+  // `.lib <section>` and its `.endl`. Throws when the section is absent or
+  // unclosed.
+  static std::vector<std::string> active_lines(const std::string& text, const std::string& section,
+                                               const std::string& where) {
+    std::vector<std::string> out;
+    bool in_definition = false, in_wanted = false, found = false;
+    for (const auto& raw : lines_of(text)) {
+      const std::string l = trim(raw);
+      if (l.empty() || l[0] != '.') continue;  // only dot lines matter here ('*' comments, devices, '+' lines do not)
+      const std::string head = lower(l.substr(0, l.find_first_of(" \t")));
+      if (head != ".lib" && head != ".endl" && !is_include(head)) {
+        if (section.empty() ? !in_definition : in_wanted) out.push_back(l);
+        continue;
+      }
+      const auto w = spice_words(l);
+      if (head == ".lib" && w.size() == 2) {  // a section definition starts
+        if (in_definition) throw std::runtime_error("reference: " + where + ": nested .lib section " + w[1]);
+        in_definition = true;
+        in_wanted = !section.empty() && iequal(w[1], section);
+        found = found || in_wanted;
+        continue;
+      }
+      if (head == ".endl") {
+        in_definition = in_wanted = false;
+        continue;
+      }
+      if (section.empty() ? !in_definition : in_wanted) out.push_back(l);
+    }
+    if (in_definition) throw std::runtime_error("reference: " + where + ": a .lib section is not closed by .endl");
+    if (!section.empty() && !found) throw std::runtime_error("reference: " + where + " has no .lib section " + section);
+    return out;
+  }
+
+  // Invariant: every (file, section) pair is appended to `out` once, before
+  // its own lines are followed, so a cycle ends at the second visit.
+  // `including_file` is empty for the deck itself.
+  void follow_lines(const std::vector<std::string>& lines, const std::string& including_file) {
+    for (const auto& l : lines) {
+      const auto w = spice_words(l);
+      if (w.empty()) continue;
+      if (is_include(w[0])) {
+        if (w.size() < 2) throw std::runtime_error("reference: .include without a file: " + l);
+        visit(resolve(w[1], including_file), "");
+      } else if (lower(w[0]) == ".lib" && w.size() >= 3) {
+        visit(resolve(w[1], including_file), w[2]);
+      }
+    }
+  }
+
+  void visit(const std::string& path, const std::string& section) {
+    if (!seen.insert({path, lower(section)}).second) return;
+    out.push_back({path, section});
+    const std::string where = section.empty() ? path : path + " (section " + section + ")";
+    if (!fs::is_regular_file(path)) throw std::runtime_error("reference: missing file " + where);
+    follow_lines(active_lines(slurp(path), section, where), path);
+  }
+};
+
+void frame(std::string& into, const std::string& tag, const std::string& text) {
+  into += tag + " " + std::to_string(text.size()) + "\n" + text + "\n";
+}
+
+// ---- ngspice's output ----
+
+const char* const kMeasureFailures[] = {"failed", "out of interval", "error: measure"};
+const char* const kNonConvergence[] = {"timestep too small",      "simulation(s) aborted",     "singular matrix",
+                                       "no convergence",          "gmin stepping failed",      "source stepping failed",
+                                       "transient solution failed", "dc solution failed",       "could not be simulated"};
+
+std::string tail(const std::string& output, size_t lines) {
+  auto all = lines_of(output);
+  std::string out;
+  for (size_t k = all.size() > lines ? all.size() - lines : 0; k < all.size(); ++k) out += "\n    " + all[k];
+  return out;
+}
+
+bool is_power_pin(const std::string& pin) { return iequal(pin, "VPWR") || iequal(pin, "VPB"); }
+bool is_ground_pin(const std::string& pin) { return iequal(pin, "VGND") || iequal(pin, "VNB"); }
+
+}  // namespace
+
+// ---- the project's inputs ----
+
+std::vector<Corner> read_corner_file(const std::string& path) {
+  const std::string text = slurp(path);
+  std::vector<Corner> out;
+  int n = 0;
+  // Invariant: every line, once its '#' comment is cut, is blank or yields
+  // exactly one corner with a name not seen before; anything else throws
+  // with file:line.
+  for (const auto& raw : lines_of(text)) {
+    ++n;
+    const std::string where = path + ":" + std::to_string(n) + ": ";
+    const auto w = words(raw.substr(0, raw.find('#')));
+    if (w.empty()) continue;
+    if (w.size() != 5 && w.size() != 6)
+      throw std::runtime_error(where + "expected name kit process voltage temperature [header], got " +
+                               std::to_string(w.size()) + " columns");
+    Corner c;
+    c.name = w[0];
+    c.kit = w[1];
+    c.process = w[2];
+    if (c.process != "tt" && c.process != "ss" && c.process != "ff")
+      throw std::runtime_error(where + "unknown process corner '" + c.process + "' (tt, ss or ff)");
+    if (!parse_number(w[3], c.voltage) || c.voltage <= 0) throw std::runtime_error(where + "bad voltage '" + w[3] + "'");
+    if (!parse_number(w[4], c.temperature)) throw std::runtime_error(where + "non-numeric temperature '" + w[4] + "'");
+    for (const auto& o : out)
+      if (o.name == c.name) throw std::runtime_error(where + "corner " + c.name + " listed twice");
+    out.push_back(c);
+  }
+  if (out.empty()) throw std::runtime_error(path + ": no corner");
+  return out;
+}
+
+const Corner& find_corner(const std::vector<Corner>& corners, const std::string& name) {
+  for (const auto& c : corners)
+    if (c.name == name) return c;
+  throw std::runtime_error("reference: no corner " + name);
+}
+
+std::vector<Cell> read_cell_list(const std::string& path) {
+  const std::string text = slurp(path);
+  const fs::path folder = fs::path(path).parent_path();
+  std::vector<Cell> out;
+  int n = 0;
+  // Invariant: every line, once its '#' comment is cut, is blank or yields
+  // exactly one cell with a name not seen before and at least one
+  // OUT=function; anything else throws with file:line.
+  for (const auto& raw : lines_of(text)) {
+    ++n;
+    const std::string where = path + ":" + std::to_string(n) + ": ";
+    const auto w = words(raw.substr(0, raw.find('#')));
+    if (w.empty()) continue;
+    if (w.size() < 4) throw std::runtime_error(where + "expected name netlist twin OUT=function...");
+    Cell c;
+    c.name = w[0];
+    c.netlist = fs::path(w[1]).is_absolute() ? w[1] : (folder / w[1]).lexically_normal().string();
+    c.twin = w[2];
+    for (size_t k = 3; k < w.size(); ++k) {
+      const auto eq = w[k].find('=');
+      if (eq == std::string::npos || eq == 0 || eq + 1 == w[k].size())
+        throw std::runtime_error(where + "expected OUT=function, got '" + w[k] + "'");
+      c.outputs.emplace_back(w[k].substr(0, eq), w[k].substr(eq + 1));
+    }
+    for (const auto& o : out)
+      if (o.name == c.name) throw std::runtime_error(where + "cell " + c.name + " listed twice");
+    out.push_back(c);
+  }
+  if (out.empty()) throw std::runtime_error(path + ": no cell");
+  return out;
+}
+
+const Cell& find_cell(const std::vector<Cell>& cells, const std::string& name) {
+  for (const auto& c : cells)
+    if (c.name == name) return c;
+  throw std::runtime_error("reference: no cell " + name);
+}
+
+std::vector<std::string> subckt_pins(const std::string& netlist, const std::string& cell) {
+  const auto lines = lines_of(slurp(netlist));
+  // Invariant: once the .subckt line of `cell` is found, every following
+  // '+' line (comment lines between are skipped) continues it; the first other
+  // line ends it.
+  for (size_t k = 0; k < lines.size(); ++k) {
+    auto w = words(lines[k]);
+    if (w.size() < 2 || lower(w[0]) != ".subckt" || !iequal(w[1], cell)) continue;
+    std::vector<std::string> all(w.begin() + 2, w.end());
+    for (size_t j = k + 1; j < lines.size(); ++j) {
+      const std::string t = trim(lines[j]);
+      if (t.empty() || t[0] == '*') continue;
+      if (t[0] != '+') break;
+      auto more = words(t.substr(1));
+      all.insert(all.end(), more.begin(), more.end());
+    }
+    std::vector<std::string> pins;
+    for (const auto& p : all) {
+      if (lower(p) == "params:" || has(p, "=")) break;  // parameters follow the pins
+      pins.push_back(p);
+    }
+    if (pins.empty()) throw std::runtime_error(netlist + ": .subckt " + cell + " has no pins");
+    return pins;
+  }
+  throw std::runtime_error(netlist + ": no .subckt " + cell);
+}
+
+// ---- the kit ----
+
+std::string full_model_library(const Corner& corner) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw std::runtime_error("reference: PDK_ROOT is not set");
+  const std::string lib = std::string(root) + "/" + corner.kit + "/libs.tech/combined/sky130.lib.spice";
+  if (!fs::is_regular_file(lib)) throw std::runtime_error("reference: corner " + corner.name + ": missing " + lib);
+  return lib;
+}
+
+const std::string& spiceinit_text() {
+  static const std::string t = "set ngbehavior=hsa\nset ng_nomodcheck\n";
+  return t;
+}
+
+// ---- the cache ----
+
+std::string cache_dir() { return std::string(TOCKCHAR_BINARY_DIR) + "/reference-cache"; }
+
+std::string cache_path(const std::string& key) { return cache_dir() + "/" + key + ".reference.log"; }
+
+std::vector<ReachedFile> reached_files(const std::string& deck) {
+  Walker w;
+  w.follow_lines(Walker::active_lines(deck, "", "the deck"), "");
+  return w.out;
+}
+
+std::string file_digest(const std::string& path) {
+  return digests({fs::path(path).lexically_normal().string()}).front();
+}
+
+// Invariant: the framed text holds everything ngspice reads for this deck
+// (the deck, the .spiceinit, and each reached file's path, section and
+// content digest), each part as "<tag> <length>\n<bytes>\n", so two different
+// inputs never frame to the same text.
+std::string cache_key(const std::string& deck, const std::string& spiceinit) {
+  const auto files = reached_files(deck);
+  std::vector<std::string> paths;
+  for (const auto& f : files) paths.push_back(f.path);
+  const auto d = digests(paths);
+  std::string framed;
+  frame(framed, "deck", deck);
+  frame(framed, "spiceinit", spiceinit);
+  for (size_t k = 0; k < files.size(); ++k) {
+    frame(framed, "file", files[k].path);
+    frame(framed, "section", files[k].section);
+    frame(framed, "sha256", d[k]);
+  }
+  FolderGuard dir{temp_folder("key")};
+  const std::string input = dir.path + "/key_input";
+  spill(input, framed);
+  return sha256sum_files({input}).front();
+}
+
+// ---- ngspice ----
+
+std::map<std::string, double> read_measures(const std::string& output, int status, const std::string& deck_name,
+                                            const std::vector<std::string>& measures) {
+  const std::string where = "reference deck '" + deck_name + "': ";
+  std::map<std::string, int> wanted;  // lower-case name -> index in `measures`
+  for (size_t k = 0; k < measures.size(); ++k) {
+    if (!wanted.emplace(lower(measures[k]), static_cast<int>(k)).second)
+      throw std::runtime_error(where + "measure " + measures[k] + " asked for twice");
+  }
+  std::vector<int> seen(measures.size(), 0);
+  std::vector<double> value(measures.size(), 0.0);
+  // Invariant: every line is judged before the exit status, so the message
+  // names the cause; a failure or non-convergence line throws at once, and a
+  // line whose first word is a wanted measure must read
+  // "<name> = <finite number> ..." or it throws.
+  for (const auto& raw : lines_of(output)) {
+    const std::string l = lower(trim(raw));
+    for (const char* m : kNonConvergence)
+      if (has(l, m)) throw std::runtime_error(where + "did not converge: " + trim(raw));
+    for (const char* m : kMeasureFailures)
+      if (has(l, m)) throw std::runtime_error(where + "a measure failed: " + trim(raw));
+    if (l.rfind("error", 0) == 0) throw std::runtime_error(where + "ngspice reported: " + trim(raw));
+    const auto eq = l.find('=');
+    if (eq == std::string::npos) continue;
+    const std::string name = trim(l.substr(0, eq));
+    auto it = wanted.find(name);
+    if (it == wanted.end()) continue;
+    const auto rest = words(l.substr(eq + 1));
+    double v = 0;
+    if (rest.empty() || !parse_number(rest[0], v)) throw std::runtime_error(where + "unparsed measure line: " + trim(raw));
+    ++seen[it->second];
+    value[it->second] = v;
+  }
+  if (status != 0)
+    throw std::runtime_error(where + "ngspice exited with status " + std::to_string(status) + "; its output ends:" +
+                             tail(output, 12));
+  std::map<std::string, double> out;
+  for (size_t k = 0; k < measures.size(); ++k) {
+    if (seen[k] != 1)
+      throw std::runtime_error(where + "measure " + measures[k] + " appears " + std::to_string(seen[k]) +
+                               " times in ngspice's output (expected once)");
+    out[measures[k]] = value[k];
+  }
+  return out;
+}
+
+// Invariant: a cache entry exists only for an output that read cleanly
+// (exit 0, no failure line, every measure once); it is written under a
+// temporary name and renamed, so a reader sees no entry or a whole one.
+std::map<std::string, double> run_deck(const std::string& name, const std::string& deck,
+                                       const std::vector<std::string>& measures) {
+  const std::string where = "reference deck '" + name + "': ";
+  bool threads = false, temp = false;
+  for (const auto& raw : lines_of(deck)) {
+    const auto w = words(lower(raw));
+    if (w.empty()) continue;
+    if (w[0] == ".option" || w[0] == ".options")
+      threads = threads || std::find(w.begin(), w.end(), "num_threads=1") != w.end();
+    if (w[0] == ".temp" && w.size() == 2) temp = true;
+    if (w[0] == ".control") throw std::runtime_error(where + "a reference deck has no .control block");
+  }
+  if (!threads) throw std::runtime_error(where + "the deck does not set .option num_threads=1");
+  if (!temp) throw std::runtime_error(where + "the deck does not set .temp");
+  // ngspice must be on PATH even when the cache holds the output: a check
+  // that cannot run fails, and a warm cache must not hide that.
+  const std::string ngspice = find_on_path("ngspice");
+  const std::string key = cache_key(deck, spiceinit_text());
+  const std::string cached = cache_path(key);
+  if (fs::is_regular_file(cached)) return read_measures(slurp(cached), 0, name, measures);
+
+  FolderGuard run{temp_folder("run")};
+  spill(run.path + "/deck.sp", deck);
+  spill(run.path + "/.spiceinit", spiceinit_text());
+  const std::string log = run.path + "/ngspice.out";
+  const int status = run_program({ngspice, "-b", "deck.sp"}, run.path, log);
+  const std::string output = slurp(log);
+  auto values = read_measures(output, status, name, measures);  // throws before anything is cached
+
+  fs::create_directories(cache_dir());
+  static std::atomic<unsigned> serial{0};  // a temporary name unique to this process and call
+  const std::string tmp = cached + ".tmp." + std::to_string(::getpid()) + "." + std::to_string(serial++);
+  spill(tmp, output);
+  fs::rename(tmp, cached);
+  return values;
+}
+
+std::map<std::string, double> run_measure_deck(const Corner& corner, const std::string& netlist, const std::string& body,
+                                               const std::vector<std::string>& measures, const std::string& name) {
+  if (!fs::is_regular_file(netlist)) throw std::runtime_error("reference: missing netlist " + netlist);
+  const std::string deck = "* " + name + ": reference measure deck, written by the test code (not a tockchar template)\n"
+                           ".option num_threads=1\n.temp " + fmt(corner.temperature) + "\n.lib " +
+                           full_model_library(corner) + " " + corner.process + "\n.include " +
+                           fs::absolute(netlist).lexically_normal().string() + "\n" + body + ".end\n";
+  return run_deck(name + " at " + corner.name, deck, measures);
+}
+
+// ---- one cell arc ----
+
+std::vector<ArcPoint> simulate_arc(const Corner& corner, const Cell& cell, const Arc& arc, const std::vector<Point>& points) {
+  const std::string what = cell.name + " " + arc.input + "->" + arc.output + " at " + corner.name;
+  if (points.empty()) throw std::runtime_error("reference: " + what + ": no points");
+  for (const auto& p : points)
+    if (!(p.slew > 0) || !(p.load >= 0) || !std::isfinite(p.slew) || !std::isfinite(p.load))
+      throw std::runtime_error("reference: " + what + ": bad point (slew " + fmt(p.slew) + ", load " + fmt(p.load) + ")");
+  const std::string netlist = fs::absolute(cell.netlist).lexically_normal().string();
+  const auto pins = subckt_pins(netlist, cell.name);
+
+  // Each pin's role, from the .subckt line; every pin must have one, every
+  // named pin must exist.
+  auto is_pin = [&](const std::string& n) {
+    return std::any_of(pins.begin(), pins.end(), [&](const std::string& p) { return iequal(p, n); });
+  };
+  if (!is_pin(arc.input)) throw std::runtime_error("reference: " + what + ": no pin " + arc.input + " in " + netlist);
+  if (!is_pin(arc.output)) throw std::runtime_error("reference: " + what + ": no pin " + arc.output + " in " + netlist);
+  for (const auto& s : arc.side_inputs)
+    if (!is_pin(s.first)) throw std::runtime_error("reference: " + what + ": no side pin " + s.first + " in " + netlist);
+
+  const double vdd = corner.voltage;
+  const double lo = 0.2 * vdd, hi = 0.8 * vdd, mid = 0.5 * vdd;  // the specification's thresholds
+  const double derate_span = 0.6;                                 // 80 % - 20 %, slew_derate 1
+  double longest = 0;
+  for (const auto& p : points) longest = std::max(longest, p.slew * 1e-9 / derate_span);
+  // The schedule, common to all points: the rising edges start at t_rise, the
+  // falling edges at t_fall, the run stops at t_stop; each level after an edge
+  // is held for `hold` after the longest ramp has ended. Before t_rise the
+  // input is at the DC operating point's low level.
+  const double hold = 12e-9 + 2 * longest;
+  const double t_rise = 1e-9;
+  const double t_fall = t_rise + longest + hold;
+  const double t_stop = t_fall + longest + hold;
+  const double before = 1e-12;  // the settling measures sit this far before each edge
+
+  std::ostringstream d;
+  d << "* reference arc deck (" << what << "), written by the test code (not a tockchar template)\n"
+    << "* " << points.size() << " points, one circuit each, one transient\n"
+    << ".option num_threads=1\n"
+    << ".temp " << fmt(corner.temperature) << "\n"
+    << ".lib " << full_model_library(corner) << " " << corner.process << "\n"
+    << ".include " << netlist << "\n";
+  std::vector<std::string> measures;
+  for (size_t k = 0; k < points.size(); ++k) {
+    const std::string K = std::to_string(k);
+    const double ramp = points[k].slew * 1e-9 / derate_span;
+    d << "* point " << K << ": slew " << fmt(points[k].slew) << " ns, load " << fmt(points[k].load) << " pF\n";
+    d << "vsup_" << K << " sup_" << K << " 0 " << fmt(vdd) << "\n";
+    d << "vin_" << K << " in_" << K << " 0 PWL(0 0 " << fmt(t_rise) << " 0 " << fmt(t_rise + ramp) << " " << fmt(vdd) << " "
+      << fmt(t_fall) << " " << fmt(vdd) << " " << fmt(t_fall + ramp) << " 0)\n";
+    std::string nodes;
+    for (const auto& p : pins) {
+      std::string node;
+      if (is_power_pin(p)) node = "sup_" + K;
+      else if (is_ground_pin(p)) node = "0";
+      else if (iequal(p, arc.input)) node = "in_" + K;
+      else if (iequal(p, arc.output)) node = "out_" + K;
+      else {
+        auto side = std::find_if(arc.side_inputs.begin(), arc.side_inputs.end(),
+                                 [&](const auto& s) { return iequal(s.first, p); });
+        const bool other_output = std::any_of(cell.outputs.begin(), cell.outputs.end(),
+                                              [&](const auto& o) { return iequal(o.first, p); });
+        if (side != arc.side_inputs.end()) {
+          node = "side_" + K + "_" + lower(p);
+          d << "vside_" << K << "_" << lower(p) << " " << node << " 0 " << fmt(side->second ? vdd : 0.0) << "\n";
+        } else if (other_output) {
+          node = "open_" + K + "_" + lower(p);
+        } else {
+          throw std::runtime_error("reference: " + what + ": pin " + p +
+                                   " is neither a supply pin, the arc's input or output, a side input nor an output");
+        }
+      }
+      nodes += " " + node;
+    }
+    d << "xcell_" << K << nodes << " " << cell.name << "\n";
+    d << "cload_" << K << " out_" << K << " 0 " << fmt(points[k].load * 1e-12) << "\n";
+  }
+  d << ".tran 0.1p " << fmt(t_stop) << " 0 0.5p\n";
+  for (size_t k = 0; k < points.size(); ++k) {
+    const std::string K = std::to_string(k), in = "v(in_" + K + ")", out = "v(out_" + K + ")";
+    d << ".measure tran before_rise_" << K << " FIND " << out << " AT=" << fmt(t_rise - before) << "\n"
+      << ".measure tran before_fall_" << K << " FIND " << out << " AT=" << fmt(t_fall - before) << "\n"
+      << ".measure tran at_end_" << K << " FIND " << out << " AT=" << fmt(t_stop - before) << "\n"
+      << ".measure tran delay_rise_" << K << " TRIG " << in << " VAL=" << fmt(mid) << " TD=" << fmt(t_rise)
+      << " RISE=1 TARG " << out << " VAL=" << fmt(mid) << " TD=" << fmt(t_rise) << " CROSS=1\n"
+      << ".measure tran slew_rise_" << K << " TRIG " << out << " VAL=" << fmt(lo) << " TD=" << fmt(t_rise)
+      << " CROSS=1 TARG " << out << " VAL=" << fmt(hi) << " TD=" << fmt(t_rise) << " CROSS=1\n"
+      << ".measure tran delay_fall_" << K << " TRIG " << in << " VAL=" << fmt(mid) << " TD=" << fmt(t_fall)
+      << " FALL=1 TARG " << out << " VAL=" << fmt(mid) << " TD=" << fmt(t_fall) << " CROSS=1\n"
+      << ".measure tran slew_fall_" << K << " TRIG " << out << " VAL=" << fmt(lo) << " TD=" << fmt(t_fall)
+      << " CROSS=1 TARG " << out << " VAL=" << fmt(hi) << " TD=" << fmt(t_fall) << " CROSS=1\n";
+    for (const char* m : {"before_rise_", "before_fall_", "at_end_", "delay_rise_", "slew_rise_", "delay_fall_", "slew_fall_"})
+      measures.push_back(m + K);
+  }
+  d << ".end\n";
+
+  const auto v = run_deck(what + ", " + std::to_string(points.size()) + " points", d.str(), measures);
+  std::vector<ArcPoint> out;
+  for (size_t k = 0; k < points.size(); ++k) {
+    const std::string K = std::to_string(k);
+    const double b_rise = v.at("before_rise_" + K), b_fall = v.at("before_fall_" + K), end = v.at("at_end_" + K);
+    // Settled: within 1 % of a rail. The output must sit on one rail before
+    // the rising edge and at the end, and on the other before the falling edge.
+    auto rail = [&](double x) -> int {
+      if (std::fabs(x) <= 0.01 * vdd) return 0;
+      if (std::fabs(x - vdd) <= 0.01 * vdd) return 1;
+      return -1;
+    };
+    const int r0 = rail(b_rise), r1 = rail(b_fall), r2 = rail(end);
+    const std::string at = "reference: " + what + ", point " + K + " (slew " + fmt(points[k].slew) + " ns, load " +
+                           fmt(points[k].load) + " pF): ";
+    if (r0 < 0 || r1 < 0 || r2 < 0)
+      throw std::runtime_error(at + "output not settled within 1 % of a rail before an edge (" + fmt(b_rise) + ", " +
+                               fmt(b_fall) + ", " + fmt(end) + " V)");
+    if (r0 == r1 || r2 != r0)
+      throw std::runtime_error(at + "the output does not switch with the input (" + fmt(b_rise) + ", " + fmt(b_fall) +
+                               ", " + fmt(end) + " V)");
+    ArcPoint p{};
+    p.output_falls_on_input_rise = r0 == 1;
+    p.delay_in_rise = v.at("delay_rise_" + K) * 1e9;
+    p.slew_in_rise = std::fabs(v.at("slew_rise_" + K)) * 1e9;
+    p.delay_in_fall = v.at("delay_fall_" + K) * 1e9;
+    p.slew_in_fall = std::fabs(v.at("slew_fall_" + K)) * 1e9;
+    out.push_back(p);
+  }
+  return out;
+}
+
+}  // namespace tockchar::testing_support::reference

@@ -6,7 +6,7 @@ tests/unit/check/unmet_list_test.cpp checks that the rows the issues require are
 exactly the misses the main job measured (out/lib/misses.txt).
 
 ## Misses: measured, left out of the written library
-- miss: inv_1 tt_025C_1v80 leakage — kit median 72.3 % against the limit of 25 % (run: `make`, the main job, on the default inputs). Our leakage_power is 0.000222 nW for !A against the kit's 0.000196 nW (+13 %), but 0.00272 nW for A against 0.01046 nW (−74 %), and cell_leakage_power 0.00147 nW against 0.00533 nW (−72 %). In state A the power is the pfet's drain-to-well current into VPB (1.5 pA at 1.8 V); giving the pfet drain and source areas and perimeters did not change it. leakage_power and cell_leakage_power are left out of inv_1's library until the class meets the limit.
+- miss: inv_1 tt_025C_1v80 leakage — kit median 72.3 % against the limit of 25 % (run: `make test`, the CI sample). The kit has a table at no other corner of the release, so the class is judged at tt_025C_1v80 alone; it is left out of inv_1's library at every corner, since the netlist and the method are the same at each. Our leakage_power is 0.000222 nW for !A against the kit's 0.000196 nW (+13 %), but 0.00272 nW for A against 0.01046 nW (−74 %), and cell_leakage_power 0.00147 nW against 0.00533 nW (−72 %). In state A the power is the pfet's drain-to-well current into VPB (1.5 pA at 1.8 V); giving the pfet drain and source areas and perimeters did not change it. leakage_power and cell_leakage_power stay out of inv_1's library, at every corner, until the class meets the limit.
 
 ## Cells not yet built
 - cell: inv_2 — not built yet (sky130_fd_sc_hd__inv_2 device sizes)
@@ -17,17 +17,6 @@ exactly the misses the main job measured (out/lib/misses.txt).
 - cell: dff — not built yet (the master-slave DFF: ff group, setup_rising, hold_rising)
 - cell: sync2 — not built yet (the two-flop synchroniser)
 - cell: bang_bang_pd — not built yet (the three-RS-latch bang-bang phase detector of Clocking in Modern VLSI Systems, Section 6.4: NAND latches, load-balancing gates D1 and D2, outputs Leading and Lagging)
-
-## Corners not yet built
-- corner: tt_n40C_1v80 — not built yet
-- corner: tt_125C_1v80 — not built yet
-- corner: ss_n40C_1v80 — not built yet
-- corner: ss_025C_1v80 — not built yet
-- corner: ss_125C_1v80 — not built yet
-- corner: ff_n40C_1v80 — not built yet
-- corner: ff_025C_1v80 — not built yet
-- corner: ff_125C_1v80 — not built yet
-- corner: n55C — not built yet (tt, ss and ff at −55 °C; its report must say that it extrapolates the models)
 
 ## Arcs and figures not yet built
 - arc: internal_power — not built yet (rise_power and fall_power tables)
