@@ -55,6 +55,7 @@ struct RunSummary {
   int jobs = 0;
   int cache_hits = 0;
   double analysis_seconds = 0;  // ngspice's own analysis time, summed over the runs made (not the cache hits)
+  double job_seconds = 0;       // the workers' time on those runs (process start, model load, analysis, output)
   int workers = 0;
 };
 

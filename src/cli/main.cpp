@@ -96,8 +96,9 @@ int main(int argc, char** argv) {
       for (const auto& w : s.written) std::cout << "wrote " << w << "\n";
       // The analysis limit: ngspice's own analysis time of the runs made,
       // shared among the workers; wall / limit is what make bench reports.
-      std::printf("tockchar: %d ngspice jobs, %d from the cache, %.1f s wall, %.1f s of ngspice analysis on %d workers\n",
-                  s.jobs, s.cache_hits, secs, s.analysis_seconds, s.workers);
+      std::printf("tockchar: %d ngspice jobs, %d from the cache, %.1f s wall, %.1f s of ngspice analysis on %d workers"
+                  " (the workers spent %.1f s on the runs)\n",
+                  s.jobs, s.cache_hits, secs, s.analysis_seconds, s.workers, s.job_seconds);
       return 0;
     }
     if (cmd == "merge") {

@@ -76,7 +76,7 @@ PointTiming generous_timing(const kit::Thresholds& th, double slew_s) {
   PointTiming t;
   t.ramp_rise = ramp_time(th, slew_s, true);
   t.ramp_fall = ramp_time(th, slew_s, false);
-  t.settle_after_rise = t.settle_after_fall = 20e-9 + 2.0 * std::max(t.ramp_rise, t.ramp_fall);
+  t.settle_after_rise = t.settle_after_fall = 10e-9 + 2.0 * std::max(t.ramp_rise, t.ramp_fall);
   t.max_step = std::clamp(std::min(t.ramp_rise, t.ramp_fall) / kRampStepFraction, 0.5e-12, 5e-12);
   return t;
 }
@@ -162,9 +162,13 @@ run::Job delay_sweep_job(const DeckContext& ctx, const ArcPins& arc, double slew
     blocks += fill_template(point_template, pv, "combinational_delay_point.sp");
   }
   v["load_points"] = blocks;
+  double steps = 0;  // the time steps the deck's transients take at their max step: its expected cost
+  for (const auto& p : points) steps += p.timing.stop() / p.timing.max_step;
   const std::string name =
       ctx.subckt.name + "__" + ctx.corner.name + "__" + kind + "__" + arc.input + "__" + arc.output + "__" + tag;
-  return make_job(ctx, name, fill_template(read_template(ctx.templates_dir, "combinational_delay.sp"), v, "combinational_delay.sp"));
+  run::Job job = make_job(ctx, name, fill_template(read_template(ctx.templates_dir, "combinational_delay.sp"), v, "combinational_delay.sp"));
+  job.cost = steps;
+  return job;
 }
 
 run::Job pin_capacitance_job(const DeckContext& ctx, const ArcPins& arc, double slew, double load) {

@@ -55,7 +55,7 @@ struct Response {
 };
 
 // Generous windows for a response not yet known (the probe, pin
-// capacitance): each settle window is 20 ns plus twice the slower ramp, and
+// capacitance): each settle window is 10 ns plus twice the slower ramp, and
 // the max step a tenth of the faster ramp, within 0.5 to 5 ps.
 PointTiming generous_timing(const kit::Thresholds& th, double slew_seconds);
 
@@ -84,7 +84,8 @@ std::vector<std::string> delay_measure_names(const std::string& tag);
 
 // One deck for one arc at one input slew (library units), sweeping the loads:
 // templates/combinational_delay.sp with one templates/combinational_delay_point.sp
-// block a point. `kind` names the job ("delay" or "probe").
+// block a point. `kind` names the job ("delay" or "probe"). The job's cost
+// is the time steps its transients take at their max steps.
 run::Job delay_sweep_job(const DeckContext& ctx, const ArcPins& arc, double input_net_transition,
                          const std::vector<LoadPoint>& points, const std::string& kind, const std::string& tag);
 run::Job pin_capacitance_job(const DeckContext& ctx, const ArcPins& arc, double input_net_transition,

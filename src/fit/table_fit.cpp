@@ -2,6 +2,7 @@
 
 #include <Eigen/Dense>
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <string>
 
@@ -111,6 +112,28 @@ TableFit fit_table_minimax(const std::vector<double>& index_1, const std::vector
   Eigen::VectorXd best = weighted_least_squares(B, v, bound.cwiseInverse());
   Eigen::VectorXd e = (B * best - v).cwiseAbs().cwiseQuotient(bound);
   double best_worst = e.maxCoeff();
+  // Each sample's four bilinear weights and their nodes: the normal
+  // equations are summed from 4x4 blocks, and B z from four products a
+  // sample, so an iteration costs a few thousand operations, not a dense
+  // product.
+  const auto n = B.cols();
+  std::vector<std::array<Eigen::Index, 4>> node(static_cast<size_t>(m));
+  std::vector<std::array<double, 4>> weight(static_cast<size_t>(m));
+  for (Eigen::Index p = 0; p < m; ++p) {
+    int k = 0;
+    for (Eigen::Index c = 0; c < n && k < 4; ++c)
+      if (B(p, c) != 0.0) node[static_cast<size_t>(p)][k] = c, weight[static_cast<size_t>(p)][k++] = B(p, c);
+    for (; k < 4; ++k) node[static_cast<size_t>(p)][k] = 0, weight[static_cast<size_t>(p)][k] = 0.0;
+  }
+  auto residual_ratios = [&](const Eigen::VectorXd& z) {
+    Eigen::VectorXd r(m);
+    for (Eigen::Index p = 0; p < m; ++p) {
+      double fit = 0;
+      for (int k = 0; k < 4; ++k) fit += weight[static_cast<size_t>(p)][k] * z(node[static_cast<size_t>(p)][k]);
+      r(p) = std::fabs(fit - v(p)) / bound(p);
+    }
+    return r;
+  };
   Eigen::VectorXd w = Eigen::VectorXd::Ones(m);
   int iterations = 0;
   // Invariant: `best` is the iterate with the least worst ratio so far.
@@ -119,12 +142,21 @@ TableFit fit_table_minimax(const std::vector<double>& index_1, const std::vector
     if (!(total > 0)) break;  // an exact fit: nothing left to reweigh
     w = w.cwiseProduct(e) / total;
     w = w.cwiseMax(1e-9 * w.maxCoeff());
-    const Eigen::VectorXd q = w.cwiseQuotient(bound.cwiseProduct(bound));
-    const Eigen::MatrixXd N = B.transpose() * q.asDiagonal() * B;
+    Eigen::MatrixXd N = Eigen::MatrixXd::Zero(n, n);
+    Eigen::VectorXd rhs = Eigen::VectorXd::Zero(n);
+    for (Eigen::Index p = 0; p < m; ++p) {
+      const double q = w(p) / (bound(p) * bound(p));
+      const auto& nd = node[static_cast<size_t>(p)];
+      const auto& wt = weight[static_cast<size_t>(p)];
+      for (int a = 0; a < 4; ++a) {
+        rhs(nd[a]) += q * wt[a] * v(p);
+        for (int b = 0; b < 4; ++b) N(nd[a], nd[b]) += q * wt[a] * wt[b];
+      }
+    }
     const Eigen::LDLT<Eigen::MatrixXd> ldlt(N);
     if (ldlt.info() != Eigen::Success || !(ldlt.vectorD().minCoeff() > 1e-14 * ldlt.vectorD().maxCoeff())) break;
-    const Eigen::VectorXd z = ldlt.solve(B.transpose() * q.cwiseProduct(v));
-    e = (B * z - v).cwiseAbs().cwiseQuotient(bound);
+    const Eigen::VectorXd z = ldlt.solve(rhs);
+    e = residual_ratios(z);
     iterations = k;
     if (e.maxCoeff() < best_worst) {
       best = z;

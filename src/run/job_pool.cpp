@@ -160,9 +160,26 @@ std::string normalise_deck(const std::string& deck) {
 // Each part goes in as "<tag> <byte count>\n<bytes>\n", so the hash input
 // determines the parts uniquely (no shifting of bytes between deck, .spiceinit
 // and model files gives the same key).
-std::string cache_key(const Job& job) {
+std::string cache_key(const Job& job, const std::string& simulator) {
   std::map<std::string, std::string> memo;
-  return cache_key(job, &memo);
+  return cache_key(job, &memo, simulator);
+}
+
+std::string simulator_version(const std::string& ngspice) {
+  ProcessSpec spec;
+  spec.argv = {ngspice, "-v"};
+  ProcessResult r;
+  try {
+    r = run_process(spec);
+  } catch (const ProcessError& e) {
+    throw RunError("JobPool", std::string("cannot run ngspice: ") + e.what());
+  }
+  std::string version;
+  for (const auto& line : split_lines(r.output))
+    if (lower(line).find("ngspice") != std::string::npos) version += fold_spaces(line) + "\n";
+  if (r.status() != 0 || version.empty())
+    throw RunError("JobPool", "'" + ngspice + " -v' names no version (status " + std::to_string(r.status()) + ")");
+  return version;
 }
 
 namespace {
@@ -238,7 +255,7 @@ std::string reach_digest(const std::string& path, const std::string& section, co
 // Each include line of the deck enters the key as the digest of all it
 // reaches (reach_digest); `memo` keeps those digests for one run_all call, so
 // a 2 MB model file is read once a batch rather than once a job.
-std::string cache_key(const Job& job, std::map<std::string, std::string>* memo) {
+std::string cache_key(const Job& job, std::map<std::string, std::string>* memo, const std::string& simulator) {
   Sha256 h;
   auto part = [&h](const std::string& tag, const std::string& body) {
     h.update(tag + " " + std::to_string(body.size()) + "\n");
@@ -246,6 +263,7 @@ std::string cache_key(const Job& job, std::map<std::string, std::string>* memo) 
     h.update("\n");
   };
   part("tockchar-run-cache", "2");
+  part("simulator", simulator);
   part("deck", normalise_deck(job.deck));
   part("spiceinit", job.spiceinit);
   std::vector<std::string> walking;
@@ -370,10 +388,18 @@ std::vector<JobResult> JobPool::run_all(const std::vector<Job>& jobs, const Done
     std::error_code ec;
     fs::create_directories(cfg_.cache_dir, ec);
     if (ec) throw RunError("JobPool", "cannot create cache folder '" + cfg_.cache_dir + "': " + ec.message());
+    // The ngspice that would run the jobs is part of every key (and must be
+    // there: a warm cache never hides a missing ngspice).
+    std::string simulator;
+    try {
+      simulator = simulator_version(cfg_.ngspice);
+    } catch (const RunError& e) {
+      throw RunError(job_where(jobs.front()), e.what());
+    }
     std::map<std::string, std::string> digest_memo;
     std::map<std::string, std::size_t> first_of_key;
     for (std::size_t i = 0; i < jobs.size(); ++i) {
-      keys[i] = cache_key(jobs[i], &digest_memo);
+      keys[i] = cache_key(jobs[i], &digest_memo, simulator);
       if (first_of_key.emplace(keys[i], i).second)
         leaders.push_back(i);
       else
@@ -421,6 +447,11 @@ std::vector<JobResult> JobPool::run_all(const std::vector<Job>& jobs, const Done
     for (const auto& e : errors)
       if (e) std::rethrow_exception(e);
   };
+  // Longest first (stable, so equal costs keep the given order): a greedy
+  // schedule that leaves no long job for the end of a pass.
+  auto by_cost = [&](std::size_t a, std::size_t b) { return jobs[a].cost > jobs[b].cost; };
+  std::stable_sort(leaders.begin(), leaders.end(), by_cost);
+  std::stable_sort(followers.begin(), followers.end(), by_cost);
   run_pass(leaders);
   run_pass(followers);
   return results;

@@ -41,6 +41,10 @@ struct Job {
   std::string deck;                      // full SPICE deck text
   std::vector<std::string> model_files;  // every file the deck .include's (absolute paths at run time)
   std::string spiceinit;                 // text of the .spiceinit written beside the deck
+  // The expected cost (any unit, e.g. time steps): run_all starts the costly
+  // jobs first, so that no worker is left with a long job at the end. Not part
+  // of the cache key; 0 for every job keeps the given order.
+  double cost = 0;
 };
 
 struct JobResult {
@@ -95,8 +99,14 @@ std::string normalise_deck(const std::string& deck);
 // nested `.include` and `.lib` lines (each part length-framed, so no two
 // different inputs concatenate alike). Throws RunError naming the job and the
 // file when a model file cannot be read.
-std::string cache_key(const Job& job);
-std::string cache_key(const Job& job, std::map<std::string, std::string>* memo);
+// `simulator` names the ngspice that runs the job (its `ngspice -v` text):
+// another build of ngspice misses the cache.
+std::string cache_key(const Job& job, const std::string& simulator = "");
+std::string cache_key(const Job& job, std::map<std::string, std::string>* memo, const std::string& simulator = "");
+
+// The version text of an ngspice (`ngspice -v`, its lines naming ngspice).
+// Throws RunError when it cannot be run or names no version.
+std::string simulator_version(const std::string& ngspice);
 
 // Throws RunError naming the job unless its deck (the first line is the
 // title, which ngspice ignores, so it does not count) has:

@@ -32,6 +32,7 @@
 #include "kit/inputs.h"
 #include "kit/kit.h"
 #include "kit/kit_header.h"
+#include "kit/trimmed_models.h"
 #include "liberty/function.h"
 #include "run/job_pool.h"
 #include "support/test_support.h"
@@ -218,7 +219,10 @@ TEST(NumericalConvergence, ProductValuesMatchAFixedPointOneTenthPicosecondStep) 
       }
       const std::vector<std::string> inputs(ins.begin(), ins.end());
       const auto subckt = kit::read_subckts(spec.netlist).at(spec.name);
-      const tockchar::deck::DeckContext ctx{corner, models, subckt, header.thresholds(), header.units(),
+      // As the product runs it: models_fet.spice cut to the devices the cell uses.
+      auto cut_models = models;
+      kit::use_trimmed_fet_models(cut_models, kit::devices_of(subckt), run_root + "/models");
+      const tockchar::deck::DeckContext ctx{corner, cut_models, subckt, header.thresholds(), header.units(),
                                             ts::repo_path("templates"), false};
       const auto grid = header.delay_grid(spec.twin);
       const double unit = ctx.units.time;

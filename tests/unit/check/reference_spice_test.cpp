@@ -214,7 +214,7 @@ TEST(ReferenceSpice, ADeckWithoutOneThreadOrTempIsRefused) {
 TEST(ReferenceSpice, ACleanDeckGivesItsMeasureAndIsCached) {
   auto v = ref::run_deck("rc", kRcDeck, {"vmax"});
   EXPECT_NEAR(v.at("vmax"), 1.8, 1e-3);
-  EXPECT_TRUE(fs::is_regular_file(ref::cache_path(ref::cache_key(kRcDeck, ref::spiceinit_text()))));
+  EXPECT_TRUE(fs::is_regular_file(ref::cache_path(ref::cache_key(kRcDeck, ref::spiceinit_text(), ref::simulator_version("ngspice")))));
 }
 
 TEST(ReferenceSpice, AFailedMeasureThrows) {
@@ -224,13 +224,15 @@ TEST(ReferenceSpice, AFailedMeasureThrows) {
   expect_throw_saying([&] { ref::run_deck("measure_never_crosses", deck, {"vmax", "never_crosses"}); },
                       {"measure_never_crosses", "failed"});
   expect_throw_saying([&] { ref::run_deck("measure_never_crosses", deck, {"vmax"}); }, {"measure_never_crosses"});
-  EXPECT_FALSE(fs::exists(ref::cache_path(ref::cache_key(deck, ref::spiceinit_text())))) << "a failed run was cached";
+  EXPECT_FALSE(fs::exists(ref::cache_path(ref::cache_key(deck, ref::spiceinit_text(), ref::simulator_version("ngspice")))))
+      << "a failed run was cached";
 }
 
 TEST(ReferenceSpice, NonConvergenceThrows) {
   const std::string deck = ts::read_text(ts::repo_path("tests/cases/reference/never_converges.sp"));
   expect_throw_saying([&] { ref::run_deck("never_converges", deck, {"vmax"}); }, {"never_converges", "did not converge"});
-  EXPECT_FALSE(fs::exists(ref::cache_path(ref::cache_key(deck, ref::spiceinit_text())))) << "a failed run was cached";
+  EXPECT_FALSE(fs::exists(ref::cache_path(ref::cache_key(deck, ref::spiceinit_text(), ref::simulator_version("ngspice")))))
+      << "a failed run was cached";
 }
 
 TEST(ReferenceSpice, APinWithoutARoleThrowsBeforeAnyRun) {

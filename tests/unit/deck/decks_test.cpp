@@ -364,7 +364,7 @@ TEST(DelayMeasureNames, AreTheFourValuesThenTheTwoRailLevelsEachWithTheTag) {
 
 // ---- generous_timing ----
 
-TEST(GenerousTiming, EachWindowIsTwentyNanosecondsPlusTwiceTheSlowerRamp) {
+TEST(GenerousTiming, EachWindowIsTenNanosecondsPlusTwiceTheSlowerRamp) {
   // Rise span 0.6, fall span 0.8, then the other way round: the slower ramp
   // is once the rising and once the falling one.
   for (const auto& [rise_span, fall_span] : {std::pair{0.6, 0.8}, std::pair{0.8, 0.6}}) {
@@ -375,8 +375,8 @@ TEST(GenerousTiming, EachWindowIsTwentyNanosecondsPlusTwiceTheSlowerRamp) {
     EXPECT_NEAR(t.ramp_rise, ramp_rise, 1e-24);
     EXPECT_NEAR(t.ramp_fall, ramp_fall, 1e-24);
     const double slower = std::max(ramp_rise, ramp_fall);
-    EXPECT_NEAR(t.settle_after_rise, 20e-9 + 2 * slower, 1e-21) << rise_span << " " << fall_span;
-    EXPECT_NEAR(t.settle_after_fall, 20e-9 + 2 * slower, 1e-21) << rise_span << " " << fall_span;
+    EXPECT_NEAR(t.settle_after_rise, 10e-9 + 2 * slower, 1e-21) << rise_span << " " << fall_span;
+    EXPECT_NEAR(t.settle_after_fall, 10e-9 + 2 * slower, 1e-21) << rise_span << " " << fall_span;
     // A tenth of the faster ramp (here within the 0.5 to 5 ps clamp).
     EXPECT_NEAR(t.max_step, std::min(ramp_rise, ramp_fall) / 10, 1e-24) << rise_span << " " << fall_span;
     EXPECT_DOUBLE_EQ(t.fall_start(), t.rise_start + ramp_rise + t.settle_after_rise);

@@ -87,17 +87,85 @@ std::string corner_lines(const std::vector<std::pair<std::string, double>>& want
   return text;
 }
 
-// Builds the copy's tockchar and runs its main job at the given corners with
-// this tree's cell list (copied) and the shared ngspice cache; returns the
-// copy's output folder.
-std::string build_and_run(const std::string& copy, const std::string& corners_text) {
+// The files a patch changes, from its "+++ b/<path>" lines.
+std::vector<std::string> changed_files(const std::string& patch) {
+  std::vector<std::string> out;
+  std::istringstream in(patch);
+  for (std::string line; std::getline(in, line);)
+    if (line.rfind("+++ b/", 0) == 0) out.push_back(line.substr(6, line.find_first_of("\t ", 6) - 6));
+  if (out.empty()) throw std::runtime_error("the patch changes no file");
+  return out;
+}
+
+// The compile command of `source` in this tree's build (compile_commands.json).
+std::string compile_command(const std::string& source) {
+  const std::string json = ts::read_text(std::string(TOCKCHAR_BINARY_DIR) + "/compile_commands.json");
+  const std::string key = "\"file\": \"" + source + "\"";
+  const size_t at = json.find(key);
+  if (at == std::string::npos) throw std::runtime_error("no compile command for " + source);
+  const size_t open = json.rfind('{', at);
+  const size_t cmd = json.find("\"command\": \"", open);
+  if (cmd == std::string::npos || cmd > at + key.size() + 2000) throw std::runtime_error("no command for " + source);
+  std::string c;
+  for (size_t i = cmd + 12; i < json.size() && json[i] != '"'; ++i) {
+    if (json[i] == '\\' && i + 1 < json.size()) ++i;
+    c += json[i];
+  }
+  return c;
+}
+
+// The copy's tockchar. Its patch changes only .cpp files of src/ and files
+// the run reads (templates, netlists), never a header: so its binary is this
+// tree's build relinked with the patched translation units compiled from the
+// copy, each with this tree's compile command (its -o and source swapped).
+// The linker takes the patched objects first and leaves the library's
+// members of the same names out. A patch that touches anything else builds
+// the whole copy with CMake.
+std::string copy_binary(const std::string& copy, const std::string& patch_name) {
+  const std::string src = TOCKCHAR_SOURCE_DIR, bin = TOCKCHAR_BINARY_DIR;
+  const auto files = changed_files(ts::read_text(src + "/tests/faults/" + patch_name + ".patch"));
+  bool relink = true;
+  for (const auto& f : files)
+    if (f.find(".h") == f.size() - 2 || f.find("CMakeLists") != std::string::npos) relink = false;
   const std::string jobs = std::to_string(std::max(1u, std::thread::hardware_concurrency()));
-  run_ok({"cmake", "-S", copy, "-B", copy + "/build", "-DCMAKE_BUILD_TYPE=Release", "-DTOCKCHAR_TESTS=OFF"}, copy);
-  run_ok({"cmake", "--build", copy + "/build", "--target", "tockchar", "-j", jobs}, copy);
+  if (!relink) {
+    run_ok({"cmake", "-S", copy, "-B", copy + "/build", "-DCMAKE_BUILD_TYPE=Release", "-DTOCKCHAR_TESTS=OFF"}, copy);
+    run_ok({"cmake", "--build", copy + "/build", "--target", "tockchar", "-j", jobs}, copy);
+    return copy + "/build/tockchar";
+  }
+  fs::create_directories(copy + "/build");
+  std::string objects;
+  for (const auto& f : files) {
+    if (f.rfind("src/", 0) != 0 || fs::path(f).extension() != ".cpp") continue;
+    std::string cmd = compile_command(src + "/" + f);
+    const std::string obj = copy + "/build/" + fs::path(f).stem().string() + ".o";
+    const size_t o = cmd.find(" -o ");
+    const size_t o_end = cmd.find(' ', o + 4);
+    cmd.replace(o + 4, o_end - (o + 4), obj);
+    cmd = ts::replace_once(cmd, " " + src + "/" + f, " " + copy + "/" + f);
+    run_ok({"sh", "-c", cmd}, bin);
+    objects += " " + obj;
+  }
+  std::string link = ts::read_text(bin + "/CMakeFiles/tockchar.dir/link.txt");
+  while (!link.empty() && (link.back() == '\n' || link.back() == ' ')) link.pop_back();
+  link = ts::replace_once(link, " -o tockchar ", objects + " -o " + copy + "/build/tockchar ");
+  // No dependency file into this tree's build: it is make's, not the copy's.
+  const size_t dep = link.find(" -Wl,--dependency-file=");
+  if (dep != std::string::npos) link.erase(dep, link.find(' ', dep + 1) - dep);
+  run_ok({"sh", "-c", link}, bin);
+  return copy + "/build/tockchar";
+}
+
+// Builds the copy's tockchar and runs its main job at the given corners with
+// the copy's cell list, netlists and templates and the shared ngspice cache;
+// returns the copy's output folder.
+std::string build_and_run(const std::string& copy, const std::string& patch_name, const std::string& corners_text) {
+  const std::string jobs = std::to_string(std::max(1u, std::thread::hardware_concurrency()));
+  const std::string tockchar = copy_binary(copy, patch_name);
   ts::write_text(copy + "/corners/fault_corners.txt", corners_text);
-  run_ok({copy + "/build/tockchar", "run", "--cells", copy + "/cells/cells.txt", "--corners", copy + "/corners/fault_corners.txt",
-          "--out", copy + "/out/lib", "--runs", copy + "/out/runs", "--cache", std::string(TOCKCHAR_SOURCE_DIR) + "/out/cache",
-          "--jobs", jobs},
+  run_ok({tockchar, "run", "--cells", copy + "/cells/cells.txt", "--corners", copy + "/corners/fault_corners.txt", "--out",
+          copy + "/out/lib", "--runs", copy + "/out/runs", "--cache", std::string(TOCKCHAR_SOURCE_DIR) + "/out/cache",
+          "--templates", copy + "/templates", "--jobs", jobs},
          copy);
   return copy + "/out/lib";
 }
@@ -159,7 +227,7 @@ void say_caught(const std::string& fault, const Verdicts& v) {
 Verdicts judged_fault(const std::string& fault, const std::vector<std::pair<std::string, double>>& at) {
   const std::string corners = corner_lines(at);
   const std::string copy = patched_copy(fault);
-  auto v = judge(build_and_run(copy, corners), corners);
+  auto v = judge(build_and_run(copy, fault, corners), corners);
   fs::remove_all(copy);
   say_caught(fault, v);
   return v;

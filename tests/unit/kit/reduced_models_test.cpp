@@ -12,6 +12,7 @@
 #include "deck/decks.h"
 #include "kit/inputs.h"
 #include "kit/kit.h"
+#include "kit/trimmed_models.h"
 #include "kit/kit_header.h"
 #include "measure/measure_parser.h"
 #include "run/job_pool.h"
@@ -49,10 +50,14 @@ TEST(ReducedModels, GiveTheSameDelaysAsTheFullLibSection) {
   };
   std::vector<tockchar::run::Job> jobs;
   std::vector<Run> runs;
+  ts::TempDir trimmed("trimmed_models");
   for (const auto& corner : corners) {
-    const auto models = tockchar::kit::resolve_models(corner);
+    auto models = tockchar::kit::resolve_models(corner);
     const auto header = tockchar::kit::KitHeader::read(tockchar::kit::hd_liberty_path(corner));
     const auto subckts = tockchar::kit::read_subckts(ts::repo_path("cells/inv_1.spice"));
+    // As the product runs it: models_fet.spice cut to the devices the cell uses.
+    tockchar::kit::use_trimmed_fet_models(models, tockchar::kit::devices_of(subckts.at("inv_1")), trimmed.path().string());
+    EXPECT_NE(models.include_text().find(trimmed.path().string() + "/models_fet__"), std::string::npos) << corner.name;
     tockchar::deck::DeckContext ctx{corner, models, subckts.at("inv_1"), header.thresholds(), header.units(),
                                     ts::repo_path("templates"), false};
     for (size_t k = 0; k < 2; ++k) {

@@ -30,11 +30,13 @@ std::string case_deck(const std::string& file) {
   return ts::read_text(ts::repo_path("tests/cases/decks/" + file));
 }
 
-// A stand-in for ngspice that notes each run in <dir>/ngspice_runs, then
-// becomes the real ngspice from PATH.
+// A stand-in for ngspice that notes each batch run of a deck (`-b`; not the
+// `-v` that names the simulator for the cache key) in <dir>/ngspice_runs,
+// then becomes the real ngspice from PATH.
 std::string counting_ngspice(const fs::path& dir) {
   const fs::path script = dir / "ngspice_counting.sh";
-  ts::write_text(script, "#!/bin/sh\necho run >> '" + (dir / "ngspice_runs").string() + "'\nexec ngspice \"$@\"\n");
+  ts::write_text(script, "#!/bin/sh\n[ \"$1\" = -b ] && echo run >> '" + (dir / "ngspice_runs").string() +
+                             "'\nexec ngspice \"$@\"\n");
   fs::permissions(script, fs::perms::owner_all);
   return script.string();
 }
@@ -103,6 +105,21 @@ TEST(CacheKey, ChangesWhenTheDeckOrSpiceinitChanges) {
   init_changed.spiceinit = "set ngbehavior=hsa\n";
   EXPECT_NE(cache_key(a), cache_key(deck_changed));
   EXPECT_NE(cache_key(a), cache_key(init_changed));
+}
+
+TEST(CacheKey, AnotherNgspiceMissesTheCache) {
+  const Job job{"j", "* t\n.option num_threads=1\n.temp 25\nR1 a 0 1k\n.end\n", {}, "set ngbehavior=hsa\n"};
+  EXPECT_NE(cache_key(job, "ngspice-45 : Circuit level simulation program\n"),
+            cache_key(job, "ngspice-44 : Circuit level simulation program\n"));
+  EXPECT_EQ(cache_key(job, "ngspice-45\n"), cache_key(job, "ngspice-45\n"));
+}
+
+TEST(SimulatorVersion, NamesTheNgspiceOnPathAndAMissingOneIsAnError) {
+  const std::string v = tockchar::run::simulator_version("ngspice");
+  EXPECT_NE(v.find("ngspice"), std::string::npos) << v;
+  ts::TempDir empty("no_ngspice");
+  ts::ScopedEnv path("PATH", empty.path().string());
+  EXPECT_THROW(tockchar::run::simulator_version("ngspice"), RunError);
 }
 
 TEST(CacheKey, ChangesWhenOneByteOfAModelFileChanges) {

@@ -137,7 +137,12 @@ std::vector<ReachedFile> reached_files(const std::string& deck);
 
 // SHA-256 (sha256sum) of the length-framed deck text, .spiceinit text, and the
 // path, section and content digest of every reached file.
-std::string cache_key(const std::string& deck, const std::string& spiceinit);
+// `simulator` is the ngspice's version text (simulator_version): another
+// build of ngspice misses the cache.
+std::string cache_key(const std::string& deck, const std::string& spiceinit, const std::string& simulator = "");
+// `ngspice -v`'s lines that name ngspice (a name without '/' is looked up on
+// PATH); memoised a process. Throws when it cannot be run or names no version.
+std::string simulator_version(const std::string& ngspice);
 
 // The SHA-256 of one file's contents, by sha256sum; memoised within the
 // process on (path, size, modification time).

@@ -85,7 +85,7 @@ arc kind is a unit of `src/arcs/`:
 2. **Pin capacitance and the probe** (`arcs/pin_capacitance`, `templates/pin_capacitance.sp`; `arcs/combinational_delay`):
    the charge into each input over each edge at the grid's middle input slew and lightest load; and for each arc a
    probe of the four corners of the delay grid (fastest and slowest input slew × lightest and heaviest load) with
-   generous windows (20 ns plus twice the slower ramp after each edge, max step a tenth of the ramp within 0.5–5 ps).
+   generous windows (10 ns plus twice the slower ramp after each edge, max step a tenth of the ramp within 0.5–5 ps).
 3. **The delay sweep** (`templates/combinational_delay.sp` with one `combinational_delay_point.sp` block a load): one
    deck a (cell, arc, input slew) sweeps the 25 loads of the dense grid in a `.control` block (`alter` the load and
    the input source, `tran`, the same measures, named with the point's tag). It is one job, one cache entry, one run
@@ -104,8 +104,13 @@ grid's four corners and two points in the last slew and first load interval) and
 
 **Models.** From the corner's `.lib <process>` section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
 tockchar keeps the `.param` lines, the parameter files (`continuous/parameters_*.spice`) and the FET model files
-(`models_global.spice`, `models_fet.spice`). `ReducedModels.GiveTheSameDelaysAsTheFullLibSection` shows the same delays
-and slews as the full `.lib … tt`, `… ss` and `… ff` at a fast and a slow point each, to 1e-6. Beside each deck goes a
+(`models_global.spice`, `models_fet.spice`). `models_fet.spice` (2 MB, one `.subckt` block a device family) took 0.12 s
+of a deck's 0.15 s model load (`/usr/bin/time ngspice -b` on a deck of `.include` lines alone, on this release's
+machine), so tockchar cuts it to the blocks of the devices the cell list's netlists instantiate (and of any device
+those blocks call), keeping every line outside the blocks, into a file named by the SHA-256 of its text beside the
+cache (`src/kit/trimmed_models`); the load then took 0.06 s. `ReducedModels.GiveTheSameDelaysAsTheFullLibSection` runs
+the product's set, cut as the run cuts it, and shows the same delays and slews as the full `.lib … tt`, `… ss` and
+`… ff` at a fast and a slow point each, to 1e-6. Beside each deck goes a
 `.spiceinit` with the kit's ngspice settings (`set ngbehavior=hsa`, `set ng_nomodcheck`). Each deck sets `.temp` and
 `.option num_threads=1` (ngspice 45 otherwise runs two threads, and ignores OMP_NUM_THREADS).
 
@@ -113,12 +118,15 @@ and slews as the full `.lib … tt`, `… ss` and `… ff` at a fast and a slow 
 (−40 °C in this kit). A corner below it says, in its report and in its Liberty's header comment, that it extrapolates
 the models.
 
-**Job pool and cache** (`src/run`): N workers, one run folder a worker, one ngspice process a job. The cache key is the
-SHA-256 of the normalised deck, the `.spiceinit`, and everything each `.include` and `.lib` line of the deck reaches,
-followed into nested `.include` and `.lib` lines (a `.lib FILE SECTION` line follows that section only); an edit to a
-nested model file misses the cache (`CacheKey.ANestedModelFileEditMissesTheCache`). A line as each (cell, corner)
-finishes gives its runs, cache hits and the time into the run; the last line gives the jobs, cache hits, wall time and
-ngspice's own analysis time summed over the runs made.
+**Job pool and cache** (`src/run`): N workers, one run folder a worker, one ngspice process a job, the costly jobs
+first (a deck's cost is the time steps its transients take at their max steps), so that no worker is left with a long
+job at the end of a stage. The cache key is the SHA-256 of the ngspice's version text (`ngspice -v`), the normalised
+deck, the `.spiceinit`, and everything each `.include` and `.lib` line of the deck reaches, followed into nested
+`.include` and `.lib` lines (a `.lib FILE SECTION` line follows that section only); an edit to a nested model file, or
+another ngspice, misses the cache (`CacheKey.ANestedModelFileEditMissesTheCache`, `CacheKey.AnotherNgspiceMissesTheCache`).
+A line as each (cell, corner) finishes gives its runs, cache hits and the time into the run; the last line gives the
+jobs, cache hits, wall time, ngspice's own analysis time summed over the runs made, and the time the workers spent on
+those runs.
 
 **Measurement** (`src/measure`): a run is rejected, with its deck named, when ngspice exits non-zero, does not
 converge, a measure fails (`failed`, `out of interval`) or a value is missing. A sweep's log is read one transient at a
@@ -161,7 +169,7 @@ never passes, and a gate whose tool (yosys, magic, netgen, sta, ngspice) is not 
 | b. Yosys | a module of each cell's own function mapped by `abc -liberty` with the classic mapper script `+strash;dch,-f;map,-M,1;topo;`, then `stat -liberty` | no ERROR; the area is the twin's LEF size | `yosys_gate_test.cpp`, `main_library_gates_test.cpp` |
 | c. unseen points | for every arc: 8 fixed off-grid points (including the last interval of each axis and of both) and 24 in the box of slow input slew and light load (the last index_1 interval × the first three index_2 intervals), never at the fit's sub-points; at each, the independent SPICE reference at the corner's process section, temperature and voltage, against OpenSTA's `report_dcalc` on the written library | each table type's worst error at most 5 % or 2 ps, whichever is larger; cell_fall 10 % or 4 ps (below) | `unseen_gate_test.cpp` |
 | d. kit median | per class (cell_rise, cell_fall, rise_transition, fall_transition, pin capacitance, leakage), the median relative error against the twin, where the kit ships a Liberty at the corner's exact process, voltage and temperature | at most 25 % | `kit_median_gate_test.cpp`, reports in `reports/` |
-| e. faults | six patches under `tests/faults`, each applied to a copy of the tree, which is built and run at the corners where it must be caught (lines of this tree's corner file, chosen by process and temperature); its output is judged by this tree's gates, with references from this tree | each caught by a value outside its tolerance | `tests/unit/faults/faults_test.cpp` |
+| e. faults | six patches under `tests/faults`, each applied to a copy of the tree, which is built and run at the corners where it must be caught (lines of this tree's corner file, chosen by process and temperature); its output is judged by this tree's gates, with references from this tree. A patch that changes only `.cpp` files of `src/` and files the run reads is built by compiling the copy's changed files with this tree's compile commands (`compile_commands.json`) and relinking this tree's build with them; any other patch builds the whole copy | each caught by a value outside its tolerance | `tests/unit/faults/faults_test.cpp` |
 
 The header of every written library is compared with the specification's values
 (`MainLibrary.EveryHeaderIsTheHeaderLibertysTheCornersAndTheTwins`): units, thresholds, slew derate and templates with
@@ -172,7 +180,11 @@ max_transition and max_capacitance with the twin's.
 and the kit: its own readers of the corner file, cell list and `.subckt` line, its own decks (the kit's full
 `.lib … <process>` section; all points of an arc as separate circuits in one transient, no `.control` or `alter`; the
 specification's 50 % and 20–80 % thresholds typed in), its own ngspice launch, its own reading of ngspice's output, and
-its own cache, keyed with `sha256sum` over everything the deck reaches through nested `.include` and `.lib` lines.
+its own cache, keyed with `sha256sum` over the ngspice's version text and everything the deck reaches through nested
+`.include` and `.lib` lines. Its transient holds each input level 8 ns plus twice the longest ramp, at a 1 ps max step:
+at tt_125C_1v80, ss_n55C_1v80 and ff_n55C_1v80 every delay and slew of the gate's 32 points was within 0.03 ps of the
+same deck held 12 ns plus twice the ramp at a 0.5 ps max step (a comparison run once while this release was built; the
+settling measures fail any point that has not settled).
 
 **cell_fall's wider bound.** The specification's bound is 5 % or 2 ps. For the cell_fall class the gate takes one wider
 bound, twice that (10 % or 4 ps), for a measured reason: no table on the kit's 7 × 7 grid meets 5 % or 2 ps there.
@@ -180,8 +192,8 @@ cell_fall crosses zero at slow input slews and light loads, and bilinear interpo
 The minimax fit gives the least worst residual a table on that grid can have at the 625 points it is fitted to, and
 for cell_fall that least worst residual is 1.29 to 1.67 times 5 % or 2 ps at 9 of the 12 corners, and 0.96 to 0.98 at
 the three 125 °C corners (run: `make test`; each report's fit section gives it as a fraction of the wider bound, 0.64
-to 0.83 at those 9 corners: 0.73 at tt_025C_1v80, 0.83 at ff_n55C_1v80; the worst points lie at input slews of 1.08
-to 1.5 ns and loads of 0.5 to 5.1 fF). It is one figure for the class, never a per-point waiver; cell_rise and both
+to 0.83 at those 9 corners: 0.73 at tt_025C_1v80, 0.83 at ff_n55C_1v80; at each corner the worst point lies at
+an input slew of 0.65 to 1.5 ns and a load of 0.5 to 9.5 fF, the box of slow input slew and light load). It is one figure for the class, never a per-point waiver; cell_rise and both
 transitions keep 5 % or 2 ps.
 
 Two facts of the tools shape gate b: ABC's `read_lib` refuses a library with fewer than three cell classes ("Library
