@@ -10,6 +10,7 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <set>
 #include <sstream>
 
@@ -99,6 +100,60 @@ TEST(MainLibrary, YosysMapsEachCellsFunctionOntoItAndReportsItsArea) {
     EXPECT_TRUE(r.passed) << pair.library << "\n" << r.log;
     EXPECT_NEAR(r.area, lef_area(pair.cell.twin), 1e-4) << pair.library;
   }
+}
+
+// Over corners: of the built libraries, copied, one is changed so that
+// OpenSTA warns (a table template the library never defines) or errs (the
+// file cut short); the gate fails that one alone, and passes the rest. Yosys
+// fails the cut one alone.
+TEST(MainLibrary, OneLibraryOfTheCornersFailingAloneFailsTheGateAndIsNamed) {
+  std::vector<std::string> libs;
+  for (const auto& pair : ts::built_pairs())
+    if (fs::exists(pair.library)) libs.push_back(pair.library);
+  ASSERT_GE(libs.size(), 2u);
+  const size_t bad = libs.size() / 2;
+  struct Plant {
+    std::string what;
+    std::function<std::string(const std::string&)> change;
+  };
+  const std::vector<Plant> plants{
+      {"warning", [](const std::string& t) { return ts::replace_once(t, "cell_fall (\"", "cell_fall (\"tockchar_undefined_"); }},
+      {"error", [](const std::string& t) { return t.substr(0, t.size() / 2); }},
+  };
+  for (const auto& plant : plants) {
+    ts::TempDir dir("sta_corners");
+    std::vector<std::string> failed;
+    for (size_t k = 0; k < libs.size(); ++k) {
+      const std::string copy = dir.file(fs::path(libs[k]).filename().string());
+      const std::string text = ts::read_text(libs[k]);
+      ts::write_text(copy, k == bad ? plant.change(text) : text);
+      auto r = tockchar::check::run_sta_read_gate(copy, dir.file("run" + std::to_string(k)));
+      if (!r.passed) failed.push_back(copy);
+      if (k == bad) {
+        EXPECT_FALSE(plant.what == "warning" ? r.warnings.empty() : r.errors.empty()) << plant.what << "\n" << r.log;
+      }
+    }
+    ASSERT_EQ(failed.size(), 1u) << plant.what;
+    EXPECT_EQ(fs::path(failed[0]).filename(), fs::path(libs[bad]).filename()) << plant.what;
+  }
+  // Yosys: the cut library fails, its neighbour passes.
+  ts::TempDir dir("yosys_corners");
+  const auto cells = ts::built_pairs();
+  std::string module;
+  for (const auto& pair : cells)
+    if (pair.library == libs[bad])
+      module = function_module(pair.cell, tockchar::liberty::read_liberty_file(pair.library));
+  ASSERT_FALSE(module.empty());
+  ts::write_text(dir.file("cell_function.v"), module);
+  ts::write_text(dir.file("cut.lib"), ts::read_text(libs[bad]).substr(0, ts::read_text(libs[bad]).size() / 2));
+  bool cut_failed = true;
+  try {
+    cut_failed = !tockchar::check::run_yosys_gate(dir.file("cut.lib"), dir.file("cell_function.v"), "cell_function", dir.file("a")).passed;
+  } catch (const tockchar::check::CheckError&) {
+    cut_failed = true;  // a log it cannot judge is never a pass
+  }
+  EXPECT_TRUE(cut_failed);
+  EXPECT_TRUE(tockchar::check::run_yosys_gate(libs[bad], dir.file("cell_function.v"), "cell_function", dir.file("b")).passed);
 }
 
 TEST(MainLibrary, EveryLibraryIsUnderFiftyKilobytes) {

@@ -77,9 +77,10 @@ twin gate finds unlike its twin's layout stops the run too.
 
 ## What the main job does
 
-The orchestration (`src/cli/characterise.cpp`) reads and checks every input, runs the twin gate for each cell, then
-runs three stages, each one pool call across every (cell, corner) pair so that no worker waits at a unit's end; each
-arc kind is a unit of `src/arcs/`:
+The orchestration (`src/cli/characterise.cpp`; inputs in `cli/prepare`, reports in `cli/report`) reads and checks
+every input, starts the twin gate for each cell beside the runs (its verdict is taken before anything is judged or
+written), then runs three stages, each one pool call across every (cell, corner) pair so that no worker waits at a
+unit's end, and judges the pairs side by side; each arc kind is a unit of `src/arcs/`:
 
 1. **Leakage and the truth table** (`arcs/leakage`, `templates/leakage.sp`): one DC deck an input state.
 2. **Pin capacitance and the probe** (`arcs/pin_capacitance`, `templates/pin_capacitance.sp`; `arcs/combinational_delay`):
@@ -124,9 +125,9 @@ job at the end of a stage. The cache key is the SHA-256 of the ngspice's version
 deck, the `.spiceinit`, and everything each `.include` and `.lib` line of the deck reaches, followed into nested
 `.include` and `.lib` lines (a `.lib FILE SECTION` line follows that section only); an edit to a nested model file, or
 another ngspice, misses the cache (`CacheKey.ANestedModelFileEditMissesTheCache`, `CacheKey.AnotherNgspiceMissesTheCache`).
-A line as each (cell, corner) finishes gives its runs, cache hits and the time into the run; the last line gives the
-jobs, cache hits, wall time, ngspice's own analysis time summed over the runs made, and the time the workers spent on
-those runs.
+A line as each (cell, corner) finishes gives its runs, cache hits and wall time (from its first run's start to its last
+run's end, in seconds into the run); the last line gives the jobs, cache hits, wall time, ngspice's own analysis time
+summed over the runs made, and the time the workers spent on those runs.
 
 **Measurement** (`src/measure`): a run is rejected, with its deck named, when ngspice exits non-zero, does not
 converge, a measure fails (`failed`, `out of interval`) or a value is missing. A sweep's log is read one transient at a
@@ -158,13 +159,13 @@ they differ from what the run writes.
 
 Each gate runs on every (cell, corner) of the sample, taken from the sample file, the cell list and the corner file,
 never from a cell named in a test. Each fails CI on a miss; each has cases just inside and just past its limit on each
-side, a case where one class fails while the rest pass, a case where one corner of twelve fails while the rest pass
-(for each side and each term of the verdict), and a case whose input is removed or garbled. A check that cannot decide
+side, a case where one class fails while the rest pass, a case where one corner fails while the rest pass (for
+each side and each term of the verdict), and a case whose input is removed or garbled. A check that cannot decide
 never passes, and a gate whose tool (yosys, magic, netgen, sta, ngspice) is not on PATH throws.
 
 | gate | what | limit | tests |
 |---|---|---|---|
-| twin | Magic extracts the kit's layout of the twin (`ext2spice lvs`, `ext2spice subcircuit top on`, in a run folder outside the repo); netgen compares it with tockchar's netlist using the kit's `sky130A_setup.tcl`; run by `tockchar run` for every cell before any ngspice run | "Circuits match uniquely." and no "Property errors were found." (netgen exits 0 either way; its report is read) | `twin_gate_test.cpp` |
+| twin | Magic extracts the kit's layout of the twin (`ext2spice lvs`, `ext2spice subcircuit top on`, in a run folder outside the repo); netgen compares it with tockchar's netlist using the kit's `sky130A_setup.tcl`; run by `tockchar run` for every cell, beside the ngspice runs, before anything is judged or written | "Circuits match uniquely." and no "Property errors were found." (netgen exits 0 either way; its report is read) | `twin_gate_test.cpp` |
 | a. OpenSTA | `sta` reads each per-cell library and each corner's merged library (`tcl/sta_read_liberty.tcl`) | no `Warning NNNN:` or Error line, exit 0 (139 is a crash) | `sta_gate_test.cpp`, `main_library_gates_test.cpp` |
 | b. Yosys | a module of each cell's own function mapped by `abc -liberty` with the classic mapper script `+strash;dch,-f;map,-M,1;topo;`, then `stat -liberty` | no ERROR; the area is the twin's LEF size | `yosys_gate_test.cpp`, `main_library_gates_test.cpp` |
 | c. unseen points | for every arc: 8 fixed off-grid points (including the last interval of each axis and of both) and 24 in the box of slow input slew and light load (the last index_1 interval × the first three index_2 intervals), never at the fit's sub-points; at each, the independent SPICE reference at the corner's process section, temperature and voltage, against OpenSTA's `report_dcalc` on the written library | each table type's worst error at most 5 % or 2 ps, whichever is larger; cell_fall 10 % or 4 ps (below) | `unseen_gate_test.cpp` |
@@ -210,11 +211,74 @@ hits, wall time, ngspice's own analysis time (its `Total analysis time` lines) s
 limit (that sum ÷ workers) and wall ÷ limit: cold (an empty cache), warm (every deck from the cache), and the same job
 with one ngspice process a load point (`--points-per-deck 1`), side by side. Target: wall ÷ limit ≤ 1.2.
 
-BENCH_FIGURES
+Figures (run: `make bench` on this release's machine, 8 cores, 8 workers, 2026-12-17; the release run is inv_1 at the
+12 corners):
+
+| run | jobs | from the cache | wall | ngspice analysis | limit (analysis ÷ 8) | wall ÷ limit |
+|---|---|---|---|---|---|---|
+| cold, one deck a (cell, arc, input slew) | 360 | 0 | 56.4 s | 378.3 s | 47.3 s | 1.19 |
+| warm | 360 | 360 | 1.8 s | — | — | — |
+| cold, one ngspice process a load point | 7560 | 0 | 149.6 s | 350.6 s | 43.8 s | 3.41 |
+
+The sweep decks ran the same job 2.65 times faster than one process a point. Of the cold run's 451 worker-seconds
+(56.4 s × 8), ngspice analysed for 378 s, the workers spent 56 s more on starting ngspice, loading the models and
+measuring, and 17 s stood idle (reading the inputs, judging, writing, and the ends of the three stages). The three
+`make bench` runs made while the last speed-ups came in (the cut model file; then judging side by side and the twin
+gate beside the runs) gave cold analysis times of 473.7 s, 335.7 s and 378.3 s for the same decks and wall ÷ limit
+1.28, 1.21 and 1.19: the analysis time of the same runs varies by up to a third on this shared machine, so the figure
+is a measurement, not a bound.
 
 ## Figures of this release
 
-FIGURES
+All from this release's runs on the 12 corners (CI's sample: inv_1 at every corner).
+
+- **Kit median** at tt_025C_1v80, the one corner of the release where the kit ships a table (run: `make test`;
+  `reports/report__inv_1__tt_025C_1v80.txt`): cell_rise 19.5 %, cell_fall 9.8 %, rise_transition 15.4 %,
+  fall_transition 7.0 %, pin capacitance 10.6 %, leakage 72.3 % (a miss: left out at every corner, on the unmet list).
+- **Unseen points** (run: `UnseenPointGate.EveryArcOfEveryBuiltPairMeetsItsBound` in `make test`; 32 points an arc and
+  corner). The worst error is the error at the worst error-to-bound ratio; the largest is the greatest absolute error,
+  wherever its ratio stands. Bounds: 5 % or 2 ps; cell_fall 10 % or 4 ps.
+
+  | corner | cell_rise worst (of bound) / largest | cell_fall worst (of bound) / largest | rise_transition worst (of bound) / largest | fall_transition worst (of bound) / largest |
+  |---|---|---|---|---|
+  | tt_n40C_1v80 | 7.79 ps (36 %) / 7.79 ps | 3.31 ps (83 %) / 7.41 ps | 3.88 ps (37 %) / 8.11 ps | 1.41 ps (46 %) / 6.34 ps |
+  | tt_025C_1v80 | 6.44 ps (37 %) / 6.44 ps | 2.50 ps (63 %) / 7.59 ps | 4.95 ps (47 %) / 10.14 ps | 1.55 ps (46 %) / 6.79 ps |
+  | tt_125C_1v80 | 3.84 ps (31 %) / 3.84 ps | 2.05 ps (51 %) / 8.27 ps | 3.34 ps (33 %) / 12.91 ps | 1.69 ps (44 %) / 6.94 ps |
+  | ss_n40C_1v80 | 8.30 ps (32 %) / 8.30 ps | 2.87 ps (72 %) / 7.46 ps | 4.32 ps (41 %) / 4.32 ps | 1.50 ps (44 %) / 6.17 ps |
+  | ss_025C_1v80 | 8.42 ps (39 %) / 8.42 ps | 3.67 ps (64 %) / 7.92 ps | 4.54 ps (42 %) / 6.72 ps | 1.36 ps (36 %) / 6.69 ps |
+  | ss_125C_1v80 | 5.86 ps (37 %) / 5.86 ps | 2.62 ps (47 %) / 7.65 ps | 5.13 ps (47 %) / 10.60 ps | 2.96 ps (34 %) / 8.60 ps |
+  | ff_n40C_1v80 | 5.90 ps (35 %) / 5.90 ps | 4.08 ps (85 %) / 8.81 ps | 4.68 ps (44 %) / 9.76 ps | 1.34 ps (48 %) / 2.49 ps |
+  | ff_025C_1v80 | 3.73 ps (28 %) / 4.35 ps | 3.37 ps (73 %) / 8.90 ps | 3.58 ps (35 %) / 11.71 ps | 1.39 ps (46 %) / 2.00 ps |
+  | ff_125C_1v80 | 2.68 ps (26 %) / 2.68 ps | 3.20 ps (48 %) / 8.41 ps | 4.07 ps (27 %) / 14.36 ps | 1.50 ps (44 %) / 2.76 ps |
+  | tt_n55C_1v80 | 7.75 ps (34 %) / 7.75 ps | 3.36 ps (84 %) / 7.39 ps | 3.60 ps (35 %) / 6.71 ps | 1.38 ps (46 %) / 3.03 ps |
+  | ss_n55C_1v80 | 8.12 ps (30 %) / 8.12 ps | 2.76 ps (63 %) / 7.22 ps | 4.11 ps (39 %) / 4.11 ps | 1.41 ps (42 %) / 6.00 ps |
+  | ff_n55C_1v80 | 6.28 ps (35 %) / 6.28 ps | 4.30 ps (83 %) / 8.72 ps | 4.47 ps (41 %) / 9.68 ps | 1.32 ps (48 %) / 2.63 ps |
+
+  Against the specification's 5 % or 2 ps, cell_fall's worst point would stand at up to 1.71 times the bound
+  (4.08 ps where 5 % is 2.39 ps, ff_n40C_1v80): the measured reason for its wider bound, above.
+- **Unseen-point score**, not a gate (run: `tockchar_unseen_score`, as `make score` runs it, on
+  `inv_1__tt_025C_1v80.lib`; 90 points drawn log-uniformly, seed 42, 10 of them in the box): 0 of 360 point-and-table
+  values outside the gate's bounds; worst error-to-bound ratios 0.43 (cell_rise), 0.55 (cell_fall), 0.41
+  (rise_transition), 0.39 (fall_transition); in the box 0.23, 0.55, 0.35, 0.25.
+- **Numerical convergence** (run: `NumericalConvergence.ProductValuesMatchAFixedPointOneTenthPicosecondStep`; inv_1 at
+  tt_n55C_1v80 and tt_125C_1v80, 6 points each): the worst difference from the 0.1 ps step, as a fraction of
+  0.1 ps or 0.1 %, is 0.038 (cell_rise), 0.140 (cell_fall), 0.798 (rise_transition), 0.833 (fall_transition).
+- **Faults** (run: `Faults.*` in `make test`; the gate and corner that caught each):
+  - rise and fall swapped in the writer — the kit-median gate at tt_025C_1v80 (cell_rise median 42.8 %, cell_fall
+    90.1 %) and the unseen-point gate there (cell_fall off by 242 ps against 4 ps);
+  - capacitance written in fF under a pF header — the kit-median gate at tt_025C_1v80 (pin capacitance median
+    89257 %);
+  - timing sense inverted — the unseen-point gate at tt_025C_1v80 (cell_fall off by 242 ps against 4 ps);
+  - temperature ignored (no `.temp`: every deck at 27 °C) — the unseen-point gate at tt_n40C_1v80 (cell_rise off by
+    86.3 ps against 15.3 ps; every table type misses) and at tt_125C_1v80 (cell_rise off by 73.1 ps against 7.3 ps;
+    every table type misses);
+  - process section ignored (tt models at every corner) — the unseen-point gate at ss_025C_1v80 (cell_rise off by
+    70.1 ps against 14.6 ps) and at ff_025C_1v80 (cell_rise off by 50.4 ps against 8.6 ps); every table type misses
+    at both;
+  - nfet channel length doubled in the netlist — the twin gate (netgen property error on l).
+- **CI** (run: `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, of the commit
+  before this README's figures): 13 min 3 s in all, green; 380 of 380 tests passed; the sample's run took 134.8 s
+  (360 ngspice runs, 230.1 s of ngspice analysis on 2 workers); ctest 410.6 s.
 
 ## Layout
 
