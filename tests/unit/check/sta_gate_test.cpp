@@ -4,6 +4,8 @@
 
 #include <gtest/gtest.h>
 
+#include <functional>
+
 #include <array>
 #include <cmath>
 #include <string>
@@ -16,6 +18,9 @@ namespace {
 using testing_support::fresh_temp_dir;
 using testing_support::read_text;
 using testing_support::ScopedEnv;
+
+// The one cell of the fixture libraries under tests/cases/sta.
+const char* const kCell = "inv_1";
 
 std::string case_path(const std::string& name) { return testing_support::repo_path("tests/cases/sta/" + name); }
 
@@ -97,46 +102,34 @@ TEST(StaGate, MissingLibraryThrows) {
                CheckError);
 }
 
-TEST(StaGate, MissingProgramThrows) {
-  // An empty folder as the whole PATH: sta cannot be found, and the gate must
-  // say so rather than fail or pass.
-  const std::string empty_dir = fresh_temp_dir("sta_nopath");
-  bool threw = false;
-  std::string msg;
-  {
-    ScopedEnv no_path("PATH", empty_dir);
-    try {
-      const auto r = run_sta_read_gate(case_path("inv_good.lib"), fresh_temp_dir("sta_noprog"));
-      ADD_FAILURE() << "the read gate returned (passed=" << r.passed << ") without sta on PATH";
-    } catch (const CheckError& e) {
-      threw = true;
-      msg = e.what();
-    }
+// The error `call` throws with an empty folder as the whole PATH (sta cannot
+// be found); a call that returns instead is a failure, never a pass.
+std::string error_without_sta(const std::string& tag, const std::function<std::string()>& call) {
+  testing_support::TempDir empty_dir(tag);
+  ScopedEnv no_path("PATH", empty_dir.path().string());
+  try {
+    ADD_FAILURE() << call() << " without sta on PATH";
+  } catch (const CheckError& e) {
+    return e.what();
   }
-  EXPECT_TRUE(threw);
+  return "";
+}
+
+TEST(StaGate, MissingProgramThrows) {
+  const std::string msg = error_without_sta("sta_nopath", [] {
+    const auto r = run_sta_read_gate(case_path("inv_good.lib"), fresh_temp_dir("sta_noprog"));
+    return "the read gate returned (passed=" + std::to_string(r.passed) + ")";
+  });
   EXPECT_NE(msg.find("cannot run OpenSTA"), std::string::npos) << msg;
   EXPECT_NE(msg.find("'sta' not found on PATH"), std::string::npos) << msg;
 }
 
 TEST(StaDcalc, MissingProgramThrowsRatherThanReturningNoArcs) {
-  // The same for the delay query: without sta on PATH it must throw, never
-  // return an empty list of arcs.
-  testing_support::TempDir empty_dir("dcalc_nopath");
   testing_support::TempDir run_dir("dcalc_noprog");
-  bool threw = false;
-  std::string msg;
-  {
-    ScopedEnv no_path("PATH", empty_dir.path().string());
-    try {
-      const auto arcs =
-          run_sta_dcalc(case_path("inv_good.lib"), "inv_1", "A", "Y", kSlew, kLoad, run_dir.path().string());
-      ADD_FAILURE() << "run_sta_dcalc returned " << arcs.size() << " arcs without sta on PATH";
-    } catch (const CheckError& e) {
-      threw = true;
-      msg = e.what();
-    }
-  }
-  EXPECT_TRUE(threw);
+  const std::string msg = error_without_sta("dcalc_nopath", [&] {
+    const auto arcs = run_sta_dcalc(case_path("inv_good.lib"), kCell, "A", "Y", kSlew, kLoad, run_dir.path().string());
+    return "run_sta_dcalc returned " + std::to_string(arcs.size()) + " arcs";
+  });
   EXPECT_NE(msg.find("cannot run OpenSTA"), std::string::npos) << msg;
   EXPECT_NE(msg.find("'sta' not found on PATH"), std::string::npos) << msg;
 }
@@ -192,7 +185,7 @@ TEST(StaDcalc, OffGridPointIsBilinear) {
   EXPECT_NE(lib_text.find("\"0.029, 0.047, 0.126\""), std::string::npos);
   EXPECT_NE(lib_text.find("\"0.035, 0.062, 0.189\""), std::string::npos);
 
-  const auto arcs = run_sta_dcalc(case_path("inv_good.lib"), "inv_1", "A", "Y", kSlew, kLoad,
+  const auto arcs = run_sta_dcalc(case_path("inv_good.lib"), kCell, "A", "Y", kSlew, kLoad,
                                   fresh_temp_dir("dcalc_good"));
   ASSERT_EQ(arcs.size(), 2u);
   bool saw_rise = false;
@@ -219,7 +212,7 @@ TEST(StaDcalc, OffGridPointIsBilinear) {
 }
 
 TEST(StaDcalc, PositiveUnatePairsRiseWithRise) {
-  const auto arcs = run_sta_dcalc(case_path("inv_positive_unate.lib"), "inv_1", "A", "Y", kSlew,
+  const auto arcs = run_sta_dcalc(case_path("inv_positive_unate.lib"), kCell, "A", "Y", kSlew,
                                   kLoad, fresh_temp_dir("dcalc_pos"));
   ASSERT_EQ(arcs.size(), 2u);
   bool saw_rise = false;
@@ -234,13 +227,13 @@ TEST(StaDcalc, PositiveUnatePairsRiseWithRise) {
 }
 
 TEST(StaDcalc, UnknownPinThrows) {
-  EXPECT_THROW(run_sta_dcalc(case_path("inv_good.lib"), "inv_1", "B", "Y", kSlew, kLoad,
+  EXPECT_THROW(run_sta_dcalc(case_path("inv_good.lib"), kCell, "B", "Y", kSlew, kLoad,
                              fresh_temp_dir("dcalc_pin")),
                CheckError);
 }
 
 TEST(StaDcalc, WarningLibraryThrows) {
-  EXPECT_THROW(run_sta_dcalc(case_path("inv_bad_rows.lib"), "inv_1", "A", "Y", kSlew, kLoad,
+  EXPECT_THROW(run_sta_dcalc(case_path("inv_bad_rows.lib"), kCell, "A", "Y", kSlew, kLoad,
                              fresh_temp_dir("dcalc_warn")),
                CheckError);
 }
@@ -266,7 +259,7 @@ std::string dcalc_log(const std::string& delay_fall, const std::string& extra = 
 }
 
 TEST(StaDcalcParse, ReadsBothArcs) {
-  const auto arcs = parse_sta_dcalc_log(dcalc_log("0.07270833"), 0, "inv_1", "A", "Y", 0.3, 0.02, "t");
+  const auto arcs = parse_sta_dcalc_log(dcalc_log("0.07270833"), 0, kCell, "A", "Y", 0.3, 0.02, "t");
   ASSERT_EQ(arcs.size(), 2u);
   EXPECT_EQ(arcs[0].in_edge, 'r');
   EXPECT_EQ(arcs[0].out_edge, 'f');
@@ -277,34 +270,34 @@ TEST(StaDcalcParse, ReadsBothArcs) {
 }
 
 TEST(StaDcalcParse, UnparsableDelayThrows) {
-  EXPECT_THROW(parse_sta_dcalc_log(dcalc_log("0.07x"), 0, "inv_1", "A", "Y", 0.3, 0.02, "t"),
+  EXPECT_THROW(parse_sta_dcalc_log(dcalc_log("0.07x"), 0, kCell, "A", "Y", 0.3, 0.02, "t"),
                CheckError);
-  EXPECT_THROW(parse_sta_dcalc_log(dcalc_log("nan"), 0, "inv_1", "A", "Y", 0.3, 0.02, "t"),
+  EXPECT_THROW(parse_sta_dcalc_log(dcalc_log("nan"), 0, kCell, "A", "Y", 0.3, 0.02, "t"),
                CheckError);
 }
 
 TEST(StaDcalcParse, MissingDelayThrows) {
   std::string log = dcalc_log("0.07270833");
   log.erase(log.find("Delay = 0.10104167\n"), std::string("Delay = 0.10104167\n").size());
-  EXPECT_THROW(parse_sta_dcalc_log(log, 0, "inv_1", "A", "Y", 0.3, 0.02, "t"), CheckError);
+  EXPECT_THROW(parse_sta_dcalc_log(log, 0, kCell, "A", "Y", 0.3, 0.02, "t"), CheckError);
 }
 
 TEST(StaDcalcParse, WarningThrows) {
   EXPECT_THROW(parse_sta_dcalc_log(dcalc_log("0.07270833", "Warning 1234: invented.\n"), 0,
-                                   "inv_1", "A", "Y", 0.3, 0.02, "t"),
+                                   kCell, "A", "Y", 0.3, 0.02, "t"),
                CheckError);
 }
 
 TEST(StaDcalcParse, MissingMarkerOrBadStatusThrows) {
   std::string log = dcalc_log("0.07270833");
-  EXPECT_THROW(parse_sta_dcalc_log(log, 139, "inv_1", "A", "Y", 0.3, 0.02, "t"), CheckError);
+  EXPECT_THROW(parse_sta_dcalc_log(log, 139, kCell, "A", "Y", 0.3, 0.02, "t"), CheckError);
   log.erase(log.find(kStaDcalcMarker));
-  EXPECT_THROW(parse_sta_dcalc_log(log, 0, "inv_1", "A", "Y", 0.3, 0.02, "t"), CheckError);
+  EXPECT_THROW(parse_sta_dcalc_log(log, 0, kCell, "A", "Y", 0.3, 0.02, "t"), CheckError);
 }
 
 TEST(StaDcalcParse, WrongLookupPointThrows) {
   // OpenSTA looked up a load other than the one set (e.g. a wire load added).
-  EXPECT_THROW(parse_sta_dcalc_log(dcalc_log("0.07270833"), 0, "inv_1", "A", "Y", 0.3, 0.025, "t"),
+  EXPECT_THROW(parse_sta_dcalc_log(dcalc_log("0.07270833"), 0, kCell, "A", "Y", 0.3, 0.025, "t"),
                CheckError);
 }
 

@@ -481,37 +481,33 @@ TEST(SizedTiming, NonFiniteExpectedValuesThrow) {
   }
 }
 
-TEST(SizedTiming, NonPositiveExpectedCrossingsThrow) {
+namespace {
+
+// Each of the two fields at zero or below makes sized_timing throw; at the
+// least positive value it does not. Returns that just-inside timing.
+tockchar::deck::PointTiming expect_non_positive_refused(double Response::*after_rise, double Response::*after_fall) {
   const auto th = kit_thresholds();
   const Response good{100e-12, 50e-12, 120e-12, 60e-12};
-  for (double bad : {0.0, -1e-15, -50e-12}) {
-    Response r = good;
-    r.cross_after_rise = bad;
-    EXPECT_THROW(sized_timing(th, 0.1e-9, r), DeckError) << bad;
-    r = good;
-    r.cross_after_fall = bad;
-    EXPECT_THROW(sized_timing(th, 0.1e-9, r), DeckError) << bad;
-  }
+  for (double bad : {0.0, -1e-15, -50e-12})
+    for (auto field : {after_rise, after_fall}) {
+      Response r = good;
+      r.*field = bad;
+      EXPECT_THROW(sized_timing(th, 0.1e-9, r), DeckError) << bad;
+    }
   Response tiny = good;
-  tiny.cross_after_rise = tiny.cross_after_fall = 1e-18;
-  EXPECT_NO_THROW(sized_timing(th, 0.1e-9, tiny));
+  tiny.*after_rise = tiny.*after_fall = 1e-18;
+  return sized_timing(th, 0.1e-9, tiny);
+}
+
+}  // namespace
+
+TEST(SizedTiming, NonPositiveExpectedCrossingsThrow) {
+  expect_non_positive_refused(&Response::cross_after_rise, &Response::cross_after_fall);
 }
 
 TEST(SizedTiming, NonPositiveExpectedEdgesThrow) {
-  const auto th = kit_thresholds();
-  const Response good{100e-12, 50e-12, 120e-12, 60e-12};
-  for (double bad : {0.0, -1e-15, -50e-12}) {
-    Response r = good;
-    r.edge_after_rise = bad;
-    EXPECT_THROW(sized_timing(th, 0.1e-9, r), DeckError) << bad;
-    r = good;
-    r.edge_after_fall = bad;
-    EXPECT_THROW(sized_timing(th, 0.1e-9, r), DeckError) << bad;
-  }
   // Just inside: the least positive edge is accepted (its step sits on the floor).
-  Response tiny = good;
-  tiny.edge_after_rise = tiny.edge_after_fall = 1e-18;
-  EXPECT_DOUBLE_EQ(sized_timing(th, 0.1e-9, tiny).max_step, 0.05e-12);
+  EXPECT_DOUBLE_EQ(expect_non_positive_refused(&Response::edge_after_rise, &Response::edge_after_fall).max_step, 0.05e-12);
 }
 
 TEST(LeakageJob, OneSourcePerInputAtItsLevel) {

@@ -408,10 +408,19 @@ std::vector<Corner> read_corner_file(const std::string& path) {
   return out;
 }
 
+namespace {
+
+template <typename T>
+const T& find_named(const std::vector<T>& items, const std::string& name, const std::string& kind) {
+  for (const auto& x : items)
+    if (x.name == name) return x;
+  throw std::runtime_error("reference: no " + kind + " " + name);
+}
+
+}  // namespace
+
 const Corner& find_corner(const std::vector<Corner>& corners, const std::string& name) {
-  for (const auto& c : corners)
-    if (c.name == name) return c;
-  throw std::runtime_error("reference: no corner " + name);
+  return find_named(corners, name, "corner");
 }
 
 std::vector<Cell> read_cell_list(const std::string& path) {
@@ -446,11 +455,7 @@ std::vector<Cell> read_cell_list(const std::string& path) {
   return out;
 }
 
-const Cell& find_cell(const std::vector<Cell>& cells, const std::string& name) {
-  for (const auto& c : cells)
-    if (c.name == name) return c;
-  throw std::runtime_error("reference: no cell " + name);
-}
+const Cell& find_cell(const std::vector<Cell>& cells, const std::string& name) { return find_named(cells, name, "cell"); }
 
 std::vector<std::string> subckt_pins(const std::string& netlist, const std::string& cell) {
   const auto lines = lines_of(slurp(netlist));
