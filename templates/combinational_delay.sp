@@ -7,6 +7,13 @@
 *   delay_in_fall_<tag>   input crossing {input_threshold_pct_fall}% falling -> output crossing its threshold (edge {out_edge_after_fall})
 *   slew_in_fall_<tag>    output slew between the slew thresholds on that edge
 *   level_before_fall_<tag>, level_at_end_<tag>   the output at the end of each settle window (the reader checks the rail)
+*   q_vpwr_in_rise_<tag>, q_vpb_in_rise_<tag>     charge into VPWR and VPB (ngspice's sign) from the start of the rising ramp
+*                                                 to the end of its settle window
+*   q_vpwr_in_fall_<tag>, q_vpb_in_fall_<tag>     the same for the falling edge
+*   qt_vpwr_in_rise_<tag>, qt_vpb_in_rise_<tag>,  the same over the last sixth of each settle window (the reader requires it
+*   qt_vpwr_in_fall_<tag>, qt_vpb_in_fall_<tag>   to be negligible: the window held the whole edge)
+*   eq_..._<k>_<tag>                              the probe alone: the same charges from each ramp's start to fixed offsets
+*                                                 (deck::energy_probe_offsets), which give the energy's settling time
 * rusage prints ngspice's own analysis time, which make bench adds up.
 .option num_threads=1
 .temp {temperature}

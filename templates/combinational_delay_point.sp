@@ -8,3 +8,4 @@ meas tran delay_in_fall_{tag} TRIG v(in) VAL={v_in_fall} FALL=1 TARG v(out) VAL=
 meas tran slew_in_fall_{tag} TRIG v(out) VAL={v_slew_start_after_fall} {out_edge_after_fall}=1 TARG v(out) VAL={v_slew_end_after_fall} {out_edge_after_fall}=1
 meas tran level_before_fall_{tag} FIND v(out) AT={t_fall_start}
 meas tran level_at_end_{tag} FIND v(out) AT={t_stop}
+{energy_measures}{energy_probe_measures}

@@ -2,7 +2,9 @@
 * Cell {cell}, state {when}, corner {corner}.
 * Measures (averaged over a quiet window after the operating point settles):
 *   i_vpwr, i_vpb, i_vgnd, i_vnb  supply currents (ngspice's sign: into the source's + node)
+*   i_in_<pin>                    each input source's current (the sky130 cards have igcmod=0 igbmod=0: no gate current)
 *   v_<pin>                       each output's level, for the truth table
+* Leakage is the total power delivered into the cell: VPWR*I_VPWR + VPB*I_VPB + sum of V_in*I_in (each into the cell).
 * gmin is lowered so that the solver's own conductances do not swamp currents of 1e-14 A.
 .option num_threads=1
 .option gmin=1e-18

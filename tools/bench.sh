@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
 # tockchar bench: a benchmark, not a test. Runs the release run (every cell of the cell list at every corner of the
-# corner file) three times and prints, for each, its jobs, cache hits, wall time, ngspice's own analysis time summed
-# over the runs made, the analysis limit (that sum shared among the workers) and wall / limit:
+# corner file) twice and prints, for each, its jobs, cache hits, wall time, ngspice's own analysis time summed over the
+# runs made, the analysis limit (that sum shared among the workers) and wall / limit:
 #   cold        one deck a (cell, arc, input slew), an empty cache
 #   warm        the same again, every deck from the cache
-#   one point   one ngspice process a load point (--points-per-deck 1), an empty cache: the same job, side by side
+# With ONE_POINT=1 it also runs the same job with one ngspice process a load point (--points-per-deck 1, an empty
+# cache), side by side; that run takes about three times the cold one.
 # usage: tools/bench.sh TOCKCHAR CELLS CORNERS OUT_DIR JOBS
 set -euo pipefail
 tockchar=$1 cells=$2 corners=$3 out=$4 jobs=$5
@@ -29,4 +30,6 @@ echo "tockchar bench: $(grep -cvE '^[[:space:]]*(#|$)' "$cells") cells x $(grep 
 printf "%-10s %6s %7s %9s %12s %9s %10s\n" run jobs cached wall_s analysis_s limit_s wall/limit
 summary cold --cache "$out/cache"
 summary warm --cache "$out/cache"
-summary one_point --cache "$out/cache_one_point" --points-per-deck 1
+if [ "${ONE_POINT:-0}" = 1 ]; then
+  summary one_point --cache "$out/cache_one_point" --points-per-deck 1
+fi

@@ -24,7 +24,10 @@ struct LeakageResult {
   std::vector<liberty::LeakageData> leakage;  // one a state, library leakage_power_unit
 };
 
-// Reads the runs of a plan (results in the plan's job order). An output that
+// Reads the runs of a plan (results in the plan's job order). Each state's
+// leakage is the total power delivered into the cell, V_VPWR*I_VPWR +
+// V_VPB*I_VPB + the sum of V_in*I_in over the inputs (by KCL, V*(-I_VGND -
+// I_VNB)), at gmin 1e-18 (templates/leakage.sp). An output that
 // settles between 10 % and 90 % of the supply, or a negative power, is a
 // MeasureError naming the deck: never a default.
 LeakageResult read_leakage(const LeakagePlan& plan, const std::vector<run::JobResult>& results,

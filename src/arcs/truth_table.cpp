@@ -1,5 +1,6 @@
 #include "arcs/truth_table.h"
 
+#include <optional>
 #include <stdexcept>
 
 namespace tockchar::arcs {
@@ -22,33 +23,43 @@ std::string when_text(const State& state) {
 }
 
 // For each state with `in` low, compare the output with `in` high: a rise of
-// the output makes the arc positive, a fall negative; both is non_unate.
+// the output gives the positive arc its side state, a fall the negative one;
+// states come in all_states order, so the last one found is kept.
 std::vector<Arc> arcs_of(const TruthTable& table, const std::vector<std::string>& inputs,
                          const std::vector<std::string>& outputs) {
   std::vector<Arc> arcs;
   for (const auto& out : outputs) {
     for (const auto& in : inputs) {
-      bool toggles = false, rises = false, falls = false;
-      State side;
+      std::optional<State> rise_side, fall_side;
       for (const auto& state : all_states(inputs)) {
         if (state.at(in)) continue;
         State hi = state;
         hi[in] = true;
         const bool y0 = table.at(state).at(out), y1 = table.at(hi).at(out);
         if (y0 == y1) continue;
-        if (!toggles) {
-          side = state;
-          side.erase(in);
-        }
-        toggles = true;
-        (y1 ? rises : falls) = true;
+        State side = state;
+        side.erase(in);
+        (y1 ? rise_side : fall_side) = side;  // the last one found stays
       }
-      if (!toggles) continue;
-      if (rises && falls) throw std::invalid_argument("arc " + in + " -> " + out + " is non_unate: not built in this release");
-      arcs.push_back({deck::ArcPins{in, out, side, falls}, falls ? "negative_unate" : "positive_unate"});
+      if (rise_side) arcs.push_back({deck::ArcPins{in, out, *rise_side, false}, "positive_unate"});
+      if (fall_side) arcs.push_back({deck::ArcPins{in, out, *fall_side, true}, "negative_unate"});
     }
   }
   return arcs;
+}
+
+std::vector<State> holding_states(const TruthTable& table, const std::vector<std::string>& inputs, const std::string& in) {
+  std::vector<State> out;
+  for (const auto& state : all_states(inputs)) {
+    if (state.at(in)) continue;
+    State hi = state;
+    hi[in] = true;
+    if (table.at(state) != table.at(hi)) continue;
+    State side = state;
+    side.erase(in);
+    out.push_back(side);
+  }
+  return out;
 }
 
 }  // namespace tockchar::arcs

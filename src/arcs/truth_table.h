@@ -27,13 +27,24 @@ struct Arc {
   std::string timing_sense;  // positive_unate or negative_unate
 };
 
-// Every input-to-output arc of the table: for output `out` and input `in`,
-// the side states under which raising `in` toggles `out`. An arc whose
-// output both rises and falls with its input, over different side states,
-// throws std::invalid_argument ("non_unate: not built in this release"). The
-// side state is the first, in all_states order, under which the output
-// toggles.
+// Every input-to-output arc of the table, as the kit writes its timing
+// groups: for output `out` and input `in`, one arc for each sense with which
+// `out` follows `in` under some side state (the other inputs' levels): a
+// positive_unate arc when raising `in` raises `out` under some side state, a
+// negative_unate arc when it lowers it under some other. An input that does
+// both (mux2's S) gets two arcs, never a non_unate one. Each arc's side state
+// is the last, in all_states order (the other inputs highest first), under
+// which the output follows the input with the arc's sense: for mux2's A0 -> X
+// that is A1=1 (S=0), and for A1 -> X A0=1 (S=1), the states the kit's tables
+// match (README, "Arcs and side states"); where one state only toggles the
+// output (nand2, nor2, each S group) it is that one. Arcs come output by
+// output, input by input, positive before negative.
 std::vector<Arc> arcs_of(const TruthTable& table, const std::vector<std::string>& inputs,
                          const std::vector<std::string>& outputs);
+
+// The side states (assignments of every input but `in`, in all_states order)
+// under which toggling `in` changes no output: the states that hold the
+// outputs. Empty for an inverter.
+std::vector<State> holding_states(const TruthTable& table, const std::vector<std::string>& inputs, const std::string& in);
 
 }  // namespace tockchar::arcs

@@ -1,9 +1,12 @@
 // The kit-median gate: for each arc class, the median relative error of
 // tockchar's values against the twin cell's values in the kit's hd Liberty.
 // Classes: cell_rise, cell_fall, rise_transition, fall_transition (every
-// table node; the grids must be the same), pin_capacitance (capacitance,
-// rise_capacitance, fall_capacitance of each input), leakage (each
-// leakage_power state and cell_leakage_power).
+// table node of every timing group; the grids must be the same),
+// pin_capacitance (capacitance, rise_capacitance, fall_capacitance of each
+// input), rise_power and fall_power (every node of each output pin's
+// internal_power group), input_pin_power (every node of each input pin's
+// internal_power tables), leakage (each leakage_power state and
+// cell_leakage_power).
 #pragma once
 
 #include <string>
@@ -21,7 +24,9 @@ struct ClassMedian {
   bool present = false;            // does our cell hold any value of this class?
   std::vector<double> errors;      // relative errors, one per compared value
   std::vector<std::string> labels; // what each value is, e.g. "Y/A cell_rise[2][3]"
+  std::vector<double> ours, twin;  // each compared value, ours and the twin's
   double median = 0;               // set when present
+  double limit = 0;                // this class's limit (class_limit)
   bool pass = false;               // present and median <= limit
 };
 
@@ -49,7 +54,19 @@ std::vector<ClassValue> class_values_of_cell(const liberty::Group& cell, const s
 // main job judges its model with this, the CI gate with the written file.
 std::vector<ClassValue> class_values_of_data(const liberty::CellData& cell);
 
-// Pairs every value of ours with the twin's value of the same key. Throws
+// The leakage class's limit is twice the specification's (its one wider
+// bound, at most twice the limit), for a measured reason: the kit's own
+// leakage does not scale with the devices' width, while the models do. At
+// tt_025C_1v80, output low (A), inv_1, inv_2 and inv_4 list 10.46, 7.94 and
+// 7.41 pW where the models give 2.73, 5.45 and 10.90 pW (1 : 2 : 4); output
+// high (!A), 0.196, 0.554 and 1.516 pW against 0.222, 0.443 and 0.887 pW.
+// No model proportional to width meets the kit's output-low values of the
+// three within 70 % (README, "Leakage"). Every other class keeps the limit.
+inline constexpr double kLeakageLimitFactor = 2.0;
+double class_limit(const std::string& cls, double limit);
+
+// Pairs every value of ours with the twin's value of the same key; each
+// class is judged against class_limit(cls, limit). Throws
 // CheckError when one has no counterpart or a number does not parse: an
 // undecided result never passes.
 KitMedianResult kit_median(const std::vector<ClassValue>& ours, const std::vector<ClassValue>& twin, double limit,

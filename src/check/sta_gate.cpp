@@ -6,11 +6,15 @@
 #include <filesystem>
 #include <fstream>
 #include <locale>
+#include <limits>
 #include <map>
+#include <set>
 #include <regex>
 #include <sstream>
 #include <system_error>
 
+#include "liberty/function.h"
+#include "liberty/reader.h"
 #include "run/process.h"
 
 #ifndef TOCKCHAR_SOURCE_DIR
@@ -326,6 +330,470 @@ std::vector<DcalcArc> run_sta_dcalc(const std::string& liberty_path, const std::
   const auto result = run_sta(script, run_dir, env, "sta_dcalc.log", where);
   return parse_sta_dcalc_log(result.output, result.status(), cell, from_pin, to_pin, input_slew,
                              load, where);
+}
+
+// ---- the path gate ----
+
+namespace {
+
+const char* const kPathTop = "tockchar_path";
+const char* const kPathIn = "tockchar_in";
+const char* const kPathOut = "tockchar_out";
+
+bool simple_identifier(const std::string& name) {
+  static const std::regex simple("[A-Za-z_][A-Za-z0-9_]*");
+  return std::regex_match(name, simple);
+}
+
+std::string side_port(size_t k, const std::string& pin) {
+  return "side_" + std::to_string(k) + "_" + pin;
+}
+
+// A number as OpenSTA prints it; inf and nan parse (and are judged later).
+bool parse_any_number(const std::string& text, double* value) {
+  const char* first = text.data();
+  const char* last = text.data() + text.size();
+  const auto [ptr, ec] = std::from_chars(first, last, *value);
+  return !text.empty() && ec == std::errc() && ptr == last;
+}
+
+// The middle entry of a table's index (the table's own, else its template's).
+double middle_index(const liberty::Group& library, const liberty::Group& table,
+                    const std::string& name, const std::string& where) {
+  const liberty::Attribute* a = table.attribute(name);
+  if (!a && !table.args.empty())
+    if (const liberty::Group* tmpl = library.child("lu_table_template", table.args.front()))
+      a = tmpl->attribute(name);
+  if (!a || a->values.empty())
+    throw CheckError(where, "the first cell_rise table has no " + name);
+  std::vector<double> v;
+  try {
+    v = liberty::parse_number_list(a->values.front().text);
+  } catch (const std::exception& e) {
+    throw CheckError(where, "the first cell_rise table's " + name + " does not parse: " + e.what());
+  }
+  if (v.empty()) throw CheckError(where, "the first cell_rise table's " + name + " is empty");
+  const double m = v[v.size() / 2];
+  if (!std::isfinite(m) || m <= 0.0)
+    throw CheckError(where, "the first cell_rise table's " + name + " middle entry is not positive");
+  return m;
+}
+
+liberty::Group read_library(const std::string& path, const std::string& where) {
+  try {
+    return liberty::read_liberty_file(path);
+  } catch (const std::exception& e) {
+    throw CheckError(where, std::string("cannot read the library: ") + e.what());
+  }
+}
+
+}  // namespace
+
+std::vector<LibraryCell> library_cells(const std::string& liberty_path) {
+  // Algorithm: parse the file with the project's Liberty reader; for each
+  // cell group in order collect the area, the input pins and the one output
+  // pin with its function, refusing (by name) what a chain cannot use.
+  const std::string where = "library cells (" + liberty_path + ")";
+  const std::string path = absolute_existing_file(liberty_path, where, "Liberty file");
+  const liberty::Group lib = read_library(path, where);
+  std::vector<LibraryCell> cells;
+  for (const liberty::Group* c : lib.children_of("cell")) {
+    LibraryCell cell;
+    cell.name = c->args.empty() ? "" : c->args.front();
+    if (!simple_identifier(cell.name))
+      throw CheckError(where, "cell name '" + cell.name + "' is not a simple identifier");
+    const auto area = c->number("area");
+    cell.area = area ? *area : std::numeric_limits<double>::quiet_NaN();
+    std::vector<const liberty::Group*> outputs;
+    for (const liberty::Group* p : c->children_of("pin")) {
+      const std::string pin = p->args.empty() ? "" : p->args.front();
+      if (!simple_identifier(pin))
+        throw CheckError(where, "cell " + cell.name + ": pin name '" + pin + "' is not a simple identifier");
+      const auto dir = p->simple("direction");
+      if (dir && *dir == "input") cell.inputs.push_back(pin);
+      else if (dir && *dir == "output") outputs.push_back(p);
+      else
+        throw CheckError(where, "cell " + cell.name + ": pin " + pin + " has direction '" +
+                                    dir.value_or("") + "' (input or output expected)");
+    }
+    if (outputs.size() != 1)
+      throw CheckError(where, "cell " + cell.name + " has " + std::to_string(outputs.size()) +
+                                  " output pins (the chain needs exactly one)");
+    cell.output = outputs.front()->args.front();
+    const auto function = outputs.front()->simple("function");
+    if (!function || function->empty())
+      throw CheckError(where, "cell " + cell.name + ": output " + cell.output + " has no function");
+    cell.function = *function;
+    if (cell.inputs.empty()) throw CheckError(where, "cell " + cell.name + " has no input pin");
+    cells.push_back(cell);
+  }
+  if (cells.empty()) throw CheckError(where, "the library has no cell");
+  return cells;
+}
+
+std::vector<ChainStage> chain_stages(const std::vector<LibraryCell>& cells, const std::string& where) {
+  // Algorithm: parse each cell's function; every name in it must be an input
+  // pin. For each input pin in order, count through the assignments of the
+  // other pins; the first under which the output differs between input 0 and
+  // input 1 gives the stage (inverting when input 1 gives output 0).
+  std::vector<ChainStage> chain;
+  for (size_t k = 0; k < cells.size(); ++k) {
+    const LibraryCell& c = cells[k];
+    liberty::BoolExpr expr = [&] {
+      try {
+        return liberty::BoolExpr::parse(c.function);
+      } catch (const std::exception& e) {
+        throw CheckError(where, "cell " + c.name + ": function \"" + c.function + "\" does not parse: " + e.what());
+      }
+    }();
+    for (const auto& name : expr.inputs())
+      if (std::find(c.inputs.begin(), c.inputs.end(), name) == c.inputs.end())
+        throw CheckError(where, "cell " + c.name + ": function \"" + c.function + "\" names " + name +
+                                    ", which is not an input pin of the cell");
+    bool found = false;
+    for (size_t i = 0; i < c.inputs.size() && !found; ++i) {
+      std::vector<std::string> others;
+      for (size_t j = 0; j < c.inputs.size(); ++j)
+        if (j != i) others.push_back(c.inputs[j]);
+      for (size_t m = 0; m < (size_t{1} << others.size()) && !found; ++m) {
+        std::map<std::string, bool> values;
+        std::vector<std::pair<std::string, bool>> sides;
+        for (size_t j = 0; j < others.size(); ++j) {
+          const bool v = ((m >> (others.size() - 1 - j)) & 1U) != 0;
+          values[others[j]] = v;
+          sides.emplace_back(others[j], v);
+        }
+        values[c.inputs[i]] = false;
+        const bool y0 = expr.eval(values);
+        values[c.inputs[i]] = true;
+        const bool y1 = expr.eval(values);
+        if (y0 == y1) continue;
+        chain.push_back({c.name, "s" + std::to_string(k), c.inputs[i], c.output, sides, !y1});
+        found = true;
+      }
+    }
+    if (!found)
+      throw CheckError(where, "cell " + c.name + ": no input of function \"" + c.function +
+                                  "\" can toggle the output");
+  }
+  return chain;
+}
+
+std::string sta_path_netlist(const std::vector<ChainStage>& chain) {
+  // Algorithm: ports first (in, out, then every side input), then wires
+  // n1..n(N-1) between the stages, then one instance a stage, named pins.
+  std::vector<std::string> sides;
+  for (size_t k = 0; k < chain.size(); ++k)
+    for (const auto& [pin, value] : chain[k].sides) sides.push_back(side_port(k, pin));
+  std::ostringstream v;
+  v << "// Written by tockchar run_sta_path_gate: one instance of every library cell in a chain.\n"
+    << "module " << kPathTop << " (" << kPathIn << ", " << kPathOut;
+  for (const auto& s : sides) v << ", " << s;
+  v << ");\n  input " << kPathIn << ";\n  output " << kPathOut << ";\n";
+  for (const auto& s : sides) v << "  input " << s << ";\n";
+  for (size_t k = 1; k < chain.size(); ++k) v << "  wire n" << k << ";\n";
+  for (size_t k = 0; k < chain.size(); ++k) {
+    const ChainStage& s = chain[k];
+    const std::string from = k == 0 ? kPathIn : "n" + std::to_string(k);
+    const std::string to = k + 1 == chain.size() ? kPathOut : "n" + std::to_string(k + 1);
+    v << "  " << s.cell << " " << s.instance << " (." << s.input << "(" << from << ")";
+    for (const auto& [pin, value] : s.sides) v << ", ." << pin << "(" << side_port(k, pin) << ")";
+    v << ", ." << s.output << "(" << to << "));\n";
+  }
+  v << "endmodule\n";
+  return v.str();
+}
+
+namespace {
+
+// One row of a report_checks table: its numbers, the edge (^, v or none) and
+// the description.
+struct PathRow {
+  std::vector<double> numbers;
+  char edge = ' ';
+  std::string description;
+};
+
+PathRow parse_path_row(const std::string& line, const std::string& where) {
+  std::istringstream in(line);
+  std::vector<std::string> words;
+  for (std::string w; in >> w;) words.push_back(w);
+  PathRow row;
+  size_t i = 0;
+  for (double v = 0.0; i < words.size() && parse_any_number(words[i], &v); ++i) row.numbers.push_back(v);
+  if (i < words.size() && (words[i] == "^" || words[i] == "v")) row.edge = words[i++][0];
+  for (; i < words.size(); ++i) row.description += (row.description.empty() ? "" : " ") + words[i];
+  if (row.numbers.empty() || row.description.empty())
+    throw CheckError(where, "cannot parse the path row '" + trim(line) + "'");
+  return row;
+}
+
+// Judges one "tockchar: path rise|fall" section; adds to r.errors and returns
+// the data arrival time (NaN when not reported).
+double judge_path_section(const std::vector<std::string>& lines, char in_edge,
+                          const std::vector<ChainStage>& chain, const std::string& where,
+                          std::vector<std::string>* errors) {
+  // Algorithm: "No paths found." fails. Otherwise the Startpoint and Endpoint
+  // lines must name the ports, and the table (between the dashed line after
+  // the "Description" header and the next dashed line) is parsed row by row:
+  // the input port row, then for each instance pin row the instance must be
+  // the next expected stage's (its input pin row, then its output pin row),
+  // and the data arrival time row ends the path.
+  const std::string edge_name = in_edge == '^' ? "rising" : "falling";
+  const std::string which = " for a " + edge_name + " " + kPathIn;
+  const auto fail = [&](const std::string& e) { errors->push_back(e); };
+  for (const auto& l : lines)
+    if (trim(l) == "No paths found.") {
+      fail(std::string("OpenSTA found no path from ") + kPathIn + " to " + kPathOut + which);
+      return std::numeric_limits<double>::quiet_NaN();
+    }
+  bool start_ok = false, end_ok = false;
+  size_t header = lines.size();
+  for (size_t i = 0; i < lines.size(); ++i) {
+    const std::string t = trim(lines[i]);
+    if (starts_with(t, "Startpoint:")) start_ok = t == std::string("Startpoint: ") + kPathIn + " (input port)";
+    if (starts_with(t, "Endpoint:")) end_ok = t == std::string("Endpoint: ") + kPathOut + " (output port)";
+    if (header == lines.size() && t.find("Description") != std::string::npos) header = i;
+  }
+  if (header + 1 >= lines.size() || trim(lines[header + 1]).find_first_not_of('-') != std::string::npos ||
+      trim(lines[header + 1]).empty())
+    throw CheckError(where, "no path table" + which);
+  if (!start_ok) fail(std::string("the path") + which + " does not start at input port " + kPathIn);
+  if (!end_ok) fail(std::string("the path") + which + " does not end at output port " + kPathOut);
+
+  static const std::regex pin_row(R"(^([A-Za-z_][A-Za-z0-9_]*)/([A-Za-z_][A-Za-z0-9_]*) \(([^)]*)\)$)");
+  static const std::regex port_row(R"(^([A-Za-z_][A-Za-z0-9_]*) \((in|out)\)$)");
+  std::map<std::string, size_t> stage_of;
+  for (size_t k = 0; k < chain.size(); ++k) stage_of[chain[k].instance] = k;
+  size_t next = 0;          // the next stage expected on the path
+  bool at_input = false;    // its input pin row was seen
+  char edge = in_edge;      // the edge expected at the next stage's input
+  double arrival = std::numeric_limits<double>::quiet_NaN();
+  bool has_arrival = false;
+  bool ended = false;
+  std::smatch m;
+  for (size_t i = header + 2; i < lines.size(); ++i) {
+    const std::string t = trim(lines[i]);
+    if (!t.empty() && t.find_first_not_of('-') == std::string::npos) {
+      ended = true;
+      break;
+    }
+    if (t.empty()) throw CheckError(where, "an empty line inside the path table" + which);
+    const PathRow row = parse_path_row(t, where);
+    if (row.description == "input external delay") continue;
+    if (row.description == "data arrival time") {
+      if (has_arrival) throw CheckError(where, "two data arrival times" + which);
+      arrival = row.numbers.back();
+      has_arrival = true;
+      continue;
+    }
+    if (row.numbers.size() < 2) throw CheckError(where, "the path row '" + t + "' has no delay and time");
+    if (std::regex_match(row.description, m, port_row)) {
+      const bool is_in = m[2] == "in";
+      if (is_in && (m[1] != kPathIn || row.edge != in_edge))
+        fail("the path" + which + " starts with '" + t + "'");
+      if (!is_in && m[1] != kPathOut) fail("the path" + which + " ends at '" + t + "'");
+      continue;
+    }
+    if (!std::regex_match(row.description, m, pin_row))
+      throw CheckError(where, "cannot parse the path row '" + t + "'");
+    const std::string inst = m[1], pin = m[2], cell = m[3];
+    const auto it = stage_of.find(inst);
+    if (it == stage_of.end()) {
+      fail("the path" + which + " goes through '" + row.description + "', not an instance of the chain");
+      continue;
+    }
+    const size_t k = it->second;
+    if (k < next) {
+      fail("the path" + which + " comes back to " + inst + " (cell " + cell + ") out of order");
+      continue;
+    }
+    for (; next < k; ++next, at_input = false)
+      fail("cell " + chain[next].cell + " (instance " + chain[next].instance + ", " + chain[next].input +
+           " -> " + chain[next].output + ") is not on the path" + which);
+    const ChainStage& s = chain[k];
+    if (cell != s.cell) fail("instance " + inst + " is reported as cell " + cell + ", expected " + s.cell);
+    if (!at_input) {  // the stage's input pin row
+      if (pin != s.input)
+        fail("cell " + s.cell + " (instance " + inst + "): the path" + which + " enters at pin " + pin +
+             ", not the chained input " + s.input);
+      else if (row.edge != edge)
+        fail("cell " + s.cell + " (instance " + inst + "): the path" + which + " reaches " + s.input +
+             " with edge " + row.edge + ", expected " + edge);
+      edge = row.edge;
+      at_input = true;
+      continue;
+    }
+    // The stage's output pin row: its Delay column is the cell's delay.
+    const double delay = row.numbers[row.numbers.size() - 2];
+    const char expected = s.inverting ? (edge == '^' ? 'v' : '^') : edge;
+    if (pin != s.output)
+      fail("cell " + s.cell + " (instance " + inst + "): the path" + which + " leaves at pin " + pin +
+           ", not the output " + s.output);
+    else if (row.edge != expected)
+      fail("cell " + s.cell + " (instance " + inst + "): output " + s.output + " has edge " + row.edge +
+           " where its function gives " + expected + which);
+    if (!std::isfinite(delay))
+      fail("cell " + s.cell + " (instance " + inst + "): stage delay " + std::to_string(delay) + which +
+           " is not finite");
+    edge = row.edge;
+    at_input = false;
+    ++next;
+  }
+  if (!ended) throw CheckError(where, "the path table" + which + " is cut short");
+  for (; next < chain.size(); ++next, at_input = false)
+    fail("cell " + chain[next].cell + " (instance " + chain[next].instance + ", " + chain[next].input +
+         " -> " + chain[next].output + ") is not on the path" + which);
+  if (!has_arrival)
+    throw CheckError(where, "no data arrival time" + which);
+  if (!std::isfinite(arrival) || arrival <= 0.0)
+    fail("the data arrival time" + which + " is " + std::to_string(arrival) + ", not finite and positive");
+  return arrival;
+}
+
+}  // namespace
+
+StaPathResult judge_sta_path_log(const std::string& log, int status,
+                                 const std::vector<ChainStage>& chain, const std::string& where) {
+  // Algorithm: as judge_sta_log for status, Error and Warning lines and the
+  // marker; then the edge sections (one per stage: an enabled edge for each
+  // input edge, with the output edge the function gives); then the rise and
+  // fall sections, each judged by judge_path_section.
+  StaPathResult r{false, status, std::numeric_limits<double>::quiet_NaN(),
+                  std::numeric_limits<double>::quiet_NaN(), {}, {}, log};
+  if (chain.empty()) throw CheckError(where, "an empty chain");
+  const auto lines = split_lines(log);
+  for (const auto& l : lines) {
+    if (is_warning_line(l)) r.warnings.push_back(trim(l));
+    else if (is_error_line(l)) r.errors.push_back(trim(l));
+  }
+  if (status != 0) r.errors.push_back(status_text(status));
+  if (!r.errors.empty()) return r;
+  if (!has_line(lines, kStaPathMarker))
+    throw CheckError(where, std::string("OpenSTA log has no '") + kStaPathMarker +
+                                "' line: the run stopped before the paths were reported");
+  for (const auto& w : r.warnings) r.errors.push_back("OpenSTA warning: " + w);
+
+  // The stage sections: "tockchar: edges <instance> <in> <out>", then what
+  // report_edges printed for that pin pair under the held side inputs: a
+  // header "<in> -> <out> <role>", reason lines "Disabled by ...", and one
+  // line an edge "^ -> v <delays>[ disabled]".
+  static const std::regex edges_marker(R"(^tockchar: edges (\S+) (\S+) (\S+)$)");
+  static const std::regex edges_header(R"(^(\S+) -> (\S+) (\S+)$)");
+  static const std::regex edge_line(R"(^([\^v]) -> ([\^v]) (\S+)( disabled)?$)");
+  struct StageEdges {
+    bool seen = false;
+    int edges = 0;
+    std::set<std::string> enabled;  // "^v": rising input, falling output
+  };
+  std::map<std::string, StageEdges> edges;
+  std::smatch m;
+  for (size_t i = 0; i < lines.size(); ++i) {
+    const std::string t = trim(lines[i]);
+    if (!starts_with(t, "tockchar: edges")) continue;
+    if (!std::regex_match(t, m, edges_marker)) throw CheckError(where, "cannot parse the line '" + t + "'");
+    const std::string inst = m[1], from = m[2], to = m[3];
+    StageEdges& se = edges[inst];
+    if (se.seen) throw CheckError(where, "two edge sections for instance " + inst);
+    se.seen = true;
+    for (size_t j = i + 1; j < lines.size() && !starts_with(trim(lines[j]), "tockchar:"); ++j) {
+      const std::string u = trim(lines[j]);
+      if (u.empty() || starts_with(u, "Disabled by")) continue;
+      if (std::regex_match(u, m, edge_line)) {
+        ++se.edges;
+        if (m[4].length() == 0) se.enabled.insert(m[1].str() + m[2].str());
+      } else if (!std::regex_match(u, m, edges_header) || m[1] != from || m[2] != to) {
+        throw CheckError(where, "cannot parse the report_edges line '" + u + "' of instance " + inst);
+      }
+    }
+  }
+  for (const auto& s : chain) {
+    const auto it = edges.find(s.instance);
+    if (it == edges.end()) throw CheckError(where, "no edge section for instance " + s.instance);
+    const std::string arc = s.input + " -> " + s.output;
+    if (it->second.edges == 0) {
+      r.errors.push_back("cell " + s.cell + " (instance " + s.instance + ") has no timing arc " + arc);
+      continue;
+    }
+    for (const char in : {'^', 'v'}) {
+      const char out = s.inverting ? (in == '^' ? 'v' : '^') : in;
+      if (!it->second.enabled.count(std::string(1, in) + out))
+        r.errors.push_back("cell " + s.cell + " (instance " + s.instance + "): no enabled timing edge " + arc + " " +
+                           in + " -> " + out + " under the held side inputs, where its function gives one");
+    }
+  }
+
+  for (const char in_edge : {'^', 'v'}) {
+    const std::string marker = std::string("tockchar: path ") + (in_edge == '^' ? "rise" : "fall");
+    size_t at = lines.size();
+    for (size_t i = 0; i < lines.size(); ++i)
+      if (trim(lines[i]) == marker) {
+        if (at != lines.size()) throw CheckError(where, "two '" + marker + "' lines");
+        at = i;
+      }
+    if (at == lines.size()) throw CheckError(where, "OpenSTA log has no '" + marker + "' line");
+    size_t end = at + 1;
+    while (end < lines.size() && !starts_with(trim(lines[end]), "tockchar:")) ++end;
+    const std::vector<std::string> section(lines.begin() + static_cast<std::ptrdiff_t>(at) + 1,
+                                           lines.begin() + static_cast<std::ptrdiff_t>(end));
+    const double arrival = judge_path_section(section, in_edge, chain, where, &r.errors);
+    (in_edge == '^' ? r.arrival_rise : r.arrival_fall) = arrival;
+  }
+  r.passed = r.errors.empty();
+  return r;
+}
+
+StaPathResult run_sta_path_gate(const std::string& liberty_path,
+                                const std::vector<std::string>& expected_cells,
+                                const std::string& run_dir) {
+  // Algorithm: read the library's cells and chain them; pick the input
+  // transition and load from the library; write the netlist; run
+  // tcl/sta_path.tcl with the stages and the case values in environment
+  // variables; judge the log; then add a failure for each expected cell the
+  // library lacks and each library cell not expected.
+  const std::string where = "OpenSTA path gate (" + liberty_path + ")";
+  if (expected_cells.empty()) throw CheckError(where, "no expected cells");
+  const std::string lib_path = absolute_existing_file(liberty_path, where, "Liberty file");
+  const std::string script = tcl_script("sta_path.tcl", where);
+  const auto cells = library_cells(lib_path);
+  const auto chain = chain_stages(cells, where);
+  const liberty::Group lib = read_library(lib_path, where);
+  const liberty::Group* table = nullptr;
+  if (const liberty::Group* c = lib.child("cell", cells.front().name))
+    for (const liberty::Group* p : c->children_of("pin"))
+      for (const liberty::Group* t : p->children_of("timing"))
+        if (!table) table = t->child("cell_rise");
+  if (!table) throw CheckError(where, "cell " + cells.front().name + " has no cell_rise table");
+  const double slew = middle_index(lib, *table, "index_1", where);
+  const double load = middle_index(lib, *table, "index_2", where);
+
+  make_run_dir(run_dir, where);
+  const fs::path verilog = fs::absolute(fs::path(run_dir) / "tockchar_path.v");
+  write_text(verilog, sta_path_netlist(chain), where);
+  std::string stages, cases;
+  for (size_t k = 0; k < chain.size(); ++k) {
+    stages += (k ? " " : "") + chain[k].instance + " " + chain[k].input + " " + chain[k].output;
+    for (const auto& [pin, value] : chain[k].sides)
+      cases += (cases.empty() ? "" : " ") + side_port(k, pin) + " " + (value ? "1" : "0");
+  }
+  const std::map<std::string, std::string> env = {
+      {"TOCKCHAR_LIBERTY", lib_path},       {"TOCKCHAR_VERILOG", verilog.string()},
+      {"TOCKCHAR_TOP", kPathTop},           {"TOCKCHAR_IN_PORT", kPathIn},
+      {"TOCKCHAR_OUT_PORT", kPathOut},      {"TOCKCHAR_STAGES", stages},
+      {"TOCKCHAR_CASES", cases},            {"TOCKCHAR_INPUT_SLEW", number_text(slew)},
+      {"TOCKCHAR_LOAD", number_text(load)},
+  };
+  const auto result = run_sta(script, run_dir, env, "sta_path.log", where);
+  StaPathResult r = judge_sta_path_log(result.output, result.status(), chain, where);
+  std::set<std::string> in_library;
+  for (const auto& c : cells) in_library.insert(c.name);
+  const std::set<std::string> expected(expected_cells.begin(), expected_cells.end());
+  for (const auto& e : expected)
+    if (!in_library.count(e)) r.errors.push_back("cell " + e + " is not in the library");
+  for (const auto& c : in_library)
+    if (!expected.count(c)) r.errors.push_back("cell " + c + " of the library is not an expected cell");
+  r.passed = r.passed && r.errors.empty();
+  return r;
 }
 
 }  // namespace tockchar::check

@@ -7,9 +7,14 @@
 // the Liberty writer checks those itself. This gate catches what OpenSTA does
 // report: any "Warning NNNN:" line, any "Error" line, a non-zero exit status
 // (139 = a crash) and a log that stops before the library was read.
+//
+// And the path gate (below): OpenSTA times one path through one instance of
+// every cell of a library, each side input held where the cell's function
+// lets the chained input through.
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "check/check_error.h"
@@ -72,5 +77,98 @@ std::vector<DcalcArc> parse_sta_dcalc_log(const std::string& log, int status,
                                           const std::string& cell, const std::string& from_pin,
                                           const std::string& to_pin, double input_slew,
                                           double load, const std::string& where);
+
+// ---- A path through every cell of a library ----
+//
+// The path gate: OpenSTA times one path through one instance of every cell of
+// a library. The netlist chains the cells in the library's order: port
+// tockchar_in drives the chained input of the first instance, each instance's
+// output drives the chained input of the next, and the last one drives port
+// tockchar_out. Every other input is a port of its own, held by
+// set_case_analysis at a value under which the chained input toggles the
+// output (found by evaluating the cell's `function`). The Yosys design gate
+// (yosys_gate.h) uses the same cells and stages for its driver chain.
+
+// One cell of a library, as the gates need it.
+struct LibraryCell {
+  std::string name;
+  double area;                      // its `area`; NaN when it has none
+  std::vector<std::string> inputs;  // its input pins, in the library's order
+  std::string output;               // its one output pin
+  std::string function;             // that pin's `function`
+};
+
+// Every cell group of the Liberty file, in file order. Throws CheckError when
+// the file cannot be read or parsed, has no cell, or has a cell the chain
+// cannot use (naming it): not exactly one output pin, no `function` on it, no
+// input pin, or a cell or pin name that is not a simple identifier.
+std::vector<LibraryCell> library_cells(const std::string& liberty_path);
+
+// One instance of the chain.
+struct ChainStage {
+  std::string cell;      // the library cell
+  std::string instance;  // s0, s1, ... in chain order
+  std::string input;     // the chained input pin
+  std::string output;    // the cell's output pin
+  std::vector<std::pair<std::string, bool>> sides;  // the other inputs and their held values
+  bool inverting;        // the output is the chained input inverted under the sides
+};
+
+// The chain through `cells`, in their order. For each cell, the first input
+// pin (library order) for which some assignment of the other inputs makes the
+// output follow or oppose it is chained; the sides are the first such
+// assignment, counting up from all-zero with the other inputs in library
+// order, the first one most significant. Throws CheckError naming the cell
+// when its function does not parse, names a pin the cell does not have, or
+// no input can toggle the output.
+std::vector<ChainStage> chain_stages(const std::vector<LibraryCell>& cells, const std::string& where);
+
+// The path netlist (module tockchar_path, ports tockchar_in, tockchar_out and
+// one side_<k>_<pin> per side input); exposed for tests.
+std::string sta_path_netlist(const std::vector<ChainStage>& chain);
+
+// The line tcl/sta_path.tcl prints last.
+inline constexpr const char* kStaPathMarker = "tockchar: sta_path done";
+
+struct StaPathResult {
+  bool passed;                        // true only when every check below holds
+  int status;                         // sta's shell-style exit status
+  double arrival_rise;                // arrival at tockchar_out for a rising input; NaN when not reported
+  double arrival_fall;                // the same for a falling input
+  std::vector<std::string> warnings;  // every "Warning ..." line
+  std::vector<std::string> errors;    // why it failed, naming the cell where one is to blame
+  std::string log;
+};
+
+// Judges the log of one tcl/sta_path.tcl run on the netlist of `chain`.
+//   - status != 0, any Error line or any Warning line: failed;
+//   - no marker line: throws CheckError (a truncated log is never a pass);
+//   - one "tockchar: edges <instance> <in> <out>" section per stage (else
+//     throws), holding report_edges of that pin pair under the held side
+//     inputs: no edge, or no enabled edge from a rising (and from a falling)
+//     input to the output edge the function gives, fails naming the cell
+//     (a timing_sense that contradicts the function shows as "disabled");
+//   - for each input edge ("tockchar: path rise" / "tockchar: path fall"):
+//     the report_checks path from tockchar_in to tockchar_out must pass
+//     through every stage in order (its chained input pin, then its output
+//     pin, with the cell's name), with each output edge the input edge
+//     (inverted for an inverting stage), a finite stage delay, and a finite
+//     positive data arrival time; what is missing or wrong fails, naming the
+//     cell. "No paths found." fails. A table row it cannot parse, or a
+//     section without its report, throws CheckError.
+StaPathResult judge_sta_path_log(const std::string& log, int status,
+                                 const std::vector<ChainStage>& chain, const std::string& where);
+
+// Reads the library's cells, builds the chain and its netlist in run_dir
+// (created when missing), runs tcl/sta_path.tcl with input transition and
+// load from the library (the middle entries of index_1 and index_2 of the
+// first cell's first cell_rise table), saves the log as run_dir/sta_path.log
+// and judges it. `expected_cells` are the cells the library must hold (the
+// cell list's, at this corner): one the library lacks, or a library cell not
+// among them, fails the gate by name. Throws CheckError when sta, the file or
+// the script is missing, expected_cells is empty, or the log cannot be judged.
+StaPathResult run_sta_path_gate(const std::string& liberty_path,
+                                const std::vector<std::string>& expected_cells,
+                                const std::string& run_dir);
 
 }  // namespace tockchar::check

@@ -32,15 +32,18 @@ using BoundOf = std::function<std::pair<double, double>(const std::string&)>;
 
 // For each table type: ratio_p = |sta_p - spice_p| / bound(spice_p); the
 // worst point is the greatest ratio; the class passes when it is at most 1.
-UnseenVerdict judge(const std::vector<UnseenPoint>& points, const BoundOf& bound_of) {
+UnseenVerdict judge(const std::vector<UnseenPoint>& points, const BoundOf& bound_of,
+                    const std::vector<std::string>& tables = unseen_tables(), bool only_present = false) {
   UnseenVerdict v;
   for (const auto& p : points) {
-    if (std::find(unseen_tables().begin(), unseen_tables().end(), p.table) == unseen_tables().end())
+    if (std::find(tables.begin(), tables.end(), p.table) == tables.end())
       throw CheckError("unseen points", "unknown table type '" + p.table + "'");
     if (!std::isfinite(p.sta) || !std::isfinite(p.spice)) throw CheckError("unseen points", "a value is not finite");
   }
+  if (points.empty()) throw CheckError("unseen points", "no point to judge");
   v.passed = true;
-  for (const auto& t : unseen_tables()) {
+  for (const auto& t : tables) {
+    if (only_present && std::none_of(points.begin(), points.end(), [&](const UnseenPoint& p) { return p.table == t; })) continue;
     UnseenClass c;
     c.table = t;
     std::tie(c.rel, c.abs) = bound_of(t);
@@ -83,6 +86,21 @@ UnseenVerdict judge_unseen(const std::vector<UnseenPoint>& points, double time_u
 
 UnseenVerdict judge_unseen(const std::vector<UnseenPoint>& points, double rel, double abs) {
   return judge(points, [&](const std::string&) { return std::make_pair(rel, abs); });
+}
+
+const std::vector<std::string>& unseen_power_tables() {
+  static const std::vector<std::string> t{"rise_power", "fall_power", "input_rise_power", "input_fall_power"};
+  return t;
+}
+
+PowerBound power_bound() { return {0.05, 1e-15}; }
+
+UnseenVerdict judge_unseen_power(const std::vector<UnseenPoint>& points, double energy_unit_joules) {
+  if (!(energy_unit_joules > 0)) throw CheckError("unseen points", "energy unit must be positive");
+  const PowerBound b = power_bound();
+  return judge(
+      points, [&](const std::string&) { return std::make_pair(b.rel, b.abs_joules / energy_unit_joules); },
+      unseen_power_tables(), true);
 }
 
 UnseenSummary judge_unseen_cases(const std::vector<UnseenCase>& cases, double time_unit_seconds) {

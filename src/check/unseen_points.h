@@ -11,10 +11,10 @@
 namespace tockchar::check {
 
 struct UnseenPoint {
-  std::string table;  // cell_rise, cell_fall, rise_transition, fall_transition (from SPICE's output edge)
+  std::string table;  // cell_rise, cell_fall, rise_transition, fall_transition (from SPICE's output edge); or a power table
   double slew = 0, load = 0;
   double spice = 0;   // the reference
-  double sta = 0;     // OpenSTA's value from the library
+  double sta = 0;     // OpenSTA's value from the library (for power: the written table's bilinear value)
 };
 
 struct UnseenClass {
@@ -53,6 +53,23 @@ TableBound table_bound(const std::string& table);
 
 // max(rel * |reference|, abs)
 double unseen_bound(double reference, double rel, double abs);
+
+// Internal power's table types: rise_power and fall_power of an output pin's
+// internal_power group, input_rise_power and input_fall_power of an input
+// pin's. Their bound, stated before any power was measured (README, "Internal
+// power"): 5 % of the reference or 1 fJ, whichever is larger. Energy near zero
+// (fall_power crosses zero at light loads) is judged by the 1 fJ.
+const std::vector<std::string>& unseen_power_tables();
+struct PowerBound {
+  double rel = 0;
+  double abs_joules = 0;
+};
+PowerBound power_bound();
+// Judges power points (`sta` holds the written table's value there) with
+// power_bound(), `abs` converted to the points' unit by energy_unit_joules.
+// Every point must have a power table type, and there must be at least one
+// point; a class is judged for each table type present.
+UnseenVerdict judge_unseen_power(const std::vector<UnseenPoint>& points, double energy_unit_joules);
 
 // Judges the points, each table type against its bound (`abs` in the
 // points' unit: time_unit_seconds converts table_bound's). Every table type

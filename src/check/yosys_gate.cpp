@@ -2,15 +2,19 @@
 
 #include <stdlib.h>
 
+#include <algorithm>
 #include <charconv>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <limits>
+#include <locale>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <system_error>
 
+#include "liberty/function.h"
 #include "run/process.h"
 
 namespace tockchar::check {
@@ -22,8 +26,10 @@ namespace fs = std::filesystem;
 // The scaffold cells added to ABC's copy of the library. ABC's read_lib needs
 // at least 3 cell classes and, to derive a gate delay, at least 3 load points
 // in a table (it uses the first and the second-to-last; with 2 points it
-// divides by zero and asserts). A buffer and a NAND2 make any one-class
-// library (an inverter) a 3-class one. Their area (1e6) and delay (1000 time
+// divides by zero and asserts). A buffer, an inverter and a NAND2 make any
+// one-class library a 3-class one (an inverter's; and a NAND2's, which ABC
+// cannot map onto without an inverter: "Mapping has failed", measured on a
+// one-nand2 library with the buffer and NAND2 scaffold alone). Their area (1e6) and delay (1000 time
 // units and up) are so large in any unit set that the mapper takes a library
 // cell whenever one can do the job; when none can, the design uses a scaffold
 // cell and the gate's `select -assert-none` fails the run.
@@ -44,6 +50,22 @@ const char* const kScaffoldCells = R"LIB(
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
+        cell_rise (tockchar_scaffold_3x3) { values ("1000, 2000, 3000", "2000, 3000, 4000", "3000, 4000, 5000"); }
+        cell_fall (tockchar_scaffold_3x3) { values ("1000, 2000, 3000", "2000, 3000, 4000", "3000, 4000, 5000"); }
+        rise_transition (tockchar_scaffold_3x3) { values ("1000, 2000, 3000", "2000, 3000, 4000", "3000, 4000, 5000"); }
+        fall_transition (tockchar_scaffold_3x3) { values ("1000, 2000, 3000", "2000, 3000, 4000", "3000, 4000, 5000"); }
+      }
+    }
+  }
+  cell (tockchar_scaffold_inv) {
+    area : 1000000;
+    pin (A) { direction : input; capacitance : 0.01; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
         cell_rise (tockchar_scaffold_3x3) { values ("1000, 2000, 3000", "2000, 3000, 4000", "3000, 4000, 5000"); }
         cell_fall (tockchar_scaffold_3x3) { values ("1000, 2000, 3000", "2000, 3000, 4000", "3000, 4000, 5000"); }
         rise_transition (tockchar_scaffold_3x3) { values ("1000, 2000, 3000", "2000, 3000, 4000", "3000, 4000, 5000"); }
@@ -173,6 +195,26 @@ class ScratchDir {
   std::string path_;
 };
 
+
+// Runs `yosys -s NAME.ys` in dir with a fresh short TMPDIR and TERM=xterm,
+// and saves what it printed as dir/NAME.log.
+run::ProcessResult run_yosys_script(const fs::path& dir, const std::string& name,
+                                    const std::string& where) {
+  ScratchDir tmp(where);
+  run::ProcessSpec spec;
+  spec.argv = {"yosys", "-s", name + ".ys"};
+  spec.cwd = dir.string();
+  spec.env = {{"TMPDIR", tmp.path()}, {"TERM", "xterm"}};
+  run::ProcessResult result;
+  try {
+    result = run::run_process(spec);
+  } catch (const run::ProcessError& e) {
+    throw CheckError(where, std::string("cannot run Yosys: ") + e.what());
+  }
+  write_text(dir / (name + ".log"), result.output, where);
+  return result;
+}
+
 }  // namespace
 
 std::string add_abc_scaffold_cells(const std::string& text, const std::string& where) {
@@ -283,19 +325,357 @@ YosysResult run_yosys_gate(const std::string& liberty_path, const std::string& v
          << "stat -liberty " << script_path(lib, where) << "\n";
   write_text(dir / "yosys_gate.ys", script.str(), where);
 
-  ScratchDir tmp(where);
-  run::ProcessSpec spec;
-  spec.argv = {"yosys", "-s", "yosys_gate.ys"};
-  spec.cwd = dir.string();
-  spec.env = {{"TMPDIR", tmp.path()}, {"TERM", "xterm"}};
-  run::ProcessResult result;
-  try {
-    result = run::run_process(spec);
-  } catch (const run::ProcessError& e) {
-    throw CheckError(where, std::string("cannot run Yosys: ") + e.what());
-  }
-  write_text(dir / "yosys_gate.log", result.output, where);
+  const auto result = run_yosys_script(dir, "yosys_gate", where);
   return judge_yosys_log(result.output, result.status(), where);
+}
+
+// ---- the design gate ----
+
+namespace {
+
+const char* const kDesignTop = "tockchar_design";
+const char* const kDrivenPort = "tockchar_driven";
+
+// A port of the mapped module as Yosys's write_verilog declares it.
+struct Port {
+  std::string direction;  // input or output
+  std::string range;      // "[3:0]" or empty
+  std::string lsb;        // the right index of the range, or empty
+  std::string name;
+};
+
+// The input and output declarations of module `top` in Yosys-written
+// Verilog, in their order. Throws CheckError when the module is missing, a
+// port is inout or escaped, or there is no output.
+std::vector<Port> module_ports(const std::string& verilog, const std::string& top,
+                               const std::string& where) {
+  static const std::regex decl(
+      R"(^\s*(input|output|inout)\s+(?:(\[\s*(-?\d+)\s*:\s*(-?\d+)\s*\])\s+)?(\S+)\s*;\s*$)");
+  std::vector<Port> ports;
+  bool inside = false;
+  for (const auto& l : split_lines(verilog)) {
+    const std::string s = trim(l);
+    if (!inside) {
+      inside = s.rfind("module " + top + "(", 0) == 0 || s.rfind("module " + top + " (", 0) == 0 ||
+               s == "module " + top + ";";
+      continue;
+    }
+    if (s == "endmodule") break;
+    std::smatch m;
+    if (!std::regex_match(l, m, decl)) continue;
+    const std::string name = m[5];
+    static const std::regex simple("[A-Za-z_][A-Za-z0-9_]*");
+    if (m[1] == "inout" || !std::regex_match(name, simple))
+      throw CheckError(where, "mapped module " + top + ": port '" + name + "' (" + m[1].str() +
+                                  ") cannot be wrapped");
+    ports.push_back({m[1], m[2], m[4], name});
+  }
+  if (!inside) throw CheckError(where, "the mapped netlist has no module " + top);
+  if (std::none_of(ports.begin(), ports.end(), [](const Port& p) { return p.direction == "output"; }))
+    throw CheckError(where, "mapped module " + top + " has no output port");
+  return ports;
+}
+
+// The wrapper of the second run: TOP as tockchar_core, then one driver
+// instance per stage, the first fed by TOP's first output bit, the last
+// driving port tockchar_driven; side inputs tied to constants.
+std::string design_wrapper(const std::string& top, const std::vector<Port>& ports,
+                           const std::vector<ChainStage>& drivers, const std::string& where) {
+  for (const auto& p : ports)
+    if (p.name == kDrivenPort) throw CheckError(where, "module " + top + " has a port named " + kDrivenPort);
+  std::ostringstream v;
+  v << "// Written by tockchar run_yosys_design_gate: the mapped " << top
+    << " and one instance of every library cell it does not use.\n"
+    << "module " << kDesignTop << " (";
+  for (size_t i = 0; i < ports.size(); ++i) v << (i ? ", " : "") << ports[i].name;
+  if (!drivers.empty()) v << ", " << kDrivenPort;
+  v << ");\n";
+  for (const auto& p : ports) v << "  " << p.direction << " " << (p.range.empty() ? "" : p.range + " ") << p.name << ";\n";
+  if (!drivers.empty()) v << "  output " << kDrivenPort << ";\n";
+  for (size_t k = 1; k < drivers.size(); ++k) v << "  wire tockchar_d" << k << ";\n";
+  v << "  " << top << " tockchar_core (";
+  for (size_t i = 0; i < ports.size(); ++i) v << (i ? ", " : "") << "." << ports[i].name << "(" << ports[i].name << ")";
+  v << ");\n";
+  std::string source;
+  for (const auto& p : ports)
+    if (p.direction == "output" && source.empty()) source = p.lsb.empty() ? p.name : p.name + "[" + p.lsb + "]";
+  for (size_t k = 0; k < drivers.size(); ++k) {
+    const ChainStage& s = drivers[k];
+    const std::string from = k == 0 ? source : "tockchar_d" + std::to_string(k);
+    const std::string to = k + 1 == drivers.size() ? kDrivenPort : "tockchar_d" + std::to_string(k + 1);
+    v << "  " << s.cell << " tockchar_drv" << k << " (." << s.input << "(" << from << ")";
+    for (const auto& [pin, value] : s.sides) v << ", ." << pin << "(1'b" << (value ? 1 : 0) << ")";
+    v << ", ." << s.output << "(" << to << "));\n";
+  }
+  v << "endmodule\n";
+  return v.str();
+}
+
+std::string number_text(double v) {
+  std::ostringstream s;
+  s.imbue(std::locale::classic());
+  s.precision(10);
+  s << v;
+  return s.str();
+}
+
+}  // namespace
+
+bool abc_needs_scaffold(const std::vector<LibraryCell>& cells) {
+  // Algorithm: a class key a cell: its input count and its truth table over
+  // its inputs in library order (first input most significant); fewer than 3
+  // distinct keys need the scaffold. A function that does not parse is a key
+  // of its own (the gate fails on it elsewhere).
+  std::set<std::string> classes;
+  for (const auto& c : cells) {
+    std::string key = std::to_string(c.inputs.size()) + ":";
+    try {
+      const auto expr = liberty::BoolExpr::parse(c.function);
+      if (c.inputs.size() > 16) throw std::invalid_argument("too many inputs");
+      for (size_t m = 0; m < (size_t{1} << c.inputs.size()); ++m) {
+        std::map<std::string, bool> values;
+        for (size_t j = 0; j < c.inputs.size(); ++j)
+          values[c.inputs[j]] = ((m >> (c.inputs.size() - 1 - j)) & 1U) != 0;
+        key += expr.eval(values) ? '1' : '0';
+      }
+    } catch (const std::exception&) {
+      key += "?" + c.name;
+    }
+    classes.insert(key);
+  }
+  return classes.size() < 3;
+}
+
+YosysStat parse_yosys_stat(const std::string& log, const std::string& where) {
+  // Algorithm: find the last "Printing statistics." line; in the lines after
+  // it, the "=== NAME ===" lines (exactly one), the "N AREA cells" line and
+  // the per-type lines "N AREA TYPE" that follow it up to the first line of
+  // another shape, and the one "Chip area for module" line.
+  const auto lines = split_lines(log);
+  size_t start = lines.size();
+  for (size_t i = 0; i < lines.size(); ++i)
+    if (lines[i].find("Printing statistics.") != std::string::npos) start = i;
+  if (start == lines.size()) throw CheckError(where, "Yosys log has no statistics");
+  static const std::regex module_line(R"(^\s*=== (\S+) ===\s*$)");
+  static const std::regex cells_line(R"(^\s*(\d+)\s+(\S+)\s+cells\s*$)");
+  static const std::regex type_line(R"(^\s*(\d+)\s+(\S+)\s+(\S+)\s*$)");
+  static const std::regex area_line(R"(Chip area for module '([^']*)': (\S+)\s*$)");
+  YosysStat s{"", std::numeric_limits<double>::quiet_NaN(), -1, {}, {}};
+  int modules = 0;
+  bool in_types = false;
+  bool has_area = false;
+  std::smatch m;
+  for (size_t i = start + 1; i < lines.size(); ++i) {
+    const std::string& l = lines[i];
+    if (in_types) {
+      if (std::regex_match(l, m, type_line)) {
+        const std::string type = m[3];
+        if (s.counts.count(type)) throw CheckError(where, "stat lists cell type " + type + " twice");
+        s.counts[type] = std::stoi(m[1]);
+        double a = std::numeric_limits<double>::quiet_NaN();
+        if (m[2] != "-") a = parse_number(m[2], where, "the area of cell type " + type);
+        s.type_areas[type] = a;
+        continue;
+      }
+      in_types = false;
+    }
+    if (std::regex_match(l, m, module_line)) {
+      ++modules;
+      s.module = m[1];
+    } else if (std::regex_match(l, m, cells_line)) {
+      if (s.cells >= 0) throw CheckError(where, "stat has two 'cells' lines");
+      s.cells = std::stoi(m[1]);
+      in_types = true;
+    } else if (std::regex_search(l, m, area_line)) {
+      if (has_area) throw CheckError(where, "stat has two 'Chip area' lines");
+      s.area = parse_number(m[2], where, "the chip area");
+      has_area = true;
+    }
+  }
+  if (modules != 1)
+    throw CheckError(where, "the last statistics show " + std::to_string(modules) + " modules, not one");
+  if (s.cells < 0) throw CheckError(where, "the last statistics have no 'cells' line with an area");
+  if (!has_area) throw CheckError(where, "the last statistics have no 'Chip area' line");
+  return s;
+}
+
+YosysDesignResult judge_yosys_design_log(const std::string& log, int status,
+                                         const std::vector<LibraryCell>& cells,
+                                         const std::map<std::string, double>& expected_areas,
+                                         const std::string& where) {
+  // Algorithm: ERROR lines and the status first (as judge_yosys_log). Then
+  // the stat block (on a failed run, when it parses, for the names it
+  // gives): every library cell at least once, no other type, each type's
+  // printed area against count x expected (half a unit of the 3rd decimal,
+  // plus rounding), the chip area against the sum (1e-5), the type counts
+  // against the total. The library and the expected cells must match.
+  YosysDesignResult r{false, status, std::numeric_limits<double>::quiet_NaN(),
+                      std::numeric_limits<double>::quiet_NaN(), false, {}, {}, {}, {}, log};
+  for (const auto& l : split_lines(log))
+    if (l.find("ERROR") != std::string::npos) r.errors.push_back(trim(l));
+  if (status != 0) r.errors.push_back(status_text(status));
+  const bool run_failed = !r.errors.empty();
+
+  std::set<std::string> library;
+  for (const auto& c : cells) library.insert(c.name);
+  for (const auto& c : cells)
+    if (!expected_areas.count(c.name)) r.errors.push_back("cell " + c.name + " of the library has no expected area");
+  for (const auto& [name, area] : expected_areas)
+    if (!library.count(name)) r.errors.push_back("cell " + name + " is not in the library");
+
+  YosysStat s;
+  try {
+    s = parse_yosys_stat(log, where);
+  } catch (const CheckError&) {
+    if (run_failed) return r;
+    throw;
+  }
+  r.area = s.area;
+  r.counts = s.counts;
+  int total = 0;
+  double expected_total = 0.0;
+  bool all_known = true;
+  for (const auto& [type, count] : s.counts) {
+    total += count;
+    if (!library.count(type)) {
+      r.errors.push_back("cell type " + type + " in the design is not a library cell");
+      all_known = false;
+      continue;
+    }
+    const auto e = expected_areas.find(type);
+    if (e == expected_areas.end()) {
+      all_known = false;
+      continue;
+    }
+    const double want = count * e->second;
+    expected_total += want;
+    const double shown = s.type_areas.at(type);
+    if (!(std::fabs(shown - want) <= 5e-4 + 1e-9 * std::fabs(want)))
+      r.errors.push_back("cell " + type + ": stat gives area " + number_text(shown) + " for " +
+                         std::to_string(count) + " instances; " + std::to_string(count) +
+                         " x its expected area " + number_text(e->second) + " is " + number_text(want));
+  }
+  for (const auto& c : cells)
+    if (!s.counts.count(c.name) || s.counts.at(c.name) < 1)
+      r.errors.push_back("cell " + c.name + " does not appear in the design");
+  if (total != s.cells)
+    r.errors.push_back("stat's per-type counts add up to " + std::to_string(total) + ", its total is " +
+                       std::to_string(s.cells));
+  if (all_known) {
+    r.expected_area = expected_total;
+    if (!(std::fabs(s.area - expected_total) <= 1e-5 + 1e-9 * expected_total))
+      r.errors.push_back("chip area " + number_text(s.area) + " is not the sum of count x expected area, " +
+                         number_text(expected_total));
+  }
+  r.passed = r.errors.empty();
+  return r;
+}
+
+YosysDesignResult run_yosys_design_gate(const std::string& liberty_path, const std::string& rtl_path,
+                                        const std::string& top,
+                                        const std::map<std::string, double>& expected_areas,
+                                        const std::string& run_dir) {
+  // Algorithm: read the library's cells (library_cells) and decide the
+  // scaffold; run 1 maps the RTL and writes mapped.v; its stat gives the
+  // cells ABC chose; the library cells it did not choose become a driver
+  // chain (chain_stages) in tockchar_design.v; run 2 reads both, flattens
+  // and measures; judge_yosys_design_log judges run 2, and the final counts
+  // must be run 1's plus one a driver.
+  const std::string where = "Yosys design gate (" + liberty_path + ", " + rtl_path + ", top " + top + ")";
+  static const std::regex simple_name("[A-Za-z_][A-Za-z0-9_]*");
+  if (!std::regex_match(top, simple_name) || top == kDesignTop)
+    throw CheckError(where, "top module name '" + top + "' is not a simple identifier or is " + kDesignTop);
+  const std::string lib = absolute_existing_file(liberty_path, where, "Liberty file");
+  const std::string rtl = absolute_existing_file(rtl_path, where, "Verilog file");
+  if (run_dir.empty()) throw CheckError(where, "empty run folder");
+  std::error_code ec;
+  fs::create_directories(run_dir, ec);
+  if (ec || !fs::is_directory(run_dir))
+    throw CheckError(where, "cannot create run folder " + run_dir + ": " + ec.message());
+  const fs::path dir = fs::absolute(run_dir);
+
+  const auto cells = library_cells(lib);
+  const bool scaffold = abc_needs_scaffold(cells);
+  std::string abc_lib = lib;
+  if (scaffold) {
+    abc_lib = (dir / "abc_liberty.lib").string();
+    write_text(abc_lib, add_abc_scaffold_cells(read_text(lib, where), where), where);
+  }
+
+  std::ostringstream map_script;
+  map_script << "# Written by tockchar run_yosys_design_gate: map the design.\n"
+             << "read_liberty -lib " << script_path(lib, where) << "\n"
+             << "read_verilog " << script_path(rtl, where) << "\n"
+             << "synth -top " << top << "\n"
+             << "abc -liberty " << script_path(abc_lib, where) << " -script \"" << kAbcScript << "\"\n"
+             << "opt_clean\n"
+             << "select -assert-none t:tockchar_scaffold_*\n"
+             << "stat -liberty " << script_path(lib, where) << "\n"
+             << "write_verilog -noattr mapped.v\n";
+  write_text(dir / "yosys_map.ys", map_script.str(), where);
+  std::error_code rm;
+  fs::remove(dir / "mapped.v", rm);
+  const auto first = run_yosys_script(dir, "yosys_map", where);
+  YosysDesignResult r{false, first.status(), std::numeric_limits<double>::quiet_NaN(),
+                      std::numeric_limits<double>::quiet_NaN(), scaffold, {}, {}, {}, {},
+                      "==== yosys_map.log ====\n" + first.output};
+  for (const auto& l : split_lines(first.output))
+    if (l.find("ERROR") != std::string::npos) {
+      std::string e = "mapping: " + trim(l);
+      if (e.find("tockchar_scaffold_") != std::string::npos)
+        e += " (the design needs a function the library's cells cannot build)";
+      r.errors.push_back(e);
+    }
+  if (first.status() != 0) r.errors.push_back("mapping: " + status_text(first.status()));
+  if (!r.errors.empty()) return r;
+  const YosysStat mapped = parse_yosys_stat(first.output, where + " mapping");
+  r.mapped = mapped.counts;
+  std::set<std::string> library;
+  for (const auto& c : cells) library.insert(c.name);
+  for (const auto& [type, count] : mapped.counts)
+    if (!library.count(type)) r.errors.push_back("mapping: cell type " + type + " is not a library cell");
+  if (!r.errors.empty()) return r;
+
+  std::vector<LibraryCell> unused;
+  for (const auto& c : cells)
+    if (!mapped.counts.count(c.name)) {
+      unused.push_back(c);
+      r.added.push_back(c.name);
+    }
+  const auto drivers = chain_stages(unused, where);
+  const auto ports = module_ports(read_text(dir / "mapped.v", where), top, where);
+  write_text(dir / "tockchar_design.v", design_wrapper(top, ports, drivers, where), where);
+
+  std::ostringstream design_script;
+  design_script << "# Written by tockchar run_yosys_design_gate: measure the mapped design and its drivers.\n"
+                << "read_liberty -lib " << script_path(lib, where) << "\n"
+                << "read_verilog mapped.v\n"
+                << "read_verilog tockchar_design.v\n"
+                << "hierarchy -check -top " << kDesignTop << "\n"
+                << "flatten -noscopeinfo\n"
+                << "hierarchy -top " << kDesignTop << "\n"
+                << "select -assert-none t:tockchar_scaffold_*\n"
+                << "stat -liberty " << script_path(lib, where) << "\n";
+  for (const auto& c : cells) design_script << "select -assert-min 1 t:" << c.name << "\n";
+  write_text(dir / "yosys_design.ys", design_script.str(), where);
+  const auto second = run_yosys_script(dir, "yosys_design", where);
+  YosysDesignResult d = judge_yosys_design_log(second.output, second.status(), cells, expected_areas, where);
+  d.scaffold = scaffold;
+  d.mapped = r.mapped;
+  d.added = r.added;
+  d.log = r.log + "==== yosys_design.log ====\n" + second.output;
+  if (d.status == 0) {
+    for (const auto& c : cells) {
+      const int want = (mapped.counts.count(c.name) ? mapped.counts.at(c.name) : 0) +
+                       (std::find(d.added.begin(), d.added.end(), c.name) != d.added.end() ? 1 : 0);
+      const int got = d.counts.count(c.name) ? d.counts.at(c.name) : 0;
+      if (got != want)
+        d.errors.push_back("cell " + c.name + ": " + std::to_string(got) + " instances in the design, " +
+                           std::to_string(want) + " expected from the mapping and the drivers");
+    }
+    d.passed = d.errors.empty();
+  }
+  return d;
 }
 
 }  // namespace tockchar::check

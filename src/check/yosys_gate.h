@@ -8,16 +8,23 @@
 //     classic mapper script "+strash;dch,-f;map,-M,1;topo;" is used;
 //   - ABC's read_lib refuses any Liberty file with fewer than 3 cell classes
 //     ("Library with only 1 cell classes cannot be used."), which is every
-//     one-inverter library. So ABC is given a copy of the library with two
-//     scaffold cells added (huge area and delay, never wanted by the mapper);
+//     one-inverter library. So ABC is given a copy of the library with three
+//     scaffold cells added (a buffer, an inverter and a NAND2; huge area and
+//     delay, never wanted by the mapper);
 //     Yosys itself reads and measures the original file, and a mapped design
 //     that uses a scaffold cell fails the gate.
+// run_yosys_gate (one per-cell library, one class) always adds them; the
+// design gate below adds them only when the library has fewer than 3
+// function classes (a merged library of the release's cells has 3 or 4 and
+// maps without them).
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
 #include "check/check_error.h"
+#include "check/sta_gate.h"  // LibraryCell, ChainStage
 
 namespace tockchar::check {
 
@@ -58,5 +65,88 @@ YosysResult run_yosys_gate(const std::string& liberty_path, const std::string& v
 // reader to reject. Throws CheckError when the library already has a cell
 // whose name starts with tockchar_scaffold_.
 std::string add_abc_scaffold_cells(const std::string& liberty_text, const std::string& where);
+
+// ---- The design gate: a real design on a library of several cells ----
+//
+// Two Yosys runs in run_dir, each with a fresh short TMPDIR:
+//   1. yosys_map.ys: read_liberty -lib LIB; read_verilog RTL; synth -top TOP;
+//      abc -liberty ABC_LIB -script "+strash;dch,-f;map,-M,1;topo;";
+//      opt_clean; select -assert-none t:tockchar_scaffold_*; stat -liberty
+//      LIB; write_verilog -noattr mapped.v. Its stat gives the cells ABC
+//      chose.
+//   2. yosys_design.ys: the mapped TOP inside tockchar_design
+//      (tockchar_design.v), which adds one instance, by name, of every library
+//      cell ABC did not choose (same-function cells such as larger inverters
+//      are never chosen: ABC keeps one cell a function class), chained as
+//      drivers of the first output bit of TOP onto an extra output port
+//      tockchar_driven, side inputs tied to the values chain_stages gives;
+//      hierarchy, flatten, select -assert-none t:tockchar_scaffold_*,
+//      stat -liberty LIB, then select -assert-min 1 t:<cell> for every
+//      library cell. Nothing re-maps the design in this run.
+// ABC_LIB is LIB itself when the library has at least 3 function classes
+// (abc_needs_scaffold), else run_dir/abc_liberty.lib with the scaffold cells
+// (as run_yosys_gate). Measured with Yosys 0.69 on a six-cell library
+// (inv_1/2/4, nand2, nor2, mux2; no buffer): the classic script maps with no
+// scaffold; libraries of 1 or 2 classes are refused ("Library with only N
+// cell classes cannot be used."); the default mapper (&nf) still crashes
+// without a buffer, which is why the classic script stays.
+
+// True when ABC's read_lib would refuse the cells: fewer than 3 function
+// classes (cells with the same truth table over their inputs in library
+// order are one class).
+bool abc_needs_scaffold(const std::vector<LibraryCell>& cells);
+
+// The last `stat -liberty` of a Yosys log.
+struct YosysStat {
+  std::string module;                        // the one module of the block
+  double area;                               // its "Chip area"
+  int cells;                                 // the "N AREA cells" total
+  std::map<std::string, int> counts;         // per cell type
+  std::map<std::string, double> type_areas;  // per cell type as printed (3 decimals); NaN for "-"
+};
+
+// Parses the block after the log's last "Printing statistics." line: one
+// "=== module ===" line, the "N AREA cells" line and the per-type lines after
+// it, and the "Chip area for module" line. Throws CheckError when any of them
+// is missing or does not parse, or the block has more than one module.
+YosysStat parse_yosys_stat(const std::string& log, const std::string& where);
+
+struct YosysDesignResult {
+  bool passed;                        // true only when every check holds
+  int status;                         // of the failing run, else of the second
+  double area;                        // stat's chip area of the final design; NaN when not measured
+  double expected_area;               // sum over cells of count x expected area; NaN when not computed
+  bool scaffold;                      // ABC read a copy with the scaffold cells
+  std::map<std::string, int> mapped;  // the cells ABC chose for the RTL design
+  std::vector<std::string> added;     // the cells instantiated by name, in library order
+  std::map<std::string, int> counts;  // the final design's cells
+  std::vector<std::string> errors;    // why it failed, naming the cell where one is to blame
+  std::string log;                    // the logs of the runs made
+};
+
+// Judges the second run's log against the library's cells and the expected
+// area of each (the twin's LEF size). Fails on a non-zero status or an ERROR
+// line (Yosys names a missing cell in its select assertion), and on stat
+// showing: a library cell with no instance; a cell type that is not a
+// library cell; a cell whose stat area is not count x expected area (to the
+// 3 decimals stat prints); a chip area that is not the sum of those (to 1e-5);
+// a library cell with no expected area or an expected cell the library lacks.
+// Throws CheckError when a clean log has no parsable stat block.
+YosysDesignResult judge_yosys_design_log(const std::string& log, int status,
+                                         const std::vector<LibraryCell>& cells,
+                                         const std::map<std::string, double>& expected_areas,
+                                         const std::string& where);
+
+// Runs the two passes above on LIB with the RTL design (top module `top`),
+// saving yosys_map.log and yosys_design.log in run_dir. `expected_areas`
+// maps each cell the library must hold to its expected area. A failing first
+// run fails the gate with its errors (and no second run). Throws CheckError
+// when yosys or an input is missing, the library's cells cannot be read
+// (library_cells), the mapped netlist's ports cannot be read, or a log
+// cannot be judged.
+YosysDesignResult run_yosys_design_gate(const std::string& liberty_path, const std::string& rtl_path,
+                                        const std::string& top,
+                                        const std::map<std::string, double>& expected_areas,
+                                        const std::string& run_dir);
 
 }  // namespace tockchar::check

@@ -33,7 +33,7 @@ struct RunOptions {
 };
 
 struct TableReport {
-  std::string cell, corner, arc, table;
+  std::string cell, corner, arc, table;  // table: a timing table, rise_power, fall_power or input_pin_power
   int samples = 0;
   int iterations = 0;
   double max_abs_residual = 0, max_bound_ratio = 0;
@@ -54,6 +54,7 @@ struct RunSummary {
   std::vector<TableReport> fits;
   int jobs = 0;
   int cache_hits = 0;
+  int step_retries = 0;         // runs made again with a perturbed max step after "Timestep too small"
   double analysis_seconds = 0;  // ngspice's own analysis time, summed over the runs made (not the cache hits)
   double job_seconds = 0;       // the workers' time on those runs (process start, model load, analysis, output)
   int workers = 0;

@@ -17,7 +17,8 @@ std::string fixed(double v, int digits) {
 }
 
 std::string report_text(const PreparedCell& cell, const PreparedCorner& corner,
-                        const std::optional<check::KitMedianResult>& km, const std::vector<TableReport>& fits) {
+                        const std::optional<check::KitMedianResult>& km, const std::vector<TableReport>& fits,
+                        const std::vector<std::string>& arc_lines) {
   const auto& c = corner.corner;
   std::ostringstream o;
   o << "tockchar report: " << cell.spec.name << " at " << c.name << " (run: tockchar run, the README's main job)\n\n";
@@ -33,6 +34,10 @@ std::string report_text(const PreparedCell& cell, const PreparedCorner& corner,
       << " C: this corner extrapolates the models\n";
   else
     o << "extrapolation: none; " << fixed(c.temperature, 1) << " C is not below the kit's lowest temperature\n";
+  o << "\n== arcs ==\n";
+  o << "each timing group is one side state (the other inputs' levels), the last in the order of the input states under which "
+       "the output follows the input with the group's sense\n";
+  for (const auto& l : arc_lines) o << l << "\n";
   o << "\n== kit median ==\n";
   if (km) {
     o << "against " << cell.spec.twin << " in the kit's " << fs::path(corner.kit_table->path).filename().string() << "\n";
@@ -48,6 +53,9 @@ std::string report_text(const PreparedCell& cell, const PreparedCorner& corner,
     const auto b = check::table_bound(t);
     o << "  " << t << ": max(" << fixed(100 * b.rel, 1) << " %, " << fixed(b.abs_seconds * 1e12, 1) << " ps)\n";
   }
+  const auto pb = check::power_bound();
+  o << "  rise_power, fall_power, input_pin_power: max(" << fixed(100 * pb.rel, 1) << " %, " << fixed(pb.abs_joules * 1e15, 1)
+    << " fJ) (input_pin_power: the table's linear interpolation at the sweep's slews between its nodes)\n";
   o << "# arc samples iterations worst_of_bound max_abs_residual at_input_net_transition at_total_output_net_capacitance\n";
   for (const auto& f : fits)
     o << f.arc << " " << f.samples << " " << f.iterations << " " << liberty::format_number(f.max_bound_ratio, 4) << " "

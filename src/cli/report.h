@@ -20,7 +20,8 @@ std::string fixed(double v, int digits);
 // the models), the kit median or the statement that the kit has no table at
 // this corner, and each table's fit as a fraction of its bound.
 std::string report_text(const PreparedCell& cell, const PreparedCorner& corner,
-                        const std::optional<check::KitMedianResult>& kit_median, const std::vector<TableReport>& fits);
+                        const std::optional<check::KitMedianResult>& km, const std::vector<TableReport>& fits,
+                        const std::vector<std::string>& arc_lines);
 
 // The Liberty file's first line: what the library is and where its parts
 // come from; at a corner below the kit's lowest temperature, that it

@@ -72,6 +72,8 @@ double ramp_time(const kit::Thresholds& th, double slew_s, bool rise) {
   return slew_s * th.slew_derate / span;
 }
 
+double edge_settle(double cross, double ramp, double edge) { return std::max(0.0, cross - ramp) + kSettleEdges * edge; }
+
 PointTiming generous_timing(const kit::Thresholds& th, double slew_s) {
   PointTiming t;
   t.ramp_rise = ramp_time(th, slew_s, true);
@@ -94,10 +96,14 @@ PointTiming sized_timing(const kit::Thresholds& th, double slew_s, const Respons
   PointTiming t;
   t.ramp_rise = ramp_time(th, slew_s, true);
   t.ramp_fall = ramp_time(th, slew_s, false);
-  t.settle_after_rise = std::max(0.0, r.cross_after_rise - t.ramp_rise) + kSettleEdges * r.edge_after_rise;
-  t.settle_after_fall = std::max(0.0, r.cross_after_fall - t.ramp_fall) + kSettleEdges * r.edge_after_fall;
-  t.max_step = std::max(0.05e-12, std::min(std::min(t.ramp_rise, t.ramp_fall) / kRampStepFraction,
-                                           std::min(r.edge_after_rise, r.edge_after_fall) / kEdgeStepFraction));
+  if (!std::isfinite(r.energy_extra_after_rise) || !std::isfinite(r.energy_extra_after_fall) ||
+      r.energy_extra_after_rise < 0 || r.energy_extra_after_fall < 0)
+    throw DeckError("sized_timing", "expected extra energy settling time is not finite and non-negative");
+  t.settle_after_rise = edge_settle(r.cross_after_rise, t.ramp_rise, r.edge_after_rise) + r.energy_extra_after_rise;
+  t.settle_after_fall = edge_settle(r.cross_after_fall, t.ramp_fall, r.edge_after_fall) + r.energy_extra_after_fall;
+  t.max_step = std::max(0.05e-12, std::min({std::min(t.ramp_rise, t.ramp_fall) / kRampStepFraction,
+                                            std::min(r.edge_after_rise, r.edge_after_fall) / kEdgeStepFraction,
+                                            kMaxStepCeiling}));
   return t;
 }
 
@@ -107,6 +113,51 @@ std::vector<std::string> delay_measure_names(const std::string& tag) {
     out.push_back(std::string(m) + "_" + tag);
   return out;
 }
+
+std::vector<std::string> energy_measure_names(const std::string& tag) {
+  std::vector<std::string> out;
+  for (const char* m : {"q_vpwr_in_rise", "q_vpb_in_rise", "q_vpwr_in_fall", "q_vpb_in_fall", "qt_vpwr_in_rise", "qt_vpb_in_rise",
+                        "qt_vpwr_in_fall", "qt_vpb_in_fall"})
+    out.push_back(std::string(m) + "_" + tag);
+  return out;
+}
+
+std::vector<std::string> energy_probe_measure_names(const std::string& tag) {
+  std::vector<std::string> out;
+  for (size_t k = 0; k < energy_probe_offsets().size(); ++k)
+    for (const char* m : {"eq_vpwr_in_rise", "eq_vpb_in_rise", "eq_vpwr_in_fall", "eq_vpb_in_fall"})
+      out.push_back(std::string(m) + "_" + std::to_string(k) + "_" + tag);
+  return out;
+}
+
+std::vector<std::string> held_output_measure_names(const std::string& tag) { return {"out_min_" + tag, "out_max_" + tag}; }
+
+PointTiming pin_energy_timing(const kit::Thresholds& th, double slew_s) {
+  PointTiming t;
+  t.ramp_rise = ramp_time(th, slew_s, true);
+  t.ramp_fall = ramp_time(th, slew_s, false);
+  t.settle_after_rise = t.settle_after_fall = kPinSettleSeconds;
+  t.max_step = std::min(std::min(t.ramp_rise, t.ramp_fall) / kRampStepFraction, kPinMaxStepSeconds);
+  return t;
+}
+
+namespace {
+
+// The time values of one point's block: its ramps, windows, tails and step.
+void point_times(std::map<std::string, std::string>& pv, const PointTiming& t) {
+  pv["t_rise_start"] = spice_number(t.rise_start);
+  pv["t_ramp_rise"] = spice_number(t.ramp_rise);
+  pv["t_ramp_fall"] = spice_number(t.ramp_fall);
+  pv["t_high"] = spice_number(t.settle_after_rise);
+  pv["t_fall_start"] = spice_number(t.fall_start());
+  pv["t_stop"] = spice_number(t.stop());
+  pv["t_tail_rise"] = spice_number(t.fall_start() - kTailFraction * t.settle_after_rise);
+  pv["t_tail_fall"] = spice_number(t.stop() - kTailFraction * t.settle_after_fall);
+  pv["t_tran_stop"] = spice_number(t.stop() + 2 * t.max_step);  // past the last measure, which reads the level at t_stop
+  pv["t_max_step"] = spice_number(t.max_step);
+}
+
+}  // namespace
 
 run::Job delay_sweep_job(const DeckContext& ctx, const ArcPins& arc, double slew, const std::vector<LoadPoint>& points,
                          const std::string& kind, const std::string& tag) {
@@ -140,6 +191,7 @@ run::Job delay_sweep_job(const DeckContext& ctx, const ArcPins& arc, double slew
   edge_values("rise", out_rises_after_rise);
   edge_values("fall", !out_rises_after_rise);
   const std::string point_template = read_template(ctx.templates_dir, "combinational_delay_point.sp");
+  const std::string energy_block = read_template(ctx.templates_dir, "energy_point.sp");
   std::string blocks;
   const double ramp_rise = ramp_time(th, slew * ctx.units.time, true), ramp_fall = ramp_time(th, slew * ctx.units.time, false);
   for (const auto& p : points) {
@@ -151,14 +203,25 @@ run::Job delay_sweep_job(const DeckContext& ctx, const ArcPins& arc, double slew
     pv["tag"] = p.tag;
     pv["total_output_net_capacitance"] = liberty::format_number(p.load);
     pv["load_farad"] = spice_number(p.load * ctx.units.capacitance);
-    pv["t_rise_start"] = spice_number(t.rise_start);
-    pv["t_ramp_rise"] = spice_number(t.ramp_rise);
-    pv["t_ramp_fall"] = spice_number(t.ramp_fall);
-    pv["t_high"] = spice_number(t.settle_after_rise);
-    pv["t_fall_start"] = spice_number(t.fall_start());
-    pv["t_stop"] = spice_number(t.stop());
-    pv["t_tran_stop"] = spice_number(t.stop() + 2 * t.max_step);  // past the last measure, which reads the level at t_stop
-    pv["t_max_step"] = spice_number(t.max_step);
+    point_times(pv, t);
+    // The probe reads the supplies' charge at fixed offsets from each ramp's start.
+    std::string probe;
+    if (kind == "probe") {
+      if (!p.energy) throw DeckError("delay_sweep_job", "probe point " + p.tag + " does not measure the energy");
+      const auto names = energy_probe_measure_names(p.tag);
+      for (size_t k = 0; k < energy_probe_offsets().size(); ++k) {
+        const double off = energy_probe_offsets()[k];
+        if (!(t.rise_start + off < t.fall_start()) || !(t.fall_start() + off < t.stop()))
+          throw DeckError("delay_sweep_job", "probe point " + p.tag + "'s windows are shorter than the energy offsets");
+        const std::string to_r = spice_number(t.rise_start + off), to_f = spice_number(t.fall_start() + off);
+        probe += "meas tran " + names[4 * k] + " INTEG i(VPWR) FROM=" + pv["t_rise_start"] + " TO=" + to_r + "\n";
+        probe += "meas tran " + names[4 * k + 1] + " INTEG i(VPB) FROM=" + pv["t_rise_start"] + " TO=" + to_r + "\n";
+        probe += "meas tran " + names[4 * k + 2] + " INTEG i(VPWR) FROM=" + pv["t_fall_start"] + " TO=" + to_f + "\n";
+        probe += "meas tran " + names[4 * k + 3] + " INTEG i(VPB) FROM=" + pv["t_fall_start"] + " TO=" + to_f + "\n";
+      }
+    }
+    pv["energy_probe_measures"] = probe;
+    pv["energy_measures"] = p.energy ? fill_template(energy_block, pv, "energy_point.sp") : "";
     blocks += fill_template(point_template, pv, "combinational_delay_point.sp");
   }
   v["load_points"] = blocks;
@@ -190,6 +253,46 @@ run::Job pin_capacitance_job(const DeckContext& ctx, const ArcPins& arc, double 
   return make_job(ctx, name, fill_template(read_template(ctx.templates_dir, "pin_capacitance.sp"), v, "pin_capacitance.sp"));
 }
 
+run::Job pin_energy_job(const DeckContext& ctx, const ArcPins& toggle, const std::vector<SlewPoint>& points, double load,
+                        const std::string& tag) {
+  if (points.empty()) throw DeckError("pin_energy_job", "no slew point");
+  const auto& th = ctx.thresholds;
+  auto v = common_values(ctx);
+  v["related_pin"] = toggle.input;
+  v["pin"] = toggle.output;
+  std::string side;
+  for (const auto& [pin, level] : toggle.side) side += (side.empty() ? "" : "&") + std::string(level ? "" : "!") + pin;
+  v["side_state"] = side.empty() ? "(none)" : side;
+  v["total_output_net_capacitance"] = liberty::format_number(load);
+  v["load_farad"] = spice_number(load * ctx.units.capacitance);
+  v["side_inputs"] = side_sources(toggle.side, ctx.corner.voltage);
+  v["dut_pins"] = dut_pins(ctx.subckt, toggle.input, toggle.output);
+  v["t_rise_start"] = spice_number(points.front().timing.rise_start);
+  v["t_ramp_rise"] = spice_number(points.front().timing.ramp_rise);
+  v["t_ramp_fall"] = spice_number(points.front().timing.ramp_fall);
+  const std::string point_template = read_template(ctx.templates_dir, "input_power_point.sp");
+  std::string blocks;
+  double steps = 0;
+  for (const auto& p : points) {
+    const double slew_s = p.slew * ctx.units.time;
+    if (std::fabs(p.timing.ramp_rise - ramp_time(th, slew_s, true)) > 1e-9 * p.timing.ramp_rise ||
+        std::fabs(p.timing.ramp_fall - ramp_time(th, slew_s, false)) > 1e-9 * p.timing.ramp_fall)
+      throw DeckError("pin_energy_job", "point " + p.tag + "'s ramps are not those of input_net_transition " +
+                                            liberty::format_number(p.slew));
+    auto pv = v;
+    pv["tag"] = p.tag;
+    pv["input_net_transition"] = liberty::format_number(p.slew);
+    point_times(pv, p.timing);
+    blocks += fill_template(point_template, pv, "input_power_point.sp");
+    steps += p.timing.stop() / p.timing.max_step;
+  }
+  v["slew_points"] = blocks;
+  const std::string name = ctx.subckt.name + "__" + ctx.corner.name + "__pin_energy__" + toggle.input + "__" + tag;
+  run::Job job = make_job(ctx, name, fill_template(read_template(ctx.templates_dir, "input_power.sp"), v, "input_power.sp"));
+  job.cost = steps;
+  return job;
+}
+
 run::Job leakage_job(const DeckContext& ctx, const std::map<std::string, bool>& state,
                      const std::vector<std::string>& outputs, const std::string& when) {
   const double vdd = ctx.corner.voltage;
@@ -199,6 +302,7 @@ run::Job leakage_job(const DeckContext& ctx, const std::map<std::string, bool>& 
   for (const auto& [pin, level] : state) {
     sources += "VIN_" + pin + " n_" + lower(pin) + " 0 " + spice_number(level ? vdd : 0.0) + "\n";
     tag += pin + (level ? "1" : "0");
+    measures += ".measure tran i_in_" + lower(pin) + " AVG i(VIN_" + pin + ") FROM=5n TO=10n\n";
   }
   for (const auto& o : outputs)
     measures += ".measure tran v_" + lower(o) + " AVG v(n_" + lower(o) + ") FROM=5n TO=10n\n";

@@ -159,6 +159,45 @@ DelayGrid KitHeader::delay_grid(const std::string& twin_name) const {
   throw LibertyError(file_, cell.line, "twin '" + twin_name + "' has no cell_rise table");
 }
 
+DelayGrid KitHeader::power_grid(const std::string& twin_name) const {
+  const Group& cell = twin(twin_name);
+  for (const Group* pin : cell.children_of("pin")) {
+    if (pin->simple("direction") != std::string("output")) continue;
+    for (const Group* ip : pin->children_of("internal_power")) {
+      const Group* table = ip->child("rise_power");
+      if (!table) continue;
+      const auto* i1 = table->attribute("index_1");
+      const auto* i2 = table->attribute("index_2");
+      if (!i1 || !i2 || i1->values.empty() || i2->values.empty() || table->args.empty())
+        throw LibertyError(file_, table->line, "twin '" + twin_name + "' rise_power has no index_1/index_2");
+      DelayGrid g;
+      g.template_name = table->args.front();
+      g.index_1 = liberty::parse_number_list(i1->values.front().text);
+      g.index_2 = liberty::parse_number_list(i2->values.front().text);
+      return g;
+    }
+  }
+  throw LibertyError(file_, cell.line, "twin '" + twin_name + "' has no internal_power rise_power table on an output pin");
+}
+
+DelayGrid KitHeader::input_power_axis(const std::string& twin_name, const std::string& pin_name) const {
+  const Group& cell = twin(twin_name);
+  const Group* pin = cell.child("pin", pin_name);
+  if (!pin) throw LibertyError(file_, cell.line, "twin '" + twin_name + "' has no pin " + pin_name);
+  for (const Group* ip : pin->children_of("internal_power")) {
+    const Group* table = ip->child("rise_power");
+    if (!table) continue;
+    const auto* i1 = table->attribute("index_1");
+    if (!i1 || i1->values.empty() || table->args.empty())
+      throw LibertyError(file_, table->line, "twin '" + twin_name + "' pin " + pin_name + " rise_power has no index_1");
+    DelayGrid g;
+    g.template_name = table->args.front();
+    g.index_1 = liberty::parse_number_list(i1->values.front().text);
+    return g;
+  }
+  throw LibertyError(file_, pin->line, "twin '" + twin_name + "' pin " + pin_name + " has no internal_power rise_power table");
+}
+
 double KitHeader::voltage_map(const std::string& name) const {
   for (const auto& a : lib_.attributes) {
     if (a.name != "voltage_map" || a.values.size() != 2 || a.values[0].text != name) continue;

@@ -19,6 +19,9 @@ struct Thresholds {  // fractions of the supply, from the *_pct_* attributes
 
 struct Units {  // SI value of one library unit
   double time, capacitance, voltage, leakage_power, current;
+  // Liberty's internal_power unit: capacitive_load_unit x voltage_unit^2
+  // (1 pF x 1 V^2 = 1 pJ in the sky130_fd_sc_hd header).
+  double energy() const { return capacitance * voltage * voltage; }
 };
 
 struct DelayGrid {
@@ -38,6 +41,13 @@ class KitHeader {
   const liberty::Group& twin(const std::string& name) const;
   // The twin's combinational timing grid (its first timing table's indexes).
   DelayGrid delay_grid(const std::string& twin_name) const;
+  // The twin's output internal-power grid: the template and indexes of the
+  // first rise_power table of its output pins' internal_power groups.
+  DelayGrid power_grid(const std::string& twin_name) const;
+  // The twin's input-pin power axis: the template and index_1 of the
+  // rise_power table in `pin`'s internal_power group (index_2 empty).
+  // Throws LibertyError when the twin's pin has none.
+  DelayGrid input_power_axis(const std::string& twin_name, const std::string& pin) const;
   // The voltage of voltage_map(name, v). Throws LibertyError at the
   // attribute's line when v is not one whole finite number ("1.8x"), and at
   // the library's line when there is no voltage_map for `name`.

@@ -34,6 +34,18 @@ Group table_group(const std::string& type, const std::string& tmpl, const fit::T
   return g;
 }
 
+Group table_group_1d(const std::string& type, const std::string& tmpl, const std::vector<double>& index_1,
+                     const std::vector<double>& values) {
+  if (values.size() != index_1.size())
+    throw LibertyError(type, 0, "a one-axis table needs one value a point of index_1");
+  Group g;
+  g.type = type;
+  g.args = {tmpl};
+  g.add_complex("index_1", {Value{join_numbers(index_1), true}});
+  g.add_complex("values", {Value{join_numbers(values), true}});
+  return g;
+}
+
 Group pg_pin(const std::string& name, const std::string& type, const std::string& bias) {
   Group g;
   g.type = "pg_pin";
@@ -90,14 +102,26 @@ Group build_library(const Group& kit, const std::string& name, const std::vector
   }
   lib.add_child(conditions);
   std::vector<std::string> templates;
-  for (const auto& c : cells)
-    for (const auto& o : c.outputs)
-      for (const auto& a : o.arcs)
-        if (std::find(templates.begin(), templates.end(), a.template_name) == templates.end())
-          templates.push_back(a.template_name);
+  std::vector<std::string> power_templates;
+  auto once = [](std::vector<std::string>& list, const std::string& t) {
+    if (std::find(list.begin(), list.end(), t) == list.end()) list.push_back(t);
+  };
+  for (const auto& c : cells) {
+    for (const auto& o : c.outputs) {
+      for (const auto& a : o.arcs) once(templates, a.template_name);
+      for (const auto& p : o.power) once(power_templates, p.template_name);
+    }
+    for (const auto& in : c.inputs)
+      if (in.power) once(power_templates, in.power->template_name);
+  }
   for (const auto& t : templates) {
     const Group* g = kit.child("lu_table_template", t);
     if (!g) throw LibertyError("kit library", kit.line, "no lu_table_template '" + t + "'");
+    lib.add_child(*g);
+  }
+  for (const auto& t : power_templates) {
+    const Group* g = kit.child("power_lut_template", t);
+    if (!g) throw LibertyError("kit library", kit.line, "no power_lut_template '" + t + "'");
     lib.add_child(*g);
   }
   for (const auto& c : cells) {
@@ -130,6 +154,13 @@ Group build_library(const Group& kit, const std::string& name, const std::vector
       p.set_number("max_transition", in.max_transition);
       p.set_simple("related_power_pin", "VPWR", true);
       p.set_simple("related_ground_pin", "VGND", true);
+      if (in.power) {
+        Group ip;
+        ip.type = "internal_power";
+        ip.add_child(table_group_1d("rise_power", in.power->template_name, in.power->index_1, in.power->rise_power));
+        ip.add_child(table_group_1d("fall_power", in.power->template_name, in.power->index_1, in.power->fall_power));
+        p.add_child(ip);
+      }
       cell.add_child(p);
     }
     for (const auto& out : c.outputs) {
@@ -142,6 +173,14 @@ Group build_library(const Group& kit, const std::string& name, const std::vector
       if (out.max_transition) p.set_number("max_transition", *out.max_transition);
       p.set_simple("related_power_pin", "VPWR", true);
       p.set_simple("related_ground_pin", "VGND", true);
+      for (const auto& pw : out.power) {
+        Group ip;
+        ip.type = "internal_power";
+        ip.set_simple("related_pin", pw.related_pin, true);
+        ip.add_child(table_group("rise_power", pw.template_name, pw.rise_power));
+        ip.add_child(table_group("fall_power", pw.template_name, pw.fall_power));
+        p.add_child(ip);
+      }
       for (const auto& a : out.arcs) {
         Group t;
         t.type = "timing";
@@ -208,6 +247,26 @@ void validate_library(const Group& lib, const std::string& where) {
         auto v = pin->simple(a);
         if (!v) fail(*pin, ctx + " has no " + a);
         if (std::find(pgs.begin(), pgs.end(), *v) == pgs.end()) fail(*pin, ctx + ": " + a + " " + *v + " is not a pg_pin");
+      }
+      // Internal power may be negative (the kit's own fall_power and input
+      // rise_power hold such values), but every row must parse and be finite.
+      for (const Group* ip : pin->children_of("internal_power")) {
+        for (const std::string pt : {"rise_power", "fall_power"}) {
+          const Group* table = ip->child(pt);
+          if (!table) fail(*ip, ctx + " internal_power has no " + pt);
+          const Attribute* vals = table->attribute("values");
+          if (!vals) fail(*table, ctx + " " + pt + " has no values");
+          for (size_t r = 0; r < vals->values.size(); ++r) {
+            std::vector<double> row;
+            try {
+              row = parse_number_list(vals->values[r].text);
+            } catch (const std::invalid_argument& e) {
+              fail_at(*table, *vals, ctx + " " + pt + " values row " + std::to_string(r + 1) + " does not parse: " + e.what());
+            }
+            for (double x : row)
+              if (!std::isfinite(x)) fail_at(*table, *vals, ctx + " " + pt + " holds a value that is not finite");
+          }
+        }
       }
       for (const Group* t : pin->children_of("timing")) {
         // Every row of every table must parse; only the transitions must also

@@ -19,10 +19,28 @@ struct TimingArcData {
   fit::Table2 cell_rise, cell_fall, rise_transition, fall_transition;
 };
 
+// Input-pin internal power: energy of a toggle of the pin that leaves the
+// outputs unchanged, by input slew (library energy units:
+// capacitive_load_unit x voltage_unit^2).
+struct InputPowerData {
+  std::string template_name;  // the kit's power_lut_template, e.g. power_inputs_1
+  std::vector<double> index_1;
+  std::vector<double> rise_power, fall_power;  // one a slew of index_1
+};
+
 struct InputPinData {
   std::string name;
   double rise_capacitance = 0, fall_capacitance = 0;  // library units
   double max_transition = 0;
+  std::optional<InputPowerData> power;  // written when set (no when, no related_pin, as the twins have)
+};
+
+// Output-pin internal power for one related pin: rise_power for the output's
+// rising edge, fall_power for its falling edge, by input slew and output load.
+struct InternalPowerData {
+  std::string related_pin;
+  std::string template_name;  // the kit's power_lut_template, e.g. power_outputs_1
+  fit::Table2 rise_power, fall_power;
 };
 
 struct OutputPinData {
@@ -31,6 +49,7 @@ struct OutputPinData {
   double max_capacitance = 0;
   std::optional<double> max_transition;  // written when set
   std::vector<TimingArcData> arcs;
+  std::vector<InternalPowerData> power;
 };
 
 struct LeakageData {

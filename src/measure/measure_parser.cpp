@@ -132,6 +132,12 @@ MeasureError::MeasureError(const std::string& deck_name, int line_number, const 
 // kept exactly once with a finite numeric value. Invariant: a value reaches
 // the caller only from a run that exited 0, converged, had no failed measure,
 // and printed that value once.
+bool stopped_early(const std::string& log) {
+  std::string l = log;
+  for (auto& c : l) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return l.find("timestep too small") != std::string::npos;
+}
+
 Measurements parse_measures(const std::string& log, const std::string& deck_name,
                             const std::vector<std::string>& expected, int exit_status) {
   struct Found {

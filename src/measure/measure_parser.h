@@ -47,6 +47,11 @@ struct Measurements {
 Measurements parse_measures(const std::string& log, const std::string& deck_name,
                             const std::vector<std::string>& expected, int exit_status);
 
+// True when ngspice stopped a transient early ("Timestep too small"): the
+// run is retried with a perturbed max step (cli/characterise), since each
+// INTEG measure after the stop would integrate only up to it.
+bool stopped_early(const std::string& log);
+
 // The log of a deck whose .control block runs several transients, split into
 // one part a transient: part k runs from the k-th "Initial Transient
 // Solution" header (which ngspice prints as each transient starts) to the

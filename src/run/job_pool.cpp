@@ -1,5 +1,7 @@
 #include "run/job_pool.h"
 
+#include "measure/measure_parser.h"
+
 #include <unistd.h>
 
 #include <algorithm>
@@ -331,8 +333,10 @@ JobPool::JobPool(PoolConfig cfg) : cfg_(std::move(cfg)) {
 
 // One job: a cache hit returns the stored log; otherwise up to max_attempts
 // runs of `ngspice -b deck.sp` in a freshly emptied worker folder, stopping at
-// the first that exits 0 (whose log is then cached). Invariant: only a log of
-// an exit-0 run is ever written to the cache.
+// the first that exits 0 (whose log is then cached, unless ngspice stopped a
+// transient early: a .control deck exits 0 when its last transient
+// completes). Invariant: only a log of an exit-0 run whose transients all
+// ran to their stop is ever written to the cache.
 JobResult JobPool::run_one(const Job& job, const std::string& key, const std::string& folder) const {
   const std::string where = job_where(job);
   const bool caching = !cfg_.cache_dir.empty();
@@ -354,7 +358,7 @@ JobResult JobPool::run_one(const Job& job, const std::string& key, const std::st
       throw RunError(where, std::string("cannot run ngspice: ") + e.what());
     }
     if (last.status() != 0) continue;
-    if (caching) {
+    if (caching && !measure::stopped_early(last.output)) {
       const fs::path tmp = fs::path(cfg_.cache_dir) / (key + ".log.tmp." + std::to_string(::getpid()) + "." +
                                                      fs::path(folder).filename().string());
       write_file_or_throw(tmp, last.output, where);

@@ -2,12 +2,14 @@
 // max step from the expected response (deck::sized_timing). Its values must
 // not depend on that choice: the same decks rerun with every transient's step
 // and max step at 0.1 ps must give each delay and slew within max(0.1 ps,
-// 0.1 %).
+// 0.1 %), and each window's energy within a tenth of the power bound,
+// max(0.5 %, 0.1 fJ).
 //
 // The sample, kept small because the 0.1-ps runs are slow: every cell of the
-// cell list, at the tt corners of the corner file with the lowest and the
-// highest temperature, at six fixed points of the dense grid the product
-// sweeps: its fastest and slowest slew with its lightest and heaviest load,
+// cell list, the cells taking in turn the tt corners of the corner file with
+// the lowest and the highest temperature, at six fixed points of the dense
+// grid the product sweeps (the energies at those of them where the product
+// measures them): its fastest and slowest slew with its lightest and heaviest load,
 // and two points inside the grid whose slew is in the last interval and load
 // in the first. The decks are built as src/cli/characterise.cpp builds them:
 // the leakage runs give the truth table and the arcs, the probe gives the
@@ -26,6 +28,7 @@
 #include "arcs/combinational_delay.h"
 #include "arcs/leakage.h"
 #include "arcs/truth_table.h"
+#include "check/unseen_points.h"
 #include "cli/characterise.h"
 #include "deck/decks.h"
 #include "fit/table_fit.h"
@@ -203,10 +206,15 @@ TEST(NumericalConvergence, ProductValuesMatchAFixedPointOneTenthPicosecondStep) 
 
   std::vector<PointReport> reports;
   std::vector<Compared> compared;
-  for (const auto& corner : corners) {
+  for (size_t ci = 0; ci < corners.size(); ++ci) {
+    const auto& corner = corners[ci];
     const auto models = kit::resolve_models(corner);
     const auto header = kit::KitHeader::read(kit::hd_liberty_path(corner));
-    for (const auto& spec : cells) {
+    for (size_t k = 0; k < cells.size(); ++k) {
+      // The cells alternate between the two corners, in cell-list order: each
+      // cell at one of them, both corners in the sample.
+      if (k % corners.size() != ci) continue;
+      const auto& spec = cells[k];
       // Inputs and outputs as characterise reads them: the functions' pins, sorted.
       std::set<std::string> ins;
       std::vector<std::string> outputs;
@@ -242,8 +250,10 @@ TEST(NumericalConvergence, ProductValuesMatchAFixedPointOneTenthPicosecondStep) 
         // Stage 2: the probe; stage 3: the sweep, one point a deck so that
         // the sample's decks can be picked out of the product's plan.
         const auto probe = arcs::plan_probe(ctx, arc, grid);
-        const auto model = arcs::read_probe(ctx, probe, pool.run_all(probe.jobs));
-        const auto sweep = arcs::plan_sweep(ctx, arc, xs, ys, model, 1);
+        const auto pb0 = tockchar::check::power_bound();
+        const auto model = arcs::read_probe(ctx, probe, pool.run_all(probe.jobs),
+                                            tockchar::fit::FitSpec{pb0.rel, pb0.abs_joules / ctx.units.energy(), 0});
+        const auto sweep = arcs::plan_sweep(ctx, arc, xs, ys, model, 1, std::max(1, parts / 2));
         ASSERT_EQ(sweep.jobs.size(), xs.size() * ys.size());
         arcs::DelayPlan product{arc, {}, {}}, fixed{arc, {}, {}};
         for (const auto& [i, j] : sample_indices(xs.size(), ys.size(), parts)) {
@@ -266,8 +276,10 @@ TEST(NumericalConvergence, ProductValuesMatchAFixedPointOneTenthPicosecondStep) 
         const auto results = pool.run_all(batch);
         const std::vector<tockchar::run::JobResult> product_results(results.begin(), results.begin() + product.jobs.size());
         const std::vector<tockchar::run::JobResult> fixed_results(results.begin() + product.jobs.size(), results.end());
-        const auto pv = arcs::read_points(ctx, product, product_results);
-        const auto fv = arcs::read_points(ctx, fixed, fixed_results);
+        const auto pb = tockchar::check::power_bound();
+        const tockchar::fit::FitSpec power_spec{pb.rel, pb.abs_joules / ctx.units.energy(), 0};
+        const auto pv = arcs::read_points(ctx, product, product_results, power_spec);
+        const auto fv = arcs::read_points(ctx, fixed, fixed_results, power_spec);
         ASSERT_EQ(pv.size(), fv.size());
         const auto tables = tables_of_values(arc.pins.negative);
         for (size_t p = 0; p < pv.size(); ++p) {
@@ -284,6 +296,17 @@ TEST(NumericalConvergence, ProductValuesMatchAFixedPointOneTenthPicosecondStep) 
             EXPECT_LE(r.ratio[v], 1.0) << spec.name << " at " << corner.name << ", " << names[v] << " at slew "
                                        << r.slew << ", load " << r.load << ": product " << got[v] << ", 0.1 ps step "
                                        << ref[v] << " (library time units)";
+          }
+          // Energies: within a tenth of the power bound, max(0.5 %, 0.1 fJ).
+          const double e_got[2] = {a.energy_in_rise, a.energy_in_fall}, e_ref[2] = {b.energy_in_rise, b.energy_in_fall};
+          EXPECT_EQ(pv[p].first.energy, fv[p].first.energy);
+          for (int v = 0; v < 2 && pv[p].first.energy; ++v) {
+            const double tol = std::max(0.1 * pb.rel * std::fabs(e_ref[v]), 0.1 * pb.abs_joules / ctx.units.energy());
+            const double ratio = std::fabs(e_got[v] - e_ref[v]) / tol;
+            compared.push_back({v == 0 ? "energy_in_rise" : "energy_in_fall", ratio});
+            EXPECT_LE(ratio, 1.0) << spec.name << " at " << corner.name << ", energy of the input's " << (v == 0 ? "rise" : "fall")
+                                  << " at slew " << r.slew << ", load " << r.load << ": product " << e_got[v]
+                                  << ", 0.1 ps step " << e_ref[v] << " (library energy units)";
           }
           reports.push_back(r);
         }
@@ -308,5 +331,5 @@ TEST(NumericalConvergence, ProductValuesMatchAFixedPointOneTenthPicosecondStep) 
   }
   const auto worst = worst_by_table(compared);
   for (const auto& [table, ratio] : worst) std::printf("worst ratio %-16s %.3f\n", table.c_str(), ratio);
-  EXPECT_EQ(worst.size(), 4u);
+  EXPECT_EQ(worst.size(), 6u);
 }

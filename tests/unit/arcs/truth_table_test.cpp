@@ -87,15 +87,50 @@ TEST(ArcsOf, ANor2HoldsTheOtherInputLowAndAnAnd2IsPositiveUnate) {
   }
 }
 
-TEST(ArcsOf, AnXorIsNonUnateAndThrows) {
+TEST(ArcsOf, AMux2SelectHasAPositiveAndANegativeArcEachWithOneSideState) {
+  // X = (A0&!S) | (A1&S): S raises X when A0=0, A1=1 and lowers it when A0=1, A1=0.
+  const auto t = table_of({"A0", "A1", "S"}, "X",
+                          [](const State& s) { return (s.at("A0") && !s.at("S")) || (s.at("A1") && s.at("S")); });
+  const auto arcs = arcs_of(t, {"A0", "A1", "S"}, {"X"});
+  ASSERT_EQ(arcs.size(), 4u);
+  EXPECT_EQ(arcs[0].pins.input, "A0");
+  EXPECT_EQ(arcs[0].timing_sense, "positive_unate");
+  EXPECT_EQ(arcs[0].pins.side, (std::map<std::string, bool>{{"A1", true}, {"S", false}}));  // last in all_states order
+  EXPECT_EQ(arcs[1].pins.input, "A1");
+  EXPECT_EQ(arcs[1].pins.side, (std::map<std::string, bool>{{"A0", true}, {"S", true}}));
+  EXPECT_EQ(arcs[2].pins.input, "S");
+  EXPECT_EQ(arcs[2].timing_sense, "positive_unate");
+  EXPECT_FALSE(arcs[2].pins.negative);
+  EXPECT_EQ(arcs[2].pins.side, (std::map<std::string, bool>{{"A0", false}, {"A1", true}}));
+  EXPECT_EQ(arcs[3].pins.input, "S");
+  EXPECT_EQ(arcs[3].timing_sense, "negative_unate");
+  EXPECT_TRUE(arcs[3].pins.negative);
+  EXPECT_EQ(arcs[3].pins.side, (std::map<std::string, bool>{{"A0", true}, {"A1", false}}));
+}
+
+TEST(ArcsOf, AnXorGivesEachInputTwoArcsNeverANonUnateOne) {
   const auto t = table_of({"A", "B"}, "X", [](const State& s) { return s.at("A") != s.at("B"); });
-  try {
-    arcs_of(t, {"A", "B"}, {"X"});
-    FAIL() << "an xor gave arcs";
-  } catch (const std::invalid_argument& e) {
-    EXPECT_NE(std::string(e.what()).find("non_unate"), std::string::npos) << e.what();
-    EXPECT_NE(std::string(e.what()).find("A -> X"), std::string::npos) << e.what();
-  }
+  const auto arcs = arcs_of(t, {"A", "B"}, {"X"});
+  ASSERT_EQ(arcs.size(), 4u);
+  EXPECT_EQ(arcs[0].pins.side, (std::map<std::string, bool>{{"B", false}}));
+  EXPECT_EQ(arcs[0].timing_sense, "positive_unate");
+  EXPECT_EQ(arcs[1].pins.side, (std::map<std::string, bool>{{"B", true}}));
+  EXPECT_EQ(arcs[1].timing_sense, "negative_unate");
+}
+
+TEST(HoldingStates, AreTheSideStatesUnderWhichTheInputChangesNoOutput) {
+  using tockchar::arcs::holding_states;
+  const auto nand = table_of({"A", "B"}, "Y", [](const State& s) { return !(s.at("A") && s.at("B")); });
+  EXPECT_EQ(holding_states(nand, {"A", "B"}, "A"), (std::vector<State>{{{"B", false}}}));
+  EXPECT_EQ(holding_states(nand, {"A", "B"}, "B"), (std::vector<State>{{{"A", false}}}));
+  const auto inv = table_of({"A"}, "Y", [](const State& s) { return !s.at("A"); });
+  EXPECT_TRUE(holding_states(inv, {"A"}, "A").empty());
+  const auto mux = table_of({"A0", "A1", "S"}, "X",
+                            [](const State& s) { return (s.at("A0") && !s.at("S")) || (s.at("A1") && s.at("S")); });
+  EXPECT_EQ(holding_states(mux, {"A0", "A1", "S"}, "S"),
+            (std::vector<State>{{{"A0", false}, {"A1", false}}, {{"A0", true}, {"A1", true}}}));
+  EXPECT_EQ(holding_states(mux, {"A0", "A1", "S"}, "A0"),
+            (std::vector<State>{{{"A1", false}, {"S", true}}, {{"A1", true}, {"S", true}}}));
 }
 
 TEST(ArcsOf, AnInputThatNeverTogglesTheOutputHasNoArc) {
@@ -104,7 +139,7 @@ TEST(ArcsOf, AnInputThatNeverTogglesTheOutputHasNoArc) {
   const auto arcs = arcs_of(t, {"A", "B"}, {"Y"});
   ASSERT_EQ(arcs.size(), 1u);
   EXPECT_EQ(arcs[0].pins.input, "A");
-  EXPECT_EQ(arcs[0].pins.side, (std::map<std::string, bool>{{"B", false}}));  // the first state in all_states order
+  EXPECT_EQ(arcs[0].pins.side, (std::map<std::string, bool>{{"B", true}}));  // the last state in all_states order
 }
 
 namespace {

@@ -1,16 +1,25 @@
 // Gates a and b on every library the run built: OpenSTA reads each per-cell
 // library and each corner's merged library with no warning, and Yosys maps a
 // design of each cell's own function onto its library and reports the cell's
-// area (the twin's LEF size). The header each library writes is compared
+// area (the twin's LEF size). On each corner's merged library, OpenSTA times
+// a path through one instance of every cell, and Yosys maps a comparator
+// (plus one instance of each cell ABC does not choose) at the sum of the
+// twins' LEF areas. The header each library writes is compared
 // with the specification's values: the header Liberty's units, thresholds,
 // slew derate and templates, the corner file's operating conditions and
 // voltage_map, the twin's max_transition and max_capacitance.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <map>
+#include <regex>
+#include <stdexcept>
+#include <utility>
+#include <vector>
 #include <set>
 #include <sstream>
 
@@ -57,6 +66,119 @@ std::string function_module(const ts::reference::Cell& cell, const Group& lib) {
     body += "  assign " + cell.outputs[k].first + " = " + expr + ";\n";
   }
   return "module cell_function(" + ports + ");\n" + body + "endmodule\n";
+}
+
+// ---- the merged libraries, for the path and design gates ----
+
+// One corner of the sample whose run wrote at least one per-cell library:
+// make's merged library there and the cells it merged (the written ones).
+struct MergedCorner {
+  std::string corner, library;
+  std::vector<ts::reference::Cell> cells;
+};
+
+std::vector<MergedCorner> merged_corners() {
+  std::map<std::string, MergedCorner> by_corner;
+  for (const auto& pair : ts::built_pairs()) {
+    if (!fs::exists(pair.library)) continue;
+    auto& m = by_corner[pair.corner.name];
+    m.corner = pair.corner.name;
+    m.library = ts::out_lib_dir() + "/../tockchar_sky130A_" + pair.corner.name + ".lib";
+    m.cells.push_back(pair.cell);
+  }
+  std::vector<MergedCorner> out;
+  for (auto& [name, m] : by_corner) out.push_back(m);
+  return out;
+}
+
+std::vector<std::string> names_of(const MergedCorner& m) {
+  std::vector<std::string> out;
+  for (const auto& c : m.cells) out.push_back(c.name);
+  return out;
+}
+
+// Each merged cell's expected area: its twin's LEF SIZE.
+std::map<std::string, double> twin_areas(const MergedCorner& m) {
+  std::map<std::string, double> out;
+  for (const auto& c : m.cells) out[c.name] = lef_area(c.twin);
+  return out;
+}
+
+// The cell names of a Liberty file, in file order, by the test's own scan of
+// its `cell (...)` group heads.
+std::vector<std::string> liberty_cell_names(const std::string& text) {
+  static const std::regex head(R"re(\bcell\s*\(\s*"?([A-Za-z_][A-Za-z0-9_]*)"?\s*\)\s*\{)re");
+  std::vector<std::string> out;
+  for (auto it = std::sregex_iterator(text.begin(), text.end(), head); it != std::sregex_iterator(); ++it)
+    out.push_back((*it)[1]);
+  return out;
+}
+
+// [begin, end) of the group of `cell` in a Liberty text: from its head to its
+// closing brace (braces inside "..." skipped).
+std::pair<size_t, size_t> cell_span(const std::string& text, const std::string& cell) {
+  const std::regex head("\\bcell\\s*\\(\\s*\"?" + cell + "\"?\\s*\\)\\s*\\{");
+  std::smatch m;
+  if (!std::regex_search(text, m, head)) throw std::runtime_error("no cell " + cell);
+  const size_t begin = static_cast<size_t>(m.position(0));
+  size_t i = begin + static_cast<size_t>(m.length(0));
+  int depth = 1;
+  bool quoted = false;
+  for (; i < text.size() && depth > 0; ++i) {
+    if (text[i] == '"') quoted = !quoted;
+    else if (!quoted && text[i] == '{') ++depth;
+    else if (!quoted && text[i] == '}') --depth;
+  }
+  if (depth != 0) throw std::runtime_error("cell " + cell + " is not closed");
+  return {begin, i};
+}
+
+// True when a message names `cell` as a cell.
+bool names_cell(const std::vector<std::string>& errors, const std::string& cell) {
+  for (const auto& e : errors)
+    if (e.find("cell " + cell + " ") != std::string::npos || e.find("cell " + cell + ":") != std::string::npos ||
+        e.find("t:" + cell) != std::string::npos)
+      return true;
+  return false;
+}
+
+const char* const kComparator = "tests/cases/yosys/compare_max4.v";
+const char* const kComparatorTop = "compare_max4";
+
+// The design the gate maps onto a merged library: the comparator with a mux
+// stage when the library can build any logic (an inverter and a two-input
+// NAND or NOR among its cells, judged from the cell list's functions with the
+// reference's own evaluator), else a module of its first cell's own function
+// (CI's sample writes a subset of the cells at most corners: inverters alone,
+// or one nand2). Either way the gate instantiates by name every cell the
+// mapping left unused, so the design uses every cell of the library.
+struct Design {
+  std::string rtl, top;
+};
+Design design_for(const MergedCorner& m, const ts::TempDir& dir) {
+  bool inverter = false, nand_or_nor = false;
+  for (const auto& c : m.cells)
+    for (const auto& [out, f] : c.outputs) {
+      const auto ins = ts::reference::input_pins(c);
+      if (ins.size() == 1) {
+        inverter = inverter || (ts::reference::evaluate_function(f, {{ins[0], false}}) &&
+                                !ts::reference::evaluate_function(f, {{ins[0], true}}));
+      } else if (ins.size() == 2) {
+        bool nand = true, nor = true;
+        for (int a = 0; a < 2; ++a)
+          for (int b = 0; b < 2; ++b) {
+            const bool y = ts::reference::evaluate_function(f, {{ins[0], a != 0}, {ins[1], b != 0}});
+            nand = nand && y == !(a && b);
+            nor = nor && y == !(a || b);
+          }
+        nand_or_nor = nand_or_nor || nand || nor;
+      }
+    }
+  if (inverter && nand_or_nor) return {ts::repo_path(kComparator), kComparatorTop};
+  if (m.cells.empty()) throw std::runtime_error(m.library + ": no cell");
+  const auto lib = tockchar::liberty::read_liberty_file(m.library);
+  ts::write_text(dir.file("cell_function.v"), function_module(m.cells.front(), lib));
+  return {dir.file("cell_function.v"), "cell_function"};
 }
 
 }  // namespace
@@ -238,4 +360,154 @@ TEST(MainLibrary, TheSampleHoldsEveryCellAndEveryCorner) {
   }
   for (const auto& c : ts::reference::read_cell_list(ts::cell_list_path())) EXPECT_TRUE(cells.count(c.name)) << c.name;
   for (const auto& c : ts::reference::read_corner_file(ts::corner_file_path())) EXPECT_TRUE(corners.count(c.name)) << c.name;
+}
+
+// ---- the path and design gates on every corner's merged library ----
+
+TEST(MainLibrary, OpenStaTimesAPathThroughEveryCellOfEveryCornersMergedLibrary) {
+  const auto corners = merged_corners();
+  ASSERT_FALSE(corners.empty());
+  for (const auto& m : corners) {
+    ASSERT_TRUE(fs::exists(m.library)) << "make's merged library is missing: " << m.library;
+    // The merged library holds exactly the cells written at this corner.
+    auto in_lib = liberty_cell_names(ts::read_text(m.library));
+    auto want = names_of(m);
+    std::sort(in_lib.begin(), in_lib.end());
+    std::sort(want.begin(), want.end());
+    EXPECT_EQ(in_lib, want) << m.library;
+    ts::TempDir dir("merged_sta_path");
+    const auto r = tockchar::check::run_sta_path_gate(m.library, names_of(m), dir.file("run"));
+    EXPECT_TRUE(r.passed) << m.library << "\n" << (r.errors.empty() ? "" : r.errors.front()) << "\n" << r.log;
+    EXPECT_GT(r.arrival_rise, 0.0) << m.library;
+    EXPECT_GT(r.arrival_fall, 0.0) << m.library;
+    EXPECT_TRUE(r.warnings.empty()) << m.library;
+    // Every merged cell is an instance on the reported path, at both edges.
+    for (const auto& c : m.cells) {
+      const auto first = r.log.find(" (" + c.name + ")");
+      EXPECT_NE(first, std::string::npos) << m.library << " " << c.name;
+    }
+  }
+}
+
+TEST(MainLibrary, YosysMapsAComparatorOntoEveryCornersMergedLibraryAtItsTwinsLefArea) {
+  const auto corners = merged_corners();
+  ASSERT_FALSE(corners.empty());
+  for (const auto& m : corners) {
+    ASSERT_TRUE(fs::exists(m.library)) << "make's merged library is missing: " << m.library;
+    ts::TempDir dir("merged_yosys_design");
+    const auto areas = twin_areas(m);
+    const Design d = design_for(m, dir);
+    const auto r = tockchar::check::run_yosys_design_gate(m.library, d.rtl, d.top, areas, dir.file("run"));
+    EXPECT_TRUE(r.passed) << m.library << "\n" << (r.errors.empty() ? "" : r.errors.front()) << "\n" << r.log;
+    if (!r.passed) continue;
+    // The test's own sum: every merged cell at least once, at its twin's area.
+    double sum = 0.0;
+    for (const auto& c : m.cells) {
+      const int n = r.counts.count(c.name) ? r.counts.at(c.name) : 0;
+      EXPECT_GE(n, 1) << m.library << " " << c.name;
+      sum += n * areas.at(c.name);
+    }
+    for (const auto& [type, n] : r.counts) EXPECT_TRUE(areas.count(type)) << m.library << " " << type;
+    EXPECT_NEAR(r.area, sum, 1e-5) << m.library;
+    EXPECT_FALSE(r.mapped.empty()) << m.library << ": ABC mapped nothing";
+  }
+}
+
+// A copy of one merged library with one cell broken three ways (its area
+// doubled, its timing_sense flipped against its function, the cell removed):
+// each gate that can see the fault fails naming that cell and no other, and
+// the unmodified copy passes both. The cell is the middle one of the
+// library's own cell groups.
+TEST(MainLibrary, OneBrokenCellOfAMergedLibraryFailsTheGatesNamingIt) {
+  const auto corners = merged_corners();
+  ASSERT_FALSE(corners.empty());
+  // The corner whose merged library holds the most cells (the first of them).
+  size_t most = 0;
+  for (size_t k = 1; k < corners.size(); ++k)
+    if (corners[k].cells.size() > corners[most].cells.size()) most = k;
+  const MergedCorner& m = corners[most];
+  ASSERT_GE(m.cells.size(), 3u) << "no merged library holds three cells";
+  ASSERT_TRUE(fs::exists(m.library)) << m.library;
+  const std::string text = ts::read_text(m.library);
+  const auto cells = liberty_cell_names(text);
+  ASSERT_FALSE(cells.empty());
+  const std::string bad = cells[cells.size() / 2];
+  const auto [begin, end] = cell_span(text, bad);
+  const std::string group = text.substr(begin, end - begin);
+  const auto areas = twin_areas(m);
+  ts::TempDir dir("merged_broken");
+  const Design d = design_for(m, dir);
+  const std::string rtl = d.rtl;
+
+  // Unmodified: both pass.
+  ts::write_text(dir.file("same.lib"), text);
+  EXPECT_TRUE(tockchar::check::run_sta_path_gate(dir.file("same.lib"), names_of(m), dir.file("sta_same")).passed);
+  EXPECT_TRUE(tockchar::check::run_yosys_design_gate(dir.file("same.lib"), rtl, d.top, areas,
+                                                     dir.file("yosys_same"))
+                  .passed);
+
+  // Area doubled: the design gate names the cell, and only it.
+  {
+    static const std::regex area(R"(area\s*:\s*([0-9.eE+-]+)\s*;)");
+    std::smatch a;
+    ASSERT_TRUE(std::regex_search(group, a, area)) << bad;
+    const double doubled = 2.0 * std::stod(a[1]);
+    const std::string changed = a.prefix().str() + "area : " + std::to_string(doubled) + ";" + a.suffix().str();
+    ts::write_text(dir.file("area.lib"), text.substr(0, begin) + changed + text.substr(end));
+    const auto r = tockchar::check::run_yosys_design_gate(dir.file("area.lib"), rtl, d.top, areas,
+                                                          dir.file("yosys_area"));
+    EXPECT_FALSE(r.passed) << r.log;
+    EXPECT_TRUE(names_cell(r.errors, bad)) << r.log;
+    for (const auto& c : cells)
+      if (c != bad) {
+        EXPECT_FALSE(names_cell(r.errors, c)) << c;
+      }
+  }
+  // timing_sense flipped (positive <-> negative unate): the path gate sees
+  // the output edge disagree with the function, at that cell only.
+  {
+    std::string flipped = group;
+    for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+             {"positive_unate", "tockchar_swap"}, {"negative_unate", "positive_unate"}, {"tockchar_swap", "negative_unate"}})
+      for (size_t at = flipped.find(from); at != std::string::npos; at = flipped.find(from, at + to.size()))
+        flipped.replace(at, from.size(), to);
+    ASSERT_NE(flipped, group) << bad << " has no unate timing_sense to flip";
+    ts::write_text(dir.file("sense.lib"), text.substr(0, begin) + flipped + text.substr(end));
+    const auto r = tockchar::check::run_sta_path_gate(dir.file("sense.lib"), names_of(m), dir.file("sta_sense"));
+    EXPECT_FALSE(r.passed) << r.log;
+    EXPECT_TRUE(names_cell(r.errors, bad)) << r.log;
+    for (const auto& c : cells)
+      if (c != bad) {
+        EXPECT_FALSE(names_cell(r.errors, c)) << c;
+      }
+  }
+  // The cell removed: both gates name it as missing from the library.
+  {
+    ts::write_text(dir.file("removed.lib"), text.substr(0, begin) + text.substr(end));
+    bool sta_failed = false;
+    std::vector<std::string> sta_errors;
+    try {
+      const auto s = tockchar::check::run_sta_path_gate(dir.file("removed.lib"), names_of(m), dir.file("sta_removed"));
+      sta_failed = !s.passed;
+      sta_errors = s.errors;
+    } catch (const tockchar::check::CheckError& e) {
+      sta_failed = true;  // never a pass
+      sta_errors = {e.what()};
+    }
+    EXPECT_TRUE(sta_failed);
+    EXPECT_TRUE(names_cell(sta_errors, bad)) << (sta_errors.empty() ? "" : sta_errors.front());
+    bool yosys_failed = false;
+    std::vector<std::string> yosys_errors;
+    try {
+      const auto y = tockchar::check::run_yosys_design_gate(dir.file("removed.lib"), rtl, d.top, areas,
+                                                            dir.file("yosys_removed"));
+      yosys_failed = !y.passed;
+      yosys_errors = y.errors;
+    } catch (const tockchar::check::CheckError& e) {
+      yosys_failed = true;  // never a pass
+      yosys_errors = {e.what()};
+    }
+    EXPECT_TRUE(yosys_failed);
+    EXPECT_TRUE(names_cell(yosys_errors, bad)) << (yosys_errors.empty() ? "" : yosys_errors.front());
+  }
 }

@@ -5,11 +5,14 @@
 #include <gtest/gtest.h>
 
 #include <functional>
+#include <map>
+#include <vector>
 
 #include <array>
 #include <cmath>
 #include <string>
 
+#include "liberty/function.h"
 #include "support/test_support.h"
 
 namespace tockchar::check {
@@ -299,6 +302,283 @@ TEST(StaDcalcParse, WrongLookupPointThrows) {
   // OpenSTA looked up a load other than the one set (e.g. a wire load added).
   EXPECT_THROW(parse_sta_dcalc_log(dcalc_log("0.07270833"), 0, kCell, "A", "Y", 0.3, 0.025, "t"),
                CheckError);
+}
+
+// ---- the path gate: one path through one instance of every library cell ----
+//
+// The chain comes from the library itself (tests/cases/sta/six_cells.lib,
+// six cells with invented tables); the logs under tests/cases/sta/path_*_log.txt
+// are a real run on that library (path_good_log.txt) and hand-made faults of it.
+
+const std::string kSixCells = "six_cells.lib";
+
+std::vector<ChainStage> six_chain() {
+  return chain_stages(library_cells(case_path(kSixCells)), "six_cells");
+}
+
+std::vector<std::string> cell_names(const std::string& lib) {
+  std::vector<std::string> out;
+  for (const auto& c : library_cells(lib)) out.push_back(c.name);
+  return out;
+}
+
+// True when some message names `cell` as a cell ("cell NAME ").
+bool names_cell(const std::vector<std::string>& errors, const std::string& cell) {
+  for (const auto& e : errors)
+    if (e.find("cell " + cell + " ") != std::string::npos) return true;
+  return false;
+}
+
+// A judgement that fails: a result that did not pass, or a CheckError.
+bool judged_failing(const std::string& log, int status) {
+  try {
+    return !judge_sta_path_log(log, status, six_chain(), "t").passed;
+  } catch (const CheckError&) {
+    return true;
+  }
+}
+
+TEST(StaPathChain, EveryCellOnceWithSidesThatLetTheChainedInputThrough) {
+  // The chain holds each library cell once, in library order; evaluating
+  // each cell's function at its side values, the output follows (or, for an
+  // inverting stage, opposes) the chained input.
+  const auto cells = library_cells(case_path(kSixCells));
+  const auto chain = chain_stages(cells, "t");
+  ASSERT_EQ(chain.size(), cells.size());
+  for (size_t k = 0; k < cells.size(); ++k) {
+    EXPECT_EQ(chain[k].cell, cells[k].name);
+    EXPECT_EQ(chain[k].output, cells[k].output);
+    EXPECT_EQ(chain[k].sides.size() + 1, cells[k].inputs.size()) << cells[k].name;
+    const auto expr = liberty::BoolExpr::parse(cells[k].function);
+    std::map<std::string, bool> v(chain[k].sides.begin(), chain[k].sides.end());
+    v[chain[k].input] = false;
+    const bool y0 = expr.eval(v);
+    v[chain[k].input] = true;
+    const bool y1 = expr.eval(v);
+    EXPECT_NE(y0, y1) << cells[k].name;
+    EXPECT_EQ(chain[k].inverting, !y1) << cells[k].name;
+  }
+}
+
+TEST(StaPathChain, CellThatCannotBeChainedThrowsNamingIt) {
+  // The middle cell's function made constant: no input toggles it.
+  const auto cells = library_cells(case_path(kSixCells));
+  auto broken = cells;
+  const size_t bad = cells.size() / 2;
+  broken[bad].function = "0";
+  try {
+    chain_stages(broken, "t");
+    ADD_FAILURE() << "a constant function was chained";
+  } catch (const CheckError& e) {
+    EXPECT_NE(std::string(e.what()).find("cell " + cells[bad].name), std::string::npos) << e.what();
+  }
+  broken = cells;
+  broken[bad].function = "(!" + cells[bad].inputs.front() + " &";  // garbled
+  EXPECT_THROW(chain_stages(broken, "t"), CheckError);
+  broken = cells;
+  broken[bad].function = "(!tockchar_no_pin)";
+  EXPECT_THROW(chain_stages(broken, "t"), CheckError);
+}
+
+TEST(StaPathJudge, GoodLogPasses) {
+  const auto r = judge_sta_path_log(read_text(case_path("path_good_log.txt")), 0, six_chain(), "t");
+  EXPECT_TRUE(r.passed);
+  EXPECT_TRUE(r.errors.empty()) << r.errors.front();
+  EXPECT_NEAR(r.arrival_rise, 0.301735, 1e-9);
+  EXPECT_NEAR(r.arrival_fall, 0.345195, 1e-9);
+}
+
+TEST(StaPathJudge, MissingInstanceFailsNamingItsCell) {
+  // path_missing_stage_log.txt: the rising path skips instance s2.
+  const auto chain = six_chain();
+  const auto r = judge_sta_path_log(read_text(case_path("path_missing_stage_log.txt")), 0, chain, "t");
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(names_cell(r.errors, chain[2].cell));
+  EXPECT_NE(r.errors.front().find(chain[2].instance), std::string::npos) << r.errors.front();
+}
+
+TEST(StaPathJudge, TruncatedLogThrows) {
+  EXPECT_THROW(judge_sta_path_log(read_text(case_path("path_truncated_log.txt")), 0, six_chain(), "t"),
+               CheckError);
+  // Cut anywhere: never a pass.
+  const std::string good = read_text(case_path("path_good_log.txt"));
+  for (size_t cut = 0; cut < good.size(); cut += 97) EXPECT_TRUE(judged_failing(good.substr(0, cut), 0)) << cut;
+}
+
+TEST(StaPathJudge, GarbledRowThrows) {
+  EXPECT_THROW(judge_sta_path_log(read_text(case_path("path_garbled_log.txt")), 0, six_chain(), "t"),
+               CheckError);
+}
+
+TEST(StaPathJudge, WarningLineFails) {
+  const auto r = judge_sta_path_log(read_text(case_path("path_warning_log.txt")), 0, six_chain(), "t");
+  EXPECT_FALSE(r.passed);
+  ASSERT_EQ(r.warnings.size(), 1u);
+  EXPECT_NE(r.warnings.front().find("Warning 1212"), std::string::npos);
+}
+
+TEST(StaPathJudge, NonZeroStatusFails) {
+  for (int status : {1, 139}) {
+    const auto r = judge_sta_path_log(read_text(case_path("path_good_log.txt")), status, six_chain(), "t");
+    EXPECT_FALSE(r.passed) << status;
+    EXPECT_FALSE(r.errors.empty());
+  }
+}
+
+TEST(StaPathJudge, ErrorLineFails) {
+  const auto r = judge_sta_path_log("Error: six_cells.lib line 3, syntax error\n" + read_text(case_path("path_good_log.txt")),
+                                    0, six_chain(), "t");
+  EXPECT_FALSE(r.passed);
+}
+
+TEST(StaPathJudge, StageWithoutArcFailsNamingItsCell) {
+  // The last stage's report_edges lines removed: the library has no arc there.
+  const auto chain = six_chain();
+  std::string log = read_text(case_path("path_good_log.txt"));
+  const std::string marker = "tockchar: edges " + chain.back().instance + " " + chain.back().input + " " +
+                             chain.back().output + "\n";
+  const auto a = log.find(marker);
+  ASSERT_NE(a, std::string::npos);
+  const auto b = log.find("tockchar:", a + marker.size());
+  log = log.substr(0, a + marker.size()) + log.substr(b);
+  const auto r = judge_sta_path_log(log, 0, chain, "t");
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(names_cell(r.errors, chain.back().cell));
+  for (size_t k = 0; k + 1 < chain.size(); ++k) EXPECT_FALSE(names_cell(r.errors, chain[k].cell)) << chain[k].cell;
+}
+
+TEST(StaPathJudge, StageWithOnlyDisabledEdgesFailsNamingItsCell) {
+  // path_disabled_stage_log.txt: instance s3's edges are disabled under the
+  // held side inputs (its timing_sense contradicts its function), so no path
+  // is found; the judge names that cell and no other.
+  const auto chain = six_chain();
+  const auto r = judge_sta_path_log(read_text(case_path("path_disabled_stage_log.txt")), 0, chain, "t");
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(names_cell(r.errors, chain[3].cell));
+  for (size_t k = 0; k < chain.size(); ++k)
+    if (k != 3) {
+      EXPECT_FALSE(names_cell(r.errors, chain[k].cell)) << chain[k].cell;
+    }
+}
+
+TEST(StaPathJudge, MissingOrGarbledEdgeSectionThrows) {
+  const std::string good = read_text(case_path("path_good_log.txt"));
+  const auto chain = six_chain();
+  const std::string marker = "tockchar: edges " + chain[0].instance + " ";
+  EXPECT_THROW(judge_sta_path_log(testing_support::replace_once(good, marker, "tockchar: nothing "), 0, chain, "t"),
+               CheckError);
+  EXPECT_THROW(judge_sta_path_log(testing_support::replace_once(good, "  ^ -> v 0.02:0.02", "  ^ => v 0.02:0.02"), 0,
+                                  chain, "t"),
+               CheckError);
+}
+
+TEST(StaPathJudge, NoPathFails) {
+  std::string log = read_text(case_path("path_good_log.txt"));
+  const auto a = log.find("Startpoint:");
+  const auto b = log.find("tockchar: path fall");
+  log = log.substr(0, a) + "No paths found.\n" + log.substr(b);
+  const auto r = judge_sta_path_log(log, 0, six_chain(), "t");
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(std::isnan(r.arrival_rise));
+}
+
+TEST(StaPathJudge, WrongOutputEdgeFailsNamingTheCell) {
+  // s1 (an inverter) reported with its input's edge at its output.
+  const auto chain = six_chain();
+  const std::string log = testing_support::replace_once(
+      read_text(case_path("path_good_log.txt")), "^ " + chain[1].instance + "/" + chain[1].output,
+      "v " + chain[1].instance + "/" + chain[1].output);
+  const auto r = judge_sta_path_log(log, 0, chain, "t");
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(names_cell(r.errors, chain[1].cell));
+}
+
+TEST(StaPathJudge, NonFiniteStageDelayAndNonPositiveArrivalFail) {
+  const auto chain = six_chain();
+  const std::string good = read_text(case_path("path_good_log.txt"));
+  const auto r = judge_sta_path_log(testing_support::replace_once(good, "0.024072    0.068497", "nan    0.068497"), 0,
+                                    chain, "t");
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(names_cell(r.errors, chain[1].cell));
+  const auto z = judge_sta_path_log(
+      testing_support::replace_once(good, "0.301735   data arrival time", "0.000000   data arrival time"), 0, chain,
+      "t");
+  EXPECT_FALSE(z.passed);
+}
+
+TEST(StaPathGate, SixCellLibraryPassesThroughEveryCell) {
+  const std::string lib = case_path(kSixCells);
+  testing_support::TempDir tmp("sta_path_good");
+  const std::string dir = tmp.path().string();
+  const auto r = run_sta_path_gate(lib, cell_names(lib), dir);
+  EXPECT_TRUE(r.passed) << r.log;
+  EXPECT_GT(r.arrival_rise, 0.0);
+  EXPECT_GT(r.arrival_fall, 0.0);
+  for (const auto& s : six_chain())
+    EXPECT_NE(r.log.find(s.instance + "/" + s.output + " (" + s.cell + ")"), std::string::npos) << s.cell;
+}
+
+TEST(StaPathGate, OneBrokenCellFailsNamedWhileTheLibraryPasses) {
+  // The middle cell of the library loses the timing arc of its chained
+  // input (its related_pin points at another pin): the gate fails naming it.
+  const std::string lib = case_path(kSixCells);
+  const auto chain = six_chain();
+  const auto cells = library_cells(lib);
+  size_t bad = cells.size() / 2;
+  while (cells[bad].inputs.size() < 2) bad = (bad + 1) % cells.size();
+  const std::string text = read_text(lib);
+  const auto at = text.find("cell (" + cells[bad].name + ")");
+  ASSERT_NE(at, std::string::npos);
+  std::string other;
+  for (const auto& in : cells[bad].inputs)
+    if (in != chain[bad].input && other.empty()) other = in;
+  const std::string from = "related_pin : \"" + chain[bad].input + "\"";
+  const auto rp = text.find(from, at);
+  ASSERT_NE(rp, std::string::npos);
+  const std::string broken = text.substr(0, rp) + "related_pin : \"" + other + "\"" + text.substr(rp + from.size());
+  testing_support::TempDir dir("sta_path_broken");
+  testing_support::write_text(dir.file("broken.lib"), broken);
+  const auto r = run_sta_path_gate(dir.file("broken.lib"), cell_names(lib), dir.file("run"));
+  EXPECT_FALSE(r.passed) << r.log;
+  EXPECT_TRUE(names_cell(r.errors, cells[bad].name)) << r.log;
+  for (const auto& c : cells)
+    if (c.name != cells[bad].name) {
+      EXPECT_FALSE(names_cell(r.errors, c.name)) << c.name;
+    }
+  EXPECT_TRUE(run_sta_path_gate(lib, cell_names(lib), dir.file("good")).passed);
+}
+
+TEST(StaPathGate, ExpectedCellMissingFromTheLibraryFailsNamingIt) {
+  const std::string lib = case_path(kSixCells);
+  auto names = cell_names(lib);
+  names.push_back("tockchar_absent_cell");
+  testing_support::TempDir dir("sta_path_absent");
+  const auto r = run_sta_path_gate(lib, names, dir.file("absent"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(names_cell(r.errors, "tockchar_absent_cell"));
+  names = cell_names(lib);
+  const std::string dropped = names.back();
+  names.pop_back();
+  const auto s = run_sta_path_gate(lib, names, dir.file("extra"));
+  EXPECT_FALSE(s.passed);
+  EXPECT_TRUE(names_cell(s.errors, dropped));
+}
+
+TEST(StaPathGate, GarbledOrMissingLibraryThrows) {
+  testing_support::TempDir dir("sta_path_garbled");
+  EXPECT_THROW(run_sta_path_gate(case_path("inv_garbled.lib"), {"inv_1"}, dir.file("garbled")),
+               CheckError);
+  EXPECT_THROW(run_sta_path_gate(case_path("no_such.lib"), {"inv_1"}, dir.file("missing")),
+               CheckError);
+}
+
+TEST(StaPathGate, MissingProgramThrows) {
+  testing_support::TempDir dir("sta_path_noprog");
+  const std::string msg = error_without_sta("sta_path_nopath", [&] {
+    const auto r = run_sta_path_gate(case_path(kSixCells), cell_names(case_path(kSixCells)), dir.file("run"));
+    return "returned passed=" + std::to_string(r.passed);
+  });
+  EXPECT_NE(msg.find("cannot run OpenSTA"), std::string::npos) << msg;
 }
 
 }  // namespace

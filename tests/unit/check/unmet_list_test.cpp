@@ -42,10 +42,10 @@ bool has(const std::vector<Row>& r, const std::string& kind, const std::string& 
 
 }  // namespace
 
-TEST(UnmetList, HoldsEveryRowTheSpineLeavesForLater) {
+TEST(UnmetList, HoldsEveryRowTheReleaseLeavesForLater) {
   auto r = rows(ts::read_text(ts::repo_path("UNMET.md")));
-  for (const char* c : {"inv_2", "inv_4", "nand2", "nor2", "mux2", "dff", "sync2", "bang_bang_pd"}) EXPECT_TRUE(has(r, "cell", c)) << c;
-  for (const char* a : {"internal_power", "setup_rising", "hold_rising", "ff_group"}) EXPECT_TRUE(has(r, "arc", a)) << a;
+  for (const char* c : {"dff", "sync2", "bang_bang_pd"}) EXPECT_TRUE(has(r, "cell", c)) << c;
+  for (const char* a : {"setup_rising", "hold_rising", "ff_group"}) EXPECT_TRUE(has(r, "arc", a)) << a;
   for (const char* f : {"metastability_report", "monte_carlo_guard_band", "yield_multiplier",
                         "synchroniser_counter_timed_path", "extracted_netlist_class"})
     EXPECT_TRUE(has(r, "figure", f)) << f;
@@ -60,6 +60,16 @@ TEST(UnmetList, HoldsEveryRowTheSpineLeavesForLater) {
 TEST(UnmetList, NoCornerTheRunBuiltStandsAsNotBuilt) {
   auto r = rows(ts::read_text(ts::repo_path("UNMET.md")));
   for (const auto& pair : ts::built_pairs()) EXPECT_FALSE(has(r, "corner", pair.corner.name)) << pair.corner.name;
+}
+
+// Every cell of the cell list is built: none stands on the list as not built
+// (a cell whose model misses stands there by its `miss` rows instead), and no
+// arc kind the run writes does.
+TEST(UnmetList, NoCellOfTheCellListAndNoArcTheRunWritesStandsAsNotBuilt) {
+  auto r = rows(ts::read_text(ts::repo_path("UNMET.md")));
+  for (const auto& cell : tockchar::testing_support::reference::read_cell_list(ts::cell_list_path()))
+    EXPECT_FALSE(has(r, "cell", cell.name)) << cell.name;
+  EXPECT_FALSE(has(r, "arc", "internal_power"));
 }
 
 TEST(UnmetList, MissRowsAreExactlyTheMeasuredMisses) {

@@ -236,6 +236,49 @@ TEST(UnseenJudge, OneCornerOfTwelveFailingAloneFailsTheGateAndIsNamed) {
   EXPECT_TRUE(judge_unseen_cases(good, kNs).passed);
 }
 
+// Over arcs: one arc of a pair's five fails while the rest pass, once above
+// and once below the reference, on the relative and on the absolute term,
+// for each table type.
+TEST(UnseenJudge, OneArcOfSeveralFailingAloneFailsTheGateAndIsNamed) {
+  struct Plant {
+    double spice, sta;
+  };
+  const Plant plants[] = {{1.0, 1.11}, {1.0, 0.89}, {0.020, 0.0245}, {0.020, 0.0155}};
+  const char* arcs[] = {"A -> Y", "B -> Y", "A0 -> X", "A1 -> X", "S -> X"};
+  for (const auto& table : tockchar::check::unseen_tables()) {
+    for (const auto& plant : plants) {
+      std::vector<UnseenCase> cases;
+      for (int k = 0; k < 5; ++k) {
+        UnseenCase c{std::string("cell at tt: ") + arcs[k], all_classes(1.0, 1.04)};
+        if (k == 3)
+          for (auto& p : c.points)
+            if (p.table == table) p.spice = plant.spice, p.sta = plant.sta;
+        cases.push_back(c);
+      }
+      const auto s = judge_unseen_cases(cases, kNs);
+      EXPECT_FALSE(s.passed) << table << " " << plant.sta;
+      ASSERT_EQ(s.failing.size(), 1u) << table << " " << plant.sta;
+      EXPECT_EQ(s.failing[0], "cell at tt: A1 -> X: " + table);
+    }
+  }
+}
+
+// The summary's verdicts keep each case's worst: two arcs with unequal
+// worst ratios, in either order, each keeps its own.
+TEST(UnseenJudge, EachCasesWorstStaysWithItsCaseInEitherOrder) {
+  UnseenCase lo{"lo", all_classes(1.0, 1.01)}, hi{"hi", all_classes(1.0, 1.04)};
+  for (const auto& cases : {std::vector<UnseenCase>{lo, hi}, std::vector<UnseenCase>{hi, lo}}) {
+    const auto s = judge_unseen_cases(cases, kNs);
+    for (size_t k = 0; k < cases.size(); ++k) {
+      const double expect = cases[k].name == "hi" ? 0.04 : 0.01;
+      for (const auto& c : s.verdicts[k].classes) {
+        const double bound = c.table == "cell_fall" ? 0.10 : 0.05;
+        EXPECT_NEAR(c.worst_ratio, expect / bound, 1e-9) << cases[k].name << " " << c.table;
+      }
+    }
+  }
+}
+
 TEST(UnseenJudge, WorstPointIsTheGreatestRatioAndLargestTheGreatestErrorInEitherOrder) {
   // Point a: 1 ns, 40 ps off (ratio 0.8); point b: 20 ps, 1.9 ps off (ratio 0.95).
   std::vector<UnseenPoint> a{{"cell_rise", 0.1, 0.01, 1.0, 1.04}, {"cell_rise", 0.2, 0.02, 0.020, 0.0219}};

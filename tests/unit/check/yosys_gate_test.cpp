@@ -1,11 +1,18 @@
-// Tests of the Yosys gate. They run the real `yosys` on the project's test
-// library tests/cases/sta/inv_good.lib and design tests/cases/yosys/inv_chain.v.
+// Tests of the Yosys gates. They run the real `yosys` on the project's test
+// libraries tests/cases/sta/inv_good.lib and six_cells.lib and the designs
+// tests/cases/yosys/inv_chain.v and compare_max4.v.
 #include "check/yosys_gate.h"
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "support/test_support.h"
 
@@ -13,6 +20,7 @@ namespace tockchar::check {
 namespace {
 
 using testing_support::fresh_temp_dir;
+using testing_support::read_text;
 using testing_support::repo_path;
 
 // inv_1's area in tests/cases/sta/inv_good.lib, and the number of inverters
@@ -138,6 +146,285 @@ TEST(YosysGateScaffold, UnbalancedTextUnchangedAndReservedNameThrows) {
   EXPECT_EQ(add_abc_scaffold_cells("library (x) {\n", "t"), "library (x) {\n");
   EXPECT_THROW(add_abc_scaffold_cells("library (x) { cell (tockchar_scaffold_buf) {} }", "t"),
                CheckError);
+}
+
+// ---- the design gate: a comparator with a mux stage on a six-cell library ----
+//
+// tests/cases/sta/six_cells.lib (invented tables, areas as the twins' LEF)
+// and tests/cases/yosys/compare_max4.v; each cell's expected area is its
+// twin's LEF SIZE, the twin from tests/cases/yosys/six_cells_twins.txt. The
+// logs under tests/cases/yosys/design_*_log.txt are the stat block of a real
+// second run on that library (design_good_log.txt) and hand-made faults of it.
+
+std::string six_lib() { return repo_path("tests/cases/sta/six_cells.lib"); }
+std::string design_rtl() { return repo_path("tests/cases/yosys/compare_max4.v"); }
+const char* const kDesignTop = "compare_max4";
+
+// The twin's area: SIZE w BY h of its MACRO in the kit's LEF, read here.
+double twin_lef_area(const std::string& twin) {
+  std::ifstream in(testing_support::pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+  std::string line;
+  bool inside = false;
+  while (std::getline(in, line)) {
+    std::istringstream ls(line);
+    std::vector<std::string> w;
+    for (std::string s; ls >> s;) w.push_back(s);
+    if (w.size() >= 2 && w[0] == "MACRO") inside = w[1] == twin;
+    if (inside && w.size() >= 4 && w[0] == "SIZE") return std::stod(w[1]) * std::stod(w[3]);
+  }
+  throw std::runtime_error("no SIZE for " + twin);
+}
+
+// Each cell of six_cells_twins.txt and its twin's LEF area.
+std::map<std::string, double> six_expected_areas() {
+  std::ifstream in(repo_path("tests/cases/yosys/six_cells_twins.txt"));
+  std::map<std::string, double> out;
+  std::string line;
+  while (std::getline(in, line)) {
+    if (auto h = line.find('#'); h != std::string::npos) line.erase(h);
+    std::istringstream ls(line);
+    std::string cell, twin;
+    if (!(ls >> cell)) continue;
+    if (!(ls >> twin)) throw std::runtime_error("six_cells_twins.txt: a cell without its twin");
+    out[cell] = twin_lef_area(twin);
+  }
+  if (out.empty()) throw std::runtime_error("six_cells_twins.txt lists no cell");
+  return out;
+}
+
+bool names_cell(const std::vector<std::string>& errors, const std::string& cell) {
+  for (const auto& e : errors)
+    if (e.find("cell " + cell + " ") != std::string::npos || e.find("cell " + cell + ":") != std::string::npos ||
+        e.find("t:" + cell) != std::string::npos)
+      return true;
+  return false;
+}
+
+std::string design_case(const std::string& name) { return read_text(repo_path("tests/cases/yosys/" + name)); }
+
+TEST(YosysDesignGate, SixCellLibraryNeedsNoScaffoldAndOneCellLibraryDoes) {
+  EXPECT_FALSE(abc_needs_scaffold(library_cells(six_lib())));
+  EXPECT_TRUE(abc_needs_scaffold(library_cells(repo_path("tests/cases/sta/inv_good.lib"))));
+  // The one-input cells (one class: the inverters) plus one more cell: 2
+  // classes, still refused by ABC; plus a third class: enough.
+  std::vector<LibraryCell> fewer;
+  std::vector<LibraryCell> others;
+  for (const auto& c : library_cells(six_lib())) (c.inputs.size() == 1 ? fewer : others).push_back(c);
+  ASSERT_GE(fewer.size(), 1u);
+  ASSERT_GE(others.size(), 2u);
+  EXPECT_TRUE(abc_needs_scaffold(fewer));
+  fewer.push_back(others[0]);
+  EXPECT_TRUE(abc_needs_scaffold(fewer));
+  fewer.push_back(others[1]);
+  EXPECT_FALSE(abc_needs_scaffold(fewer));
+}
+
+TEST(YosysDesignGate, ComparatorUsesEveryCellAndItsAreaIsTheTwinsLefAreas) {
+  testing_support::TempDir dir("yosys_design_good");
+  const auto areas = six_expected_areas();
+  const auto r = run_yosys_design_gate(six_lib(), design_rtl(), kDesignTop, areas, dir.file("run"));
+  ASSERT_TRUE(r.passed) << (r.errors.empty() ? "" : r.errors.front()) << "\n" << r.log;
+  EXPECT_FALSE(r.scaffold);
+  // ABC chose some cells; the rest were added by name, one each.
+  EXPECT_FALSE(r.mapped.empty());
+  double sum = 0.0;
+  for (const auto& c : library_cells(six_lib())) {
+    ASSERT_TRUE(r.counts.count(c.name)) << c.name;
+    EXPECT_GE(r.counts.at(c.name), 1) << c.name;
+    const bool added = std::find(r.added.begin(), r.added.end(), c.name) != r.added.end();
+    EXPECT_NE(added, r.mapped.count(c.name) == 1) << c.name;
+    sum += r.counts.at(c.name) * areas.at(c.name);
+  }
+  EXPECT_NEAR(r.area, sum, 1e-5);
+  EXPECT_NEAR(r.expected_area, sum, 1e-9);
+  EXPECT_EQ(r.log.find("tockchar_scaffold_"), std::string::npos);
+  // The driver instances are in the wrapper Yosys measured.
+  const std::string wrapper = read_text(dir.file("run/tockchar_design.v"));
+  for (const auto& a : r.added) EXPECT_NE(wrapper.find("  " + a + " tockchar_drv"), std::string::npos) << a;
+}
+
+TEST(YosysDesignGate, OneCellWithAWrongAreaFailsNamedWhileTheLibraryPasses) {
+  // The middle cell of the library gets a different area: the gate names it
+  // and no other cell.
+  const auto cells = library_cells(six_lib());
+  const std::string bad = cells[cells.size() / 2].name;
+  const std::string text = read_text(six_lib());
+  const auto at = text.find("cell (" + bad + ")");
+  ASSERT_NE(at, std::string::npos);
+  const auto area = text.find("area : ", at);
+  const auto semi = text.find(';', area);
+  const std::string broken = text.substr(0, area) + "area : 99.0" + text.substr(semi);
+  testing_support::TempDir dir("yosys_design_area");
+  testing_support::write_text(dir.file("broken.lib"), broken);
+  const auto r = run_yosys_design_gate(dir.file("broken.lib"), design_rtl(), kDesignTop, six_expected_areas(),
+                                       dir.file("run"));
+  EXPECT_FALSE(r.passed) << r.log;
+  EXPECT_TRUE(names_cell(r.errors, bad)) << r.log;
+  for (const auto& c : cells)
+    if (c.name != bad) {
+      EXPECT_FALSE(names_cell(r.errors, c.name)) << c.name;
+    }
+  EXPECT_TRUE(run_yosys_design_gate(six_lib(), design_rtl(), kDesignTop, six_expected_areas(), dir.file("good")).passed);
+}
+
+TEST(YosysDesignGate, OneCellRemovedFailsNamingIt) {
+  const auto cells = library_cells(six_lib());
+  const std::string gone = cells[cells.size() / 2].name;
+  std::string text = read_text(six_lib());
+  const auto at = text.find("  cell (" + gone + ")");
+  const auto next = text.find("  cell (", at + 1);
+  ASSERT_NE(at, std::string::npos);
+  text = text.substr(0, at) + (next == std::string::npos ? "}\n" : text.substr(next));
+  testing_support::TempDir dir("yosys_design_removed");
+  testing_support::write_text(dir.file("removed.lib"), text);
+  const auto r = run_yosys_design_gate(dir.file("removed.lib"), design_rtl(), kDesignTop, six_expected_areas(),
+                                       dir.file("run"));
+  EXPECT_FALSE(r.passed) << r.log;
+  EXPECT_TRUE(names_cell(r.errors, gone)) << r.log;
+}
+
+TEST(YosysDesignGate, GarbledOrMissingInputThrowsOrFails) {
+  testing_support::TempDir dir("yosys_design_garbled");
+  const std::string text = read_text(six_lib());
+  testing_support::write_text(dir.file("cut.lib"), text.substr(0, text.size() / 2));
+  EXPECT_THROW(run_yosys_design_gate(dir.file("cut.lib"), design_rtl(), kDesignTop, six_expected_areas(),
+                                     dir.file("a")),
+               CheckError);
+  EXPECT_THROW(run_yosys_design_gate(six_lib(), repo_path("tests/cases/yosys/no_such.v"), kDesignTop,
+                                     six_expected_areas(), dir.file("b")),
+               CheckError);
+  // A design Yosys cannot read fails in the mapping run.
+  testing_support::write_text(dir.file("bad.v"), "module compare_max4 (input a, output y);\n  assign y = ;\nendmodule\n");
+  const auto r = run_yosys_design_gate(six_lib(), dir.file("bad.v"), kDesignTop, six_expected_areas(), dir.file("c"));
+  EXPECT_FALSE(r.passed);
+  ASSERT_FALSE(r.errors.empty());
+  EXPECT_EQ(r.errors.front().rfind("mapping: ", 0), 0u) << r.errors.front();
+  EXPECT_NE(r.errors.front().find("ERROR"), std::string::npos) << r.errors.front();
+}
+
+TEST(YosysDesignGate, OneCellLibraryUsesTheScaffoldAndFailsOnTheComparator) {
+  // An inverter alone cannot build a comparator: ABC (reading the scaffold
+  // copy) reaches for a scaffold cell and the gate fails, never counts it.
+  const std::string inv = repo_path("tests/cases/sta/inv_good.lib");
+  std::map<std::string, double> areas;
+  for (const auto& c : library_cells(inv)) areas[c.name] = c.area;
+  testing_support::TempDir dir("yosys_design_inv");
+  const auto r = run_yosys_design_gate(inv, design_rtl(), kDesignTop, areas, dir.file("run"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(r.scaffold);
+  ASSERT_FALSE(r.errors.empty());
+  EXPECT_NE(r.errors.front().find("tockchar_scaffold_"), std::string::npos) << r.errors.front();
+}
+
+TEST(YosysDesignGate, MissingYosysThrows) {
+  testing_support::TempDir empty_dir("yosys_design_nopath");
+  testing_support::TempDir run_dir("yosys_design_noprog");
+  testing_support::ScopedEnv no_path("PATH", empty_dir.path().string());
+  try {
+    const auto r = run_yosys_design_gate(six_lib(), design_rtl(), kDesignTop, six_expected_areas(),
+                                         run_dir.path().string());
+    ADD_FAILURE() << "returned passed=" << r.passed << " without yosys on PATH";
+  } catch (const CheckError& e) {
+    EXPECT_NE(std::string(e.what()).find("cannot run Yosys"), std::string::npos) << e.what();
+  }
+}
+
+TEST(YosysStatParse, ReadsCountsTypeAreasAndChipArea) {
+  const auto s = parse_yosys_stat(design_case("design_good_log.txt"), "t");
+  EXPECT_EQ(s.module, "tockchar_design");
+  EXPECT_DOUBLE_EQ(s.area, 175.168);
+  EXPECT_EQ(s.cells, 40);
+  int total = 0;
+  for (const auto& [type, n] : s.counts) total += n;
+  EXPECT_EQ(total, 40);
+  for (const auto& c : library_cells(six_lib())) EXPECT_TRUE(s.counts.count(c.name)) << c.name;
+}
+
+TEST(YosysStatParse, TruncatedOrGarbledThrows) {
+  EXPECT_THROW(parse_yosys_stat(design_case("design_truncated_log.txt"), "t"), CheckError);
+  EXPECT_THROW(parse_yosys_stat(design_case("design_garbled_log.txt"), "t"), CheckError);
+  EXPECT_THROW(parse_yosys_stat("End of script.\n", "t"), CheckError);
+}
+
+TEST(YosysDesignJudge, GoodLogPasses) {
+  const auto r = judge_yosys_design_log(design_case("design_good_log.txt"), 0, library_cells(six_lib()),
+                                        six_expected_areas(), "t");
+  EXPECT_TRUE(r.passed) << (r.errors.empty() ? "" : r.errors.front());
+  EXPECT_NEAR(r.expected_area, 175.168, 1e-6);
+}
+
+TEST(YosysDesignJudge, MissingCellFailsNamingIt) {
+  // design_missing_cell_log.txt lacks the inverter ABC never chooses and the
+  // wrapper did not add: the judge names it from stat alone.
+  const auto cells = library_cells(six_lib());
+  const auto s = parse_yosys_stat(design_case("design_missing_cell_log.txt"), "t");
+  std::vector<std::string> absent;
+  for (const auto& c : cells)
+    if (!s.counts.count(c.name)) absent.push_back(c.name);
+  ASSERT_EQ(absent.size(), 1u);
+  const auto r = judge_yosys_design_log(design_case("design_missing_cell_log.txt"), 0, cells, six_expected_areas(), "t");
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(names_cell(r.errors, absent.front()));
+  // With Yosys's own select assertion failing after stat: fails the same way.
+  const auto y = judge_yosys_design_log(
+      design_case("design_missing_cell_log.txt") + "ERROR: Assertion failed: selection is empty: t:" + absent.front() + "\n",
+      1, cells, six_expected_areas(), "t");
+  EXPECT_FALSE(y.passed);
+  EXPECT_TRUE(names_cell(y.errors, absent.front()));
+}
+
+TEST(YosysDesignJudge, WrongAreaFailsNamingTheCell) {
+  const auto cells = library_cells(six_lib());
+  const auto good = parse_yosys_stat(design_case("design_good_log.txt"), "t");
+  const auto bad = parse_yosys_stat(design_case("design_wrong_area_log.txt"), "t");
+  std::string changed;
+  for (const auto& [type, a] : good.type_areas)
+    if (bad.type_areas.at(type) != a) changed = type;
+  ASSERT_FALSE(changed.empty());
+  const auto r = judge_yosys_design_log(design_case("design_wrong_area_log.txt"), 0, cells, six_expected_areas(), "t");
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(names_cell(r.errors, changed));
+}
+
+TEST(YosysDesignJudge, NonZeroStatusOrErrorFails) {
+  const auto cells = library_cells(six_lib());
+  EXPECT_FALSE(judge_yosys_design_log(design_case("design_good_log.txt"), 139, cells, six_expected_areas(), "t").passed);
+  EXPECT_FALSE(judge_yosys_design_log("ERROR: ABC failed\n" + design_case("design_good_log.txt"), 0, cells,
+                                      six_expected_areas(), "t")
+                   .passed);
+  // A failed run without statistics fails rather than throwing.
+  EXPECT_FALSE(judge_yosys_design_log("ERROR: ABC failed\n", 1, cells, six_expected_areas(), "t").passed);
+}
+
+TEST(YosysDesignJudge, TruncatedCleanLogThrows) {
+  EXPECT_THROW(judge_yosys_design_log(design_case("design_truncated_log.txt"), 0, library_cells(six_lib()),
+                                      six_expected_areas(), "t"),
+               CheckError);
+}
+
+TEST(YosysDesignJudge, ScaffoldOrForeignCellFails) {
+  const std::string log = testing_support::replace_once(design_case("design_good_log.txt"), "   inv_4\n",
+                                                        "   tockchar_scaffold_buf\n");
+  const auto r = judge_yosys_design_log(log, 0, library_cells(six_lib()), six_expected_areas(), "t");
+  EXPECT_FALSE(r.passed);
+  bool named = false;
+  for (const auto& e : r.errors) named = named || e.find("tockchar_scaffold_buf") != std::string::npos;
+  EXPECT_TRUE(named);
+}
+
+TEST(YosysDesignJudge, ExpectedAreasMustCoverTheLibraryExactly) {
+  const auto cells = library_cells(six_lib());
+  auto areas = six_expected_areas();
+  const std::string dropped = cells.front().name;
+  areas.erase(dropped);
+  const auto r = judge_yosys_design_log(design_case("design_good_log.txt"), 0, cells, areas, "t");
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(names_cell(r.errors, dropped));
+  areas = six_expected_areas();
+  areas["tockchar_absent_cell"] = 1.0;
+  const auto s = judge_yosys_design_log(design_case("design_good_log.txt"), 0, cells, areas, "t");
+  EXPECT_FALSE(s.passed);
+  EXPECT_TRUE(names_cell(s.errors, "tockchar_absent_cell"));
 }
 
 }  // namespace

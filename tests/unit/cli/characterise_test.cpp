@@ -1,8 +1,8 @@
 // The main job's writes are checked: a file or folder it cannot write is an
-// error naming it, never a silent loss. The run characterises the cell list
-// at the first corner of the corner file (through the shared ngspice cache
-// of make's run, so a warm cache keeps it short), into an output folder
-// that cannot take its files.
+// error naming it, never a silent loss. The run characterises the first cell
+// of the cell list at the first corner of the corner file (through the shared
+// ngspice cache of make's run, so a warm cache keeps it short), into an
+// output folder that cannot take its files.
 #include <gtest/gtest.h>
 
 #include <filesystem>
@@ -18,9 +18,9 @@ namespace ts = tockchar::testing_support;
 
 namespace {
 
-// The corner file cut to its comments and its first corner.
-std::string first_corner_file(const ts::TempDir& tmp) {
-  std::istringstream in(ts::read_text(ts::repo_path("corners/corners.txt")));
+// A file cut to its comments and its first entry, written into `tmp` as `name`.
+std::string first_entry_file(const ts::TempDir& tmp, const std::string& from, const std::string& name) {
+  std::istringstream in(ts::read_text(from));
   std::string kept, line;
   bool taken = false;
   while (std::getline(in, line)) {
@@ -30,14 +30,30 @@ std::string first_corner_file(const ts::TempDir& tmp) {
     if (first.empty() || first[0] == '#') kept += line + "\n";
     else if (!taken) kept += line + "\n", taken = true;
   }
-  ts::write_text(tmp.file("corners.txt"), kept);
-  return tmp.file("corners.txt");
+  ts::write_text(tmp.file(name), kept);
+  return tmp.file(name);
 }
 
 tockchar::cli::RunOptions options(const ts::TempDir& tmp, const std::string& out_dir) {
   tockchar::cli::RunOptions opt;
-  opt.cells_file = ts::repo_path("cells/cells.txt");
-  opt.corners_file = first_corner_file(tmp);
+  // The cut cell list names its netlist by its absolute path (a netlist is
+  // relative to its cell list's folder, and an absolute one stays itself).
+  const std::string cells = first_entry_file(tmp, ts::repo_path("cells/cells.txt"), "cells_cut.txt");
+  std::istringstream in(ts::read_text(cells));
+  std::string text;
+  for (std::string line; std::getline(in, line);) {
+    std::istringstream w(line);
+    std::string name, netlist, rest;
+    if (!(w >> name) || name[0] == '#' || !(w >> netlist)) {
+      text += line + "\n";
+      continue;
+    }
+    std::getline(w, rest);
+    text += name + " " + ts::repo_path("cells/" + netlist) + rest + "\n";
+  }
+  ts::write_text(tmp.file("cells.txt"), text);
+  opt.cells_file = tmp.file("cells.txt");
+  opt.corners_file = first_entry_file(tmp, ts::repo_path("corners/corners.txt"), "corners.txt");
   opt.out_dir = out_dir;
   opt.templates_dir = ts::repo_path("templates");
   opt.run_root = tmp.file("runs");

@@ -120,3 +120,51 @@ TEST(Merge, DuplicateCellThrows) {
 }
 
 TEST(Merge, NoFilesThrows) { EXPECT_THROW(merge_libraries({}, "m"), LibertyError); }
+
+// A cell with input-pin power brings the power_inputs_1 template with it; one
+// without does not. The merged library holds the union of the templates,
+// each once, before the first cell; the headers otherwise agree.
+TEST(Merge, TheTemplatesOfEveryFileAreTakenOnceEach) {
+  REQUIRE_KIT();
+  ts::TempDir tmp;
+  const Group& kit = ts::kit_header()->library();
+  CellData with_power = cell("tc_inv_p", 2.0);
+  InputPowerData ip;
+  ip.template_name = "power_inputs_1";
+  ip.index_1 = {0.01, 0.1, 1.5};
+  ip.rise_power = {0.001, 0.002, 0.003};
+  ip.fall_power = {0.004, 0.005, 0.006};
+  with_power.inputs.at(0).power = ip;
+  for (int order = 0; order < 2; ++order) {
+    const auto a = write_lib(tmp, "tc_a" + std::to_string(order) + ".lib", cell("tc_inv_a", 1.0), kit);
+    const auto b = write_lib(tmp, "tc_b" + std::to_string(order) + ".lib", with_power, kit);
+    const auto merged = order == 0 ? merge_libraries({a, b}, "tc_merged") : merge_libraries({b, a}, "tc_merged");
+    EXPECT_EQ(merged.children_of("power_lut_template").size(), 1u) << "order " << order;
+    EXPECT_EQ(merged.children_of("lu_table_template").size(), 1u) << "order " << order;
+    EXPECT_TRUE(merged.child("power_lut_template", "power_inputs_1")) << "order " << order;
+    bool cell_seen = false;
+    for (const auto& c : merged.children) {
+      if (c.type == "cell") cell_seen = true;
+      if (c.type == "power_lut_template" || c.type == "lu_table_template") EXPECT_FALSE(cell_seen) << "a template after a cell";
+    }
+    EXPECT_EQ(cell_names(merged).size(), 2u);
+  }
+}
+
+// A template of one name that differs between two files is refused.
+TEST(Merge, ATemplateThatDiffersBetweenFilesIsRefused) {
+  REQUIRE_KIT();
+  ts::TempDir tmp;
+  const Group& kit = ts::kit_header()->library();
+  const auto a = write_lib(tmp, "tc_a.lib", cell("tc_inv_a", 1.0), kit);
+  const auto b = write_lib(tmp, "tc_b.lib", cell("tc_inv_b", 2.0), kit);
+  std::string text = ts::read_text(b);
+  const auto at = text.find("variable_1");
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, std::string("variable_1").size(), "variable_2");  // the same template, its axes swapped
+  const auto v2 = text.find("variable_2", at + 11);
+  ASSERT_NE(v2, std::string::npos);
+  text.replace(v2, std::string("variable_2").size(), "variable_1");
+  ts::write_text(b, text);
+  EXPECT_THROW(merge_libraries({a, b}, "tc_merged"), LibertyError);
+}

@@ -25,6 +25,7 @@ using tockchar::deck::ArcPins;
 using tockchar::deck::DeckContext;
 using tockchar::deck::DeckError;
 using tockchar::deck::delay_measure_names;
+using tockchar::deck::energy_measure_names;
 using tockchar::deck::delay_sweep_job;
 using tockchar::deck::generous_timing;
 using tockchar::deck::kEdgeStepFraction;
@@ -315,13 +316,15 @@ TEST(DelaySweepJob, HoldsOnePointBlockPerLoadWithItsTagsAndMeasureNames) {
   EXPECT_EQ(job.deck.find('{'), std::string::npos) << "unfilled placeholder";
 
   const auto st = control_statements(job.deck);
-  // Per point: alter CLOAD, alter the source, tran, six measures; then rusage.
-  ASSERT_EQ(st.size(), points.size() * 9 + 1) << job.deck;
+  // Per point: alter CLOAD, alter the source, tran, six measures, eight
+  // charge measures; then rusage.
+  const size_t per = 17;
+  ASSERT_EQ(st.size(), points.size() * per + 1) << job.deck;
   for (size_t k = 0; k < points.size(); ++k) {
     const LoadPoint& p = points[k];
     const PointTiming& t = p.timing;
     const std::string where = "point " + p.tag;
-    const auto* b = &st[k * 9];
+    const auto* b = &st[k * per];
     auto cload = words(b[0]);
     ASSERT_EQ(cload.size(), 4u) << b[0];
     EXPECT_EQ(cload[1], "CLOAD") << where;
@@ -348,6 +351,23 @@ TEST(DelaySweepJob, HoldsOnePointBlockPerLoadWithItsTagsAndMeasureNames) {
     // The rail checks read the output at the end of each settle window.
     expect_deck_number(at_of(b[7]), t.fall_start(), where + " level before the fall");
     expect_deck_number(at_of(b[8]), t.stop(), where + " level at the end");
+    // The charges: each supply over each input edge's whole window, then over
+    // the last sixth of each window.
+    const auto q = energy_measure_names(p.tag);
+    ASSERT_EQ(q.size(), 8u);
+    const double from[8] = {t.rise_start, t.rise_start, t.fall_start(), t.fall_start(),
+                            t.fall_start() - t.settle_after_rise / 6, t.fall_start() - t.settle_after_rise / 6,
+                            t.stop() - t.settle_after_fall / 6, t.stop() - t.settle_after_fall / 6};
+    const double to[8] = {t.fall_start(), t.fall_start(), t.stop(), t.stop(), t.fall_start(), t.fall_start(), t.stop(), t.stop()};
+    for (size_t m = 0; m < 8; ++m) {
+      auto w = words(b[9 + m]);
+      ASSERT_EQ(w.size(), 7u) << b[9 + m];
+      EXPECT_EQ(w[2], q[m]) << where;
+      EXPECT_EQ(w[3], "INTEG") << where;
+      EXPECT_EQ(w[4], m % 2 == 0 ? "i(VPWR)" : "i(VPB)") << where << " " << q[m];
+      expect_deck_number(std::stod(w[5].substr(5)), from[m], where + " " + q[m] + " from");
+      expect_deck_number(std::stod(w[6].substr(3)), to[m], where + " " + q[m] + " to");
+    }
   }
   EXPECT_EQ(st.back(), "rusage");
 }
@@ -559,8 +579,11 @@ TEST(DeckTemplates, EachStartsWithACommentNamingItsArcKindAndMeasures) {
   // (combinational_delay_point.sp), each named with the point's tag.
   const std::map<std::string, std::string> kinds{{"combinational_delay.sp", "combinational delay"},
                                                  {"leakage.sp", "leakage"},
-                                                 {"pin_capacitance.sp", "pin capacitance"}};
-  const std::map<std::string, std::string> blocks{{"combinational_delay_point.sp", "combinational_delay.sp"}};
+                                                 {"pin_capacitance.sp", "pin capacitance"},
+                                                 {"input_power.sp", "input-pin energy"}};
+  const std::map<std::string, std::string> blocks{{"combinational_delay_point.sp", "combinational_delay.sp"},
+                                                  {"energy_point.sp", "combinational_delay.sp"},
+                                                  {"input_power_point.sp", "input_power.sp"}};
   auto read_lines = [](const fs::path& p) {
     std::ifstream in(p);
     std::vector<std::string> lines;
@@ -608,5 +631,314 @@ TEST(DeckTemplates, EachStartsWithACommentNamingItsArcKindAndMeasures) {
     for (const auto& m : measures[name])
       EXPECT_TRUE(std::regex_search(header, std::regex("\\b" + m + "(?![A-Za-z0-9_])")))
           << name << ": measure " << m << " not in the header";
+  }
+}
+
+// ---- energy measure names ----
+
+TEST(EnergyMeasureNames, AreTheFourWindowChargesThenTheFourTailChargesEachWithTheTag) {
+  EXPECT_EQ(energy_measure_names("l7"),
+            (std::vector<std::string>{"q_vpwr_in_rise_l7", "q_vpb_in_rise_l7", "q_vpwr_in_fall_l7", "q_vpb_in_fall_l7",
+                                      "qt_vpwr_in_rise_l7", "qt_vpb_in_rise_l7", "qt_vpwr_in_fall_l7", "qt_vpb_in_fall_l7"}));
+  EXPECT_EQ(tockchar::deck::held_output_measure_names("s3"), (std::vector<std::string>{"out_min_s3", "out_max_s3"}));
+}
+
+TEST(EnergyProbeMeasureNames, AreFourChargesAnOffsetInOffsetOrder) {
+  const auto& off = tockchar::deck::energy_probe_offsets();
+  ASSERT_EQ(off.size(), 11u);
+  for (size_t k = 0; k + 1 < off.size(); ++k) EXPECT_LT(off[k], off[k + 1]);
+  const auto n = tockchar::deck::energy_probe_measure_names("l1");
+  ASSERT_EQ(n.size(), 4 * off.size());
+  for (size_t k = 0; k < off.size(); ++k) {
+    const std::string s = "_" + std::to_string(k) + "_l1";
+    EXPECT_EQ(n[4 * k], "eq_vpwr_in_rise" + s);
+    EXPECT_EQ(n[4 * k + 1], "eq_vpb_in_rise" + s);
+    EXPECT_EQ(n[4 * k + 2], "eq_vpwr_in_fall" + s);
+    EXPECT_EQ(n[4 * k + 3], "eq_vpb_in_fall" + s);
+  }
+}
+
+// ---- the probe's charge readings ----
+
+TEST(DelaySweepJob, AProbeDeckReadsBothSuppliesAtEachOffsetFromEachRampsStartAndADelayDeckDoesNot) {
+  auto ctx = context();
+  const double slew = 0.0530;
+  const std::vector<LoadPoint> points{generous_point(ctx, "l0", slew, 0.0005), generous_point(ctx, "l1", slew, 0.18)};
+  const auto probe = delay_sweep_job(ctx, {"A", "Y", {}, true}, slew, points, "probe", "s0");
+  const auto delay = delay_sweep_job(ctx, {"A", "Y", {}, true}, slew, points, "delay", "s0");
+  const auto& off = tockchar::deck::energy_probe_offsets();
+  const auto st = control_statements(probe.deck);
+  const size_t per = 17 + 4 * off.size();
+  ASSERT_EQ(st.size(), points.size() * per + 1) << probe.deck;
+  for (size_t k = 0; k < points.size(); ++k) {
+    const PointTiming& t = points[k].timing;
+    const auto names = tockchar::deck::energy_probe_measure_names(points[k].tag);
+    const auto* b = &st[k * per + 17];
+    for (size_t o = 0; o < off.size(); ++o)
+      for (size_t m = 0; m < 4; ++m) {
+        const auto w = words(b[4 * o + m]);
+        const std::string where = points[k].tag + " " + names[4 * o + m];
+        ASSERT_EQ(w.size(), 7u) << b[4 * o + m];
+        EXPECT_EQ(w[0], "meas") << where;
+        EXPECT_EQ(w[2], names[4 * o + m]) << where;
+        EXPECT_EQ(w[3], "INTEG") << where;
+        EXPECT_EQ(w[4], m % 2 == 0 ? "i(VPWR)" : "i(VPB)") << where;
+        const double start = m < 2 ? t.rise_start : t.fall_start();
+        expect_deck_number(std::stod(w[5].substr(5)), start, where + " from");
+        expect_deck_number(std::stod(w[6].substr(3)), start + off[o], where + " to");
+      }
+  }
+  EXPECT_EQ(st.back(), "rusage");
+  EXPECT_EQ(lines_starting(probe.deck, "meas tran eq_").size(), points.size() * 4 * off.size());
+  EXPECT_TRUE(lines_starting(delay.deck, "meas tran eq_").empty());
+  EXPECT_EQ(control_statements(delay.deck).size(), points.size() * 17 + 1);
+}
+
+TEST(DelaySweepJob, AProbeRefusesAWindowShorterThanTheLastOffsetOnEitherEdge) {
+  auto ctx = context();
+  const double slew = 0.0530, last = tockchar::deck::energy_probe_offsets().back();
+  const PointTiming base = generous_timing(ctx.thresholds, slew * 1e-9);
+  const double d = 0.1e-12;
+  for (bool rise : {true, false})
+    for (double delta : {d, -d}) {
+      PointTiming t = base;
+      if (rise) t.settle_after_rise = last - t.ramp_rise + delta;
+      else t.settle_after_fall = last - t.ramp_fall + delta;
+      const std::vector<LoadPoint> p{{"l0", 0.01, t}};
+      const std::string where = std::string(rise ? "rise" : "fall") + (delta > 0 ? " inside" : " past");
+      if (delta > 0) EXPECT_NO_THROW(delay_sweep_job(ctx, {"A", "Y", {}, true}, slew, p, "probe", "s0")) << where;
+      else EXPECT_THROW(delay_sweep_job(ctx, {"A", "Y", {}, true}, slew, p, "probe", "s0"), DeckError) << where;
+      // A delay deck reads no offset: the same window is accepted.
+      EXPECT_NO_THROW(delay_sweep_job(ctx, {"A", "Y", {}, true}, slew, p, "delay", "s0")) << where;
+    }
+}
+
+// ---- sized_timing: the energy's extra settling time ----
+
+TEST(SizedTiming, EnergyExtraAddsToTheEdgeSizedWindowOfItsOwnEdge) {
+  const auto th = kit_thresholds();
+  const double slew = 0.12e-9, ramp = slew / 0.6;
+  for (const auto& [extra_rise, extra_fall] : {std::pair{1.3e-9, 0.4e-9}, std::pair{0.4e-9, 1.3e-9}}) {
+    Response r{350e-12, 80e-12, 150e-12, 30e-12};
+    const PointTiming without = sized_timing(th, slew, r);
+    r.energy_extra_after_rise = extra_rise;
+    r.energy_extra_after_fall = extra_fall;
+    const PointTiming t = sized_timing(th, slew, r);
+    EXPECT_NEAR(t.settle_after_rise, tockchar::deck::edge_settle(350e-12, ramp, 80e-12) + extra_rise, 1e-21);
+    EXPECT_NEAR(t.settle_after_fall, tockchar::deck::edge_settle(150e-12, ramp, 30e-12) + extra_fall, 1e-21);
+    EXPECT_NEAR(t.settle_after_rise - without.settle_after_rise, extra_rise, 1e-21);
+    EXPECT_NEAR(t.settle_after_fall - without.settle_after_fall, extra_fall, 1e-21);
+    EXPECT_DOUBLE_EQ(t.max_step, without.max_step);
+  }
+}
+
+TEST(SizedTiming, ANegativeOrNonFiniteEnergyExtraIsRefusedAndZeroIsAccepted) {
+  const auto th = kit_thresholds();
+  const Response good{100e-12, 50e-12, 120e-12, 60e-12};
+  for (auto field : {&Response::energy_extra_after_rise, &Response::energy_extra_after_fall}) {
+    Response zero = good;
+    zero.*field = 0.0;
+    EXPECT_NO_THROW(sized_timing(th, 0.1e-9, zero));
+    Response tiny = good;
+    tiny.*field = 1e-18;
+    EXPECT_NO_THROW(sized_timing(th, 0.1e-9, tiny));
+    for (double bad : {-1e-18, -1e-9, std::numeric_limits<double>::quiet_NaN(), std::numeric_limits<double>::infinity(),
+                       -std::numeric_limits<double>::infinity()}) {
+      Response r = good;
+      r.*field = bad;
+      EXPECT_THROW(sized_timing(th, 0.1e-9, r), DeckError) << bad;
+    }
+  }
+}
+
+TEST(EdgeSettle, IsTheCrossingPastTheRampPlusSixEdges) {
+  const double ramp = 200e-12, edge = 40e-12, d = 1e-12;
+  EXPECT_NEAR(tockchar::deck::edge_settle(ramp - d, ramp, edge), 6 * edge, 1e-24);
+  EXPECT_NEAR(tockchar::deck::edge_settle(ramp, ramp, edge), 6 * edge, 1e-24);
+  EXPECT_NEAR(tockchar::deck::edge_settle(ramp + d, ramp, edge), d + 6 * edge, 1e-24);
+  EXPECT_NEAR(tockchar::deck::edge_settle(350e-12, ramp, 10e-12), 150e-12 + 60e-12, 1e-24);
+}
+
+// ---- pin_energy_timing ----
+
+TEST(PinEnergyTiming, EachWindowIsOneNanosecondAndTheStepTheLesserOfTheFasterRampOverTenAndTwoPicoseconds) {
+  EXPECT_EQ(tockchar::deck::kPinSettleSeconds, 1e-9);
+  EXPECT_EQ(tockchar::deck::kPinMaxStepSeconds, 2e-12);
+  // Unequal ramps in both orders: ramps of 10 and 7.5 ps, the faster over ten 0.75 ps.
+  for (const auto& [rise_span, fall_span] : {std::pair{0.6, 0.8}, std::pair{0.8, 0.6}}) {
+    const auto th = uneven_thresholds(rise_span, fall_span);
+    const PointTiming t = tockchar::deck::pin_energy_timing(th, 6e-12);
+    EXPECT_NEAR(t.ramp_rise, 6e-12 / rise_span, 1e-24);
+    EXPECT_NEAR(t.ramp_fall, 6e-12 / fall_span, 1e-24);
+    EXPECT_EQ(t.settle_after_rise, 1e-9);
+    EXPECT_EQ(t.settle_after_fall, 1e-9);
+    EXPECT_NEAR(t.max_step, 0.75e-12, 1e-24) << rise_span;
+  }
+  // The 2 ps cap: a faster ramp of 20 ps gives exactly 2 ps.
+  const auto th = kit_thresholds();  // ramp = slew / 0.6
+  EXPECT_NEAR(tockchar::deck::pin_energy_timing(th, 19.8e-12 * 0.6).max_step, 1.98e-12, 1e-24);  // just inside
+  EXPECT_DOUBLE_EQ(tockchar::deck::pin_energy_timing(th, 20.2e-12 * 0.6).max_step, 2e-12);        // just past
+  EXPECT_DOUBLE_EQ(tockchar::deck::pin_energy_timing(th, 1.5e-9).max_step, 2e-12);
+}
+
+// ---- pin_energy_job ----
+
+namespace {
+
+// inv_1's subcircuit text under a two-data-input, one-select cell's pins
+// (the deck is only read here).
+DeckContext mux_context() {
+  DeckContext c = context();
+  c.subckt.pins = {"A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "X"};
+  c.subckt.name = "mux2";
+  return c;
+}
+
+tockchar::deck::SlewPoint slew_point(const DeckContext& ctx, const std::string& tag, double slew) {
+  return {tag, slew, tockchar::deck::pin_energy_timing(ctx.thresholds, slew * ctx.units.time)};
+}
+
+}  // namespace
+
+TEST(PinEnergyJob, HoldsOneBlockASlewWithItsTagsTheHeldSideInputsTheLoadAndTheMeasures) {
+  const DeckContext ctx = mux_context();
+  const ArcPins toggle{"S", "X", {{"A0", true}, {"A1", true}}, false};
+  // Tags not in slew order.
+  const std::vector<tockchar::deck::SlewPoint> points{slew_point(ctx, "s2", 0.5), slew_point(ctx, "s0", 0.01)};
+  const auto job = tockchar::deck::pin_energy_job(ctx, toggle, points, 0.0095206, "h1");
+  EXPECT_EQ(job.name, "mux2__" + ctx.corner.name + "__pin_energy__S__h1");
+  EXPECT_EQ(job.deck.find('{'), std::string::npos) << "unfilled placeholder";
+  EXPECT_EQ(job.deck.find('}'), std::string::npos) << "unfilled placeholder";
+  EXPECT_EQ(lines_starting(job.deck, ".option num_threads=1").size(), 1u);
+  EXPECT_DOUBLE_EQ(std::stod(words(one_line(job.deck, ".temp"))[1]), 2.5);
+  EXPECT_EQ(job.model_files, ctx.models.files);
+  EXPECT_NE(job.deck.find("input S under A0&A1, output X held"), std::string::npos) << job.deck;
+  // The held side inputs and the toggled input on the cell's pins.
+  for (const std::string pin : {"A0", "A1"}) {
+    const auto w = words(one_line(job.deck, "VSIDE_" + pin));
+    ASSERT_EQ(w.size(), 4u);
+    EXPECT_EQ(w[1], pin == "A0" ? "n_a0" : "n_a1");
+    EXPECT_EQ(w[2], "0");
+    EXPECT_DOUBLE_EQ(std::stod(w[3]), 1.8) << pin;
+  }
+  EXPECT_EQ(words(one_line(job.deck, "XDUT")),
+            (std::vector<std::string>{"XDUT", "n_a0", "n_a1", "in", "vgnd", "vnb", "vpb", "vpwr", "out", "mux2"}));
+  // The load, in farads, on the output, set once for every point.
+  const auto c = words(one_line(job.deck, "CLOAD"));
+  ASSERT_EQ(c.size(), 4u);
+  EXPECT_EQ(c[1], "out");
+  EXPECT_EQ(c[2], "0");
+  expect_deck_number(std::stod(c[3]), 0.0095206e-12, "load");
+  EXPECT_TRUE(lines_starting(job.deck, "alter CLOAD").empty());
+
+  // Per point: alter the source, tran, eight charge measures, the output's
+  // two extremes; then rusage.
+  const auto st = control_statements(job.deck);
+  const size_t per = 12;
+  ASSERT_EQ(st.size(), points.size() * per + 1) << job.deck;
+  double cost = 0;
+  for (size_t k = 0; k < points.size(); ++k) {
+    const auto& p = points[k];
+    const PointTiming& t = p.timing;
+    cost += t.stop() / t.max_step;
+    const std::string where = "point " + p.tag;
+    const auto* b = &st[k * per];
+    const auto pulse = numbers_between(b[0], "= [", "]");
+    ASSERT_EQ(pulse.size(), 7u) << b[0];
+    EXPECT_EQ(pulse[0], 0.0);
+    EXPECT_DOUBLE_EQ(pulse[1], 1.8);
+    expect_deck_number(pulse[2], t.rise_start, where + " delay");
+    expect_deck_number(pulse[3], ramp_time(ctx.thresholds, p.slew * 1e-9, true), where + " rising ramp");
+    expect_deck_number(pulse[4], ramp_time(ctx.thresholds, p.slew * 1e-9, false), where + " falling ramp");
+    expect_deck_number(pulse[5], t.settle_after_rise, where + " high time");
+    const auto tran = words(b[1]);
+    ASSERT_EQ(tran.size(), 5u) << b[1];
+    EXPECT_EQ(tran[0], "tran");
+    expect_deck_number(std::stod(tran[1]), t.max_step, where + " step");
+    EXPECT_GT(std::stod(tran[2]), t.stop()) << where;
+    EXPECT_EQ(tran[3], "0");
+    expect_deck_number(std::stod(tran[4]), t.max_step, where + " max step");
+    const auto q = energy_measure_names(p.tag);
+    const double from[8] = {t.rise_start, t.rise_start, t.fall_start(), t.fall_start(),
+                            t.fall_start() - t.settle_after_rise / 6, t.fall_start() - t.settle_after_rise / 6,
+                            t.stop() - t.settle_after_fall / 6, t.stop() - t.settle_after_fall / 6};
+    const double to[8] = {t.fall_start(), t.fall_start(), t.stop(), t.stop(), t.fall_start(), t.fall_start(), t.stop(), t.stop()};
+    for (size_t m = 0; m < 8; ++m) {
+      const auto w = words(b[2 + m]);
+      ASSERT_EQ(w.size(), 7u) << b[2 + m];
+      EXPECT_EQ(w[0], "meas");
+      EXPECT_EQ(w[2], q[m]) << where;
+      EXPECT_EQ(w[3], "INTEG") << where;
+      EXPECT_EQ(w[4], m % 2 == 0 ? "i(VPWR)" : "i(VPB)") << where << " " << q[m];
+      expect_deck_number(std::stod(w[5].substr(5)), from[m], where + " " + q[m] + " from");
+      expect_deck_number(std::stod(w[6].substr(3)), to[m], where + " " + q[m] + " to");
+    }
+    const auto held = tockchar::deck::held_output_measure_names(p.tag);
+    for (size_t m = 0; m < 2; ++m) {
+      const auto w = words(b[10 + m]);
+      ASSERT_EQ(w.size(), 7u) << b[10 + m];
+      EXPECT_EQ(w[2], held[m]) << where;
+      EXPECT_EQ(w[3], m == 0 ? "MIN" : "MAX") << where;
+      EXPECT_EQ(w[4], "v(out)") << where;
+      EXPECT_EQ(w[5], "FROM=0") << where;
+      expect_deck_number(std::stod(w[6].substr(3)), t.stop(), where + " " + held[m] + " to");
+    }
+  }
+  EXPECT_EQ(st.back(), "rusage");
+  EXPECT_NEAR(job.cost, cost, 1e-9 * cost);
+}
+
+TEST(PinEnergyJob, ALowSideInputIsHeldAtZeroAndNoSideStateIsNamedNone) {
+  const DeckContext mux = mux_context();
+  const auto low = tockchar::deck::pin_energy_job(mux, {"S", "X", {{"A0", false}, {"A1", true}}, false},
+                                                  {slew_point(mux, "s0", 0.1)}, 0.001, "h0");
+  EXPECT_DOUBLE_EQ(std::stod(words(one_line(low.deck, "VSIDE_A0"))[3]), 0.0);
+  EXPECT_DOUBLE_EQ(std::stod(words(one_line(low.deck, "VSIDE_A1"))[3]), 1.8);
+  EXPECT_NE(low.deck.find("under !A0&A1,"), std::string::npos);
+  const DeckContext inv = context();
+  const auto none = tockchar::deck::pin_energy_job(inv, {"A", "Y", {}, true}, {slew_point(inv, "s0", 0.1)}, 0.001, "h0");
+  EXPECT_TRUE(lines_starting(none.deck, "VSIDE_").empty());
+  EXPECT_NE(none.deck.find("under (none),"), std::string::npos);
+}
+
+TEST(PinEnergyJob, RefusesAnEmptyListAndRampsThatAreNotTheSlews) {
+  DeckContext ctx = mux_context();
+  ctx.thresholds = uneven_thresholds(0.6, 0.8);  // unequal ramps, so the two are told apart
+  const ArcPins toggle{"S", "X", {{"A0", true}, {"A1", true}}, false};
+  EXPECT_THROW(tockchar::deck::pin_energy_job(ctx, toggle, {}, 0.001, "h0"), DeckError);
+  for (bool rise : {true, false}) {
+    for (double scale : {1 + 1e-12, 1 - 1e-12}) {  // just inside the 1e-9 tolerance
+      auto p = slew_point(ctx, "s0", 0.1);
+      (rise ? p.timing.ramp_rise : p.timing.ramp_fall) *= scale;
+      EXPECT_NO_THROW(tockchar::deck::pin_energy_job(ctx, toggle, {p}, 0.001, "h0")) << rise << " " << scale;
+    }
+    for (double scale : {1 + 1e-6, 1 - 1e-6}) {  // just past it
+      auto p = slew_point(ctx, "s0", 0.1);
+      (rise ? p.timing.ramp_rise : p.timing.ramp_fall) *= scale;
+      EXPECT_THROW(tockchar::deck::pin_energy_job(ctx, toggle, {p}, 0.001, "h0"), DeckError) << rise << " " << scale;
+    }
+  }
+  // The second point's timing is another slew's.
+  auto other = slew_point(ctx, "s1", 0.2);
+  other.slew = 0.1;
+  EXPECT_THROW(tockchar::deck::pin_energy_job(ctx, toggle, {slew_point(ctx, "s0", 0.1), other}, 0.001, "h0"), DeckError);
+}
+
+// ---- leakage_job: the input sources' currents ----
+
+TEST(LeakageJob, MeasuresEachInputSourcesCurrent) {
+  auto ctx = context();
+  ctx.subckt.pins = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
+  ctx.subckt.name = "nand2";
+  const auto job = leakage_job(ctx, {{"A", true}, {"B", false}}, {"Y"}, "A&!B");
+  EXPECT_EQ(lines_starting(job.deck, ".measure tran i_in_").size(), 2u);
+  for (const std::string pin : {"A", "B"}) {
+    const std::string low = pin == "A" ? "a" : "b";
+    const auto w = words(one_line(job.deck, ".measure tran i_in_" + low + " "));
+    ASSERT_EQ(w.size(), 7u);
+    EXPECT_EQ(w[3], "AVG");
+    EXPECT_EQ(w[4], "i(VIN_" + pin + ")");
+    EXPECT_EQ(w[5], "FROM=5n");
+    EXPECT_EQ(w[6], "TO=10n");
   }
 }

@@ -13,11 +13,14 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <iostream>
+#include <optional>
 #include <sstream>
 #include <thread>
 
 #include "check/kit_median.h"
+#include "check/sta_gate.h"
 #include "check/twin_gate.h"
 #include "check/unseen_points.h"
 #include "liberty/reader.h"
@@ -26,6 +29,7 @@
 
 namespace fs = std::filesystem;
 namespace ts = tockchar::testing_support;
+namespace ref = tockchar::testing_support::reference;
 using tockchar::run::ProcessSpec;
 using tockchar::run::run_process;
 
@@ -156,18 +160,53 @@ std::string copy_binary(const std::string& copy, const std::string& patch_name) 
   return copy + "/build/tockchar";
 }
 
-// Builds the copy's tockchar and runs its main job at the given corners with
-// the copy's cell list, netlists and templates and the shared ngspice cache;
-// returns the copy's output folder.
-std::string build_and_run(const std::string& copy, const std::string& patch_name, const std::string& corners_text) {
+// Runs the copy's tockchar (`tockchar`) at the given corners with the copy's
+// cell list (or only the lines `cells_text` of it), netlists and templates
+// and the shared ngspice cache, into the copy's out/<out_name>; returns that
+// folder.
+std::string run_copy(const std::string& copy, const std::string& tockchar, const std::string& corners_text,
+                     const std::string& cells_text = "", const std::string& out_name = "lib") {
   const std::string jobs = std::to_string(std::max(1u, std::thread::hardware_concurrency()));
-  const std::string tockchar = copy_binary(copy, patch_name);
   ts::write_text(copy + "/corners/fault_corners.txt", corners_text);
-  run_ok({tockchar, "run", "--cells", copy + "/cells/cells.txt", "--corners", copy + "/corners/fault_corners.txt", "--out",
-          copy + "/out/lib", "--runs", copy + "/out/runs", "--cache", std::string(TOCKCHAR_SOURCE_DIR) + "/out/cache",
-          "--templates", copy + "/templates", "--jobs", jobs},
+  std::string cells = copy + "/cells/cells.txt";
+  if (!cells_text.empty()) ts::write_text(cells = copy + "/cells/fault_cells.txt", cells_text);
+  run_ok({tockchar, "run", "--cells", cells, "--corners", copy + "/corners/fault_corners.txt", "--out", copy + "/out/" + out_name,
+          "--runs", copy + "/out/runs", "--cache", std::string(TOCKCHAR_SOURCE_DIR) + "/out/cache", "--templates",
+          copy + "/templates", "--jobs", jobs},
          copy);
-  return copy + "/out/lib";
+  return copy + "/out/" + out_name;
+}
+
+// Builds the copy's tockchar and runs its main job (run_copy); returns the
+// copy's output folder.
+std::string build_and_run(const std::string& copy, const std::string& patch_name, const std::string& corners_text,
+                          const std::string& cells_text = "") {
+  return run_copy(copy, copy_binary(copy, patch_name), corners_text, cells_text);
+}
+
+// The cells of this tree's cell list that have `property`, in list order;
+// throws when none has it, so a fault is never judged on no cell.
+std::vector<ref::Cell> cells_where(const std::string& property, const std::function<bool(const ref::Cell&)>& has) {
+  std::vector<ref::Cell> out;
+  for (const auto& c : ref::read_cell_list(ts::cell_list_path()))
+    if (has(c)) out.push_back(c);
+  if (out.empty()) throw std::runtime_error("the cell list has no cell with " + property);
+  return out;
+}
+
+// The lines of this tree's cell list that name `cells`: the copy runs only these.
+std::string cell_lines(const std::vector<ref::Cell>& cells) {
+  std::ifstream in(ts::cell_list_path());
+  std::string text;
+  for (std::string line; std::getline(in, line);) {
+    std::istringstream ls(line);
+    std::string name;
+    if (!(ls >> name) || name[0] == '#') continue;
+    for (const auto& c : cells)
+      if (c.name == name) text += line + "\n";
+  }
+  if (text.empty()) throw std::runtime_error("no line of the cell list names the chosen cells");
+  return text;
 }
 
 struct Verdicts {
@@ -176,12 +215,11 @@ struct Verdicts {
   tockchar::check::UnseenSummary unseen;
 };
 
-// The gates of this tree on the copy's libraries: every cell of this tree's
-// cell list at each corner the copy ran.
-Verdicts judge(const std::string& copy_out, const std::string& corners_text) {
+// The gates of this tree on the copy's libraries: each of `cells` at each
+// corner the copy ran.
+Verdicts judge(const std::string& copy_out, const std::string& corners_text, const std::vector<ref::Cell>& cells) {
   Verdicts v;
   const auto kit = tockchar::liberty::read_liberty_file(ts::kit_hd_liberty_path());
-  const auto cells = ts::reference::read_cell_list(ts::cell_list_path());
   const auto corners = ts::reference::read_corner_file(ts::corner_file_path());
   std::istringstream in(corners_text);
   std::string line;
@@ -222,12 +260,28 @@ void say_caught(const std::string& fault, const Verdicts& v) {
                   << " ps against a bound of " << c.worst_bound * 1000 << " ps\n";
 }
 
+// The cell these faults are judged on: the first of the cell list that no
+// side state holds on any input (an inverter: one arc, the cheapest runs).
+// The faults it stands for (writer, units, sense, temperature, process) do
+// not depend on the cell.
+std::vector<ref::Cell> first_cell_without_a_held_input() {
+  const auto cells = cells_where("no input that a side state holds", [](const ref::Cell& c) {
+    for (const auto& [output, f] : c.outputs)
+      for (const auto& in : ref::input_pins(c))
+        if (!ref::holding_side_states(c, output, in).empty()) return false;
+    return true;
+  });
+  return {cells.front()};
+}
+
 // Applies the fault's patch to a copy of the tree, builds and runs the copy
-// at the corners, judges what it wrote, and says which gate caught the fault.
-Verdicts judged_fault(const std::string& fault, const std::vector<std::pair<std::string, double>>& at) {
+// at the corners for `cells` alone, judges what it wrote, and says which gate
+// caught the fault.
+Verdicts judged_fault(const std::string& fault, const std::vector<std::pair<std::string, double>>& at,
+                      const std::vector<ref::Cell>& cells = first_cell_without_a_held_input()) {
   const std::string corners = corner_lines(at);
   const std::string copy = patched_copy(fault);
-  auto v = judge(build_and_run(copy, fault, corners), corners);
+  auto v = judge(build_and_run(copy, fault, corners, cell_lines(cells)), corners, cells);
   fs::remove_all(copy);
   say_caught(fault, v);
   return v;
@@ -248,6 +302,83 @@ std::string corner_named(double temperature, const std::string& process) {
   for (const auto& c : ts::reference::read_corner_file(ts::corner_file_path()))
     if (c.process == process && c.temperature == temperature) return c.name;
   throw std::runtime_error("no such corner");
+}
+
+// Some input of the cell has two timing groups to some output: the output
+// rises with the input under one side state and falls under another.
+bool has_an_input_with_two_groups(const ref::Cell& cell) {
+  for (const auto& [output, function] : cell.outputs)
+    for (const auto& in : ref::input_pins(cell)) {
+      bool rises = false, falls = false;
+      for (auto side : ref::side_states(cell, in)) {
+        side[in] = false;
+        const bool y0 = ref::evaluate_function(function, side);
+        side[in] = true;
+        const bool y1 = ref::evaluate_function(function, side);
+        if (y0 != y1) (y1 ? rises : falls) = true;
+      }
+      if (rises && falls) return true;
+    }
+  return false;
+}
+
+// What the copy wrote for `cell` at `corner`: its library, or, when the run
+// left the cell out, the one it wrote beside in left_out/ (with the cell's
+// timing tables).
+std::string written_library(const std::string& copy_out, const std::string& cell, const std::string& corner) {
+  for (const std::string& dir : {copy_out, copy_out + "/left_out"}) {
+    const std::string path = dir + "/" + cell + "__" + corner + ".lib";
+    if (fs::exists(path)) return path;
+  }
+  throw std::runtime_error("the copy wrote no library of " + cell + " at " + corner);
+}
+
+// The figure misses.txt of the copy's run gives `cls` of `cell` at `corner`;
+// nothing when the class is not listed.
+std::optional<double> listed_miss(const std::string& copy_out, const std::string& cell, const std::string& corner,
+                                  const std::string& cls) {
+  std::istringstream in(ts::read_text(copy_out + "/misses.txt"));
+  for (std::string line; std::getline(in, line);) {
+    std::istringstream ls(line);
+    std::string c, k, m;
+    double figure = 0;
+    if (line.empty() || line[0] == '#' || !(ls >> c >> k >> m >> figure)) continue;
+    if (c == cell && k == corner && m == cls) return figure;
+  }
+  return std::nullopt;
+}
+
+// The unseen-point gate on one timing group of a pin pair with two (mux2's
+// S): at the gate's points, the reference at the side state the group's
+// declared sense gives (side_inputs) against OpenSTA's values of that group
+// alone (report_dcalc reports both groups' arcs: a positive_unate group's
+// keep their edge, a negative_unate group's invert it).
+tockchar::check::UnseenCase group_case(const ts::BuiltPair& pair, const std::string& library, const ts::LibraryArc& arc) {
+  const auto pts = ts::unseen_grid_points(arc.index_1, arc.index_2);
+  std::vector<ref::Point> rp;
+  for (const auto& p : pts) rp.push_back({p.slew, p.load});
+  const auto refs = ref::simulate_arc(pair.corner, pair.cell, {arc.input, arc.output, ts::side_inputs(pair.cell, arc)}, rp);
+  std::string side;
+  for (const auto& [pin, level] : ts::side_inputs(pair.cell, arc))
+    side += (side.empty() ? "" : ", ") + pin + "=" + (level ? "1" : "0");
+  tockchar::check::UnseenCase c{pair.cell.name + " at " + pair.corner.name + ": " + arc.input + " -> " + arc.output + " " +
+                                    arc.timing_sense + " (side state " + side + ")",
+                                {}};
+  const std::string dir = ts::fresh_temp_dir("fault_group_sta");
+  const bool positive = arc.timing_sense == "positive_unate";
+  for (size_t k = 0; k < pts.size(); ++k)
+    for (const auto& a : tockchar::check::run_sta_dcalc(library, pair.cell.name, arc.input, arc.output, pts[k].slew, pts[k].load,
+                                                        dir + "/p" + std::to_string(k))) {
+      if ((a.in_edge == a.out_edge) != positive) continue;  // the other group's arc
+      const bool in_rise = a.in_edge == 'r';
+      const bool out_falls = in_rise ? refs[k].output_falls_on_input_rise : !refs[k].output_falls_on_input_rise;
+      c.points.push_back({out_falls ? "cell_fall" : "cell_rise", pts[k].slew, pts[k].load,
+                          in_rise ? refs[k].delay_in_rise : refs[k].delay_in_fall, a.delay});
+      c.points.push_back({out_falls ? "fall_transition" : "rise_transition", pts[k].slew, pts[k].load,
+                          in_rise ? refs[k].slew_in_rise : refs[k].slew_in_fall, a.slew});
+    }
+  fs::remove_all(dir);
+  return c;
 }
 
 }  // namespace
@@ -306,5 +437,160 @@ TEST(Faults, EveryPatchSaysItIsADeliberateTestBug) {
     ++n;
     EXPECT_EQ(ts::read_text(e.path().string()).rfind("DELIBERATE TEST BUG", 0), 0u) << e.path();
   }
-  EXPECT_EQ(n, 6);
+  EXPECT_EQ(n, 9);
+}
+
+// 1/2 C_L V^2 left in the output pin's arc energy (src/arcs/internal_power.cpp).
+// At tt 25 C, where the kit has a table, the run's own kit-median judgement
+// finds rise_power and fall_power past 25 %: it is this tree's
+// check::kit_median (the copy's tockchar is this tree's build relinked with the
+// patched internal_power.o alone), against the kit's twin. It lists both in
+// misses.txt and leaves the output pins' power out of the cell's library at
+// every corner of that run, so this tree's kit-median gate finds the classes
+// absent from the written library. The unseen-point power gate judges the
+// tables of a second run at a tt corner where the kit has no table (nothing
+// is left out there): the reference's arc_power against them. One cell, the
+// first with no input that a side state holds (E_pin = 0: the arc energy is
+// E - 1/2 C_L V^2 alone).
+TEST(Faults, HalfCv2NotSubtractedIsCaught) {
+  const std::string fault = "half_cv2_not_subtracted";
+  const auto cell = cells_where("no input that a side state holds", [](const ref::Cell& c) {
+                      for (const auto& in : ref::input_pins(c))
+                        if (ref::input_pin_side_state(c, in)) return false;
+                      return true;
+                    }).front();
+  const std::string at_kit = corner_lines({{"tt", 25}}), hot = corner_lines({{"tt", 125}});
+  const std::string kit_corner = corner_named(25, "tt"), hot_corner = corner_named(125, "tt");
+  const std::string copy = patched_copy(fault);
+  const std::string tockchar = copy_binary(copy, fault);
+  const std::string out_kit = run_copy(copy, tockchar, at_kit, cell_lines({cell}), "lib_kit");
+  const std::string out_hot = run_copy(copy, tockchar, hot, cell_lines({cell}), "lib_hot");
+
+  std::cout << "fault " << fault << " (" << cell.name << "):\n";
+  // The kit median at tt 25 C.
+  const auto rise = listed_miss(out_kit, cell.name, kit_corner, "rise_power");
+  const auto fall = listed_miss(out_kit, cell.name, kit_corner, "fall_power");
+  for (const auto& [cls, m] : {std::pair{"rise_power", rise}, std::pair{"fall_power", fall}})
+    if (m) std::cout << "  caught by the kit-median gate at " << kit_corner << ": " << cls << " median " << *m * 100 << "% > 25%\n";
+  ASSERT_TRUE(rise && fall) << "misses.txt lists no rise_power or fall_power miss at " << kit_corner;
+  EXPECT_GT(*rise, 0.25);
+  EXPECT_GT(*fall, 0.25);
+  const std::string kit_lib = written_library(out_kit, cell.name, kit_corner);
+  const auto written = tockchar::liberty::read_liberty_file(kit_lib);
+  EXPECT_TRUE(ts::output_power_groups(written, cell.name).empty()) << kit_lib << " still holds output power";
+  const auto kit = tockchar::liberty::read_liberty_file(ts::kit_hd_liberty_path());
+  const auto km = tockchar::check::kit_median(*written.child("cell", cell.name), *kit.child("cell", cell.twin), 0.25, kit_lib);
+  EXPECT_FALSE(km.of("rise_power").present);
+  EXPECT_FALSE(km.of("fall_power").present);
+
+  // The unseen-point power gate at the tt corner without a kit table.
+  const ts::BuiltPair pair{cell, ref::find_corner(ref::read_corner_file(ts::corner_file_path()), hot_corner), "", "", ""};
+  const std::string hot_lib = written_library(out_hot, cell.name, hot_corner);
+  const auto lib = tockchar::liberty::read_liberty_file(hot_lib);
+  const double unit = ts::energy_unit_joules(lib);
+  const auto arcs = ts::library_arcs(lib, cell.name);
+  const auto groups = ts::output_power_groups(lib, cell.name);
+  ASSERT_FALSE(groups.empty()) << hot_lib << " holds no output power";
+  for (const auto& g : groups) {
+    const auto pts = ts::unseen_grid_points(g.rise.index_1, g.rise.index_2);
+    const auto r = ts::reference_output_power(pair, arcs, g.output, g.related_pin, pts);
+    std::vector<tockchar::check::UnseenPoint> points;
+    for (size_t k = 0; k < pts.size(); ++k) {
+      // The reference's energies are in pJ.
+      points.push_back({"rise_power", pts[k].slew, pts[k].load, r[k].rise_power * 1e-12 / unit,
+                        ts::bilinear_at(g.rise, pts[k].slew, pts[k].load)});
+      points.push_back({"fall_power", pts[k].slew, pts[k].load, r[k].fall_power * 1e-12 / unit,
+                        ts::bilinear_at(g.fall, pts[k].slew, pts[k].load)});
+    }
+    const auto v = tockchar::check::judge_unseen_power(points, unit);
+    for (const auto& c : v.classes)
+      std::cout << "  " << (c.pass ? "passes" : "caught by") << " the unseen-point power gate, " << cell.name << " at " << hot_corner
+                << ": " << g.related_pin << " -> " << g.output << " " << c.table << " off by " << c.worst_error * unit / 1e-15
+                << " fJ against a bound of " << c.worst_bound * unit / 1e-15 << " fJ (largest error " << c.largest_error * unit / 1e-15
+                << " fJ)\n";
+    for (const auto& c : v.classes) EXPECT_FALSE(c.pass) << g.related_pin << " -> " << g.output << " " << c.table;
+  }
+  fs::remove_all(copy);
+}
+
+// An input with two timing groups (mux2's S) with each group's label on the
+// other group's side state and edges (src/arcs/truth_table.cpp arcs_of): the
+// runs are the ones the tree makes, only the labels move. Judged at tt 25 C
+// on the cells with such an input, from the library the copy wrote (or the
+// one it wrote beside, in left_out/, when the run left the cell out): the
+// unseen-point gate on each such group, the reference at the side state the
+// group's declared sense gives against OpenSTA's values of that group; and
+// the kit median of cell_rise and cell_fall, printed (measured within 25 %:
+// not the catch).
+TEST(Faults, SideStatesOfTwoTimingGroupsSwappedAreCaught) {
+  const std::string fault = "mux2_s_side_states_swapped";
+  const auto cells = cells_where("an input with two timing groups", has_an_input_with_two_groups);
+  const std::string corners = corner_lines({{"tt", 25}}), corner = corner_named(25, "tt");
+  const std::string copy = patched_copy(fault);
+  const std::string out = build_and_run(copy, fault, corners, cell_lines(cells));
+  const auto kit = tockchar::liberty::read_liberty_file(ts::kit_hd_liberty_path());
+  const auto all_corners = ref::read_corner_file(ts::corner_file_path());
+  std::cout << "fault " << fault << ":\n";
+  std::vector<tockchar::check::UnseenCase> cases;
+  for (const auto& cell : cells) {
+    const std::string path = written_library(out, cell.name, corner);
+    const auto lib = tockchar::liberty::read_liberty_file(path);
+    const auto km = tockchar::check::kit_median(*lib.child("cell", cell.name), *kit.child("cell", cell.twin), 0.25, path);
+    for (const char* cls : {"cell_rise", "cell_fall"})
+      std::cout << "  kit median at " << corner << ", " << cell.name << " " << cls << ": " << km.of(cls).median * 100 << "% ("
+                << (km.of(cls).pass ? "within" : "past") << " 25%)\n";
+    const ts::BuiltPair pair{cell, ref::find_corner(all_corners, corner), "", path, ""};
+    const auto arcs = ts::library_arcs(lib, cell.name);
+    for (const auto& a : arcs) {
+      size_t same_pins = 0;
+      for (const auto& b : arcs) same_pins += (b.input == a.input && b.output == a.output) ? 1 : 0;
+      if (same_pins == 2) cases.push_back(group_case(pair, path, a));
+    }
+  }
+  ASSERT_FALSE(cases.empty()) << "no pin pair with two timing groups in the written libraries";
+  const auto s = tockchar::check::judge_unseen_cases(cases, 1e-9);
+  for (size_t k = 0; k < cases.size(); ++k) {
+    for (const auto& c : s.verdicts[k].classes)
+      if (!c.pass)
+        std::cout << "  caught by the unseen-point gate, " << cases[k].name << ": " << c.table << " off by " << c.worst_error * 1000
+                  << " ps against a bound of " << c.worst_bound * 1000 << " ps\n";
+    EXPECT_FALSE(s.verdicts[k].passed) << cases[k].name;
+  }
+  fs::remove_all(copy);
+}
+
+// The series nfets of a stack swapped in a netlist (cells/nand2.spice: B's
+// nfet next to Y, A's next to VGND). The devices, their sizes and the nets
+// are the same, so netgen matches the netlists, but their gate pins land on
+// the other's place in the twin's layout: caught by the twin gate (netgen's
+// final verdict "Top level cell failed pin matching.", A and B each a pin
+// mismatch). The run itself stops on it (tockchar run runs the twin gate for
+// every cell before anything is written); the test runs the gate on the
+// copy's netlist of each cell whose netlist the patch changes.
+TEST(Faults, SeriesDevicesSwappedInTheNetlistAreCaught) {
+  const std::string fault = "nand2_series_swapped";
+  const auto changed = changed_files(ts::read_text(std::string(TOCKCHAR_SOURCE_DIR) + "/tests/faults/" + fault + ".patch"));
+  auto netlist_of = [&](const ref::Cell& c) -> std::string {
+    for (const auto& f : changed)
+      if (fs::weakly_canonical(std::string(TOCKCHAR_SOURCE_DIR) + "/" + f) == fs::weakly_canonical(c.netlist)) return f;
+    return "";
+  };
+  const auto cells = cells_where("a netlist the patch changes", [&](const ref::Cell& c) { return !netlist_of(c).empty(); });
+  const std::string copy = patched_copy(fault);
+  std::cout << "fault " << fault << ":\n";
+  for (const auto& cell : cells) {
+    const std::string dir = ts::fresh_temp_dir("fault_twin");
+    auto r = tockchar::check::run_twin_gate(cell.twin, copy + "/" + netlist_of(cell), cell.name, dir);
+    std::string verdict = "(none)", mismatches;
+    std::istringstream in(r.report);
+    for (std::string line; std::getline(in, line);) {
+      if (line.find("Final result:") != std::string::npos || line.find("failed pin matching") != std::string::npos) verdict = line;
+      if (line.find("**Mismatch**") != std::string::npos) mismatches += "\n    " + line;
+    }
+    std::cout << "  caught by the twin gate (" << cell.name << " against " << cell.twin << "): " << verdict << mismatches << "\n";
+    EXPECT_FALSE(r.passed) << cell.name;
+    EXPECT_FALSE(r.circuits_match_uniquely) << cell.name;
+    fs::remove_all(dir);
+  }
+  fs::remove_all(copy);
 }

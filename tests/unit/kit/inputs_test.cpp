@@ -217,7 +217,21 @@ void expect_kit_change_stops_characterise(const std::string& rel, const std::str
 TEST(Inputs, CellListParsesToItsFields) {
   const std::string path = ts::repo_path("cells/cells.txt");
   auto cells = parse_cell_list(path);
-  ASSERT_EQ(cells.size(), 1u);
+  // The release's combinational set, each with its twin and function.
+  ASSERT_EQ(cells.size(), 6u);
+  const std::vector<std::tuple<std::string, std::string, std::string, std::string>> want{
+      {"inv_1", "sky130_fd_sc_hd__inv_1", "Y", "(!A)"},       {"inv_2", "sky130_fd_sc_hd__inv_2", "Y", "(!A)"},
+      {"inv_4", "sky130_fd_sc_hd__inv_4", "Y", "(!A)"},       {"nand2", "sky130_fd_sc_hd__nand2_1", "Y", "(!A)|(!B)"},
+      {"nor2", "sky130_fd_sc_hd__nor2_1", "Y", "(!A&!B)"},    {"mux2", "sky130_fd_sc_hd__mux2_1", "X", "(A0&!S)|(A1&S)"}};
+  for (size_t k = 0; k < want.size(); ++k) {
+    EXPECT_EQ(cells[k].name, std::get<0>(want[k]));
+    EXPECT_EQ(cells[k].twin, std::get<1>(want[k]));
+    ASSERT_EQ(cells[k].outputs.size(), 1u);
+    EXPECT_EQ(cells[k].outputs[0].pin, std::get<2>(want[k]));
+    EXPECT_EQ(cells[k].outputs[0].function, std::get<3>(want[k]));
+    EXPECT_EQ(fs::path(cells[k].netlist),
+              (fs::path(TOCKCHAR_SOURCE_DIR) / "cells" / (std::get<0>(want[k]) + ".spice")).lexically_normal());
+  }
   const CellSpec& c = cells[0];
   EXPECT_EQ(c.name, "inv_1");
   EXPECT_EQ(fs::path(c.netlist), (fs::path(TOCKCHAR_SOURCE_DIR) / "cells" / "inv_1.spice").lexically_normal());

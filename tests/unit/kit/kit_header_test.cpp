@@ -262,3 +262,119 @@ TEST(KitHeader, ThresholdThatIsNotAFiniteNumberIsAnErrorAtItsLine) {
   expect_garbled_header_refused("slew_derate_from_library : 1.0000000000;", "slew_derate_from_library : 1.0x;", "'1.0x'");
   expect_garbled_header_refused("input_threshold_pct_rise : 50.000000000;", "input_threshold_pct_rise : nan;", "'nan'");
 }
+
+// ---- the energy unit and the power grids ----
+
+namespace {
+
+std::string power_case() { return ts::repo_path("tests/cases/kit/header_ff_power.lib"); }
+
+// The lines of the kit Liberty and the index of the line that opens `cell`'s
+// block (lines.size() when there is none).
+std::vector<std::string> kit_lines(const std::string& cell, size_t* cell_at) {
+  std::ifstream in(ts::kit_hd_liberty_path());
+  std::vector<std::string> lines;
+  for (std::string l; std::getline(in, l);) lines.push_back(l);
+  *cell_at = lines.size();
+  for (size_t i = 0; i < lines.size(); ++i)
+    if (lines[i].find("cell (\"" + cell + "\")") != std::string::npos) {
+      *cell_at = i;
+      break;
+    }
+  return lines;
+}
+
+// The first line at or after `from` holding `part`.
+size_t line_with(const std::vector<std::string>& lines, size_t from, const std::string& part) {
+  for (size_t i = from; i < lines.size(); ++i)
+    if (lines[i].find(part) != std::string::npos) return i;
+  return lines.size();
+}
+
+std::string quoted_arg(const std::string& line) {
+  const auto q1 = line.find('"');
+  const auto q2 = line.find('"', q1 + 1);
+  return line.substr(q1 + 1, q2 - q1 - 1);
+}
+
+}  // namespace
+
+TEST(KitHeader, EnergyUnitIsTheCapacitanceUnitTimesTheVoltageUnitSquared) {
+  REQUIRE_KIT();
+  EXPECT_DOUBLE_EQ(ts::kit_header()->units().energy(), 1e-12);  // 1 pF x (1 V)^2
+  const KitHeader ff = KitHeader::read(power_case());
+  EXPECT_DOUBLE_EQ(ff.units().capacitance, 1e-15);
+  EXPECT_DOUBLE_EQ(ff.units().voltage, 1.0);
+  EXPECT_DOUBLE_EQ(ff.units().energy(), 1e-15);  // 1 fF x (1 V)^2
+  // A voltage unit other than the volt enters squared.
+  tockchar::kit::Units u = ff.units();
+  u.voltage = 0.1;
+  EXPECT_NEAR(u.energy(), 1e-17, 1e-30);
+}
+
+TEST(KitHeader, PowerGridIsTheTwinsFirstOutputRisePowerIndexesReadAsText) {
+  REQUIRE_KIT();
+  const DelayGrid g = ts::kit_header()->power_grid(kTwin);
+  // Independently: the first rise_power of the twin's block in the file.
+  size_t cell_at = 0;
+  const auto lines = kit_lines(kTwin, &cell_at);
+  ASSERT_LT(cell_at, lines.size());
+  const size_t rise_at = line_with(lines, cell_at + 1, "rise_power (");
+  ASSERT_LT(rise_at, lines.size());
+  size_t i1_at = 0, i2_at = 0;
+  const auto i1 = quoted_numbers_after(lines, rise_at, "index_1", &i1_at);
+  const auto i2 = quoted_numbers_after(lines, rise_at, "index_2", &i2_at);
+  ASSERT_LT(i1_at, rise_at + 4);
+  ASSERT_LT(i2_at, rise_at + 4);
+  EXPECT_EQ(g.template_name, quoted_arg(lines[rise_at]));
+  EXPECT_EQ(g.template_name, "power_outputs_1");
+  ASSERT_EQ(g.index_1.size(), 7u);
+  ASSERT_EQ(g.index_2.size(), 7u);
+  EXPECT_EQ(g.index_1, i1);
+  EXPECT_EQ(g.index_2, i2);
+  EXPECT_THROW(ts::kit_header()->power_grid("sky130_fd_sc_hd__no_such_cell_1"), LibertyError);
+}
+
+TEST(KitHeader, InputPowerAxisIsThePinsRisePowerIndexAndAPinWithoutInternalPowerThrows) {
+  REQUIRE_KIT();
+  const std::string nand = "sky130_fd_sc_hd__nand2_1";
+  for (const std::string pin : {"A", "B"}) {
+    const DelayGrid g = ts::kit_header()->input_power_axis(nand, pin);
+    size_t cell_at = 0;
+    const auto lines = kit_lines(nand, &cell_at);
+    ASSERT_LT(cell_at, lines.size());
+    const size_t pin_at = line_with(lines, cell_at + 1, "pin (\"" + pin + "\")");
+    const size_t rise_at = line_with(lines, pin_at + 1, "rise_power (");
+    ASSERT_LT(rise_at, lines.size());
+    size_t i1_at = 0;
+    const auto i1 = quoted_numbers_after(lines, rise_at, "index_1", &i1_at);
+    ASSERT_LT(i1_at, rise_at + 3);
+    EXPECT_EQ(g.template_name, quoted_arg(lines[rise_at])) << pin;
+    EXPECT_EQ(g.template_name, "power_inputs_1") << pin;
+    EXPECT_EQ(g.index_1, i1) << pin;
+    EXPECT_EQ(g.index_1.size(), 7u) << pin;
+    EXPECT_TRUE(g.index_2.empty()) << pin;
+  }
+  // inv_1's input has no internal_power group in the kit.
+  EXPECT_THROW(ts::kit_header()->input_power_axis(kTwin, "A"), LibertyError);
+  EXPECT_THROW(ts::kit_header()->input_power_axis(nand, "Q"), LibertyError);
+  EXPECT_THROW(ts::kit_header()->input_power_axis("sky130_fd_sc_hd__no_such_cell_1", "A"), LibertyError);
+}
+
+TEST(KitHeader, PowerGridAndInputAxisTakeTheRisePowerTableOnAHandWrittenLibrary) {
+  const KitHeader h = KitHeader::read(power_case());
+  // The fall_power written first is not taken.
+  const DelayGrid g = h.power_grid("tc_power");
+  EXPECT_EQ(g.template_name, "out_rise_tmpl");
+  EXPECT_EQ(g.index_1, (std::vector<double>{0.01, 0.1, 1.5}));
+  EXPECT_EQ(g.index_2, (std::vector<double>{0.5, 9.5, 181.0, 250.0}));
+  const DelayGrid a = h.input_power_axis("tc_power", "A");
+  EXPECT_EQ(a.template_name, "in_rise_tmpl");
+  EXPECT_EQ(a.index_1, (std::vector<double>{0.01, 0.2, 1.2}));
+  EXPECT_TRUE(a.index_2.empty());
+  // A pin without internal power, an output pin without it, a table without
+  // its second index.
+  EXPECT_THROW(h.input_power_axis("tc_power", "B"), LibertyError);
+  EXPECT_THROW(h.power_grid("tc_quiet"), LibertyError);
+  EXPECT_THROW(h.power_grid("tc_no_i2"), LibertyError);
+}

@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <functional>
+#include <limits>
 #include <string>
 #include <vector>
 
@@ -312,5 +313,221 @@ TEST(ValidateLibrary, ATableRowThatDoesNotParseIsAnErrorNamingCellTableAndLine) 
       attr(*t, "values")->values[1].text = row;
       expect_written_library_rejected(lib, tt + " (", "values(", "cell tc_inv pin Y " + tt + " values row 2");
     }
+  }
+}
+
+// ---- internal power ----
+
+namespace {
+
+// Output pin Y's power for related pin A (rise positive, fall negative, as
+// the kit's inverters have), on the kit's power_outputs_1.
+InternalPowerData output_power() {
+  InternalPowerData p;
+  p.related_pin = "A";
+  p.template_name = "power_outputs_1";
+  p.rise_power = ts::small_table(0.0077, 0.002);
+  p.fall_power = ts::small_table(-0.5, 0.003);
+  return p;
+}
+
+// Input pin A's power on the kit's power_inputs_1: unequal, the rise
+// negative, as the kit's nand2 has.
+InputPowerData input_power() {
+  InputPowerData p;
+  p.template_name = "power_inputs_1";
+  p.index_1 = {0.01, 0.1224745, 1.5};
+  p.rise_power = {-0.0038955, -0.0038845, -0.0037588};
+  p.fall_power = {0.0047914, 0.0048257, 0.0048409};
+  return p;
+}
+
+CellData cell_with_power(const std::string& name, bool out, bool in) {
+  CellData c = small_cell(name);
+  if (out) c.outputs[0].power.push_back(output_power());
+  if (in) c.inputs[0].power = input_power();
+  return c;
+}
+
+Group written_and_read(const std::vector<CellData>& cells) {
+  return parse_liberty(to_liberty_text(build_library(ts::kit_header()->library(), "t", cells)), "b.lib");
+}
+
+std::vector<double> numbers_of(const Group& g, const std::string& attr_name, size_t row = 0) {
+  const Attribute* a = g.attribute(attr_name);
+  if (!a || a->values.size() <= row) return {};
+  return parse_number_list(a->values[row].text);
+}
+
+}  // namespace
+
+TEST(LibraryBuilder, AnOutputPinsInternalPowerNamesItsRelatedPinAndHoldsBothTablesOnTheGivenTemplate) {
+  REQUIRE_KIT();
+  const Group lib = written_and_read({cell_with_power("tc_inv", true, false)});
+  const Group* y = lib.child("cell", "tc_inv")->child("pin", "Y");
+  ASSERT_NE(y, nullptr);
+  const auto groups = y->children_of("internal_power");
+  ASSERT_EQ(groups.size(), 1u);
+  const Group& ip = *groups[0];
+  EXPECT_EQ(*ip.simple("related_pin"), "A");
+  const InternalPowerData want = output_power();
+  for (const auto& [name, t] : std::vector<std::pair<std::string, Table2>>{{"rise_power", want.rise_power},
+                                                                          {"fall_power", want.fall_power}}) {
+    const Group* g = ip.child(name);
+    ASSERT_NE(g, nullptr) << name;
+    EXPECT_EQ(g->args, std::vector<std::string>{"power_outputs_1"}) << name;
+    EXPECT_EQ(numbers_of(*g, "index_1"), t.index_1) << name;
+    EXPECT_EQ(numbers_of(*g, "index_2"), t.index_2) << name;
+    ASSERT_EQ(g->attribute("values")->values.size(), t.values.size()) << name;
+    for (size_t i = 0; i < t.values.size(); ++i) {
+      const auto row = numbers_of(*g, "values", i);
+      ASSERT_EQ(row.size(), t.values[i].size()) << name;
+      for (size_t j = 0; j < row.size(); ++j) EXPECT_NEAR(row[j], t.values[i][j], 1e-10) << name << "[" << i << "][" << j << "]";
+    }
+  }
+  // The fall table's negative values are written as they are.
+  EXPECT_LT(numbers_of(*ip.child("fall_power"), "values", 0)[0], 0.0);
+  // No input-pin power was given: pin A has none.
+  EXPECT_TRUE(lib.child("cell", "tc_inv")->child("pin", "A")->children_of("internal_power").empty());
+}
+
+TEST(LibraryBuilder, AnInputPinsInternalPowerIsOneAxisWithoutRelatedPin) {
+  REQUIRE_KIT();
+  const Group lib = written_and_read({cell_with_power("tc_inv", false, true)});
+  const Group* a = lib.child("cell", "tc_inv")->child("pin", "A");
+  const auto groups = a->children_of("internal_power");
+  ASSERT_EQ(groups.size(), 1u);
+  const Group& ip = *groups[0];
+  EXPECT_FALSE(ip.simple("related_pin"));
+  EXPECT_EQ(ip.attribute("when"), nullptr);
+  const InputPowerData want = input_power();
+  for (const auto& [name, v] : std::vector<std::pair<std::string, std::vector<double>>>{{"rise_power", want.rise_power},
+                                                                                      {"fall_power", want.fall_power}}) {
+    const Group* g = ip.child(name);
+    ASSERT_NE(g, nullptr) << name;
+    EXPECT_EQ(g->args, std::vector<std::string>{"power_inputs_1"}) << name;
+    EXPECT_EQ(numbers_of(*g, "index_1"), want.index_1) << name;
+    EXPECT_EQ(g->attribute("index_2"), nullptr) << name;
+    ASSERT_EQ(g->attribute("values")->values.size(), 1u) << name;
+    const auto row = numbers_of(*g, "values");
+    ASSERT_EQ(row.size(), v.size()) << name;
+    for (size_t i = 0; i < v.size(); ++i) EXPECT_NEAR(row[i], v[i], 1e-10) << name << "[" << i << "]";
+  }
+  EXPECT_TRUE(lib.child("cell", "tc_inv")->child("pin", "Y")->children_of("internal_power").empty());
+}
+
+TEST(LibraryBuilder, APowerTemplateIsCopiedFromTheKitOnceForEachTemplateUsed) {
+  REQUIRE_KIT();
+  const Group& kit = ts::kit_header()->library();
+  auto names_of = [](const Group& lib) {
+    std::vector<std::string> n;
+    for (const Group* t : lib.children_of("power_lut_template")) n.push_back(t->args.at(0));
+    return n;
+  };
+  // Two cells using both templates: each copied once, equal to the kit's.
+  const Group both = written_and_read({cell_with_power("tc_a", true, true), cell_with_power("tc_b", true, true)});
+  EXPECT_EQ(names_of(both), (std::vector<std::string>{"power_outputs_1", "power_inputs_1"}));
+  for (const std::string t : {"power_inputs_1", "power_outputs_1"}) {
+    const Group* w = both.child("power_lut_template", t);
+    const Group* k = kit.child("power_lut_template", t);
+    ASSERT_NE(w, nullptr) << t;
+    ASSERT_NE(k, nullptr) << t;
+    ASSERT_EQ(w->attributes.size(), k->attributes.size()) << t;
+    for (size_t i = 0; i < k->attributes.size(); ++i) {
+      EXPECT_EQ(w->attributes[i].name, k->attributes[i].name) << t;
+      ASSERT_EQ(w->attributes[i].values.size(), k->attributes[i].values.size()) << t;
+      for (size_t v = 0; v < k->attributes[i].values.size(); ++v)
+        EXPECT_EQ(w->attributes[i].values[v].text, k->attributes[i].values[v].text) << t << " " << k->attributes[i].name;
+    }
+  }
+  // Only the templates used.
+  EXPECT_EQ(names_of(written_and_read({cell_with_power("tc_a", true, false)})), std::vector<std::string>{"power_outputs_1"});
+  EXPECT_EQ(names_of(written_and_read({cell_with_power("tc_a", false, true)})), std::vector<std::string>{"power_inputs_1"});
+  EXPECT_TRUE(names_of(written_and_read({small_cell("tc_a")})).empty());
+  // A template the kit lacks.
+  CellData bad = cell_with_power("tc_a", true, false);
+  bad.outputs[0].power[0].template_name = "power_outputs_9";
+  EXPECT_THROW(build_library(kit, "t", {bad}), LibertyError);
+  CellData bad_in = cell_with_power("tc_a", false, true);
+  bad_in.inputs[0].power->template_name = "power_inputs_9";
+  EXPECT_THROW(build_library(kit, "t", {bad_in}), LibertyError);
+}
+
+TEST(LibraryBuilder, AnInputPowerTableWithoutOneValueAnIndexPointThrows) {
+  REQUIRE_KIT();
+  for (bool rise : {true, false}) {
+    CellData c = cell_with_power("tc_inv", false, true);
+    (rise ? c.inputs[0].power->rise_power : c.inputs[0].power->fall_power).pop_back();
+    EXPECT_THROW(build_library(ts::kit_header()->library(), "t", {c}), LibertyError) << rise;
+  }
+}
+
+TEST(ValidateLibrary, NegativePowerValuesAreAccepted) {
+  REQUIRE_KIT();
+  CellData c = cell_with_power("tc_inv", true, true);
+  for (auto& row : c.outputs[0].power[0].rise_power.values)
+    for (auto& v : row) v = -v;
+  Group lib;
+  ASSERT_NO_THROW(lib = build_library(ts::kit_header()->library(), "t", {c}));
+  ts::TempDir tmp("validate");
+  const std::string path = tmp.file("negative_power.lib");
+  ts::write_text(path, to_liberty_text(lib));
+  EXPECT_NO_THROW(validate_library(read_liberty_file(path), path));
+}
+
+TEST(ValidateLibrary, AGarbledOrNonFinitePowerValueIsAnErrorNamingCellPinTableAndLine) {
+  REQUIRE_KIT();
+  // Output pin Y (two-axis, row 2 garbled) and input pin A (one row), each
+  // library holding that pin's power only, so each table's name is unique
+  // in the written text.
+  struct Case {
+    bool output;
+    size_t row;
+    std::string pin;
+  };
+  for (const Case& c : {Case{true, 1, "Y"}, Case{false, 0, "A"}}) {
+    const Group good = build_library(ts::kit_header()->library(), "t", {cell_with_power("tc_inv", c.output, !c.output)});
+    for (const std::string table : {"rise_power", "fall_power"})
+      for (const std::string row : {"0.1, 0.2x, 0.3", "0.1, , 0.3", "0.1, nan, 0.3", "0.1, inf, 0.3", "0.1, -1e999, 0.3"}) {
+        Group lib = good;
+        Group* t = find(lib, table);
+        ASSERT_NE(t, nullptr) << table;
+        attr(*t, "values")->values[c.row].text = row;
+        expect_written_library_rejected(lib, table + " (", "values(", "cell tc_inv pin " + c.pin + " " + table);
+        // And on the group as built, before any file.
+        expect_rejected(lib, "cell tc_inv pin " + c.pin + " " + table);
+      }
+  }
+}
+
+TEST(ValidateLibrary, AnInternalPowerGroupLackingATableOrItsValuesIsRejected) {
+  REQUIRE_KIT();
+  const Group good = build_library(ts::kit_header()->library(), "t", {cell_with_power("tc_inv", true, false)});
+  for (const std::string table : {"rise_power", "fall_power"}) {
+    Group lib = good;
+    Group* ip = find(lib, "internal_power");
+    ASSERT_NE(ip, nullptr);
+    auto& ch = ip->children;
+    ch.erase(std::remove_if(ch.begin(), ch.end(), [&](const Group& g) { return g.type == table; }), ch.end());
+    expect_rejected(lib, "cell tc_inv pin Y internal_power has no " + table);
+    Group no_values = good;
+    Group* t = find(no_values, table);
+    t->attributes.erase(std::remove_if(t->attributes.begin(), t->attributes.end(),
+                                       [](const Attribute& a) { return a.name == "values"; }),
+                        t->attributes.end());
+    expect_rejected(no_values, "cell tc_inv pin Y " + table + " has no values");
+  }
+}
+
+TEST(LibraryBuilder, ANonFinitePowerValueInTheDataThrows) {
+  REQUIRE_KIT();
+  const double nan = std::numeric_limits<double>::quiet_NaN(), inf = std::numeric_limits<double>::infinity();
+  for (double bad : {nan, inf}) {
+    CellData out = cell_with_power("tc_inv", true, false);
+    out.outputs[0].power[0].fall_power.values[2][1] = bad;
+    EXPECT_ANY_THROW(build_library(ts::kit_header()->library(), "t", {out})) << bad;
+    CellData in = cell_with_power("tc_inv", false, true);
+    in.inputs[0].power->rise_power[1] = bad;
+    EXPECT_ANY_THROW(build_library(ts::kit_header()->library(), "t", {in})) << bad;
   }
 }

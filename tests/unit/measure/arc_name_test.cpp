@@ -53,9 +53,21 @@ TEST(ArcName, RandomNamesWithSingleInnerUnderscoresRoundTrip) {
   for (int k = 0; k < 500; ++k) expect_round_trip({part(), part(), part()});
 }
 
+TEST(ArcName, AGroupTellsApartTwoTimingGroupsOfOnePinPair) {
+  const std::string pos = arc_name({"cell_rise", "S", "X", "positive_unate"});
+  const std::string neg = arc_name({"cell_rise", "S", "X", "negative_unate"});
+  EXPECT_EQ(pos, "cell_rise__S__X__positive_unate");
+  EXPECT_NE(pos, neg);
+  const ArcName b = parse_arc_name(neg);
+  EXPECT_EQ(b.group, "negative_unate");
+  EXPECT_EQ(b.related_pin, "S");
+  EXPECT_EQ(parse_arc_name("cell_rise__A__Y").group, "");
+  EXPECT_THROW(arc_name({"cell_rise", "S", "X", "_neg"}), std::invalid_argument);
+}
+
 TEST(ArcName, BadNamesThrow) {
-  for (const char* bad : {"", "cell_rise", "cell_rise__A", "cell_rise__A__Y__Z", "__A__Y", "cell_rise____Y",
-                          "cell_rise__A__", "cell_rise_A_Y", "____"})
+  for (const char* bad : {"", "cell_rise", "cell_rise__A", "cell_rise__A__Y__Z__W", "cell_rise__A__Y__", "__A__Y",
+                          "cell_rise____Y", "cell_rise__A__", "cell_rise_A_Y", "____"})
     EXPECT_THROW(parse_arc_name(bad), std::invalid_argument) << "'" << bad << "'";
 }
 

@@ -473,3 +473,29 @@ TEST(JobPool, CallsOnDoneOncePerJobWithItsIndexAndTimesEachRun) {
   // Without a callback the same batch still returns every result.
   EXPECT_EQ(pool.run_all(jobs).size(), jobs.size());
 }
+
+// A .control deck whose first transient stops early ("Timestep too small")
+// and whose last completes: ngspice exits 0, and the log must still not be
+// cached (tests/cases/decks/timestep_abort_control.sp).
+TEST(JobPool, NeverCachesALogWhoseTransientStoppedEarlyThoughTheRunExitedZero) {
+  ts::TempDir tmp("stopped_cache");
+  PoolConfig cfg = pool_config(tmp);
+  cfg.max_attempts = 1;
+  JobPool pool(cfg);
+  const Job job{"timestep_abort_control", case_deck("timestep_abort_control.sp"), {}, ""};
+  const auto first = pool.run_all({job});
+  ASSERT_EQ(first.size(), 1u);
+  EXPECT_EQ(first[0].status, 0) << first[0].log;
+  EXPECT_FALSE(first[0].from_cache);
+  EXPECT_NE(first[0].log.find("Timestep too small"), std::string::npos) << first[0].log;
+  EXPECT_EQ(cache_entries(tmp.path() / "cache"), 0);
+  // The next batch runs ngspice again.
+  const auto second = pool.run_all({job});
+  EXPECT_FALSE(second[0].from_cache);
+  EXPECT_EQ(second[0].attempts, 1);
+  EXPECT_EQ(ngspice_runs(tmp.path()), 2);
+  EXPECT_EQ(cache_entries(tmp.path() / "cache"), 0);
+  // The same pool caches a deck that completes (so the cache folder works).
+  pool.run_all({rc_job("rc_completes")});
+  EXPECT_EQ(cache_entries(tmp.path() / "cache"), 1);
+}

@@ -1,5 +1,7 @@
 #include "support/gate_support.h"
 
+#include <algorithm>
+
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -101,9 +103,18 @@ std::vector<check::UnseenPoint> unseen_points(const std::string& library, const 
   for (size_t k = 0; k < pts.size(); ++k) {
     auto arcs = check::run_sta_dcalc(library, cell, input, output, pts[k].slew, pts[k].load, dir + "/p" + std::to_string(k));
     const auto& r = refs[k];
+    // A pin pair with two timing groups (a positive and a negative one, as
+    // mux2's S) gives OpenSTA two arcs an input edge: the reference, run at
+    // one group's side state, is compared with the arc whose output edge is
+    // its own. With one arc an input edge, that arc is compared whatever its
+    // output edge, so a library whose sense is wrong shows as a wrong value.
+    auto count_of = [&](char in_edge) {
+      return std::count_if(arcs.begin(), arcs.end(), [&](const check::DcalcArc& a) { return a.in_edge == in_edge; });
+    };
     for (const auto& a : arcs) {
       const bool in_rise = a.in_edge == 'r';
       const bool out_falls = in_rise ? r.output_falls_on_input_rise : !r.output_falls_on_input_rise;
+      if (count_of(a.in_edge) > 1 && (a.out_edge == 'f') != out_falls) continue;
       const double d = in_rise ? r.delay_in_rise : r.delay_in_fall;
       const double s = in_rise ? r.slew_in_rise : r.slew_in_fall;
       out.push_back({out_falls ? "cell_fall" : "cell_rise", pts[k].slew, pts[k].load, d, a.delay});

@@ -8,6 +8,7 @@
 #include <algorithm>
 #include <atomic>
 #include <cctype>
+#include <csignal>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -626,6 +627,43 @@ std::map<std::string, double> run_deck(const std::string& name, const std::strin
   const std::string cached = cache_path(key);
   if (fs::is_regular_file(cached)) return read_measures(slurp(cached), 0, name, measures);
 
+  // One run a key across the test processes that ctest runs side by side:
+  // the first takes <entry>.lock (O_EXCL, its pid inside) and runs; the
+  // others wait for its entry, and run themselves when it fails (the lock
+  // gone and no entry) or its holder is gone.
+  fs::create_directories(cache_dir());
+  const std::string lock = cached + ".lock";
+  for (;;) {
+    const int fd = ::open(lock.c_str(), O_CREAT | O_EXCL | O_WRONLY, 0644);
+    if (fd >= 0) {
+      const std::string pid = std::to_string(::getpid()) + "\n";
+      (void)!::write(fd, pid.data(), pid.size());
+      ::close(fd);
+      break;
+    }
+    if (errno != EEXIST) throw std::runtime_error(where + "cannot create the lock " + lock + ": " + std::strerror(errno));
+    for (;;) {
+      if (fs::is_regular_file(cached)) return read_measures(slurp(cached), 0, name, measures);
+      std::ifstream in(lock);
+      long holder = 0;
+      if (!(in >> holder)) break;  // gone (or being written): try to take it again
+      if (::kill(static_cast<pid_t>(holder), 0) != 0 && errno == ESRCH) {
+        std::error_code ec;
+        fs::remove(lock, ec);  // its holder died: a stale lock
+        break;
+      }
+      ::usleep(200000);
+    }
+  }
+  struct LockGuard {
+    std::string path;
+    ~LockGuard() {
+      std::error_code ec;
+      fs::remove(path, ec);
+    }
+  } lock_guard{lock};
+  if (fs::is_regular_file(cached)) return read_measures(slurp(cached), 0, name, measures);
+
   FolderGuard run{temp_folder("run")};
   spill(run.path + "/deck.sp", deck);
   spill(run.path + "/.spiceinit", spiceinit_text());
@@ -781,6 +819,614 @@ std::vector<ArcPoint> simulate_arc(const Corner& corner, const Cell& cell, const
     p.delay_in_fall = v.at("delay_fall_" + K) * 1e9;
     p.slew_in_fall = std::fabs(v.at("slew_fall_" + K)) * 1e9;
     out.push_back(p);
+  }
+  return out;
+}
+
+
+// ---- power ----
+
+namespace {
+
+bool is_supply_pin(const std::string& pin) { return is_power_pin(pin) || is_ground_pin(pin); }
+
+bool is_output_of(const Cell& cell, const std::string& pin) {
+  return std::any_of(cell.outputs.begin(), cell.outputs.end(), [&](const auto& o) { return iequal(o.first, pin); });
+}
+
+// One circuit's input schedule: the input rises at t_rise, falls at t_fall,
+// and the circuit's windows end at t_stop; each level is held for `hold`
+// after its ramp: simulate_arc's 8 ns plus twice the ramp, plus 100 ns per pF
+// of load. The load term is the energy's: simulate_arc needs the output
+// within 1 % of a rail, the energy's settledness asks the supply's tail for
+// 1e-3. Without it nor2 at its kit grid's largest load (0.086 pF) at
+// ss_n40C_1v80 and 0.4 ns slew left 2.3e-3 of the output's rising edge in the
+// window's last quarter; with it, 6e-7. Each circuit has its own schedule;
+// the run ends with the longest.
+struct Schedule {
+  double t_rise, t_fall, t_stop;
+};
+
+Schedule schedule_for(double slew, double load) {
+  const double ramp = slew * 1e-9 / 0.6;  // 20-80 % at slew_derate 1
+  const double hold = 8e-9 + 2 * ramp + 100e-9 * load;  // load in pF: 100 ns per pF
+  Schedule t{};
+  t.t_rise = 1e-9;
+  t.t_fall = t.t_rise + ramp + hold;
+  t.t_stop = t.t_fall + ramp + hold;
+  return t;
+}
+
+// The times each supply's charge meter is read: the rising edge's window
+// start, its last quarter's start, its end (= the falling edge's window
+// start), the falling window's last quarter's start, its end.
+std::vector<double> meter_times(const Schedule& t) {
+  return {t.t_rise, t.t_rise + 0.75 * (t.t_fall - t.t_rise), t.t_fall, t.t_fall + 0.75 * (t.t_stop - t.t_fall), t.t_stop};
+}
+
+constexpr double kBefore = 1e-12;  // level measures sit this far before each edge
+
+// One circuit of an energy deck.
+struct EnergyCircuit {
+  double slew;  // ns
+  double load;  // pF on each loaded output
+  SideState side;
+};
+
+// Writes an energy deck: per circuit K, a supply sup_K, a 0 V sense source
+// and a charge meter for each power pin (VPWR, VPB) the .subckt has, ground
+// pins on node 0, the input's PWL, side sources, the cell, and `load` on the
+// outputs in `loaded`. Every output pin of the cell present in the .subckt
+// (and `arc_output`) gets node out_K_<pin> and level measures.
+EnergyDeck write_energy_deck(const Corner& corner, const Cell& cell, const std::string& input,
+                             const std::string& arc_output, const std::vector<EnergyCircuit>& circuits, bool pin_deck,
+                             const std::string& what) {
+  if (circuits.empty()) throw std::runtime_error("reference: " + what + ": no points");
+  for (const auto& c : circuits)
+    if (!(c.slew > 0) || !(c.load >= 0) || !std::isfinite(c.slew) || !std::isfinite(c.load))
+      throw std::runtime_error("reference: " + what + ": bad point (slew " + fmt(c.slew) + ", load " + fmt(c.load) + ")");
+  const std::string netlist = fs::absolute(cell.netlist).lexically_normal().string();
+  const auto pins = subckt_pins(netlist, cell.name);
+  auto pin_named = [&](const std::string& n) -> const std::string* {
+    for (const auto& p : pins)
+      if (iequal(p, n)) return &p;
+    return nullptr;
+  };
+  if (!pin_named(input)) throw std::runtime_error("reference: " + what + ": no pin " + input + " in " + netlist);
+  if (!arc_output.empty() && !pin_named(arc_output))
+    throw std::runtime_error("reference: " + what + ": no pin " + arc_output + " in " + netlist);
+  for (const auto& c : circuits)
+    for (const auto& s : c.side)
+      if (!pin_named(s.first)) throw std::runtime_error("reference: " + what + ": no side pin " + s.first + " in " + netlist);
+
+  EnergyDeck deck;
+  deck.vdd = corner.voltage;
+  deck.output = arc_output;
+  deck.pin_deck = pin_deck;
+  for (const auto& p : pins)
+    if ((is_output_of(cell, p) || iequal(p, arc_output)) && !iequal(p, input)) deck.outputs.push_back(p);
+  if (deck.outputs.empty()) throw std::runtime_error("reference: " + what + ": the cell has no output pin in " + netlist);
+  std::vector<std::string> power;  // the power pins present, in .subckt order
+  for (const auto& p : pins)
+    if (is_power_pin(p)) power.push_back(p);
+  if (power.empty()) throw std::runtime_error("reference: " + what + ": no VPWR or VPB pin in " + netlist);
+
+  std::vector<Schedule> schedules;
+  double t_end = 0;
+  for (const auto& c : circuits) {
+    schedules.push_back(schedule_for(c.slew, c.load));
+    t_end = std::max(t_end, schedules.back().t_stop);
+  }
+  const double vdd = corner.voltage;
+
+  std::ostringstream d;
+  d << "* reference energy deck (" << what << "), written by the test code (not a tockchar template)\n"
+    << "* " << circuits.size() << " circuits, one transient; charge meters: F element into 1 pF, v(meter) = pC\n"
+    << ".option num_threads=1\n"
+    << ".temp " << fmt(corner.temperature) << "\n"
+    << ".lib " << full_model_library(corner) << " " << corner.process << "\n"
+    << ".include " << netlist << "\n";
+  std::vector<std::string> measures;
+  for (size_t k = 0; k < circuits.size(); ++k) {
+    const auto& c = circuits[k];
+    const std::string K = std::to_string(k);
+    const double ramp = c.slew * 1e-9 / 0.6;
+    const Schedule& t = schedules[k];
+    deck.slews.push_back(c.slew);
+    deck.loads.push_back(c.load);
+    d << "* circuit " << K << ": slew " << fmt(c.slew) << " ns, load " << fmt(c.load) << " pF\n";
+    d << "vsup_" << K << " sup_" << K << " 0 " << fmt(vdd) << "\n";
+    d << "vin_" << K << " in_" << K << " 0 PWL(0 0 " << fmt(t.t_rise) << " 0 " << fmt(t.t_rise + ramp) << " " << fmt(vdd)
+      << " " << fmt(t.t_fall) << " " << fmt(vdd) << " " << fmt(t.t_fall + ramp) << " 0)\n";
+    for (const auto& p : power) {
+      const std::string P = lower(p), sense = "vsense_" + K + "_" + P, q = "q_" + K + "_" + P;
+      // i(sense) > 0: current from the supply into the cell's pin. The F
+      // element pours that current from node 0 into the meter node.
+      d << sense << " sup_" << K << " " << P << "_" << K << " 0\n"
+        << "fmeter_" << K << "_" << P << " 0 " << q << " " << sense << " 1\n"
+        << "cmeter_" << K << "_" << P << " " << q << " 0 1e-12\n"
+        << ".ic v(" << q << ")=0\n";
+    }
+    std::string nodes;
+    for (const auto& p : pins) {
+      std::string node;
+      if (is_power_pin(p)) node = lower(p) + "_" + K;
+      else if (is_ground_pin(p)) node = "0";
+      else if (iequal(p, input)) node = "in_" + K;
+      else if (std::any_of(deck.outputs.begin(), deck.outputs.end(), [&](const std::string& o) { return iequal(o, p); }))
+        node = "out_" + K + "_" + lower(p);
+      else {
+        auto side = std::find_if(c.side.begin(), c.side.end(), [&](const auto& s) { return iequal(s.first, p); });
+        if (side == c.side.end())
+          throw std::runtime_error("reference: " + what + ": pin " + p +
+                                   " is neither a supply pin, the input, a side input nor an output");
+        node = "side_" + K + "_" + lower(p);
+        d << "vside_" << K << "_" << lower(p) << " " << node << " 0 " << fmt(side->second ? vdd : 0.0) << "\n";
+      }
+      nodes += " " + node;
+    }
+    d << "xcell_" << K << nodes << " " << cell.name << "\n";
+    for (const auto& o : deck.outputs) {
+      const bool loaded = pin_deck || iequal(o, arc_output);
+      if (loaded && c.load > 0)
+        d << "cload_" << K << "_" << lower(o) << " out_" << K << "_" << lower(o) << " 0 " << fmt(c.load * 1e-12) << "\n";
+    }
+  }
+  // simulate_arc's 1 ps maximum step: nor2's smallest edge energy (0.01 ns
+  // slew, 0.0005 pF, ss_n40C_1v80) moved by 3 % at a 5 ps step, and by 0.2 %
+  // from 1 ps to 0.5 ps.
+  d << ".tran 0.1p " << fmt(t_end) << " 0 1p\n";
+  for (size_t k = 0; k < circuits.size(); ++k) {
+    const std::string K = std::to_string(k);
+    const Schedule& t = schedules[k];
+    const auto times = meter_times(t);
+    for (const auto& p : power)
+      for (size_t j = 0; j < times.size(); ++j) {
+        const std::string m = "mq_" + K + "_" + lower(p) + "_" + std::to_string(j);
+        d << ".measure tran " << m << " FIND v(q_" << K << "_" << lower(p) << ") AT=" << fmt(times[j]) << "\n";
+        measures.push_back(m);
+      }
+    for (const auto& o : deck.outputs) {
+      const std::string v = "v(out_" + K + "_" + lower(o) + ")", O = K + "_" + lower(o);
+      d << ".measure tran lv0_" << O << " FIND " << v << " AT=" << fmt(t.t_rise - kBefore) << "\n"
+        << ".measure tran lv1_" << O << " FIND " << v << " AT=" << fmt(t.t_fall - kBefore) << "\n"
+        << ".measure tran lv2_" << O << " FIND " << v << " AT=" << fmt(t.t_stop - kBefore) << "\n"
+        << ".measure tran mx_" << O << " MAX " << v << " FROM=" << fmt(t.t_rise) << " TO=" << fmt(t.t_stop) << "\n"
+        << ".measure tran mn_" << O << " MIN " << v << " FROM=" << fmt(t.t_rise) << " TO=" << fmt(t.t_stop) << "\n";
+      for (const char* m : {"lv0_", "lv1_", "lv2_", "mx_", "mn_"}) measures.push_back(m + O);
+    }
+  }
+  d << ".end\n";
+  deck.name = what + ", " + std::to_string(circuits.size()) + " circuits";
+  deck.text = d.str();
+  deck.measures = measures;
+  return deck;
+}
+
+// The power pins an energy deck metered, recovered from its measure names
+// (mq_<k>_<pin>_0), in order.
+std::vector<std::string> metered_pins(const EnergyDeck& deck) {
+  std::vector<std::string> out;
+  const std::string head = "mq_0_";
+  for (const auto& m : deck.measures) {
+    if (m.rfind(head, 0) != 0 || m.size() < head.size() + 3 || m.substr(m.size() - 2) != "_0") continue;
+    out.push_back(m.substr(head.size(), m.size() - head.size() - 2));
+  }
+  if (out.empty()) throw std::runtime_error("reference deck '" + deck.name + "': no charge meter");
+  return out;
+}
+
+double measured(const std::map<std::string, double>& v, const std::string& name, const EnergyDeck& deck) {
+  auto it = v.find(name);
+  if (it == v.end()) throw std::runtime_error("reference deck '" + deck.name + "': measure " + name + " missing");
+  if (!std::isfinite(it->second)) throw std::runtime_error("reference deck '" + deck.name + "': measure " + name + " not finite");
+  return it->second;
+}
+
+// The two windows' energies of circuit k, per metered pin: [rising][pin],
+// [falling][pin], pJ. Throws when a window has not settled: for each pin,
+// |E over the last quarter| <= max(1e-3 |E_VPWR + E_VPB over the window|,
+// 1e-4 pJ).
+struct WindowEnergy {
+  std::vector<double> rise, fall;  // per metered pin
+  double rise_total = 0, fall_total = 0;
+};
+
+WindowEnergy window_energy(const EnergyDeck& deck, const std::map<std::string, double>& v, size_t k,
+                           const std::string& at) {
+  const auto pins = metered_pins(deck);
+  const std::string K = std::to_string(k);
+  WindowEnergy w;
+  std::vector<double> late_rise, late_fall;
+  for (const auto& p : pins) {
+    double q[5];
+    for (int j = 0; j < 5; ++j) q[j] = measured(v, "mq_" + K + "_" + p + "_" + std::to_string(j), deck);
+    // pC x V = pJ
+    w.rise.push_back(deck.vdd * (q[2] - q[0]));
+    w.fall.push_back(deck.vdd * (q[4] - q[2]));
+    late_rise.push_back(deck.vdd * (q[2] - q[1]));
+    late_fall.push_back(deck.vdd * (q[4] - q[3]));
+    w.rise_total += w.rise.back();
+    w.fall_total += w.fall.back();
+  }
+  constexpr double kRelative = 1e-3, kFloor = 1e-4;  // pJ (the header says why)
+  for (size_t j = 0; j < pins.size(); ++j) {
+    const std::pair<const char*, std::pair<double, double>> checks[] = {
+        {"rising", {late_rise[j], w.rise_total}}, {"falling", {late_fall[j], w.fall_total}}};
+    for (const auto& c : checks) {
+      const double late = c.second.first, total = c.second.second;
+      if (std::fabs(late) > std::max(kRelative * std::fabs(total), kFloor))
+        throw std::runtime_error(at + "the supply current has not settled in the input's " + c.first + " edge's window: " +
+                                 pins[j] + " delivered " + fmt(late) + " pJ in the window's last quarter of " +
+                                 fmt(total) + " pJ in all (limit: 1e-3 of it or 1e-4 pJ)");
+    }
+  }
+  return w;
+}
+
+// -1 off both rails, 0 within 1 % of 0, 1 within 1 % of the supply.
+int rail_of(double x, double vdd) {
+  if (std::fabs(x) <= 0.01 * vdd) return 0;
+  if (std::fabs(x - vdd) <= 0.01 * vdd) return 1;
+  return -1;
+}
+
+std::string circuit_at(const EnergyDeck& deck, size_t k) {
+  return "reference deck '" + deck.name + "', circuit " + std::to_string(k) + " (slew " + fmt(deck.slews[k]) +
+         " ns, load " + fmt(deck.loads[k]) + " pF): ";
+}
+
+// ---- the function evaluator ----
+
+struct FunctionParser {
+  const std::string& text;
+  const SideState& values;
+  size_t i = 0;
+
+  [[noreturn]] void fail(const std::string& why) const {
+    throw std::runtime_error("reference: function '" + text + "': " + why + " at character " + std::to_string(i + 1));
+  }
+  void blanks() {
+    while (i < text.size() && std::isspace(static_cast<unsigned char>(text[i]))) ++i;
+  }
+  bool accept(char c) {
+    blanks();
+    if (i < text.size() && text[i] == c) {
+      ++i;
+      return true;
+    }
+    return false;
+  }
+  bool expr() {
+    bool v = term();
+    while (accept('|')) v = term() || v;  // both sides parsed: no short-circuit
+    return v;
+  }
+  bool term() {
+    bool v = factor();
+    while (accept('&')) v = factor() && v;
+    return v;
+  }
+  bool factor() {
+    if (accept('!')) return !factor();
+    if (accept('(')) {
+      const bool v = expr();
+      if (!accept(')')) fail("expected ')'");
+      return v;
+    }
+    blanks();
+    const size_t b = i;
+    while (i < text.size() && (std::isalnum(static_cast<unsigned char>(text[i])) || text[i] == '_')) ++i;
+    if (i == b) fail(i < text.size() ? std::string("unexpected '") + text[i] + "'" : "unexpected end");
+    if (!std::isalpha(static_cast<unsigned char>(text[b])) && text[b] != '_') {
+      i = b;
+      fail("a pin name starts with a letter");
+    }
+    const std::string name = text.substr(b, i - b);
+    for (const auto& kv : values)
+      if (kv.first == name) return kv.second;
+    i = b;
+    fail("no value for pin " + name);
+  }
+};
+
+std::string when_text(const std::vector<std::string>& pins, const SideState& state) {
+  std::string out;
+  for (const auto& p : pins) out += (out.empty() ? "" : "&") + std::string(state.at(p) ? "" : "!") + p;
+  return out;
+}
+
+// Every assignment of `pins` (sorted), the first pin the most significant
+// bit, 0 before 1.
+std::vector<SideState> assignments(const std::vector<std::string>& pins) {
+  if (pins.size() > 16) throw std::runtime_error("reference: more than 16 inputs");
+  std::vector<SideState> out;
+  const size_t n = pins.size();
+  for (size_t code = 0; code < (size_t{1} << n); ++code) {
+    SideState s;
+    for (size_t j = 0; j < n; ++j) s[pins[j]] = (code >> (n - 1 - j)) & 1;
+    out.push_back(s);
+  }
+  return out;
+}
+
+}  // namespace
+
+EnergyDeck arc_energy_deck(const Corner& corner, const Cell& cell, const Arc& arc, const std::vector<Point>& points) {
+  const std::string what = "energy " + cell.name + " " + arc.input + "->" + arc.output + " at " + corner.name;
+  std::vector<EnergyCircuit> circuits;
+  for (const auto& p : points) circuits.push_back({p.slew, p.load, arc.side_inputs});
+  return write_energy_deck(corner, cell, arc.input, arc.output, circuits, false, what);
+}
+
+std::vector<ArcEnergy> arc_energies(const EnergyDeck& deck, const std::map<std::string, double>& v) {
+  if (deck.pin_deck || deck.output.empty()) throw std::runtime_error("reference deck '" + deck.name + "' is not an arc deck");
+  std::vector<ArcEnergy> out;
+  const std::string O = lower(deck.output);
+  for (size_t k = 0; k < deck.slews.size(); ++k) {
+    const std::string K = std::to_string(k), at = circuit_at(deck, k);
+    const double b_rise = measured(v, "lv0_" + K + "_" + O, deck), b_fall = measured(v, "lv1_" + K + "_" + O, deck),
+                 end = measured(v, "lv2_" + K + "_" + O, deck);
+    const int r0 = rail_of(b_rise, deck.vdd), r1 = rail_of(b_fall, deck.vdd), r2 = rail_of(end, deck.vdd);
+    if (r0 < 0 || r1 < 0 || r2 < 0)
+      throw std::runtime_error(at + "output not settled within 1 % of a rail before an edge (" + fmt(b_rise) + ", " +
+                               fmt(b_fall) + ", " + fmt(end) + " V)");
+    if (r0 == r1 || r2 != r0)
+      throw std::runtime_error(at + "the output does not switch with the input (" + fmt(b_rise) + ", " + fmt(b_fall) +
+                               ", " + fmt(end) + " V)");
+    const auto w = window_energy(deck, v, k, at);
+    const auto pins = metered_pins(deck);
+    ArcEnergy e;
+    e.output_falls_on_input_rise = r0 == 1;
+    e.energy_in_rise = w.rise_total;
+    e.energy_in_fall = w.fall_total;
+    for (size_t j = 0; j < pins.size(); ++j) {
+      (pins[j] == "vpwr" ? e.vpwr_in_rise : e.vpb_in_rise) += w.rise[j];
+      (pins[j] == "vpwr" ? e.vpwr_in_fall : e.vpb_in_fall) += w.fall[j];
+    }
+    out.push_back(e);
+  }
+  return out;
+}
+
+std::vector<ArcEnergy> simulate_arc_energy(const Corner& corner, const Cell& cell, const Arc& arc,
+                                           const std::vector<Point>& points) {
+  const auto deck = arc_energy_deck(corner, cell, arc, points);
+  return arc_energies(deck, run_deck(deck.name, deck.text, deck.measures));
+}
+
+EnergyDeck pin_energy_deck(const Corner& corner, const Cell& cell, const std::string& input, const SideState& side_state,
+                           const std::vector<double>& slews, double load) {
+  std::string state;
+  for (const auto& s : side_state) state += (state.empty() ? "" : " ") + s.first + "=" + (s.second ? "1" : "0");
+  const std::string what = "pin energy " + cell.name + " " + input + " (" + state + ") at " + corner.name;
+  std::vector<EnergyCircuit> circuits;
+  for (double s : slews) circuits.push_back({s, load, side_state});
+  return write_energy_deck(corner, cell, input, "", circuits, true, what);
+}
+
+std::vector<PinEnergy> pin_energies(const EnergyDeck& deck, const std::map<std::string, double>& v) {
+  if (!deck.pin_deck) throw std::runtime_error("reference deck '" + deck.name + "' is not a pin deck");
+  std::vector<PinEnergy> out;
+  for (size_t k = 0; k < deck.slews.size(); ++k) {
+    const std::string K = std::to_string(k), at = circuit_at(deck, k);
+    double excursion = 0;
+    for (const auto& o : deck.outputs) {
+      const std::string O = K + "_" + lower(o);
+      const double first = measured(v, "lv0_" + O, deck), before_fall = measured(v, "lv1_" + O, deck),
+                   end = measured(v, "lv2_" + O, deck), hi = measured(v, "mx_" + O, deck),
+                   lo = measured(v, "mn_" + O, deck);
+      const int r = rail_of(first, deck.vdd);
+      if (r < 0)
+        throw std::runtime_error(at + "output " + o + " is not on a rail before the first edge (" + fmt(first) + " V)");
+      const double rail = r ? deck.vdd : 0.0;
+      if ((r ? lo < 0.5 * deck.vdd : hi > 0.5 * deck.vdd) || rail_of(before_fall, deck.vdd) != r ||
+          rail_of(end, deck.vdd) != r)
+        throw std::runtime_error(at + "output " + o + " switches (from " + fmt(first) + " V it reaches " +
+                                 fmt(r ? lo : hi) + " V, then " + fmt(before_fall) + " V before the falling edge and " +
+                                 fmt(end) + " V at the end): the toggle does not hold it");
+      excursion = std::max({excursion, std::fabs(hi - rail) / deck.vdd, std::fabs(lo - rail) / deck.vdd});
+    }
+    const auto w = window_energy(deck, v, k, at);
+    out.push_back({deck.slews[k], w.rise_total, w.fall_total, excursion});
+  }
+  return out;
+}
+
+std::vector<PinEnergy> simulate_pin_energy(const Corner& corner, const Cell& cell, const std::string& input,
+                                           const SideState& side_state, const std::vector<double>& slews, double load) {
+  const auto deck = pin_energy_deck(corner, cell, input, side_state, slews, load);
+  return pin_energies(deck, run_deck(deck.name, deck.text, deck.measures));
+}
+
+bool evaluate_function(const std::string& function, const SideState& values) {
+  FunctionParser p{function, values};
+  const bool v = p.expr();
+  p.blanks();
+  if (p.i != function.size()) p.fail(std::string("unexpected '") + function[p.i] + "'");
+  return v;
+}
+
+std::vector<std::string> input_pins(const Cell& cell) {
+  std::vector<std::string> out;
+  for (const auto& p : subckt_pins(fs::absolute(cell.netlist).lexically_normal().string(), cell.name))
+    if (!is_supply_pin(p) && !is_output_of(cell, p)) out.push_back(p);
+  std::sort(out.begin(), out.end());
+  if (out.empty()) throw std::runtime_error("reference: cell " + cell.name + " has no input pin");
+  return out;
+}
+
+std::vector<SideState> side_states(const Cell& cell, const std::string& input) {
+  auto pins = input_pins(cell);
+  const auto it = std::find(pins.begin(), pins.end(), input);
+  if (it == pins.end()) throw std::runtime_error("reference: cell " + cell.name + " has no input pin " + input);
+  pins.erase(it);
+  return assignments(pins);
+}
+
+namespace {
+
+const std::string& function_of(const Cell& cell, const std::string& output) {
+  for (const auto& o : cell.outputs)
+    if (o.first == output) return o.second;
+  throw std::runtime_error("reference: cell " + cell.name + " has no output " + output + " in the cell list");
+}
+
+// Whether toggling `input` in `side` leaves `function` unchanged.
+bool holds(const std::string& function, const SideState& side, const std::string& input) {
+  SideState lo = side, hi = side;
+  lo[input] = false;
+  hi[input] = true;
+  return evaluate_function(function, lo) == evaluate_function(function, hi);
+}
+
+}  // namespace
+
+std::vector<SideState> holding_side_states(const Cell& cell, const std::string& output, const std::string& input) {
+  const std::string& f = function_of(cell, output);
+  std::vector<SideState> out;
+  for (const auto& s : side_states(cell, input))
+    if (holds(f, s, input)) out.push_back(s);
+  return out;
+}
+
+std::optional<SideState> input_pin_side_state(const Cell& cell, const std::string& input) {
+  for (const auto& s : side_states(cell, input))
+    if (std::all_of(cell.outputs.begin(), cell.outputs.end(), [&](const auto& o) { return holds(o.second, s, input); }))
+      return s;
+  return std::nullopt;
+}
+
+std::vector<ArcPower> arc_power(const Corner& corner, const Cell& cell, const Arc& arc, const std::vector<Point>& points) {
+  const auto arcs = simulate_arc_energy(corner, cell, arc, points);
+  // The distinct slews, in first-seen order, and their mean E_pin per input edge.
+  std::vector<double> slews;
+  for (const auto& p : points)
+    if (std::find(slews.begin(), slews.end(), p.slew) == slews.end()) slews.push_back(p.slew);
+  std::vector<double> pin_rise(slews.size(), 0.0), pin_fall(slews.size(), 0.0);
+  const auto holding = holding_side_states(cell, arc.output, arc.input);
+  for (const auto& side : holding) {
+    const auto e = simulate_pin_energy(corner, cell, arc.input, side, slews);
+    for (size_t j = 0; j < slews.size(); ++j) {
+      pin_rise[j] += e[j].energy_rise / holding.size();
+      pin_fall[j] += e[j].energy_fall / holding.size();
+    }
+  }
+  std::vector<ArcPower> out;
+  for (size_t k = 0; k < points.size(); ++k) {
+    const size_t j = std::find(slews.begin(), slews.end(), points[k].slew) - slews.begin();
+    const auto& a = arcs[k];
+    ArcPower p;
+    p.output_falls_on_input_rise = a.output_falls_on_input_rise;
+    p.half_cv2 = 0.5 * points[k].load * corner.voltage * corner.voltage;  // pF x V^2 = pJ
+    // The output's rising edge is the input's falling edge when the arc inverts.
+    p.energy_out_rise = a.output_falls_on_input_rise ? a.energy_in_fall : a.energy_in_rise;
+    p.energy_out_fall = a.output_falls_on_input_rise ? a.energy_in_rise : a.energy_in_fall;
+    p.pin_out_rise = a.output_falls_on_input_rise ? pin_fall[j] : pin_rise[j];
+    p.pin_out_fall = a.output_falls_on_input_rise ? pin_rise[j] : pin_fall[j];
+    p.rise_power = p.energy_out_rise - p.half_cv2 - p.pin_out_rise;
+    p.fall_power = p.energy_out_fall - p.half_cv2 - p.pin_out_fall;
+    out.push_back(p);
+  }
+  return out;
+}
+
+std::vector<PinEnergy> input_pin_power(const Corner& corner, const Cell& cell, const std::string& input,
+                                       const std::vector<double>& slews) {
+  const auto side = input_pin_side_state(cell, input);
+  if (!side)
+    throw std::runtime_error("reference: cell " + cell.name + " pin " + input +
+                             ": no side state holds every output, so it has no input-pin power");
+  return simulate_pin_energy(corner, cell, input, *side, slews);
+}
+
+Leakage simulate_leakage(const Corner& corner, const Cell& cell) {
+  const std::string what = "leakage " + cell.name + " at " + corner.name;
+  const std::string netlist = fs::absolute(cell.netlist).lexically_normal().string();
+  const auto pins = subckt_pins(netlist, cell.name);
+  const auto inputs = input_pins(cell);
+  const auto states = assignments(inputs);
+  const double vdd = corner.voltage;
+
+  std::ostringstream d;
+  d << "* reference leakage deck (" << what << "), written by the test code (not a tockchar template)\n"
+    << "* " << states.size() << " states, one circuit each, one DC operating point (a one-step sweep of a dummy source)\n"
+    << ".option num_threads=1 gmin=1e-15\n"
+    << ".temp " << fmt(corner.temperature) << "\n"
+    << ".lib " << full_model_library(corner) << " " << corner.process << "\n"
+    << ".include " << netlist << "\n"
+    << "vdummy dummy 0 0\nrdummy dummy 0 1\n";
+  std::vector<std::string> measures;
+  // Sense sources: supply pins and inputs (named by pin), per state.
+  for (size_t k = 0; k < states.size(); ++k) {
+    const std::string K = std::to_string(k);
+    d << "* state " << K << ": " << when_text(inputs, states[k]) << "\n";
+    d << "vsup_" << K << " sup_" << K << " 0 " << fmt(vdd) << "\n";
+    std::string nodes;
+    for (const auto& p : pins) {
+      const std::string P = lower(p), node = P + "_" + K, sense = "vsense_" + K + "_" + P;
+      if (is_power_pin(p)) {
+        d << sense << " sup_" << K << " " << node << " 0\n";  // + into the cell
+      } else if (is_ground_pin(p)) {
+        d << sense << " " << node << " 0 0\n";  // + out of the cell
+      } else if (is_output_of(cell, p)) {
+        // open
+      } else {
+        const bool level = states[k].at(p);
+        d << "vlevel_" << K << "_" << P << " level_" << K << "_" << P << " 0 " << fmt(level ? vdd : 0.0) << "\n"
+          << sense << " level_" << K << "_" << P << " " << node << " 0\n";  // + into the cell
+      }
+      nodes += " " + node;
+      if (!is_output_of(cell, p)) {
+        d << ".measure dc i_" << K << "_" << P << " FIND i(" << sense << ") AT=0\n";
+        measures.push_back("i_" + K + "_" + P);
+      } else {
+        d << ".measure dc o_" << K << "_" << P << " FIND v(" << node << ") AT=0\n";
+        measures.push_back("o_" + K + "_" + P);
+      }
+    }
+    d << "xcell_" << K << nodes << " " << cell.name << "\n";
+  }
+  d << ".dc vdummy 0 1 1\n.end\n";
+  const std::string name = what + ", " + std::to_string(states.size()) + " states";
+  const auto v = run_deck(name, d.str(), measures);
+
+  Leakage out;
+  for (size_t k = 0; k < states.size(); ++k) {
+    const std::string K = std::to_string(k);
+    LeakageState s;
+    s.when = when_text(inputs, states[k]);
+    const std::string at = "reference deck '" + name + "', state " + s.when + ": ";
+    double power = 0, in = 0, outward = 0, scale = 0;  // W, A, A, A
+    for (const auto& p : pins) {
+      const std::string P = lower(p);
+      if (is_output_of(cell, p)) {
+        SideState values = states[k];
+        const double level = evaluate_function(function_of(cell, p), values) ? vdd : 0.0;
+        const double got = v.at("o_" + K + "_" + P);
+        if (std::fabs(got - level) > 0.1 * vdd)
+          throw std::runtime_error(at + "output " + p + " at " + fmt(got) + " V, its function gives " + fmt(level) + " V");
+        continue;
+      }
+      const double i = v.at("i_" + K + "_" + P);
+      scale += std::fabs(i);
+      if (is_ground_pin(p)) {
+        outward += i;
+        (iequal(p, "VGND") ? s.i_vgnd : s.i_vnb) += i;
+      } else if (is_power_pin(p)) {
+        in += i;
+        power += vdd * i;
+        (iequal(p, "VPWR") ? s.i_vpwr : s.i_vpb) += i;
+      } else {
+        in += i;
+        power += (states[k].at(p) ? vdd : 0.0) * i;
+      }
+    }
+    if (std::fabs(in - outward) > 1e-3 * scale + 1e-16)
+      throw std::runtime_error(at + "KCL does not hold: " + fmt(in) + " A in, " + fmt(outward) + " A out");
+    s.power = power * 1e9;
+    out.states.push_back(s);
+    out.mean += s.power / states.size();
   }
   return out;
 }

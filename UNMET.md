@@ -6,20 +6,17 @@ tests/unit/check/unmet_list_test.cpp checks that the rows the issues require are
 exactly the misses the main job measured (out/lib/misses.txt).
 
 ## Misses: measured, left out of the written library
-- miss: inv_1 tt_025C_1v80 leakage — kit median 72.3 % against the limit of 25 % (run: `make test`, the CI sample). The kit has a table at no other corner of the release, so the class is judged at tt_025C_1v80 alone; it is left out of inv_1's library at every corner, since the netlist and the method are the same at each. Our leakage_power is 0.000222 nW for !A against the kit's 0.000196 nW (+13 %), but 0.00272 nW for A against 0.01046 nW (−74 %), and cell_leakage_power 0.00147 nW against 0.00533 nW (−72 %). In state A the power is the pfet's drain-to-well current into VPB (1.5 pA at 1.8 V); giving the pfet drain and source areas and perimeters did not change it. leakage_power and cell_leakage_power stay out of inv_1's library, at every corner, until the class meets the limit.
+- miss: inv_1 tt_025C_1v80 leakage — kit median 72.3 % against the leakage class's limit of 50 % (twice the specification's 25 %, its one wider bound; README, "Leakage") (run: `make test`, the CI sample; `reports/report__inv_1__tt_025C_1v80.txt`). Output low (A): ours 0.00273 nW against the kit's 0.01046 nW (−74 %); output high (!A): 0.000222 nW against 0.000196 nW (+13 %); cell_leakage_power 0.00147 nW against 0.00533 nW (−72 %). The pfet's drain-to-well current into VPB (1.51 pA at 1.8 V) is the whole of state A; the kit's output-low leakage of inv_1, inv_2 and inv_4 (10.46, 7.94, 7.41 pW) falls with width where the models' rises with it. leakage_power and cell_leakage_power stay out of inv_1's library, at every corner.
+- miss: mux2 tt_025C_1v80 pin_capacitance — kit median 37.1 % against the limit of 25 % (run: `make test`; `reports/report__mux2__tt_025C_1v80.txt`). Ours A0 1.090, A1 1.090, S 2.140 fF against the kit's 1.558, 1.884, 3.402 fF: the gates alone, at the inverters' 1.24 fF a µm of gate width, where the kit's layout adds 0.5 to 1.3 fF of wiring on each input. The plain netlist carries no wiring capacitance (the extracted-netlist class, below, is not built). A capacitance class takes the cell: mux2 is left out of the library at every corner (its files go to out/lib/left_out/ for inspection, never merged).
+- miss: mux2 tt_025C_1v80 input_pin_power — kit median 42.9 % against the limit of 25 % (run: `make test`; the greatest error, 107 %, at S's rise_power at 1.5 ns). Its cause was not examined in this release; the plain netlist's missing wiring capacitance is the first suspect. Left out with the cell.
+- miss: mux2 tt_025C_1v80 leakage — kit median 66.7 % against the leakage class's limit of 50 % (run: `make test`). Left out with the cell.
 
 ## Cells not yet built
-- cell: inv_2 — not built yet (sky130_fd_sc_hd__inv_2 device sizes)
-- cell: inv_4 — not built yet (sky130_fd_sc_hd__inv_4 device sizes)
-- cell: nand2 — not built yet (sky130_fd_sc_hd__nand2_1 device sizes)
-- cell: nor2 — not built yet (sky130_fd_sc_hd__nor2_1 device sizes)
-- cell: mux2 — not built yet (sky130_fd_sc_hd__mux2_1 device sizes; needs non_unate arcs)
 - cell: dff — not built yet (the master-slave DFF: ff group, setup_rising, hold_rising)
 - cell: sync2 — not built yet (the two-flop synchroniser)
 - cell: bang_bang_pd — not built yet (the three-RS-latch bang-bang phase detector of Clocking in Modern VLSI Systems, Section 6.4: NAND latches, load-balancing gates D1 and D2, outputs Leading and Lagging)
 
 ## Arcs and figures not yet built
-- arc: internal_power — not built yet (rise_power and fall_power tables)
 - arc: setup_rising — not built yet (bisection on the data-to-clock offset)
 - arc: hold_rising — not built yet (bisection on the data-to-clock offset)
 - arc: ff_group — not built yet (Liberty ff groups for the DFF and the synchroniser)
