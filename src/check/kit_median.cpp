@@ -245,9 +245,12 @@ std::string kit_median_report(const KitMedianResult& r, const std::string& title
   std::ostringstream o;
   char buf[160];
   o << title << "\n";
-  std::snprintf(buf, sizeof buf, "limit: median relative error at most %.0f%% per class (leakage: %.0f%%, its one wider bound)\n\n",
+  std::snprintf(buf, sizeof buf, "limit: median relative error at most %.0f%% per class (leakage: %.0f%%, its one wider bound)\n",
                 r.limit * 100, class_limit("leakage", r.limit) * 100);
   o << buf;
+  o << "leakage's wider bound, for a measured reason: the kit's leakage does not scale with the devices' width, while the "
+       "models' does (run: make test at tt_025C_1v80, the leakage sections of the inv_1, inv_2 and inv_4 reports; README, "
+       "\"Leakage\")\n\n";
   for (const auto& c : r.classes) {
     if (!c.present) {
       o << c.cls << ": no values\n\n";

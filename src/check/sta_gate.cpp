@@ -161,6 +161,17 @@ bool same_value(double shown, double wanted) {
   return std::fabs(shown - wanted) <= 1e-5 * std::max(std::fabs(shown), std::fabs(wanted)) + 2e-8;
 }
 
+// Every Warning and Error line of a log, trimmed, and a non-zero status as an
+// error of its own.
+void collect_warnings_and_errors(const std::vector<std::string>& lines, int status, std::vector<std::string>& warnings,
+                                 std::vector<std::string>& errors) {
+  for (const auto& l : lines) {
+    if (is_warning_line(l)) warnings.push_back(trim(l));
+    else if (is_error_line(l)) errors.push_back(trim(l));
+  }
+  if (status != 0) errors.push_back(status_text(status));
+}
+
 }  // namespace
 
 StaReadResult judge_sta_log(const std::string& log, int status, const std::string& where) {
@@ -170,11 +181,7 @@ StaReadResult judge_sta_log(const std::string& log, int status, const std::strin
   // Warning line is a failure, and a log with none passes.
   StaReadResult r{false, status, {}, {}, log};
   const auto lines = split_lines(log);
-  for (const auto& l : lines) {
-    if (is_warning_line(l)) r.warnings.push_back(trim(l));
-    else if (is_error_line(l)) r.errors.push_back(trim(l));
-  }
-  if (status != 0) r.errors.push_back(status_text(status));
+  collect_warnings_and_errors(lines, status, r.warnings, r.errors);
   if (!r.errors.empty()) return r;
   if (!has_line(lines, kStaReadMarker))
     throw CheckError(where, std::string("OpenSTA log has no '") + kStaReadMarker +
@@ -663,11 +670,7 @@ StaPathResult judge_sta_path_log(const std::string& log, int status,
                   std::numeric_limits<double>::quiet_NaN(), {}, {}, log};
   if (chain.empty()) throw CheckError(where, "an empty chain");
   const auto lines = split_lines(log);
-  for (const auto& l : lines) {
-    if (is_warning_line(l)) r.warnings.push_back(trim(l));
-    else if (is_error_line(l)) r.errors.push_back(trim(l));
-  }
-  if (status != 0) r.errors.push_back(status_text(status));
+  collect_warnings_and_errors(lines, status, r.warnings, r.errors);
   if (!r.errors.empty()) return r;
   if (!has_line(lines, kStaPathMarker))
     throw CheckError(where, std::string("OpenSTA log has no '") + kStaPathMarker +
