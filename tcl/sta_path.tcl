@@ -1,5 +1,6 @@
 # tockchar OpenSTA path gate: time one path through one instance of every
-# cell of a library.
+# combinational cell of a library (run_sta_path_gate leaves a cell with an ff
+# group out of the chain; tcl/sta_counter.tcl times the flop).
 #
 # OpenSTA 3.1 passes no script arguments to Tcl, so the inputs come by
 # environment variable (values in the library's own units, which become

@@ -749,8 +749,9 @@ StaPathResult judge_sta_path_log(const std::string& log, int status,
 StaPathResult run_sta_path_gate(const std::string& liberty_path,
                                 const std::vector<std::string>& expected_cells,
                                 const std::string& run_dir) {
-  // Algorithm: read the library's cells and chain them; pick the input
-  // transition and load from the library; write the netlist; run
+  // Algorithm: read the library's cells and chain those without an ff group
+  // (library_flop_cells); pick the input transition and load from the
+  // first chained cell; write the netlist; run
   // tcl/sta_path.tcl with the stages and the case values in environment
   // variables; judge the log; then add a failure for each expected cell the
   // library lacks and each library cell not expected.
@@ -759,14 +760,22 @@ StaPathResult run_sta_path_gate(const std::string& liberty_path,
   const std::string lib_path = absolute_existing_file(liberty_path, where, "Liberty file");
   const std::string script = tcl_script("sta_path.tcl", where);
   const auto cells = library_cells(lib_path);
-  const auto chain = chain_stages(cells, where);
+  // A flop (a cell with an ff group) has no combinational path through it:
+  // the chain leaves it out, and the counter gate times it.
+  std::set<std::string> flops;
+  for (const auto& f : library_flop_cells(lib_path)) flops.insert(f.name);
+  std::vector<LibraryCell> chained;
+  for (const auto& c : cells)
+    if (!flops.count(c.name)) chained.push_back(c);
+  if (chained.empty()) throw CheckError(where, "the library has no cell without an ff group to chain");
+  const auto chain = chain_stages(chained, where);
   const liberty::Group lib = read_library(lib_path, where);
   const liberty::Group* table = nullptr;
-  if (const liberty::Group* c = lib.child("cell", cells.front().name))
+  if (const liberty::Group* c = lib.child("cell", chained.front().name))
     for (const liberty::Group* p : c->children_of("pin"))
       for (const liberty::Group* t : p->children_of("timing"))
         if (!table) table = t->child("cell_rise");
-  if (!table) throw CheckError(where, "cell " + cells.front().name + " has no cell_rise table");
+  if (!table) throw CheckError(where, "cell " + chained.front().name + " has no cell_rise table");
   const double slew = middle_index(lib, *table, "index_1", where);
   const double load = middle_index(lib, *table, "index_2", where);
 
@@ -797,6 +806,427 @@ StaPathResult run_sta_path_gate(const std::string& liberty_path,
     if (!expected.count(c)) r.errors.push_back("cell " + c + " of the library is not an expected cell");
   r.passed = r.passed && r.errors.empty();
   return r;
+}
+
+// ---- the counter gate ----
+
+namespace {
+
+// The shortest text (6 to 17 significant digits) that reads back as `v`, so
+// that the SDC says 0.15, not 0.14999999999999999.
+std::string sdc_number(double v) {
+  for (int digits = 6;; ++digits) {
+    std::ostringstream s;
+    s.imbue(std::locale::classic());
+    s.precision(digits);
+    s << v;
+    if (digits >= 17 || std::stod(s.str()) == v) return s.str();
+  }
+}
+
+// Within half a unit of the 6th decimal OpenSTA prints, plus its single
+// precision (1e-6 relative).
+bool same_at_six_decimals(double shown, double wanted) {
+  return std::fabs(shown - wanted) <= 5e-7 + 1e-6 * std::fabs(wanted);
+}
+
+// The lines after the marker line `marker` up to the next "tockchar:" line.
+// Throws when the marker is missing or appears twice.
+std::vector<std::string> counter_section(const std::vector<std::string>& lines, const std::string& marker,
+                                         const std::string& where) {
+  size_t at = lines.size();
+  for (size_t i = 0; i < lines.size(); ++i)
+    if (trim(lines[i]) == marker) {
+      if (at != lines.size()) throw CheckError(where, "two '" + marker + "' lines");
+      at = i;
+    }
+  if (at == lines.size()) throw CheckError(where, "OpenSTA log has no '" + marker + "' line");
+  std::vector<std::string> out;
+  for (size_t i = at + 1; i < lines.size() && !starts_with(trim(lines[i]), "tockchar:"); ++i) out.push_back(lines[i]);
+  return out;
+}
+
+// A report_checks section, its table rows parsed. `reported` is false for
+// "No paths found.".
+struct CheckReport {
+  bool reported = false;
+  std::string startpoint, endpoint, path_type;
+  std::vector<PathRow> rows;  // every row of the table, in order
+};
+
+CheckReport parse_check_report(const std::vector<std::string>& lines, const std::string& what,
+                               const std::string& where) {
+  // Algorithm: "No paths found." alone is an unreported path. Otherwise the
+  // Startpoint, Endpoint and Path Type lines, the header line holding
+  // "Description" followed by a dashed line, and after it every line that is
+  // neither blank nor dashed is a row (parse_path_row); the report must end
+  // with a slack row.
+  CheckReport r;
+  for (const auto& l : lines)
+    if (trim(l) == "No paths found.") return r;
+  size_t header = lines.size();
+  for (size_t i = 0; i < lines.size(); ++i) {
+    const std::string t = trim(lines[i]);
+    if (starts_with(t, "Startpoint: ")) r.startpoint = t.substr(12);
+    else if (starts_with(t, "Endpoint: ")) r.endpoint = t.substr(10);
+    else if (starts_with(t, "Path Type: ")) r.path_type = t.substr(11);
+    else if (t.find("Description") != std::string::npos) {
+      header = i;
+      break;
+    }
+  }
+  if (r.startpoint.empty() || r.endpoint.empty() || r.path_type.empty())
+    throw CheckError(where, "the " + what + " report has no Startpoint, Endpoint or Path Type line");
+  if (header + 1 >= lines.size() || trim(lines[header + 1]).empty() ||
+      trim(lines[header + 1]).find_first_not_of('-') != std::string::npos)
+    throw CheckError(where, "the " + what + " report has no path table");
+  for (size_t i = header + 2; i < lines.size(); ++i) {
+    const std::string t = trim(lines[i]);
+    if (t.empty() || t.find_first_not_of('-') == std::string::npos) continue;
+    r.rows.push_back(parse_path_row(t, where));
+  }
+  if (r.rows.empty() || r.rows.back().description.rfind("slack (", 0) != 0)
+    throw CheckError(where, "the " + what + " report is cut short (no slack row)");
+  r.reported = true;
+  return r;
+}
+
+// The value of the column `k` from the right of a row (0: Time, 1: Delay,
+// 2: Slew) when the row has that many numbers.
+bool column_from_right(const PathRow& row, size_t k, double* value) {
+  if (row.numbers.size() <= k) return false;
+  *value = row.numbers[row.numbers.size() - 1 - k];
+  return true;
+}
+
+// Judges one setup or hold report; adds to errors.
+StaCheckPath judge_check_report(const std::vector<std::string>& lines, bool setup,
+                                const std::vector<FlopCell>& flops, const std::string& where,
+                                std::vector<std::string>* errors, CheckReport* report) {
+  const std::string what = setup ? "setup" : "hold";
+  StaCheckPath p;
+  p.arrival = std::numeric_limits<double>::quiet_NaN();
+  p.slack = std::numeric_limits<double>::quiet_NaN();
+  *report = parse_check_report(lines, what, where);
+  if (!report->reported) {
+    errors->push_back("OpenSTA found no " + what + " path to a register data pin");
+    return p;
+  }
+  p.found = true;
+  p.startpoint = report->startpoint;
+  const std::string type = setup ? "max" : "min";
+  if (report->path_type != type)
+    errors->push_back("the " + what + " report's Path Type is '" + report->path_type + "', not " + type);
+  static const std::regex pin_row(R"(^(\S+)/([^/\s]+) \(([^)\s]+)\)$)");
+  bool arrival_seen = false, library_check = false;
+  std::smatch m;
+  for (const auto& row : report->rows) {
+    if (row.description == "data arrival time" && !arrival_seen) {
+      arrival_seen = true;
+      p.arrival = row.numbers.back();
+      continue;
+    }
+    if (!arrival_seen && std::regex_match(row.description, m, pin_row)) {
+      p.end_instance = m[1];
+      p.end_pin = m[2];
+      p.end_cell = m[3];
+    }
+    if (row.description == (setup ? "library setup time" : "library hold time")) library_check = true;
+    if (row.description == "slack (MET)" || row.description == "slack (VIOLATED)") {
+      p.slack = row.numbers.back();
+      p.met = row.description == "slack (MET)";
+    }
+  }
+  if (!arrival_seen) throw CheckError(where, "the " + what + " report has no data arrival time");
+  if (std::isnan(p.slack)) throw CheckError(where, "the " + what + " report has no 'slack (MET)' or '(VIOLATED)' row");
+  const FlopCell* flop = nullptr;
+  for (const auto& f : flops)
+    if (f.name == p.end_cell) flop = &f;
+  if (!flop)
+    errors->push_back("the " + what + " path ends at " + p.end_instance + "/" + p.end_pin + " (" + p.end_cell +
+                      "), not at a pin of a flop cell");
+  else if (p.end_pin != flop->next_state)
+    errors->push_back("the " + what + " path ends at " + p.end_instance + "/" + p.end_pin + " of flop cell " +
+                      flop->name + ", not at its data pin " + flop->next_state);
+  if (!library_check)
+    errors->push_back(std::string("the ") + what + " path has no '" + (setup ? "library setup time" : "library hold time") +
+                      "' row: OpenSTA found no " + what + " check in the library");
+  if (!p.met)
+    errors->push_back("the " + what + " path is VIOLATED: slack " + number_text(p.slack));
+  if (!std::isfinite(p.arrival) || !std::isfinite(p.slack))
+    errors->push_back("the " + what + " path's arrival or slack is not finite");
+  return p;
+}
+
+}  // namespace
+
+std::vector<FlopCell> library_flop_cells(const std::string& liberty_path) {
+  // Algorithm: parse the file; every cell group with an ff child gives one
+  // FlopCell; its names come from the ff group's two arguments, its pins from
+  // clocked_on and next_state, each of which must name one input pin.
+  const std::string where = "library flop cells (" + liberty_path + ")";
+  const std::string path = absolute_existing_file(liberty_path, where, "Liberty file");
+  const liberty::Group lib = read_library(path, where);
+  std::vector<FlopCell> out;
+  for (const liberty::Group* c : lib.children_of("cell")) {
+    const liberty::Group* ff = c->child("ff");
+    if (!ff) continue;
+    FlopCell f;
+    f.name = c->args.empty() ? "" : c->args.front();
+    if (ff->args.size() != 2) throw CheckError(where, "cell " + f.name + ": the ff group needs two names");
+    f.state = ff->args[0];
+    f.state_n = ff->args[1];
+    f.clocked_on = ff->simple("clocked_on").value_or("");
+    f.next_state = ff->simple("next_state").value_or("");
+    for (std::string* pin : {&f.clocked_on, &f.next_state}) {
+      *pin = trim(*pin);
+      bool input = false;
+      for (const liberty::Group* p : c->children_of("pin"))
+        if (!p->args.empty() && p->args.front() == *pin && p->simple("direction") == std::string("input")) input = true;
+      if (pin->empty() || !simple_identifier(*pin) || !input)
+        throw CheckError(where, "cell " + f.name + ": the ff group's " +
+                                    (pin == &f.clocked_on ? "clocked_on" : "next_state") + " '" + *pin +
+                                    "' is not an input pin of the cell");
+    }
+    out.push_back(f);
+  }
+  return out;
+}
+
+std::string counter_sdc_text(const CounterSdc& sdc) {
+  std::ostringstream s;
+  s << "# Written by tockchar run_sta_counter_gate (values in ns and pF).\n"
+    << "create_clock -name " << sdc.clock_port << " -period " << sdc_number(sdc.period) << " [get_ports "
+    << sdc.clock_port << "]\n"
+    << "set_clock_transition " << sdc_number(sdc.clock_transition) << " [get_clocks " << sdc.clock_port << "]\n"
+    << "set_input_delay " << sdc_number(sdc.input_delay) << " -clock " << sdc.clock_port
+    << " [all_inputs -no_clocks]\n"
+    << "set_input_transition " << sdc_number(sdc.input_transition) << " [all_inputs -no_clocks]\n"
+    << "set_output_delay " << sdc_number(sdc.output_delay) << " -clock " << sdc.clock_port << " [all_outputs]\n"
+    << "set_load " << sdc_number(sdc.output_load) << " [all_outputs]\n";
+  return s.str();
+}
+
+StaCounterResult judge_sta_counter_log(const std::string& log, int status, const std::vector<FlopCell>& flops,
+                                       const CounterSdc& sdc, const std::vector<std::string>& data_inputs,
+                                       const std::string& where) {
+  // Algorithm: as judge_sta_log for status, Error and Warning lines and the
+  // marker; then each section in turn (units, clocks and the period line,
+  // setup, hold, one input section a data input, output), each compared with
+  // the SDC's values as the header states.
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  StaCounterResult r{false, status, nan, nan, nan, nan, {}, {}, nan, {}, {}, {}, {}, log};
+  const auto lines = split_lines(log);
+  collect_warnings_and_errors(lines, status, r.warnings, r.errors);
+  if (flops.empty())
+    r.errors.push_back("the library has no flop cell (no cell with an ff group): the counter gate needs one");
+  if (!r.errors.empty()) return r;
+  if (!has_line(lines, kStaCounterMarker))
+    throw CheckError(where, std::string("OpenSTA log has no '") + kStaCounterMarker +
+                                "' line: the run stopped before the counter was timed");
+  for (const auto& w : r.warnings) r.errors.push_back("OpenSTA warning: " + w);
+  const auto fail = [&](const std::string& e) { r.errors.push_back(e); };
+
+  // Units.
+  {
+    const auto units = counter_section(lines, "tockchar: units", where);
+    bool ns = false, pf = false;
+    for (const auto& l : units) {
+      ns = ns || trim(l) == "time 1ns";
+      pf = pf || trim(l) == "capacitance 1pF";
+    }
+    if (!ns || !pf) fail("OpenSTA's units are not 1ns and 1pF, the units of the SDC's values");
+  }
+  // Clocks: the table row, then the period line.
+  {
+    const auto clocks = counter_section(lines, "tockchar: clocks", where);
+    for (const auto& l : clocks) {
+      std::istringstream in(l);
+      std::vector<std::string> w;
+      for (std::string t; in >> t;) w.push_back(t);
+      if (w.empty() || w[0] != sdc.clock_port) continue;
+      if (w.size() < 2) throw CheckError(where, "cannot parse the clock row '" + trim(l) + "'");
+      if (!std::isnan(r.period_table)) throw CheckError(where, "two rows for clock " + sdc.clock_port);
+      r.period_table = parse_number(w[1], where, "the clock period");
+    }
+    if (std::isnan(r.period_table))
+      throw CheckError(where, "report_clock_properties shows no clock " + sdc.clock_port);
+    if (!(std::fabs(r.period_table - sdc.period) <= 0.005 + 1e-6 * std::fabs(sdc.period)))
+      fail("report_clock_properties gives clock " + sdc.clock_port + " the period " + number_text(r.period_table) +
+           ", the SDC " + number_text(sdc.period));
+    static const std::regex period_line(R"(^tockchar: period (\S+) (\S+)$)");
+    std::smatch m;
+    for (const auto& l : lines) {
+      const std::string t = trim(l);
+      if (!starts_with(t, "tockchar: period")) continue;
+      if (!std::regex_match(t, m, period_line)) throw CheckError(where, "cannot parse the line '" + t + "'");
+      if (!std::isnan(r.period)) throw CheckError(where, "two period lines");
+      if (m[1] != sdc.clock_port) fail("the period line names clock " + m[1].str() + ", not " + sdc.clock_port);
+      r.period = parse_number(m[2], where, "the clock period");
+    }
+    if (std::isnan(r.period)) throw CheckError(where, "OpenSTA log has no 'tockchar: period' line");
+    if (!same_at_six_decimals(r.period, sdc.period))
+      fail("OpenSTA gives clock " + sdc.clock_port + " the period " + number_text(r.period) + ", the SDC " +
+           number_text(sdc.period));
+  }
+  // Setup and hold.
+  const std::string clock_row = "clock " + sdc.clock_port + " (rise edge)";
+  {
+    CheckReport report;
+    r.setup = judge_check_report(counter_section(lines, "tockchar: setup", where), true, flops, where, &r.errors,
+                                 &report);
+    if (report.reported) {
+      // The launch clock row comes first, the capture clock row after the
+      // data arrival time.
+      bool after_arrival = false;
+      for (const auto& row : report.rows) {
+        if (row.description == "data arrival time") after_arrival = true;
+        if (row.description != clock_row) continue;
+        double v = 0;
+        if (!after_arrival && std::isnan(r.clock_transition) && column_from_right(row, 2, &v)) r.clock_transition = v;
+        if (after_arrival && std::isnan(r.capture_edge)) r.capture_edge = row.numbers.back();
+      }
+      if (std::isnan(r.capture_edge) || !same_at_six_decimals(r.capture_edge, sdc.period))
+        fail("the setup path's capture edge of clock " + sdc.clock_port + " is at " + number_text(r.capture_edge) +
+             ", not the SDC's period " + number_text(sdc.period));
+      if (std::isnan(r.clock_transition) || !same_at_six_decimals(r.clock_transition, sdc.clock_transition))
+        fail("the setup path's clock slew is " + number_text(r.clock_transition) + ", not the SDC's clock transition " +
+             number_text(sdc.clock_transition));
+    }
+    r.hold = judge_check_report(counter_section(lines, "tockchar: hold", where), false, flops, where, &r.errors,
+                                &report);
+  }
+  // One input section per data input, no other.
+  {
+    std::set<std::string> expected(data_inputs.begin(), data_inputs.end());
+    if (expected.empty()) throw CheckError(where, "no data input to check");
+    for (const auto& l : lines) {
+      const std::string t = trim(l);
+      if (starts_with(t, "tockchar: input ") && !expected.count(t.substr(16)))
+        fail("OpenSTA reports input " + t.substr(16) + ", which is not a data input of the netlist");
+    }
+    for (const auto& port : data_inputs) {
+      const auto section = counter_section(lines, "tockchar: input " + port, where);
+      const CheckReport report = parse_check_report(section, "input " + port, where);
+      if (!report.reported) {
+        fail("OpenSTA found no path from input " + port);
+        continue;
+      }
+      if (!starts_with(report.startpoint, port + " (input port"))
+        fail("the path from input " + port + " starts at " + report.startpoint);
+      double delay = std::numeric_limits<double>::quiet_NaN(), slew = delay;
+      for (const auto& row : report.rows) {
+        double v = 0;
+        if (row.description == "input external delay" && std::isnan(delay) && column_from_right(row, 1, &v)) delay = v;
+        if (row.description == port + " (in)" && std::isnan(slew) && column_from_right(row, 2, &v)) slew = v;
+      }
+      r.input_delays[port] = delay;
+      r.input_transitions[port] = slew;
+      if (std::isnan(delay) || !same_at_six_decimals(delay, sdc.input_delay))
+        fail("input " + port + ": OpenSTA's input external delay is " + number_text(delay) + ", the SDC's " +
+             number_text(sdc.input_delay));
+      if (std::isnan(slew) || !same_at_six_decimals(slew, sdc.input_transition))
+        fail("input " + port + ": OpenSTA's input slew is " + number_text(slew) + ", the SDC's transition " +
+             number_text(sdc.input_transition));
+    }
+  }
+  // Output.
+  {
+    const CheckReport report = parse_check_report(counter_section(lines, "tockchar: output", where), "output", where);
+    if (!report.reported) {
+      fail("OpenSTA found no path to an output port");
+    } else {
+      for (const auto& row : report.rows) {
+        double v = 0;
+        if (row.description == "output external delay" && std::isnan(r.output_delay) && column_from_right(row, 1, &v))
+          r.output_delay = -v;
+      }
+      if (std::isnan(r.output_delay) || !same_at_six_decimals(r.output_delay, sdc.output_delay))
+        fail("OpenSTA's output external delay is " + number_text(r.output_delay) + ", the SDC's " +
+             number_text(sdc.output_delay));
+    }
+  }
+  r.passed = r.errors.empty();
+  return r;
+}
+
+std::vector<std::string> netlist_input_ports(const std::string& verilog, const std::string& top,
+                                             const std::string& where) {
+  // Algorithm: from the line "module TOP(" (or "module TOP (") to
+  // "endmodule", every "input [msb:lsb] a, b;" declaration gives its names,
+  // each bus expanded from msb to lsb.
+  static const std::regex decl(R"(^\s*input\s+(?:wire\s+)?(?:\[\s*(-?\d+)\s*:\s*(-?\d+)\s*\]\s*)?([^;]+);\s*$)");
+  std::vector<std::string> ports;
+  bool inside = false, found = false;
+  for (const auto& l : split_lines(verilog)) {
+    const std::string s = trim(l);
+    if (!inside) {
+      inside = starts_with(s, "module " + top + "(") || starts_with(s, "module " + top + " (") ||
+               s == "module " + top + ";";
+      found = found || inside;
+      continue;
+    }
+    if (s == "endmodule") break;
+    if (!starts_with(s, "input ") && !starts_with(s, "input\t")) continue;
+    std::smatch m;
+    if (!std::regex_match(l, m, decl)) throw CheckError(where, "cannot parse the declaration '" + s + "'");
+    std::istringstream names(m[3].str());
+    for (std::string n; std::getline(names, n, ',');) {
+      n = trim(n);
+      if (!simple_identifier(n)) throw CheckError(where, "input '" + n + "' is not a simple identifier");
+      if (m[1].length() == 0) {
+        ports.push_back(n);
+        continue;
+      }
+      const int msb = std::stoi(m[1]), lsb = std::stoi(m[2]);
+      for (int i = msb;; i += msb >= lsb ? -1 : 1) {
+        ports.push_back(n + "[" + std::to_string(i) + "]");
+        if (i == lsb) break;
+      }
+    }
+  }
+  if (!found) throw CheckError(where, "the netlist has no module " + top);
+  return ports;
+}
+
+StaCounterResult run_sta_counter_gate(const std::string& liberty_path, const std::string& netlist_path,
+                                      const std::string& top, const CounterSdc& sdc, const std::string& run_dir) {
+  // Algorithm: read the flop cells (none: fail without running sta); read
+  // the netlist's inputs, which must hold the clock port; write the SDC; run
+  // tcl/sta_counter.tcl; judge the log against the non-clock inputs.
+  const std::string where = "OpenSTA counter gate (" + liberty_path + ", " + netlist_path + ")";
+  if (!simple_identifier(top)) throw CheckError(where, "top module name '" + top + "' is not a simple identifier");
+  if (!simple_identifier(sdc.clock_port))
+    throw CheckError(where, "clock port '" + sdc.clock_port + "' is not a simple identifier");
+  const std::string lib = absolute_existing_file(liberty_path, where, "Liberty file");
+  const std::string netlist = absolute_existing_file(netlist_path, where, "mapped netlist");
+  const std::string script = tcl_script("sta_counter.tcl", where);
+  const auto flops = library_flop_cells(lib);
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  if (flops.empty())
+    return StaCounterResult{false, 0, nan, nan, nan, nan, {}, {}, nan, {}, {}, {},
+                            {"the library has no flop cell (no cell with an ff group): the counter gate needs one"},
+                            ""};
+  std::ifstream in(netlist, std::ios::binary);
+  std::ostringstream text;
+  text << in.rdbuf();
+  const auto inputs = netlist_input_ports(text.str(), top, where);
+  std::vector<std::string> data_inputs;
+  bool clock = false;
+  for (const auto& p : inputs) {
+    if (p == sdc.clock_port) clock = true;
+    else data_inputs.push_back(p);
+  }
+  if (!clock) throw CheckError(where, "module " + top + " has no input " + sdc.clock_port + " for the clock");
+  make_run_dir(run_dir, where);
+  const fs::path sdc_path = fs::absolute(fs::path(run_dir) / "counter.sdc");
+  write_text(sdc_path, counter_sdc_text(sdc), where);
+  const std::map<std::string, std::string> env = {
+      {"TOCKCHAR_LIBERTY", lib}, {"TOCKCHAR_VERILOG", netlist},          {"TOCKCHAR_TOP", top},
+      {"TOCKCHAR_SDC", sdc_path.string()}, {"TOCKCHAR_CLOCK", sdc.clock_port},
+  };
+  const auto result = run_sta(script, run_dir, env, "sta_counter.log", where);
+  return judge_sta_counter_log(result.output, result.status(), flops, sdc, data_inputs, where);
 }
 
 }  // namespace tockchar::check

@@ -419,6 +419,57 @@ std::string number_text(double v) {
   return s.str();
 }
 
+// Every library cell has an expected area and every expected cell is in the
+// library; adds an error naming each that is not.
+void check_expected_cells(const std::set<std::string>& library, const std::map<std::string, double>& expected_areas,
+                          std::vector<std::string>* errors) {
+  for (const auto& c : library)
+    if (!expected_areas.count(c)) errors->push_back("cell " + c + " of the library has no expected area");
+  for (const auto& [name, area] : expected_areas)
+    if (!library.count(name)) errors->push_back("cell " + name + " is not in the library");
+}
+
+// stat's areas against the expected ones (the design and counter gates'
+// area check): every type a library cell; each type's printed area count x
+// its expected area (half a unit of the 3rd decimal stat prints, plus
+// rounding); the per-type counts adding up to the total; the chip area the
+// sum (1e-5). Adds an error for each miss, naming the cell; returns the sum,
+// or NaN when a type has no expected area.
+double check_stat_areas(const YosysStat& s, const std::set<std::string>& library,
+                        const std::map<std::string, double>& expected_areas, std::vector<std::string>* errors) {
+  int total = 0;
+  double expected_total = 0.0;
+  bool all_known = true;
+  for (const auto& [type, count] : s.counts) {
+    total += count;
+    if (!library.count(type)) {
+      errors->push_back("cell type " + type + " in the design is not a library cell");
+      all_known = false;
+      continue;
+    }
+    const auto e = expected_areas.find(type);
+    if (e == expected_areas.end()) {
+      all_known = false;
+      continue;
+    }
+    const double want = count * e->second;
+    expected_total += want;
+    const double shown = s.type_areas.at(type);
+    if (!(std::fabs(shown - want) <= 5e-4 + 1e-9 * std::fabs(want)))
+      errors->push_back("cell " + type + ": stat gives area " + number_text(shown) + " for " +
+                        std::to_string(count) + " instances; " + std::to_string(count) +
+                        " x its expected area " + number_text(e->second) + " is " + number_text(want));
+  }
+  if (total != s.cells)
+    errors->push_back("stat's per-type counts add up to " + std::to_string(total) + ", its total is " +
+                      std::to_string(s.cells));
+  if (!all_known) return std::numeric_limits<double>::quiet_NaN();
+  if (!(std::fabs(s.area - expected_total) <= 1e-5 + 1e-9 * expected_total))
+    errors->push_back("chip area " + number_text(s.area) + " is not the sum of count x expected area, " +
+                      number_text(expected_total));
+  return expected_total;
+}
+
 }  // namespace
 
 bool abc_needs_scaffold(const std::vector<LibraryCell>& cells) {
@@ -518,10 +569,7 @@ YosysDesignResult judge_yosys_design_log(const std::string& log, int status,
 
   std::set<std::string> library;
   for (const auto& c : cells) library.insert(c.name);
-  for (const auto& c : cells)
-    if (!expected_areas.count(c.name)) r.errors.push_back("cell " + c.name + " of the library has no expected area");
-  for (const auto& [name, area] : expected_areas)
-    if (!library.count(name)) r.errors.push_back("cell " + name + " is not in the library");
+  check_expected_cells(library, expected_areas, &r.errors);
 
   YosysStat s;
   try {
@@ -532,41 +580,10 @@ YosysDesignResult judge_yosys_design_log(const std::string& log, int status,
   }
   r.area = s.area;
   r.counts = s.counts;
-  int total = 0;
-  double expected_total = 0.0;
-  bool all_known = true;
-  for (const auto& [type, count] : s.counts) {
-    total += count;
-    if (!library.count(type)) {
-      r.errors.push_back("cell type " + type + " in the design is not a library cell");
-      all_known = false;
-      continue;
-    }
-    const auto e = expected_areas.find(type);
-    if (e == expected_areas.end()) {
-      all_known = false;
-      continue;
-    }
-    const double want = count * e->second;
-    expected_total += want;
-    const double shown = s.type_areas.at(type);
-    if (!(std::fabs(shown - want) <= 5e-4 + 1e-9 * std::fabs(want)))
-      r.errors.push_back("cell " + type + ": stat gives area " + number_text(shown) + " for " +
-                         std::to_string(count) + " instances; " + std::to_string(count) +
-                         " x its expected area " + number_text(e->second) + " is " + number_text(want));
-  }
+  r.expected_area = check_stat_areas(s, library, expected_areas, &r.errors);
   for (const auto& c : cells)
     if (!s.counts.count(c.name) || s.counts.at(c.name) < 1)
       r.errors.push_back("cell " + c.name + " does not appear in the design");
-  if (total != s.cells)
-    r.errors.push_back("stat's per-type counts add up to " + std::to_string(total) + ", its total is " +
-                       std::to_string(s.cells));
-  if (all_known) {
-    r.expected_area = expected_total;
-    if (!(std::fabs(s.area - expected_total) <= 1e-5 + 1e-9 * expected_total))
-      r.errors.push_back("chip area " + number_text(s.area) + " is not the sum of count x expected area, " +
-                         number_text(expected_total));
-  }
   r.passed = r.errors.empty();
   return r;
 }
@@ -575,8 +592,9 @@ YosysDesignResult run_yosys_design_gate(const std::string& liberty_path, const s
                                         const std::string& top,
                                         const std::map<std::string, double>& expected_areas,
                                         const std::string& run_dir) {
-  // Algorithm: read the library's cells (library_cells) and decide the
-  // scaffold; run 1 maps the RTL and writes mapped.v; its stat gives the
+  // Algorithm: read the library's cells (library_cells) less the flops
+  // (library_flop_cells) and decide the scaffold; run 1 maps the RTL and
+  // writes mapped.v; its stat gives the
   // cells ABC chose; the library cells it did not choose become a driver
   // chain (chain_stages) in tockchar_design.v; run 2 reads both, flattens
   // and measures; judge_yosys_design_log judges run 2, and the final counts
@@ -594,7 +612,23 @@ YosysDesignResult run_yosys_design_gate(const std::string& liberty_path, const s
     throw CheckError(where, "cannot create run folder " + run_dir + ": " + ec.message());
   const fs::path dir = fs::absolute(run_dir);
 
-  const auto cells = library_cells(lib);
+  // A flop (a cell with an ff group) is no part of this combinational
+  // design: "every library cell is used" covers the cells without an ff
+  // group (`cells`), and the counter gate covers the flop. The flop must
+  // still be an expected cell; its area is the counter gate's to judge.
+  const auto all_cells = library_cells(lib);
+  std::set<std::string> flops;
+  for (const auto& f : library_flop_cells(lib)) flops.insert(f.name);
+  std::vector<LibraryCell> cells;
+  for (const auto& c : all_cells)
+    if (!flops.count(c.name)) cells.push_back(c);
+  if (cells.empty()) throw CheckError(where, "the library has no cell without an ff group");
+  std::map<std::string, double> cell_areas;
+  std::vector<std::string> flop_errors;
+  for (const auto& [name, area] : expected_areas)
+    if (!flops.count(name)) cell_areas[name] = area;
+  for (const auto& f : flops)
+    if (!expected_areas.count(f)) flop_errors.push_back("cell " + f + " of the library has no expected area");
   const bool scaffold = abc_needs_scaffold(cells);
   std::string abc_lib = lib;
   if (scaffold) {
@@ -659,7 +693,9 @@ YosysDesignResult run_yosys_design_gate(const std::string& liberty_path, const s
   for (const auto& c : cells) design_script << "select -assert-min 1 t:" << c.name << "\n";
   write_text(dir / "yosys_design.ys", design_script.str(), where);
   const auto second = run_yosys_script(dir, "yosys_design", where);
-  YosysDesignResult d = judge_yosys_design_log(second.output, second.status(), cells, expected_areas, where);
+  YosysDesignResult d = judge_yosys_design_log(second.output, second.status(), cells, cell_areas, where);
+  d.errors.insert(d.errors.end(), flop_errors.begin(), flop_errors.end());
+  d.passed = d.passed && flop_errors.empty();
   d.scaffold = scaffold;
   d.mapped = r.mapped;
   d.added = r.added;
@@ -676,6 +712,125 @@ YosysDesignResult run_yosys_design_gate(const std::string& liberty_path, const s
     d.passed = d.errors.empty();
   }
   return d;
+}
+
+// ---- the counter gate ----
+
+YosysCounterResult judge_yosys_counter_log(const std::string& log, int status,
+                                           const std::vector<std::string>& library_cell_names,
+                                           const std::vector<std::string>& flop_cells, int state_bits,
+                                           const std::map<std::string, double>& expected_areas,
+                                           const std::string& where) {
+  // Algorithm: no flop cell, ERROR lines and the status first (as the design
+  // judge); then the stat block: Yosys's own cell types, the flop-cell count
+  // against state_bits, and check_stat_areas.
+  YosysCounterResult r{false, status, flop_cells, -1, std::numeric_limits<double>::quiet_NaN(),
+                       std::numeric_limits<double>::quiet_NaN(), {}, "", {}, log};
+  if (flop_cells.empty())
+    r.errors.push_back("the library has no flop cell (no cell with an ff group): the counter's " +
+                       std::to_string(state_bits) + " state bits need one");
+  for (const auto& l : split_lines(log))
+    if (l.find("ERROR") != std::string::npos) {
+      std::string e = trim(l);
+      if (e.find("$_") != std::string::npos && e.find("Assertion failed") != std::string::npos)
+        e += " (Yosys internal cells remain in the mapped counter)";
+      r.errors.push_back(e);
+    }
+  if (status != 0) r.errors.push_back(status_text(status));
+  const bool run_failed = !r.errors.empty();
+  const std::set<std::string> library(library_cell_names.begin(), library_cell_names.end());
+  check_expected_cells(library, expected_areas, &r.errors);
+
+  YosysStat s;
+  try {
+    s = parse_yosys_stat(log, where);
+  } catch (const CheckError&) {
+    if (run_failed) return r;
+    throw;
+  }
+  r.area = s.area;
+  r.counts = s.counts;
+  for (const auto& [type, count] : s.counts)
+    if (!type.empty() && type[0] == '$')
+      r.errors.push_back("Yosys internal cell " + type + " (" + std::to_string(count) +
+                         " instances) remains in the mapped counter");
+  int flops = 0;
+  for (const auto& f : flop_cells)
+    if (s.counts.count(f)) flops += s.counts.at(f);
+  r.flops = flops;
+  if (!flop_cells.empty() && flops != state_bits) {
+    std::string names;
+    for (const auto& f : flop_cells) names += (names.empty() ? "" : ", ") + f;
+    r.errors.push_back("the mapped counter has " + std::to_string(flops) + " instances of the flop cell (" + names +
+                       ") for its " + std::to_string(state_bits) + " state bits");
+  }
+  r.expected_area = check_stat_areas(s, library, expected_areas, &r.errors);
+  r.passed = r.errors.empty();
+  return r;
+}
+
+YosysCounterResult run_yosys_counter_gate(const std::string& liberty_path, const std::string& rtl_path,
+                                          const std::string& top, int state_bits,
+                                          const std::map<std::string, double>& expected_areas,
+                                          const std::string& run_dir) {
+  // Algorithm: read the library's cells and flop cells; none: fail without
+  // running Yosys. Decide the scaffold on the combinational cells (the flop
+  // cells are not ABC's); run the script in the header; judge its log; the
+  // netlist is returned when Yosys wrote it.
+  const std::string where = "Yosys counter gate (" + liberty_path + ", " + rtl_path + ", top " + top + ")";
+  static const std::regex simple_name("[A-Za-z_][A-Za-z0-9_]*");
+  if (!std::regex_match(top, simple_name))
+    throw CheckError(where, "top module name '" + top + "' is not a simple identifier");
+  if (state_bits < 1) throw CheckError(where, "the counter needs at least one state bit");
+  const std::string lib = absolute_existing_file(liberty_path, where, "Liberty file");
+  const std::string rtl = absolute_existing_file(rtl_path, where, "Verilog file");
+  if (run_dir.empty()) throw CheckError(where, "empty run folder");
+  std::error_code ec;
+  fs::create_directories(run_dir, ec);
+  if (ec || !fs::is_directory(run_dir))
+    throw CheckError(where, "cannot create run folder " + run_dir + ": " + ec.message());
+  const fs::path dir = fs::absolute(run_dir);
+
+  const auto cells = library_cells(lib);
+  std::vector<std::string> flop_names;
+  for (const auto& f : library_flop_cells(lib)) flop_names.push_back(f.name);
+  std::vector<std::string> names;
+  std::vector<LibraryCell> combinational;
+  for (const auto& c : cells) {
+    names.push_back(c.name);
+    if (std::find(flop_names.begin(), flop_names.end(), c.name) == flop_names.end()) combinational.push_back(c);
+  }
+  if (flop_names.empty()) return judge_yosys_counter_log("", 0, names, flop_names, state_bits, expected_areas, where);
+
+  std::string abc_lib = lib;
+  if (abc_needs_scaffold(combinational)) {
+    abc_lib = (dir / "abc_liberty.lib").string();
+    write_text(abc_lib, add_abc_scaffold_cells(read_text(lib, where), where), where);
+  }
+  std::ostringstream script;
+  script << "# Written by tockchar run_yosys_counter_gate: map the counter, flops by dfflibmap.\n"
+         << "read_liberty -lib " << script_path(lib, where) << "\n"
+         << "read_verilog " << script_path(rtl, where) << "\n"
+         << "synth -top " << top << "\n"
+         << "dfflibmap -liberty " << script_path(lib, where) << "\n"
+         << "abc -liberty " << script_path(abc_lib, where) << " -script \"" << kAbcScript << "\"\n"
+         << "opt_clean\n"
+         << "select -assert-none t:tockchar_scaffold_*\n"
+         << "stat -liberty " << script_path(lib, where) << "\n"
+         << "write_verilog -noattr counter_mapped.v\n"
+         << "select -assert-none t:$_*\n";
+  write_text(dir / "yosys_counter.ys", script.str(), where);
+  std::error_code rm;
+  fs::remove(dir / "counter_mapped.v", rm);
+  const auto result = run_yosys_script(dir, "yosys_counter", where);
+  YosysCounterResult r =
+      judge_yosys_counter_log(result.output, result.status(), names, flop_names, state_bits, expected_areas, where);
+  if (fs::is_regular_file(dir / "counter_mapped.v")) r.netlist = (dir / "counter_mapped.v").string();
+  else if (r.passed) {
+    r.errors.push_back("Yosys wrote no counter_mapped.v");
+    r.passed = false;
+  }
+  return r;
 }
 
 }  // namespace tockchar::check

@@ -16,7 +16,8 @@
 // run_yosys_gate (one per-cell library, one class) always adds them; the
 // design gate below adds them only when the library has fewer than 3
 // function classes (a merged library of the release's cells has 3 or 4 and
-// maps without them).
+// maps without them), and the counter gate (run_yosys_counter_gate, last
+// below) when its combinational cells have fewer than 3.
 #pragma once
 
 #include <map>
@@ -127,7 +128,9 @@ struct YosysDesignResult {
 // Judges the second run's log against the library's cells and the expected
 // area of each (the twin's LEF size). Fails on a non-zero status or an ERROR
 // line (Yosys names a missing cell in its select assertion), and on stat
-// showing: a library cell with no instance; a cell type that is not a
+// showing: a library cell without an ff group with no instance (a flop is
+// used by the counter gate, below; it must still have an expected area); a
+// cell type that is not a
 // library cell; a cell whose stat area is not count x expected area (to the
 // 3 decimals stat prints); a chip area that is not the sum of those (to 1e-5);
 // a library cell with no expected area or an expected cell the library lacks.
@@ -148,5 +151,62 @@ YosysDesignResult run_yosys_design_gate(const std::string& liberty_path, const s
                                         const std::string& top,
                                         const std::map<std::string, double>& expected_areas,
                                         const std::string& run_dir);
+
+// ---- The counter gate: a sequential design on a library with a flop ----
+//
+// One Yosys run in run_dir (yosys_counter.ys), with a fresh short TMPDIR:
+//   read_liberty -lib LIB; read_verilog RTL; synth -top TOP;
+//   dfflibmap -liberty LIB;
+//   abc -liberty ABC_LIB -script "+strash;dch,-f;map,-M,1;topo;";
+//   opt_clean; select -assert-none t:tockchar_scaffold_*; stat -liberty LIB;
+//   write_verilog -noattr counter_mapped.v; select -assert-none t:$_*
+// ABC_LIB is LIB when its combinational cells have at least 3 function
+// classes, else a copy with the scaffold cells (as the design gate). The
+// mapped netlist is the input of the OpenSTA counter gate
+// (run_sta_counter_gate in sta_gate.h). Measured with Yosys 0.69 on
+// tests/cases/sta/counter_cells.lib and tests/cases/yosys/counter4.v:
+// synth leaves 4 $_SDFFE_PP0P_ cells (synchronous reset and enable);
+// dfflibmap legalises them onto the library's plain D flop with the reset
+// and enable in logic, and on a library without a flop it stops with "ERROR:
+// FF ... cannot be legalized: D flip-flops are not supported".
+
+struct YosysCounterResult {
+  bool passed;                        // true only when every check holds
+  int status;                         // yosys's shell-style exit status; 0 when yosys was not run
+  std::vector<std::string> flop_cells;  // the library's cells with an ff group
+  int flops;                          // instances of those cells in the mapped design; -1 when not measured
+  double area;                        // stat's chip area; NaN when not measured
+  double expected_area;               // sum over cells of count x expected area; NaN when not computed
+  std::map<std::string, int> counts;  // the mapped design's cells
+  std::string netlist;                // run_dir/counter_mapped.v when Yosys wrote it, else empty
+  std::vector<std::string> errors;    // why it failed, naming the cell where one is to blame
+  std::string log;                    // all that yosys printed
+};
+
+// Judges the log of one counter run. Fails on: no flop cell in the library
+// (`flop_cells` empty); a non-zero status or an ERROR line; a cell type of
+// Yosys's own ($-prefixed, e.g. $_DFF_P_ or $_XOR_) in stat; flop-cell
+// instances other than `state_bits`; and stat's areas as the design gate
+// judges them (a type that is not a library cell, a type's area not count x
+// its expected area, the chip area not their sum, a library cell with no
+// expected area or an expected cell the library lacks). Throws CheckError
+// when a clean log has no parsable stat block (a truncated or garbled log).
+YosysCounterResult judge_yosys_counter_log(const std::string& log, int status,
+                                           const std::vector<std::string>& library_cell_names,
+                                           const std::vector<std::string>& flop_cells, int state_bits,
+                                           const std::map<std::string, double>& expected_areas,
+                                           const std::string& where);
+
+// Runs the counter gate on LIB with the RTL counter (top module `top`, with
+// `state_bits` state bits), saving yosys_counter.log and counter_mapped.v in
+// run_dir. A library without a flop cell fails the gate with that message
+// (Yosys is not run); it is never skipped. `expected_areas` maps each cell
+// the library must hold to its expected area (the twin's LEF size). Throws
+// CheckError when yosys or an input is missing, the library cannot be read,
+// or the log cannot be judged.
+YosysCounterResult run_yosys_counter_gate(const std::string& liberty_path, const std::string& rtl_path,
+                                          const std::string& top, int state_bits,
+                                          const std::map<std::string, double>& expected_areas,
+                                          const std::string& run_dir);
 
 }  // namespace tockchar::check

@@ -20,6 +20,7 @@
 #include "arcs/truth_table.h"
 #include "check/kit_median.h"
 #include "check/unseen_points.h"
+#include "cli/flop_stages.h"
 #include "cli/prepare.h"
 #include "cli/report.h"
 #include "deck/decks.h"
@@ -222,7 +223,8 @@ std::unique_ptr<Batch> sweep_stage(std::vector<std::unique_ptr<Pair>>& pairs, co
 
 // One pair's cell as characterised, judged before anything is written.
 struct Judged {
-  const Pair* pair = nullptr;
+  const PreparedCell* cell = nullptr;
+  const PreparedCorner* corner = nullptr;
   liberty::CellData data;
   std::optional<check::KitMedianResult> kit_median;
   std::vector<TableReport> fits;
@@ -251,7 +253,8 @@ Judged assemble_and_judge(const Pair& p, const Batch& probes, const Batch& sweep
   const std::string& corner_name = p.corner->corner.name;
   const auto& spec = p.cell->spec;
   Judged j;
-  j.pair = &p;
+  j.cell = p.cell;
+  j.corner = p.corner;
   liberty::CellData& cd = j.data;
   cd.name = spec.name;
   cd.area = p.cell->area;
@@ -377,7 +380,7 @@ Judged assemble_and_judge(const Pair& p, const Batch& probes, const Batch& sweep
     const std::string where = cd.name + " at " + corner_name;
     j.kit_median = check::kit_median(check::class_values_of_data(cd),
                                      check::class_values_of_cell(in.kit_libraries.at(p.corner->kit_table->path)->twin(spec.twin), where),
-                                     opt.kit_median_limit, where);
+                                     check::netlist_class_limit(spec.netlist_class), where, spec.netlist_class);
     for (const auto& c : j.kit_median->classes) {
       if (!c.present || c.pass) continue;
       j.misses.push_back({cd.name, corner_name, c.cls, c.median, c.limit});
@@ -424,7 +427,19 @@ RunSummary characterise(const RunOptions& opt) {
   std::future<void> twin_gates;
   if (opt.twin_gate) twin_gates = std::async(std::launch::async, [&in] { run_twin_gates(in->cells); });
   std::vector<std::unique_ptr<Pair>> pairs;
+  std::vector<FlopPair> flops;  // cells with an ff token: their own stages (cli/flop_stages)
   for (const auto& [c, k] : in->pairs) {
+    if (in->cells[c].spec.ff) {
+      FlopPair f;
+      f.cell = &in->cells[c];
+      f.corner = &in->corners[k];
+      const kit::KitHeader& H = *f.corner->header;
+      f.ctx = deck::DeckContext{f.corner->corner, f.corner->models, f.cell->subckt, H.thresholds(), H.units(), opt.templates_dir, false};
+      f.grid = H.delay_grid(f.cell->spec.twin);
+      f.power_grid = H.power_grid(f.cell->spec.twin);
+      flops.push_back(f);
+      continue;
+    }
     auto p = std::make_unique<Pair>();
     p->cell = &in->cells[c];
     p->corner = &in->corners[k];
@@ -462,6 +477,19 @@ RunSummary characterise(const RunOptions& opt) {
   leakage_stage(pairs, pool, summary, since_start);
   const auto probes = probe_stage(pairs, pool, summary, opt, since_start);
   const auto sweeps = sweep_stage(pairs, *probes, pool, summary, opt, since_start);
+  const double flops_from = seconds();
+  auto flop_results = characterise_flops(flops, pool, summary, opt, since_start);
+  if (opt.progress)
+    for (size_t i = 0; i < flops.size(); ++i) {
+      char buf[320];
+      std::snprintf(buf, sizeof buf, "tockchar: %s: the flop's stages with the others from %.1f s; its constraints: %d probes, %.1f s wall\n",
+                    flops[i].where().c_str(), flops_from, flop_results[i].constraint_probes, flop_results[i].constraint_seconds);
+      *opt.progress << buf << std::flush;
+    }
+  for (const auto& r : flop_results) {
+    summary.constraint_seconds += r.constraint_seconds;
+    summary.constraint_probes += r.constraint_probes;
+  }
 
   if (twin_gates.valid()) twin_gates.get();
 
@@ -470,6 +498,8 @@ RunSummary characterise(const RunOptions& opt) {
   // order, so misses.txt does not depend on which finished first.
   for (const auto& p : pairs)
     if (p->corner->kit_table) in->read_kit_liberty(p->corner->kit_table->path);
+  for (const auto& f : flops)
+    if (f.corner->kit_table) in->read_kit_liberty(f.corner->kit_table->path);
   std::vector<Judged> judged;
   const size_t at_once = static_cast<size_t>(summary.workers);
   for (size_t first = 0; first < pairs.size(); first += at_once) {
@@ -485,6 +515,36 @@ RunSummary characterise(const RunOptions& opt) {
     }
   }
 
+  // The flops, judged as the combinational cells are.
+  for (size_t i = 0; i < flops.size(); ++i) {
+    const FlopPair& f = flops[i];
+    FlopResult& r = flop_results[i];
+    Judged j;
+    j.cell = f.cell;
+    j.corner = f.corner;
+    j.data = std::move(r.data);
+    j.fits = r.fits;
+    j.arc_lines = r.arc_lines;
+    j.misses = r.misses;
+    j.cell_out = r.cell_out;
+    if (f.corner->kit_table) {
+      const std::string where = j.data.name + " at " + f.corner->corner.name;
+      const auto& spec = f.cell->spec;
+      j.kit_median = check::kit_median(
+          check::class_values_of_data(j.data),
+          check::class_values_of_cell(in->kit_libraries.at(f.corner->kit_table->path)->twin(spec.twin), where),
+          check::netlist_class_limit(spec.netlist_class), where, spec.netlist_class);
+      for (const auto& c : j.kit_median->classes) {
+        if (!c.present || c.pass) continue;
+        j.misses.push_back({j.data.name, f.corner->corner.name, c.cls, c.median, c.limit});
+        if (!left_out_alone(c.cls)) j.cell_out = true;
+      }
+    }
+    summary.fits.insert(summary.fits.end(), j.fits.begin(), j.fits.end());
+    summary.misses.insert(summary.misses.end(), j.misses.begin(), j.misses.end());
+    judged.push_back(std::move(j));
+  }
+
   // A model that misses the kit median where it is judged is left out at
   // every corner: the netlist and the method are the same at each, and the
   // corners without a kit table cannot show it meets the limit. A leakage or
@@ -494,16 +554,16 @@ RunSummary characterise(const RunOptions& opt) {
     if (j.kit_median)
       for (const auto& c : j.kit_median->classes)
         if (c.present && !c.pass)
-          left_out[j.data.name][c.cls] = j.pair->corner->corner.name + " (kit median " + fixed(100 * c.median, 1) + " %)";
+          left_out[j.data.name][c.cls] = j.corner->corner.name + " (kit median " + fixed(100 * c.median, 1) + " %)";
 
   struct Output {
     std::string path, text;
   };
   std::vector<Output> outputs;
   for (auto& j : judged) {
-    const PreparedCorner& corner = *j.pair->corner;
+    const PreparedCorner& corner = *j.corner;
     const auto& c = corner.corner;
-    std::string report = report_text(*j.pair->cell, corner, j.kit_median, j.fits, j.arc_lines);
+    std::string report = report_text(*j.cell, corner, j.kit_median, j.fits, j.arc_lines);
     bool out = j.cell_out;
     if (auto it = left_out.find(j.data.name); it != left_out.end()) {
       report += "\n== left out ==\n";
@@ -532,9 +592,22 @@ RunSummary characterise(const RunOptions& opt) {
     outputs.push_back({(dir / liberty_file_name(j.data.name, c.name)).string(), text});
   }
 
+  // Each cell's characterised netlist, so that the tests' reference runs the
+  // very subcircuit the decks ran (an extracted cell's exists nowhere else).
+  for (const auto& c : in->cells) {
+    bool built = false;
+    for (const auto& j : judged) built = built || j.cell == &c;
+    if (built)
+      outputs.push_back({(fs::path(opt.out_dir) / "netlists" / (c.spec.name + ".spice")).string(),
+                         "* tockchar: the netlist of cell " + c.spec.name + " as characterised (class " + c.spec.netlist_class +
+                             (c.spec.netlist_class == "extracted" ? ", Magic's extraction of " + c.spec.twin + "'s layout" : ", " + c.spec.netlist) +
+                             ")\n" + c.subckt.text + "\n"});
+  }
+
   // ---- Phase 3: write. ----
   std::error_code ec;
   fs::create_directories(fs::path(opt.out_dir) / "left_out", ec);
+  if (!ec) fs::create_directories(fs::path(opt.out_dir) / "netlists", ec);
   if (ec) throw liberty::LibertyError(opt.out_dir, 0, "cannot create the output folder: " + ec.message());
   for (const auto& o : outputs) {
     write_checked(o.path, o.text);

@@ -58,6 +58,10 @@ struct RunSummary {
   double analysis_seconds = 0;  // ngspice's own analysis time, summed over the runs made (not the cache hits)
   double job_seconds = 0;       // the workers' time on those runs (process start, model load, analysis, output)
   int workers = 0;
+  // The flops' constraint searches (setup_rising, hold_rising, min_pulse_width):
+  // their wall time and probes, also counted in the figures above.
+  double constraint_seconds = 0;
+  int constraint_probes = 0;
 };
 
 // Throws kit::InputError (and the stage errors) on any failure; a failure

@@ -99,6 +99,7 @@ int main(int argc, char** argv) {
       std::printf("tockchar: %d ngspice jobs, %d from the cache, %.1f s wall, %.1f s of ngspice analysis on %d workers"
                   " (the workers spent %.1f s on the runs)\n",
                   s.jobs, s.cache_hits, secs, s.analysis_seconds, s.workers, s.job_seconds);
+      std::printf("tockchar: constraints: %d probes, %.1f s wall\n", s.constraint_probes, s.constraint_seconds);
       return 0;
     }
     if (cmd == "merge") {

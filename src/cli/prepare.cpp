@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "check/twin_gate.h"
+#include "kit/extract.h"
 #include "kit/trimmed_models.h"
 
 namespace tockchar::cli {
@@ -36,7 +37,13 @@ std::vector<PreparedCorner> prepare_corners(const std::vector<kit::Corner>& corn
   return corners;
 }
 
-std::vector<PreparedCell> prepare_cells(const std::vector<kit::CellSpec>& cells_in, const std::vector<PreparedCorner>& corners) {
+// A cell of class extracted takes Magic's extraction of its twin's layout
+// (kit::extract_twin_netlist, in a fresh folder under `extract_folder`,
+// once: the layout is the same at every corner) instead of a netlist file.
+// A sequential cell's inputs are its ff's clocked_on and next_state and the
+// pins its functions name, less the ff's state names (Q=IQ names IQ).
+std::vector<PreparedCell> prepare_cells(const std::vector<kit::CellSpec>& cells_in, const std::vector<PreparedCorner>& corners,
+                                        const std::string& extract_folder) {
   std::vector<PreparedCell> cells;
   for (const auto& spec : cells_in) {
     PreparedCell pc;
@@ -52,10 +59,21 @@ std::vector<PreparedCell> prepare_cells(const std::vector<kit::CellSpec>& cells_
       }
       pc.outputs.push_back(o.pin);
     }
+    if (spec.ff) {
+      ins.erase(spec.ff->state);
+      ins.erase(spec.ff->state_n);
+      ins.insert(spec.ff->clocked_on);
+      ins.insert(spec.ff->next_state);
+    }
     pc.inputs.assign(ins.begin(), ins.end());
     if (pc.inputs.empty()) throw InputError(spec.file, spec.line, "cell '" + spec.name + "' has no input");
-    if (!fs::is_regular_file(spec.netlist)) throw InputError(spec.file, spec.line, "netlist not found: " + spec.netlist);
-    auto subckts = kit::read_subckts(spec.netlist);
+    std::map<std::string, kit::Subckt> subckts;
+    if (spec.netlist_class == "extracted") {
+      subckts.emplace(spec.name, kit::extract_twin_netlist(spec, corners.front().corner, extract_folder));
+    } else {
+      if (!fs::is_regular_file(spec.netlist)) throw InputError(spec.file, spec.line, "netlist not found: " + spec.netlist);
+      subckts = kit::read_subckts(spec.netlist);
+    }
     kit::check_cell_against_netlist(spec, subckts, pc.inputs);
     pc.subckt = subckts.at(spec.name);
     for (const auto& c : corners) {
@@ -107,6 +125,8 @@ std::vector<std::pair<std::string, std::string>> parse_sample(const std::string&
 // Each cell in a fresh folder outside the repository, removed afterwards.
 void run_twin_gates(const std::vector<PreparedCell>& cells) {
   for (const auto& c : cells) {
+    // An extracted cell's netlist is the twin's layout itself: nothing to compare.
+    if (c.spec.netlist_class == "extracted") continue;
     std::string tmpl = (fs::temp_directory_path() / "tockchar_twin_XXXXXX").string();
     if (!mkdtemp(tmpl.data())) throw InputError(c.spec.file, c.spec.line, "cannot make a folder for the twin gate");
     check::TwinResult r;
@@ -131,7 +151,7 @@ std::unique_ptr<PreparedInputs> prepare_inputs(const RunOptions& opt) {
   std::vector<std::pair<std::string, std::string>> wanted;
   if (!opt.sample_file.empty()) wanted = parse_sample(opt.sample_file, cells_in, corners_in);
   in->corners = prepare_corners(corners_in, *in);
-  in->cells = prepare_cells(cells_in, in->corners);
+  in->cells = prepare_cells(cells_in, in->corners, opt.run_root + "/extracted");
   // Each corner's models_fet.spice cut to the devices the cells use, beside
   // the cache (or the run folders): the same cut keeps the same path, so a
   // warm run finds its decks in the cache.

@@ -54,10 +54,11 @@ struct PreparedInputs {
 // Throws kit::InputError (and the stage errors) for any bad input.
 std::unique_ptr<PreparedInputs> prepare_inputs(const RunOptions& opt);
 
-// The twin gate for each cell: Magic extracts the twin's layout, netgen
-// compares it with the cell's netlist, in a fresh folder outside the
-// repository. A netlist unlike its twin's layout is an InputError naming the
-// cell list's line.
+// The twin gate for each cell of class plain: Magic extracts the twin's
+// layout, netgen compares it with the cell's netlist, in a fresh folder
+// outside the repository. A netlist unlike its twin's layout is an InputError
+// naming the cell list's line. A cell of class extracted is skipped: its
+// netlist is Magic's extraction of that layout (kit/extract.h).
 void run_twin_gates(const std::vector<PreparedCell>& cells);
 
 }  // namespace tockchar::cli

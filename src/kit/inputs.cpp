@@ -49,6 +49,39 @@ const std::vector<std::string>& pg_pin_names() {
   return names;
 }
 
+namespace {
+
+bool is_pin_name(const std::string& s) {
+  if (s.empty()) return false;
+  for (char c : s)
+    if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_') return false;
+  return true;
+}
+
+// The token STATE=ff(CLOCK,NEXT), each name [A-Za-z0-9_]+, nothing after ')'.
+// Returns false when `token` is not an ff token at all (its right side does
+// not start with "ff("); throws InputError when it is one but malformed.
+bool parse_ff_token(const std::string& token, const std::string& path, int ln, FlipFlopSpec* ff) {
+  const auto eq = token.find('=');
+  if (eq == std::string::npos || token.compare(eq + 1, 3, "ff(") != 0) return false;
+  const std::string form = "ff token '" + token + "' is not of the form STATE=ff(CLOCK,NEXT)";
+  const std::string state = token.substr(0, eq);
+  const auto open = eq + 4, close = token.find(')', open);
+  if (close == std::string::npos || close + 1 != token.size()) throw InputError(path, ln, form);
+  const std::string args = token.substr(open, close - open);
+  const auto comma = args.find(',');
+  if (comma == std::string::npos) throw InputError(path, ln, form);
+  const std::string clock = args.substr(0, comma), next = args.substr(comma + 1);
+  if (!is_pin_name(state) || !is_pin_name(clock) || !is_pin_name(next)) throw InputError(path, ln, form);
+  *ff = FlipFlopSpec{state, state + "_N", clock, next};
+  return true;
+}
+
+}  // namespace
+
+// Columns: name netlist twin class, then OUT=function tokens, then at most one
+// ff token, last. The netlist is resolved against the cell list's folder,
+// except '-' (class extracted: the netlist comes from the twin's layout).
 std::vector<CellSpec> parse_cell_list(const std::string& path) {
   std::vector<CellSpec> cells;
   auto lines = read_lines(path);
@@ -57,16 +90,51 @@ std::vector<CellSpec> parse_cell_list(const std::string& path) {
     int ln = static_cast<int>(i + 1);
     auto w = split_ws(strip_comment(lines[i]));
     if (w.empty()) continue;
-    if (w.size() < 4) throw InputError(path, ln, "expected: name netlist twin OUT=function ...");
+    if (w.size() < 4) throw InputError(path, ln, "expected: name netlist twin class OUT=function ... [STATE=ff(CLOCK,NEXT)]");
     CellSpec c;
     c.name = w[0];
-    c.netlist = (dir / w[1]).lexically_normal().string();
     c.twin = w[2];
-    for (size_t k = 3; k < w.size(); ++k) {
+    c.netlist_class = w[3];
+    if (c.netlist_class != "plain" && c.netlist_class != "extracted")
+      throw InputError(path, ln, "unknown class '" + w[3] + "' (plain or extracted, the column after the twin)");
+    if (c.netlist_class == "plain") {
+      if (w[1] == "-") throw InputError(path, ln, "netlist '-' with class plain: a plain cell names its netlist file");
+      c.netlist = (dir / w[1]).lexically_normal().string();
+      if (!fs::is_regular_file(c.netlist)) throw InputError(path, ln, "netlist not found: " + c.netlist);
+    } else {
+      if (w[1] != "-")
+        throw InputError(path, ln, "netlist '" + w[1] + "' with class extracted: an extracted cell's netlist is '-'");
+      c.netlist = "-";
+    }
+    for (size_t k = 4; k < w.size(); ++k) {
+      FlipFlopSpec ff;
+      if (parse_ff_token(w[k], path, ln, &ff)) {
+        if (c.ff) throw InputError(path, ln, "a second ff token '" + w[k] + "'");
+        c.ff = ff;
+        continue;
+      }
+      if (c.ff) throw InputError(path, ln, "output '" + w[k] + "' after the ff token (the ff token comes last)");
       auto eq = w[k].find('=');
       if (eq == std::string::npos || eq == 0 || eq + 1 == w[k].size())
         throw InputError(path, ln, "output '" + w[k] + "' is not of the form OUT=function");
       c.outputs.push_back({w[k].substr(0, eq), w[k].substr(eq + 1)});
+    }
+    if (c.outputs.empty()) throw InputError(path, ln, "cell '" + c.name + "' has no output");
+    if (c.ff) {
+      // The ff's pins are inputs: neither an output, a power pin, the state
+      // nor one pin for both.
+      const auto& f = *c.ff;
+      for (const auto& p : {f.clocked_on, f.next_state}) {
+        bool bad = p == f.state || p == f.state_n;
+        for (const auto& o : c.outputs) bad = bad || o.pin == p;
+        for (const auto& g : pg_pin_names()) bad = bad || g == p;
+        if (bad) throw InputError(path, ln, "ff pin '" + p + "' of " + f.state + "=ff(" + f.clocked_on + "," + f.next_state + ") is not an input");
+      }
+      if (f.clocked_on == f.next_state)
+        throw InputError(path, ln, "ff " + f.state + " names '" + f.clocked_on + "' as both clocked_on and next_state");
+      for (const auto& o : c.outputs)
+        if (o.pin == f.state || o.pin == f.state_n)
+          throw InputError(path, ln, "ff state '" + f.state + "' is also an output's name");
     }
     c.file = path;
     c.line = ln;
@@ -171,6 +239,16 @@ void check_cell_against_netlist(const CellSpec& cell, const std::map<std::string
   if (it == subckts.end())
     throw InputError(cell.file, cell.line, "unknown cell '" + cell.name + "': no subcircuit of that name in " + cell.netlist);
   const Subckt& s = it->second;
+  if (cell.ff) {
+    const auto& f = *cell.ff;
+    for (const auto& p : {f.clocked_on, f.next_state}) {
+      const bool input = std::find(inputs.begin(), inputs.end(), p) != inputs.end();
+      if (!input || std::find(s.pins.begin(), s.pins.end(), p) == s.pins.end())
+        throw InputError(cell.file, cell.line,
+                         "ff pin '" + p + "' of " + f.state + "=ff(" + f.clocked_on + "," + f.next_state +
+                             ") is not an input pin of subcircuit '" + s.name + "' (" + s.file + ":" + std::to_string(s.line) + ")");
+    }
+  }
   std::vector<std::string> want = pg_pin_names();
   for (const auto& o : cell.outputs) want.push_back(o.pin);
   want.insert(want.end(), inputs.begin(), inputs.end());

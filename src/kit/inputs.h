@@ -3,6 +3,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -26,11 +27,23 @@ struct OutputSpec {
   std::string function;  // (!A), Liberty syntax
 };
 
+// A sequential cell's state, the cell list's token IQ=ff(CLK,D): Liberty's
+// ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }.
+struct FlipFlopSpec {
+  std::string state, state_n;  // IQ, IQ_N (the state's name with _N)
+  std::string clocked_on;      // CLK, an input pin
+  std::string next_state;      // D, an input pin
+};
+
 struct CellSpec {
   std::string name;          // subcircuit and Liberty cell name
-  std::string netlist;       // path, resolved against the cell list's folder
+  std::string netlist;       // path, resolved against the cell list's folder; "-" for class extracted
   std::string twin;          // sky130_fd_sc_hd__inv_1
+  // "plain": the netlist file as written; "extracted": Magic's extraction of
+  // the twin's layout with its wiring capacitance (src/kit/extract.h).
+  std::string netlist_class = "plain";
   std::vector<OutputSpec> outputs;
+  std::optional<FlipFlopSpec> ff;
   std::string file;          // where it was declared
   int line = 0;
 };
@@ -57,12 +70,21 @@ struct Subckt {
 // The pins every cell must have besides its logic pins.
 const std::vector<std::string>& pg_pin_names();  // VPWR VGND VPB VNB
 
+// One cell a line: name netlist twin class OUT=function... [STATE=ff(CLOCK,NEXT)].
+// Refuses, naming file and line: a class other than plain or extracted, a
+// netlist '-' with class plain, a plain netlist that is not a file, an
+// extracted cell whose netlist is not '-', a malformed ff token, an ff token
+// anywhere but last or twice, and one whose pins are not inputs (an output,
+// a power pin, the state itself, or one pin for both).
 std::vector<CellSpec> parse_cell_list(const std::string& path);
 std::vector<Corner> parse_corner_file(const std::string& path);
 std::map<std::string, Subckt> read_subckts(const std::string& path);
 
 // Checks a cell against its subcircuit: it exists, and has the pg pins, the
-// output pins and every input named in the functions. Throws InputError.
+// output pins and every input named in the functions (for a sequential cell,
+// `inputs` holds the ff's clocked_on and next_state, and no state name).
+// An ff pin that is not among `inputs` is an InputError at the cell list's
+// line. Throws InputError.
 void check_cell_against_netlist(const CellSpec& cell, const std::map<std::string, Subckt>& subckts,
                                 const std::vector<std::string>& inputs);
 

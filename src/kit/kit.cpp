@@ -46,10 +46,39 @@ std::string pdk_root(const std::string& file, int line) {
   return r;
 }
 
+namespace {
+
+// The special_nfet_01v8 model files that a corner file of the combined
+// library includes (corners/<process>.spice: the pass-gate nfet's
+// libs.ref/sky130_fd_pr/spice/sky130_fd_pr__special_nfet_01v8__<process>.pm3.spice
+// and its mismatch file), in its order, resolved against its folder; read
+// off the file, never typed. InputError at the corner's line when the file
+// is missing or includes none.
+std::vector<std::string> special_nfet_files(const Corner& c, const fs::path& corner_file) {
+  std::ifstream in(corner_file);
+  if (!in) throw InputError(c.file, c.line, "model file missing: " + corner_file.string());
+  std::vector<std::string> out;
+  std::string line;
+  while (std::getline(in, line)) {
+    auto w = split_ws(line);
+    if (w.size() < 2 || lower(w[0]) != ".include") continue;
+    std::string f = w[1];
+    if (f.size() > 1 && (f.front() == '"' || f.front() == '\'')) f = f.substr(1, f.size() - 2);
+    if (fs::path(f).filename().string().rfind("sky130_fd_pr__special_nfet_01v8__", 0) == 0)
+      out.push_back((corner_file.parent_path() / f).lexically_normal().string());
+  }
+  if (out.empty())
+    throw InputError(c.file, c.line, corner_file.string() + " includes no sky130_fd_pr__special_nfet_01v8 model file");
+  return out;
+}
+
+}  // namespace
+
 // Reads `.lib <process>` ... `.endl` of the kit's combined library and keeps
 // its .param lines and the includes that carry FET parameters and models:
 // continuous/parameters_*.spice, continuous/models_global.spice and
-// continuous/models_fet.spice. Every kept file must exist.
+// continuous/models_fet.spice, then, from the section's corners/<process>.spice,
+// the special_nfet_01v8 files (special_nfet_files). Every kept file must exist.
 KitModels resolve_models(const Corner& c) {
   require_kit(c);
   const std::string root = pdk_root(c.file, c.line);
@@ -62,6 +91,7 @@ KitModels resolve_models(const Corner& c) {
   m.full_lib_section = c.process;
   std::string line;
   bool inside = false, found = false;
+  fs::path corner_file;
   while (std::getline(in, line)) {
     auto w = split_ws(line);
     if (w.empty()) continue;
@@ -81,12 +111,19 @@ KitModels resolve_models(const Corner& c) {
       bool fet = p.parent_path().filename() == "continuous" &&
                  (base.rfind("parameters_", 0) == 0 || base == "models_global.spice" || base == "models_fet.spice");
       if (fet) m.files.push_back((combined / p).lexically_normal().string());
+      if (p.parent_path() == "corners" && base == c.process + ".spice") corner_file = combined / p;
     }
   }
   if (!found) throw InputError(c.file, c.line, "model file " + lib.string() + " has no section '.lib " + c.process + "'");
   if (m.files.empty()) throw InputError(c.file, c.line, "section '.lib " + c.process + "' includes no FET model file");
   for (const auto& f : m.files)
     if (!fs::is_regular_file(f)) throw InputError(c.file, c.line, "model file missing: " + f);
+  if (corner_file.empty())
+    throw InputError(c.file, c.line, "section '.lib " + c.process + "' includes no corners/" + c.process + ".spice (the special_nfet_01v8 models)");
+  const auto special = special_nfet_files(c, corner_file);
+  for (const auto& f : special)
+    if (!fs::is_regular_file(f)) throw InputError(c.file, c.line, "model file missing: " + f);
+  m.files.insert(m.files.end(), special.begin(), special.end());
   const fs::path spinit = fs::path(root) / c.kit / "libs.tech" / "ngspice" / "spinit";
   std::ifstream si(spinit);
   if (!si) throw InputError(c.file, c.line, "model file missing: " + spinit.string());

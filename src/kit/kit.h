@@ -14,7 +14,10 @@ struct KitModels {
   // The reduced set: the .param lines, the parameter files
   // (continuous/parameters_*.spice: FET, and the nominal resistor and
   // capacitor parameters that models_global.spice refers to) and the FET
-  // model files of the corner's section of libs.tech/combined/sky130.lib.spice.
+  // model files of the corner's section of libs.tech/combined/sky130.lib.spice,
+  // then the special_nfet_01v8 files (the pass-gate nfet of the kit's
+  // flip-flops) that the section's corners/<process>.spice includes: its
+  // libs.ref/sky130_fd_pr/spice/..._<process>.pm3.spice and mismatch file.
   std::vector<std::string> params;  // ".param MC_MM_SWITCH=0", ...
   std::vector<std::string> files;   // absolute paths, in include order
   // The full section, for the test that shows both give the same numbers.

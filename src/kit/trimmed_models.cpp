@@ -123,8 +123,60 @@ std::string write_trimmed_fet_models(const std::string& path, const std::set<std
   return target.string();
 }
 
+// The .subckt blocks of a model file other than models_fet.spice, each with
+// the sky130_fd_pr__ devices it calls.
+static std::map<std::string, std::set<std::string>> blocks_of(const std::string& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw InputError(path, 0, "model file missing");
+  std::map<std::string, std::set<std::string>> out;
+  std::string open;
+  for (std::string line; std::getline(in, line);) {
+    const auto w = words(line);
+    const std::string head = w.empty() ? "" : lower(w[0]);
+    if (head == ".subckt" && w.size() >= 2) {
+      open = w[1];
+      out[open];
+    } else if (!open.empty()) {
+      if (auto d = called_device(line); !d.empty()) out[open].insert(d);
+      if (head == ".ends") open.clear();
+    }
+  }
+  return out;
+}
+
+// Algorithm: the devices wanted grow from `devices` by the calls of each
+// wanted block that another file of the set defines (the special_nfet_01v8
+// files); every other wanted device is cut from models_fet.spice, which adds
+// the devices its own blocks call. A file named after a device of another
+// file ("<device>__<corner>.pm3.spice", its mismatch file) is left out of the
+// set when that device is not wanted, so that the decks of cells without it
+// keep their text. Invariant: every device a kept block calls is kept.
 void use_trimmed_fet_models(KitModels& models, const std::set<std::string>& devices, const std::string& folder,
                             std::map<std::string, std::string>* cut) {
+  std::map<std::string, std::set<std::string>> other;  // device -> the devices it calls
+  for (const auto& f : models.files)
+    if (fs::path(f).filename() != "models_fet.spice")
+      for (auto& [name, calls] : blocks_of(f)) other[name].insert(calls.begin(), calls.end());
+  std::set<std::string> fet_devices, other_used;
+  std::vector<std::string> todo(devices.begin(), devices.end());
+  while (!todo.empty()) {
+    const std::string d = todo.back();
+    todo.pop_back();
+    auto it = other.find(d);
+    if (it == other.end()) {
+      fet_devices.insert(d);
+    } else if (other_used.insert(d).second) {
+      todo.insert(todo.end(), it->second.begin(), it->second.end());
+    }
+  }
+  std::vector<std::string> kept;
+  for (const auto& f : models.files) {
+    const std::string base = fs::path(f).filename().string();
+    bool unused = false;
+    for (const auto& [name, calls] : other) unused = unused || (base.rfind(name + "__", 0) == 0 && !other_used.count(name));
+    if (!unused) kept.push_back(f);
+  }
+  models.files = kept;
   int found = 0;
   for (auto& f : models.files) {
     if (fs::path(f).filename() != "models_fet.spice") continue;
@@ -133,7 +185,7 @@ void use_trimmed_fet_models(KitModels& models, const std::set<std::string>& devi
       f = cut->at(f);
       continue;
     }
-    const std::string to = write_trimmed_fet_models(f, devices, folder);
+    const std::string to = write_trimmed_fet_models(f, fet_devices, folder);
     if (cut) (*cut)[f] = to;
     f = to;
   }

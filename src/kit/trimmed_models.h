@@ -31,9 +31,13 @@ std::string trimmed_fet_models(const std::string& models_fet_text, const std::st
 std::string write_trimmed_fet_models(const std::string& path, const std::set<std::string>& devices, const std::string& folder);
 
 // Replaces the models_fet.spice of `models`' reduced set by its cut to
-// `devices`, written into `folder`. `cut` (when given) remembers each file's
-// cut, so corners that share a model file cut it once. Throws InputError when
-// the set has no models_fet.spice.
+// `devices`, written into `folder`. A device that another file of the set
+// defines (sky130_fd_pr__special_nfet_01v8, from its .pm3.spice file) is not
+// looked for in models_fet.spice, but the devices its block calls are; the
+// files named after such a device (<device>__*.spice) leave the set when no
+// cell uses it. `cut` (when given) remembers each file's cut, so corners that
+// share a model file cut it once. Throws InputError when the set has no
+// models_fet.spice.
 struct KitModels;
 void use_trimmed_fet_models(KitModels& models, const std::set<std::string>& devices, const std::string& folder,
                             std::map<std::string, std::string>* cut = nullptr);

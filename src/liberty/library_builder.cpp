@@ -46,6 +46,45 @@ Group table_group_1d(const std::string& type, const std::string& tmpl, const std
   return g;
 }
 
+// A constraint table (setup_rising, hold_rising) with its own index_1 and
+// index_2; one row of values a point of index_1, one value a point of index_2.
+Group constraint_table_2d(const std::string& type, const std::string& tmpl, const fit::Table2& t,
+                          const std::string& where) {
+  if (t.index_1.empty() || t.index_2.empty()) throw LibertyError(where, 0, type + " has an empty index_1 or index_2");
+  if (t.values.size() != t.index_1.size())
+    throw LibertyError(where, 0, type + " has " + std::to_string(t.values.size()) + " rows for " +
+                                     std::to_string(t.index_1.size()) + " points of index_1");
+  for (const auto& r : t.values)
+    if (r.size() != t.index_2.size())
+      throw LibertyError(where, 0, type + " has a row of " + std::to_string(r.size()) + " values for " +
+                                       std::to_string(t.index_2.size()) + " points of index_2");
+  return table_group(type, tmpl, t);
+}
+
+Group constraint_timing(const ConstraintData& c, const std::string& where) {
+  Group t;
+  t.type = "timing";
+  t.set_simple("related_pin", c.related_pin, true);
+  t.set_simple("timing_type", c.timing_type, false);
+  t.set_number("violation_delay_degrade_pct", c.violation_delay_degrade_pct);
+  const std::string w = where + " " + c.timing_type;
+  t.add_child(constraint_table_2d("rise_constraint", c.template_name, c.rise_constraint, w));
+  t.add_child(constraint_table_2d("fall_constraint", c.template_name, c.fall_constraint, w));
+  return t;
+}
+
+Group pulse_width_timing(const PulseWidthData& m) {
+  Group t;
+  t.type = "timing";
+  t.set_simple("related_pin", m.related_pin, true);
+  if (!m.related_output_pin.empty()) t.set_simple("related_output_pin", m.related_output_pin, true);
+  t.set_simple("timing_type", "min_pulse_width", false);
+  t.set_number("violation_delay_degrade_pct", m.violation_delay_degrade_pct);
+  t.add_child(table_group_1d("rise_constraint", m.template_name, m.index_1, m.rise_constraint));
+  t.add_child(table_group_1d("fall_constraint", m.template_name, m.index_1, m.fall_constraint));
+  return t;
+}
+
 Group pg_pin(const std::string& name, const std::string& type, const std::string& bias) {
   Group g;
   g.type = "pg_pin";
@@ -111,8 +150,11 @@ Group build_library(const Group& kit, const std::string& name, const std::vector
       for (const auto& a : o.arcs) once(templates, a.template_name);
       for (const auto& p : o.power) once(power_templates, p.template_name);
     }
-    for (const auto& in : c.inputs)
+    for (const auto& in : c.inputs) {
       if (in.power) once(power_templates, in.power->template_name);
+      for (const auto& k : in.constraints) once(templates, k.template_name);
+      if (in.min_pulse_width) once(templates, in.min_pulse_width->template_name);
+    }
   }
   for (const auto& t : templates) {
     const Group* g = kit.child("lu_table_template", t);
@@ -139,6 +181,14 @@ Group build_library(const Group& kit, const std::string& name, const std::vector
       g.set_simple("when", l.when, true);
       cell.add_child(g);
     }
+    if (c.ff) {
+      Group ff;
+      ff.type = "ff";
+      ff.args = {c.ff->state, c.ff->state_n};
+      ff.set_simple("clocked_on", c.ff->clocked_on, true);
+      ff.set_simple("next_state", c.ff->next_state, true);
+      cell.add_child(ff);
+    }
     cell.add_child(pg_pin("VGND", "primary_ground", "VNB"));
     cell.add_child(pg_pin("VNB", "pwell", ""));
     cell.add_child(pg_pin("VPB", "nwell", ""));
@@ -148,6 +198,7 @@ Group build_library(const Group& kit, const std::string& name, const std::vector
       p.type = "pin";
       p.args = {in.name};
       p.set_simple("direction", "input", false);
+      if (in.clock || c.ff) p.set_simple("clock", in.clock ? "true" : "false", true);
       p.set_number("capacitance", (in.rise_capacitance + in.fall_capacitance) / 2);
       p.set_number("rise_capacitance", in.rise_capacitance);
       p.set_number("fall_capacitance", in.fall_capacitance);
@@ -161,6 +212,8 @@ Group build_library(const Group& kit, const std::string& name, const std::vector
         ip.add_child(table_group_1d("fall_power", in.power->template_name, in.power->index_1, in.power->fall_power));
         p.add_child(ip);
       }
+      for (const auto& k : in.constraints) p.add_child(constraint_timing(k, "cell " + c.name + " pin " + in.name));
+      if (in.min_pulse_width) p.add_child(pulse_width_timing(*in.min_pulse_width));
       cell.add_child(p);
     }
     for (const auto& out : c.outputs) {
@@ -239,6 +292,11 @@ void validate_library(const Group& lib, const std::string& where) {
     for (const auto& need : kit::pg_pin_names())
       if (std::find(pgs.begin(), pgs.end(), need) == pgs.end()) fail(*cell, "cell " + cn + " has no pg_pin " + need);
     for (const Group* lp : cell->children_of("leakage_power")) nonneg(*lp, "value", "cell " + cn + " leakage_power");
+    for (const Group* ff : cell->children_of("ff")) {
+      if (ff->args.size() != 2) fail(*ff, "cell " + cn + " ff group needs two names (the state and its complement)");
+      for (const char* a : {"clocked_on", "next_state"})
+        if (!ff->simple(a)) fail(*ff, "cell " + cn + " ff group has no " + a);
+    }
     for (const Group* pin : cell->children_of("pin")) {
       const std::string ctx = "cell " + cn + " pin " + (pin->args.empty() ? "?" : pin->args[0]);
       for (const char* a : {"capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"})
@@ -289,6 +347,59 @@ void validate_library(const Group& lib, const std::string& where) {
               if (!std::isfinite(x)) fail_at(*table, *vals, row_ctx + " holds a value that is not finite");
               if (transition && x < 0) fail_at(*table, *vals, ctx + " " + tt + " holds a negative value");
             }
+          }
+        }
+        // Constraint tables: setup and hold may be negative (hold often is),
+        // a min_pulse_width may not. Each row must parse and be finite, and
+        // the table's own indexes must give its shape: one row a point of
+        // index_1 with one value a point of index_2, or with no index_2 one
+        // row of index_1's length.
+        const auto type = t->simple("timing_type");
+        const bool pulse = type && *type == "min_pulse_width";
+        const bool constraint = pulse || (type && (*type == "setup_rising" || *type == "hold_rising"));
+        for (const std::string tt : {"rise_constraint", "fall_constraint"}) {
+          const Group* table = t->child(tt);
+          if (!table) {
+            if (constraint) fail(*t, ctx + " " + *type + " timing has no " + tt);
+            continue;
+          }
+          const Attribute* vals = table->attribute("values");
+          if (!vals) fail(*table, ctx + " " + tt + " has no values");
+          auto index = [&](const char* name) -> std::optional<std::vector<double>> {
+            const Attribute* a = table->attribute(name);
+            if (!a) return std::nullopt;
+            try {
+              if (a->values.size() != 1) throw std::invalid_argument("not one list");
+              return parse_number_list(a->values[0].text);
+            } catch (const std::invalid_argument& e) {
+              fail_at(*table, *a, ctx + " " + tt + " " + name + " does not parse: " + e.what());
+            }
+            return std::nullopt;
+          };
+          const auto i1 = index("index_1"), i2 = index("index_2");
+          std::vector<std::vector<double>> rows;
+          for (size_t r = 0; r < vals->values.size(); ++r) {
+            const std::string row_ctx = ctx + " " + tt + " values row " + std::to_string(r + 1);
+            try {
+              rows.push_back(parse_number_list(vals->values[r].text));
+            } catch (const std::invalid_argument& e) {
+              fail_at(*table, *vals, row_ctx + " does not parse: " + e.what());
+            }
+            for (double x : rows.back()) {
+              if (!std::isfinite(x)) fail_at(*table, *vals, row_ctx + " holds a value that is not finite");
+              if (pulse && x < 0) fail_at(*table, *vals, ctx + " min_pulse_width " + tt + " holds a negative value");
+            }
+          }
+          if (i1 && i2) {
+            if (rows.size() != i1->size())
+              fail_at(*table, *vals, ctx + " " + tt + " has " + std::to_string(rows.size()) + " rows for " +
+                                         std::to_string(i1->size()) + " points of index_1");
+            for (const auto& r : rows)
+              if (r.size() != i2->size())
+                fail_at(*table, *vals, ctx + " " + tt + " has a row of " + std::to_string(r.size()) + " values for " +
+                                           std::to_string(i2->size()) + " points of index_2");
+          } else if (i1 && (rows.size() != 1 || rows[0].size() != i1->size())) {
+            fail_at(*table, *vals, ctx + " " + tt + " values are not one row of index_1's length");
           }
         }
       }

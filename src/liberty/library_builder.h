@@ -28,11 +28,43 @@ struct InputPowerData {
   std::vector<double> rise_power, fall_power;  // one a slew of index_1
 };
 
+// A flip-flop's state: Liberty's ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }.
+struct FlipFlopData {
+  std::string state, state_n, clocked_on, next_state;
+};
+
+// One constraint timing group on a data pin (setup_rising or hold_rising).
+// Each table carries its OWN index_1 (related pin's, CLK's, slew) and index_2
+// (constrained pin's, D's, slew), written in the table; they need not be the
+// template's.
+struct ConstraintData {
+  std::string related_pin;    // CLK
+  std::string timing_type;    // "setup_rising" or "hold_rising"
+  std::string template_name;  // the twin's, e.g. vio_3_3_1 (variable_1 related_pin_transition,
+                              // variable_2 constrained_pin_transition)
+  double violation_delay_degrade_pct = 0;  // the criterion used, read from the twin
+  fit::Table2 rise_constraint, fall_constraint;
+};
+
+// min_pulse_width on the clock pin: rise_constraint the high pulse,
+// fall_constraint the low pulse, by the clock's slew (its own index_1).
+struct PulseWidthData {
+  std::string related_pin;         // CLK
+  std::string related_output_pin;  // Q
+  std::string template_name;       // constraint_3_0_1 (variable_1 related_pin_transition)
+  double violation_delay_degrade_pct = 0;
+  std::vector<double> index_1;
+  std::vector<double> rise_constraint, fall_constraint;  // high pulse, low pulse
+};
+
 struct InputPinData {
   std::string name;
   double rise_capacitance = 0, fall_capacitance = 0;  // library units
   double max_transition = 0;
   std::optional<InputPowerData> power;  // written when set (no when, no related_pin, as the twins have)
+  bool clock = false;  // writes clock : "true" (and "false" on the other pins of a sequential cell)
+  std::vector<ConstraintData> constraints;
+  std::optional<PulseWidthData> min_pulse_width;
 };
 
 // Output-pin internal power for one related pin: rise_power for the output's
@@ -63,6 +95,7 @@ struct CellData {
   std::vector<InputPinData> inputs;
   std::vector<OutputPinData> outputs;
   std::vector<LeakageData> leakage;
+  std::optional<FlipFlopData> ff;  // a sequential cell's state
 };
 
 // Header attributes copied, by their Liberty names, from the kit library.
@@ -87,7 +120,10 @@ Group build_library(const Group& kit_library, const std::string& name, const std
 // exist, and no capacitance, transition, leakage, area or limit is negative
 // (cell_rise/cell_fall may be: a slow ramp into a light load can switch the
 // output before the input crosses its threshold; the kit's own tables hold
-// such values). Throws LibertyError naming the cell and attribute.
+// such values; so may setup and hold constraints, a min_pulse_width may not),
+// an ff group has its two names, clocked_on and next_state, and a constraint
+// table's values fit its own index_1 (and index_2). Throws LibertyError naming
+// the cell and attribute.
 void validate_library(const Group& lib, const std::string& where);
 
 }  // namespace tockchar::liberty

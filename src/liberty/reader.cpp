@@ -197,6 +197,198 @@ Group parse_liberty(const std::string& text, const std::string& file) {
   return p.parse_top();
 }
 
+namespace {
+
+// Readers of one cell group's parts; each error names the file and the line
+// of the group or attribute at fault.
+class CellReader {
+ public:
+  CellReader(const Group& cell, const std::string& file) : cell_(cell), file_(file) {}
+
+  CellData read() {
+    CellData c;
+    c.name = cell_.args.empty() ? fail(cell_, "cell group has no name") : cell_.args[0];
+    c.area = number(cell_, "area");
+    for (const Group* lp : cell_.children_of("leakage_power"))
+      c.leakage.push_back(LeakageData{text(*lp, "when"), number(*lp, "value")});
+    if (const Group* ff = cell_.child("ff")) {
+      if (ff->args.size() != 2) fail(*ff, "ff group needs two names");
+      c.ff = FlipFlopData{ff->args[0], ff->args[1], text(*ff, "clocked_on"), text(*ff, "next_state")};
+    }
+    for (const Group* pin : cell_.children_of("pin")) {
+      const std::string dir = text(*pin, "direction");
+      if (pin->args.size() != 1) fail(*pin, "pin group needs one name");
+      if (dir == "input") {
+        c.inputs.push_back(input_pin(*pin));
+      } else if (dir == "output") {
+        c.outputs.push_back(output_pin(*pin));
+      } else {
+        fail(*pin, "pin " + pin->args[0] + " has direction '" + dir + "'");
+      }
+    }
+    return c;
+  }
+
+ private:
+  [[noreturn]] std::string fail(const Group& g, const std::string& what) const {
+    throw LibertyError(file_, g.line, "cell " + (cell_.args.empty() ? std::string("?") : cell_.args[0]) + ": " + what);
+  }
+
+  std::string text(const Group& g, const std::string& name) const {
+    auto v = g.simple(name);
+    if (!v) fail(g, g.type + " has no " + name);
+    return *v;
+  }
+
+  double number(const Group& g, const std::string& name) const {
+    const std::string t = text(g, name);
+    std::vector<double> v;
+    try {
+      v = parse_number_list(t);
+    } catch (const std::invalid_argument& e) {
+      fail(g, g.type + " " + name + " '" + t + "' does not parse: " + e.what());
+    }
+    if (v.size() != 1) fail(g, g.type + " " + name + " '" + t + "' is not one number");
+    return v[0];
+  }
+
+  std::vector<double> list(const Group& table, const std::string& name) const {
+    const Attribute* a = table.attribute(name);
+    if (!a || a->values.size() != 1) fail(table, table.type + " has no " + name + " of one list");
+    try {
+      return parse_number_list(a->values[0].text);
+    } catch (const std::invalid_argument& e) {
+      fail(table, table.type + " " + name + " does not parse: " + e.what());
+    }
+  }
+
+  std::vector<std::vector<double>> rows(const Group& table) const {
+    const Attribute* a = table.attribute("values");
+    if (!a || a->values.empty()) fail(table, table.type + " has no values");
+    std::vector<std::vector<double>> out;
+    try {
+      for (const auto& r : a->values) out.push_back(parse_number_list(r.text));
+    } catch (const std::invalid_argument& e) {
+      fail(table, table.type + " values do not parse: " + e.what());
+    }
+    return out;
+  }
+
+  const Group& table(const Group& parent, const std::string& type) const {
+    const Group* t = parent.child(type);
+    if (!t) fail(parent, parent.type + " has no " + type);
+    if (t->args.size() != 1) fail(*t, type + " names no template");
+    return *t;
+  }
+
+  fit::Table2 table2(const Group& parent, const std::string& type) const {
+    const Group& t = table(parent, type);
+    fit::Table2 out{list(t, "index_1"), list(t, "index_2"), rows(t)};
+    if (out.values.size() != out.index_1.size()) fail(t, type + " rows do not match index_1");
+    for (const auto& r : out.values)
+      if (r.size() != out.index_2.size()) fail(t, type + " columns do not match index_2");
+    return out;
+  }
+
+  // A one-axis table: its index_1 and one row of values.
+  std::pair<std::vector<double>, std::vector<double>> table1(const Group& parent, const std::string& type) const {
+    const Group& t = table(parent, type);
+    auto i1 = list(t, "index_1");
+    auto v = rows(t);
+    if (v.size() != 1 || v[0].size() != i1.size()) fail(t, type + " values are not one row of index_1's length");
+    return {i1, v[0]};
+  }
+
+  InputPinData input_pin(const Group& pin) const {
+    InputPinData in;
+    in.name = pin.args[0];
+    in.rise_capacitance = number(pin, "rise_capacitance");
+    in.fall_capacitance = number(pin, "fall_capacitance");
+    in.max_transition = number(pin, "max_transition");
+    if (auto clk = pin.simple("clock")) {
+      if (*clk != "true" && *clk != "false") fail(pin, "pin " + in.name + " clock is '" + *clk + "'");
+      in.clock = *clk == "true";
+    }
+    if (const Group* ip = pin.child("internal_power")) {
+      InputPowerData p;
+      p.template_name = table(*ip, "rise_power").args[0];
+      auto rise = table1(*ip, "rise_power");
+      auto fall = table1(*ip, "fall_power");
+      if (rise.first != fall.first) fail(*ip, "pin " + in.name + " rise_power and fall_power have different index_1");
+      p.index_1 = rise.first;
+      p.rise_power = rise.second;
+      p.fall_power = fall.second;
+      in.power = p;
+    }
+    for (const Group* t : pin.children_of("timing")) {
+      const std::string type = text(*t, "timing_type");
+      if (type == "min_pulse_width") {
+        if (in.min_pulse_width) fail(*t, "pin " + in.name + " has two min_pulse_width groups");
+        PulseWidthData m;
+        m.related_pin = text(*t, "related_pin");
+        if (t->simple("related_output_pin")) m.related_output_pin = text(*t, "related_output_pin");
+        m.template_name = table(*t, "rise_constraint").args[0];
+        m.violation_delay_degrade_pct = number(*t, "violation_delay_degrade_pct");
+        auto rise = table1(*t, "rise_constraint");
+        auto fall = table1(*t, "fall_constraint");
+        if (rise.first != fall.first) fail(*t, "pin " + in.name + " min_pulse_width tables have different index_1");
+        m.index_1 = rise.first;
+        m.rise_constraint = rise.second;
+        m.fall_constraint = fall.second;
+        in.min_pulse_width = m;
+      } else if (type == "setup_rising" || type == "hold_rising") {
+        ConstraintData k;
+        k.related_pin = text(*t, "related_pin");
+        k.timing_type = type;
+        k.template_name = table(*t, "rise_constraint").args[0];
+        k.violation_delay_degrade_pct = number(*t, "violation_delay_degrade_pct");
+        k.rise_constraint = table2(*t, "rise_constraint");
+        k.fall_constraint = table2(*t, "fall_constraint");
+        in.constraints.push_back(k);
+      } else {
+        fail(*t, "input pin " + in.name + " has a timing group of type '" + type + "'");
+      }
+    }
+    return in;
+  }
+
+  OutputPinData output_pin(const Group& pin) const {
+    OutputPinData o;
+    o.name = pin.args[0];
+    o.function = text(pin, "function");
+    o.max_capacitance = number(pin, "max_capacitance");
+    if (pin.simple("max_transition")) o.max_transition = number(pin, "max_transition");
+    for (const Group* ip : pin.children_of("internal_power")) {
+      InternalPowerData p;
+      p.related_pin = text(*ip, "related_pin");
+      p.template_name = table(*ip, "rise_power").args[0];
+      p.rise_power = table2(*ip, "rise_power");
+      p.fall_power = table2(*ip, "fall_power");
+      o.power.push_back(p);
+    }
+    for (const Group* t : pin.children_of("timing")) {
+      TimingArcData a;
+      a.related_pin = text(*t, "related_pin");
+      a.timing_sense = text(*t, "timing_sense");
+      a.timing_type = text(*t, "timing_type");
+      a.template_name = table(*t, "cell_rise").args[0];
+      a.cell_rise = table2(*t, "cell_rise");
+      a.cell_fall = table2(*t, "cell_fall");
+      a.rise_transition = table2(*t, "rise_transition");
+      a.fall_transition = table2(*t, "fall_transition");
+      o.arcs.push_back(a);
+    }
+    return o;
+  }
+
+  const Group& cell_;
+  std::string file_;
+};
+
+}  // namespace
+
+CellData cell_data_of(const Group& cell, const std::string& file) { return CellReader(cell, file).read(); }
+
 Group read_liberty_file(const std::string& path) {
   std::ifstream in(path, std::ios::binary);
   if (!in) throw LibertyError(path, 0, "cannot open Liberty file");

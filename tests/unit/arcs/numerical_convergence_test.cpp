@@ -38,6 +38,7 @@
 #include "kit/trimmed_models.h"
 #include "liberty/function.h"
 #include "run/job_pool.h"
+#include "support/gate_support.h"  // out_lib_dir
 #include "support/test_support.h"
 
 namespace ts = tockchar::testing_support;
@@ -182,9 +183,20 @@ TEST(NumericalConvergence, TheSampleHoldsTheGridsFourCornersAndTwoPointsInsideTh
 }
 
 TEST(NumericalConvergence, ProductValuesMatchAFixedPointOneTenthPicosecondStep) {
-  const auto cells = kit::parse_cell_list(ts::repo_path("cells/cells.txt"));
+  // A flop (a cell with an ff token) is left out, by that token and said so:
+  // these are combinational decks (truth table, delay arcs); the flop's
+  // decks are the sequential ones.
+  std::vector<kit::CellSpec> cells;
+  for (const auto& c : kit::parse_cell_list(ts::repo_path("cells/cells.txt"))) {
+    if (c.ff) {
+      std::printf("numerical convergence: %s skipped, a flop (%s=ff(%s,%s)); its decks are the sequential ones\n",
+                  c.name.c_str(), c.ff->state.c_str(), c.ff->clocked_on.c_str(), c.ff->next_state.c_str());
+      continue;
+    }
+    cells.push_back(c);
+  }
   const auto corners_in = kit::parse_corner_file(ts::repo_path("corners/corners.txt"));
-  ASSERT_FALSE(cells.empty());
+  ASSERT_FALSE(cells.empty()) << "no combinational cell in the cell list: nothing to judge";
   // The tt corners with the lowest and the highest temperature.
   std::vector<kit::Corner> tt;
   for (const auto& c : corners_in)
@@ -226,7 +238,10 @@ TEST(NumericalConvergence, ProductValuesMatchAFixedPointOneTenthPicosecondStep) 
         outputs.push_back(o.pin);
       }
       const std::vector<std::string> inputs(ins.begin(), ins.end());
-      const auto subckt = kit::read_subckts(spec.netlist).at(spec.name);
+      // Class extracted (netlist '-'): the netlist the product characterised.
+      const std::string netlist =
+          spec.netlist_class == "extracted" ? ts::out_lib_dir() + "/netlists/" + spec.name + ".spice" : spec.netlist;
+      const auto subckt = kit::read_subckts(netlist).at(spec.name);
       // As the product runs it: models_fet.spice cut to the devices the cell uses.
       auto cut_models = models;
       kit::use_trimmed_fet_models(cut_models, kit::devices_of(subckt), run_root + "/models");

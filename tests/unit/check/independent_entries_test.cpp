@@ -187,11 +187,13 @@ std::vector<tockchar::check::UnseenPoint> delay_points(const std::vector<ref::Ar
 }
 
 // Runs `check` on every built pair that wrote a library, with its cell group
-// and the test's own runs.
+// and the test's own runs. Here and in every test below a flop (a cell with
+// an ff token) is left out, said on stdout (ts::combinational_pairs): these
+// are combinational decks; the sequential gates judge a flop.
 template <typename Check>
 void for_each_built(Check check) {
   int n = 0;
-  for (const auto& pair : ts::built_pairs()) {
+  for (const auto& pair : ts::combinational_pairs("independent entries")) {
     if (!fs::exists(pair.library)) {
       EXPECT_TRUE(ts::cell_left_out(pair.cell.name, pair.corner.name)) << pair.library << " is missing and not a listed miss";
       continue;
@@ -256,7 +258,7 @@ TEST(IndependentEntries, FunctionAndSenseAgreeWithTheTestsOwnDcRuns) {
 // next test judges its reported median).
 TEST(IndependentEntries, LeakageInEachStateAgreesWithTheReference) {
   int judged = 0;
-  for (const auto& pair : ts::built_pairs()) {
+  for (const auto& pair : ts::combinational_pairs("independent entries")) {
     if (!fs::exists(pair.library)) {
       EXPECT_TRUE(ts::cell_left_out(pair.cell.name, pair.corner.name)) << pair.library << " is missing and not a listed miss";
       continue;
@@ -311,7 +313,7 @@ TEST(IndependentEntries, LeakageInEachStateAgreesWithTheReference) {
 TEST(IndependentEntries, ReportedLeakageMedianAgreesWithTheReference) {
   const double kLimit = tockchar::check::class_limit("leakage", 0.25);
   int judged = 0;
-  for (const auto& pair : ts::built_pairs()) {
+  for (const auto& pair : ts::combinational_pairs("independent entries")) {
     const std::string kit_path = ts::kit_table_at(pair.corner);
     if (kit_path.empty()) continue;
     bool listed = false;
@@ -365,7 +367,7 @@ TEST(IndependentEntries, ReportedLeakageMedianAgreesWithTheReference) {
 // negative (about -1/2 C V^2), and so the written ones.
 TEST(IndependentEntries, InternalPowerOnEachEdgeAgreesWithTheReference) {
   int judged = 0;
-  for (const auto& pair : ts::built_pairs()) {
+  for (const auto& pair : ts::combinational_pairs("independent entries")) {
     if (!fs::exists(pair.library)) {
       EXPECT_TRUE(ts::cell_left_out(pair.cell.name, pair.corner.name)) << pair.library << " is missing and not a listed miss";
       continue;
@@ -430,7 +432,7 @@ TEST(IndependentEntries, InternalPowerOnEachEdgeAgreesWithTheReference) {
 // (no side state holds every output) must have none.
 TEST(IndependentEntries, InputPinPowerAgreesWithTheReference) {
   int judged = 0;
-  for (const auto& pair : ts::built_pairs()) {
+  for (const auto& pair : ts::combinational_pairs("independent entries")) {
     if (!fs::exists(pair.library)) {
       EXPECT_TRUE(ts::cell_left_out(pair.cell.name, pair.corner.name)) << pair.library << " is missing and not a listed miss";
       continue;
@@ -500,7 +502,7 @@ TEST(IndependentEntries, InputPinPowerAgreesWithTheReference) {
 // groups are still checked.
 TEST(IndependentEntries, EachPinWithTwoTimingGroupsMatchesItsOwnSideStateAndNotTheOthers) {
   int judged = 0;
-  for (const auto& pair : ts::built_pairs()) {
+  for (const auto& pair : ts::combinational_pairs("independent entries")) {
     std::string path = pair.library;
     if (!fs::exists(path)) {
       ASSERT_TRUE(ts::cell_left_out(pair.cell.name, pair.corner.name)) << pair.library << " is missing and not a listed miss";
@@ -565,7 +567,8 @@ TEST(IndependentEntries, EachPinWithTwoTimingGroupsMatchesItsOwnSideStateAndNotT
 // The specification's values, typed here on purpose: 1 ns, 1 pF, thresholds
 // 50 %, slews 20 % to 80 %, derate 1; and the twin's grid and limits.
 TEST(IndependentEntries, HeaderHoldsTheSpecificationsValuesAndTheTwinsGrid) {
-  for (const auto& pair : ts::built_pairs()) {
+  int judged = 0;
+  for (const auto& pair : ts::combinational_pairs("independent entries")) {
     if (!fs::exists(pair.library)) {
       EXPECT_TRUE(ts::cell_left_out(pair.cell.name, pair.corner.name)) << pair.library << " is missing and not a listed miss";
       continue;
@@ -592,5 +595,7 @@ TEST(IndependentEntries, HeaderHoldsTheSpecificationsValuesAndTheTwinsGrid) {
       EXPECT_EQ(arc.index_1, tockchar::liberty::parse_number_list(kt->attribute("index_1")->values.front().text));
       EXPECT_EQ(arc.index_2, tockchar::liberty::parse_number_list(kt->attribute("index_2")->values.front().text));
     }
+    ++judged;
   }
+  EXPECT_GT(judged, 0) << "no written library to judge";
 }

@@ -1,7 +1,9 @@
 // Gate d, the kit median: each arc class's median relative error against the
 // twin in the kit's tt_025C_1v80 Liberty is at most 25 % (the specification's
 // limit; leakage at check::class_limit's one wider bound). Planted cases sit
-// just inside and just past each class's limit on each side.
+// just inside and just past each class's limit on each side. The constraint
+// classes (setup_rising, hold_rising, min_pulse_width) compare each twin node
+// with our table, on its own axes, interpolated there as OpenSTA would.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -11,12 +13,21 @@
 #include <map>
 #include <optional>
 #include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
 
 #include "check/check_error.h"
 #include "check/kit_median.h"
 #include "check/stats.h"
+#include "fit/bilinear.h"
+#include "kit/kit_header.h"
+#include "liberty/dff_cell.h"
+#include "liberty/library_builder.h"
+#include "liberty/writer.h"
 #include "liberty/reader.h"
 #include "support/built_set.h"
+#include "support/test_support.h"
 
 namespace ts = tockchar::testing_support;
 using tockchar::check::kit_median;
@@ -44,13 +55,35 @@ std::string cell_text(const std::map<std::string, double>& e) {
     return "      " + t + " (\"p1\") { index_1(\"0.1, 0.2\"); values(\"" + f("input_pin_power", a) + ", " +
            f("input_pin_power", b) + "\"); }\n";
   };
+  // A constraint table of class `cls` (setup and hold on two axes, hold
+  // negative, as it often is; min_pulse_width on one).
+  auto constraint = [&](const std::string& cls, const std::string& t, double a, double b, double c, double d) {
+    return "      " + t + " (\"v2\") { index_1(\"0.1, 0.2\"); index_2(\"0.01, 0.02\"); values(\"" + f(cls, a) + ", " +
+           f(cls, b) + "\", \"" + f(cls, c) + ", " + f(cls, d) + "\"); }\n";
+  };
+  auto pulse = [&](const std::string& t, double a, double b, double c) {
+    return "      " + t + " (\"c1\") { index_1(\"0.1, 0.2, 0.4\"); values(\"" + f("min_pulse_width", a) + ", " +
+           f("min_pulse_width", b) + ", " + f("min_pulse_width", c) + "\"); }\n";
+  };
+  const std::string constraints =
+      "    timing () { related_pin : \"CLK\"; timing_type : setup_rising; violation_delay_degrade_pct : 10;\n" +
+      constraint("setup_rising", "rise_constraint", 0.101, 0.113, 0.127, 0.139) +
+      constraint("setup_rising", "fall_constraint", 0.151, 0.163, 0.177, 0.189) +
+      "    }\n    timing () { related_pin : \"CLK\"; timing_type : hold_rising; violation_delay_degrade_pct : 10;\n" +
+      constraint("hold_rising", "rise_constraint", -0.041, -0.053, -0.067, -0.079) +
+      constraint("hold_rising", "fall_constraint", -0.021, -0.033, -0.047, -0.059) + "    }\n";
+  const std::string clock_pin =
+      "  pin (\"CLK\") { direction : input; clock : \"true\";\n"
+      "    timing () { related_pin : \"CLK\"; related_output_pin : \"Y\"; timing_type : min_pulse_width; "
+      "violation_delay_degrade_pct : 10;\n" +
+      pulse("rise_constraint", 0.211, 0.229, 0.263) + pulse("fall_constraint", 0.307, 0.331, 0.359) + "    }\n  }\n";
   return "cell (\"c\") {\n  cell_leakage_power : " + f("leakage", 2.0) +
          ";\n  leakage_power () { value : " + f("leakage", 1.0) + "; when : \"A\"; }\n" +
          "  leakage_power () { value : " + f("leakage", 3.0) + "; when : \"!A\"; }\n" +
          "  pin (\"A\") { direction : input; capacitance : " + f("pin_capacitance", 0.002) +
          "; rise_capacitance : " + f("pin_capacitance", 0.0021) + "; fall_capacitance : " + f("pin_capacitance", 0.0019) +
          ";\n    internal_power () {\n" + input_power("rise_power", 0.0041, 0.0042) + input_power("fall_power", -0.0039, -0.0038) +
-         "    }\n  }\n  pin (\"Y\") { direction : output;\n    internal_power () { related_pin : \"A\";\n" +
+         "    }\n" + constraints + "  }\n" + clock_pin + "  pin (\"Y\") { direction : output;\n    internal_power () { related_pin : \"A\";\n" +
          table("rise_power", 0.004, 0.05, 0.006, 0.052) + table("fall_power", 0.002, -0.045, 0.003, -0.044) +
          "    }\n    timing () { related_pin : \"A\"; timing_sense : negative_unate;\n" +
          table("cell_rise", 0.01, 0.02, 0.03, 0.04) + table("cell_fall", 0.011, 0.021, 0.031, 0.041) +
@@ -89,7 +122,9 @@ TEST(KitMedianGate, EveryBuiltPairWithAKitTableMeetsTheLimitOnEveryWrittenClass)
     const std::string kit_path = ts::kit_table_at(pair.corner);
     if (kit_path.empty()) continue;
     const bool written = std::filesystem::exists(pair.library);
-    if (!written) ASSERT_TRUE(ts::cell_left_out(pair.cell.name, pair.corner.name)) << pair.library << " is missing and not a listed miss";
+    if (!written) {
+      ASSERT_TRUE(ts::cell_left_out(pair.cell.name, pair.corner.name)) << pair.library << " is missing and not a listed miss";
+    }
     const std::string path = written ? pair.library : ts::left_out_library(pair);
     ASSERT_TRUE(std::filesystem::exists(path)) << path;
     auto ours_lib = tockchar::liberty::read_liberty_file(path);
@@ -98,16 +133,31 @@ TEST(KitMedianGate, EveryBuiltPairWithAKitTableMeetsTheLimitOnEveryWrittenClass)
     const Group* twin = kit.child("cell", pair.cell.twin);
     ASSERT_TRUE(ours && twin);
     const std::string name = pair.cell.name + " at " + pair.corner.name;
-    auto r = kit_median(*ours, *twin, kLimit, name);
+    // The limit of the cell's netlist class: 25 % plain, 10 % extracted.
+    auto r = kit_median(*ours, *twin, tockchar::check::netlist_class_limit(pair.cell.netlist_class), name, pair.cell.netlist_class);
     std::cout << tockchar::check::kit_median_report(r, std::string("kit median of the ") + (written ? "written" : "left-out") +
                                                          " library: " + name);
-    bool any_input_power = false;
-    for (const auto& in : ts::reference::input_pins(pair.cell))
-      any_input_power = any_input_power || ts::reference::input_pin_side_state(pair.cell, in).has_value();
+    // A flop (an ff token) has input-pin power on both of its inputs by its
+    // own convention (the clock's edges that hold the output, D's with the
+    // clock low); a combinational cell where some side state holds an output.
+    bool any_input_power = pair.cell.ff.has_value();
+    if (!pair.cell.ff)
+      for (const auto& in : ts::reference::input_pins(pair.cell))
+        any_input_power = any_input_power || ts::reference::input_pin_side_state(pair.cell, in).has_value();
+    const auto twin_values = tockchar::check::class_values_of_cell(*twin, name + " (twin)");
     for (const auto& c : r.classes) {
       if (c.present) continue;
       if (c.cls == "input_pin_power" && !any_input_power) continue;  // none by the convention
-      EXPECT_TRUE(listed_figure(pair.cell.name, pair.corner.name, c.cls))
+      // A constraint class the twin has no table of (a combinational cell's).
+      if (tockchar::check::is_constraint_class(c.cls) &&
+          std::none_of(twin_values.begin(), twin_values.end(), [&](const auto& v) { return v.cls == c.cls; }))
+        continue;
+      // rise_power and fall_power are one internal_power group a pin: a miss
+      // of either leaves the group, and so both, out (the run's leave_out).
+      const bool output_power = c.cls == "rise_power" || c.cls == "fall_power";
+      EXPECT_TRUE(listed_figure(pair.cell.name, pair.corner.name, c.cls) ||
+                  (output_power && (listed_figure(pair.cell.name, pair.corner.name, "rise_power") ||
+                                    listed_figure(pair.cell.name, pair.corner.name, "fall_power"))))
           << name << ": " << c.cls << " is absent from the library but not a listed miss";
     }
     for (const char* c : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "pin_capacitance"})
@@ -121,7 +171,9 @@ TEST(KitMedianGate, EveryBuiltPairWithAKitTableMeetsTheLimitOnEveryWrittenClass)
       if (!c.present || c.pass) continue;
       const auto figure = listed_figure(pair.cell.name, pair.corner.name, c.cls);
       EXPECT_TRUE(figure) << name << ": " << c.cls << " misses the kit median in the left-out library but is not listed";
-      if (figure) EXPECT_NEAR(*figure, c.median, 1e-3) << name << ": " << c.cls << "'s listed median";
+      if (figure) {
+        EXPECT_NEAR(*figure, c.median, 1e-3) << name << ": " << c.cls << "'s listed median";
+      }
       takes_cell = takes_cell || !(c.cls == "leakage" || c.cls == "rise_power" || c.cls == "fall_power" || c.cls == "input_pin_power");
     }
     bool fit_miss = false;
@@ -351,4 +403,282 @@ TEST(RelativeError, ZeroReferenceIsUndefined) {
   EXPECT_NEAR(tockchar::check::relative_error(1.2, 1.0), 0.2, 1e-15);
   EXPECT_NEAR(tockchar::check::relative_error(0.8, 1.0), 0.2, 1e-15);
   EXPECT_THROW(tockchar::check::relative_error(1.0, 0.0), tockchar::check::CheckError);
+}
+
+// ---- the constraint classes: our tables on their own axes ----
+
+namespace {
+
+using tockchar::check::ClassValue;
+using tockchar::check::CheckError;
+
+// A bilinear function of (CLK slew, D slew): bilinear interpolation and its
+// linear extrapolation reproduce it exactly on any grid, so ours on another
+// grid, scaled by (1 + e), meets the twin's nodes with a relative error of e.
+double plane(double x, double y) { return 0.083 + 0.21 * x + 0.117 * y + 0.052 * x * y; }
+
+// Nodes of a table of class `cls`, key `key`, on the axes given, valued
+// scale * plane (a one-axis table when index_2 is empty).
+std::vector<ClassValue> nodes(const std::string& cls, const std::string& key, const std::vector<double>& index_1,
+                              const std::vector<double>& index_2, double scale) {
+  std::vector<ClassValue> out;
+  for (double x : index_1) {
+    if (index_2.empty()) out.push_back({cls, key, scale * plane(x, 0.0), {x}});
+    for (double y : index_2) out.push_back({cls, key, scale * plane(x, y), {x, y}});
+  }
+  return out;
+}
+
+// The constraint arcs of a flip-flop: D's setup and hold (rise and fall) and
+// CLK's min_pulse_width (high and low).
+struct Arc {
+  std::string cls, key;
+};
+const Arc kArcs[] = {{"setup_rising", "D/CLK setup_rising rise_constraint"}, {"setup_rising", "D/CLK setup_rising fall_constraint"},
+                     {"hold_rising", "D/CLK hold_rising rise_constraint"},   {"hold_rising", "D/CLK hold_rising fall_constraint"},
+                     {"min_pulse_width", "CLK/CLK min_pulse_width rise_constraint"},
+                     {"min_pulse_width", "CLK/CLK min_pulse_width fall_constraint"}};
+
+// The twin on the kit's 3x3 style of axes; ours on 8x9 (one axis of 8 for
+// min_pulse_width) reaching past neither end of the twin's: the twin's first
+// node lies below ours (extrapolation) and its last inside our last interval.
+std::vector<ClassValue> twin_arcs() {
+  std::vector<ClassValue> out;
+  for (const auto& a : kArcs) {
+    const bool pulse = a.cls == "min_pulse_width";
+    auto n = nodes(a.cls, a.key, {0.005, 0.4, 1.3}, pulse ? std::vector<double>{} : std::vector<double>{0.004, 0.35, 1.2}, 1.0);
+    out.insert(out.end(), n.begin(), n.end());
+  }
+  return out;
+}
+
+std::vector<ClassValue> our_arcs(const std::map<std::string, double>& err_of_key) {
+  std::vector<ClassValue> out;
+  for (const auto& a : kArcs) {
+    const bool pulse = a.cls == "min_pulse_width";
+    const auto it = err_of_key.find(a.key);
+    const double e = it == err_of_key.end() ? 0.0 : it->second;
+    auto n = nodes(a.cls, a.key, {0.01, 0.03, 0.07, 0.15, 0.3, 0.6, 1.0, 1.5},
+                   pulse ? std::vector<double>{} : std::vector<double>{0.011, 0.025, 0.05, 0.09, 0.16, 0.3, 0.55, 0.9, 1.45},
+                   1.0 + e);
+    out.insert(out.end(), n.begin(), n.end());
+  }
+  return out;
+}
+
+std::map<std::string, double> err_of_class(const std::string& cls, double e) {
+  std::map<std::string, double> out;
+  for (const auto& a : kArcs)
+    if (a.cls == cls) out[a.key] = e;
+  return out;
+}
+
+}  // namespace
+
+// Each constraint class alone just past its limit fails, just inside passes,
+// above and below the twin, with our tables on axes other than the twin's.
+TEST(KitMedianConstraint, JustPastTheLimitFailsAndJustInsidePassesOnEachSideOnOurOwnAxes) {
+  for (const char* cls : {"setup_rising", "hold_rising", "min_pulse_width"})
+    for (double sign : {1.0, -1.0}) {
+      const auto past = kit_median(our_arcs(err_of_class(cls, sign * (kLimit + 0.001))), twin_arcs(), kLimit, "planted");
+      EXPECT_FALSE(past.of(cls).pass) << cls << " " << sign;
+      EXPECT_NEAR(past.of(cls).median, kLimit + 0.001, 1e-12) << cls;
+      EXPECT_FALSE(past.passed());
+      const auto inside = kit_median(our_arcs(err_of_class(cls, sign * (kLimit - 0.001))), twin_arcs(), kLimit, "planted");
+      EXPECT_TRUE(inside.of(cls).pass) << cls << " " << sign;
+      EXPECT_NEAR(inside.of(cls).median, kLimit - 0.001, 1e-12) << cls;
+      EXPECT_TRUE(inside.passed());
+      // Every twin node is judged once: 9 a two-axis table, 3 a one-axis one.
+      EXPECT_EQ(inside.of(cls).errors.size(), std::string(cls) == "min_pulse_width" ? 6u : 18u) << cls;
+    }
+}
+
+// The extracted netlist class's limit, 10 %, on the same planted cases.
+TEST(KitMedianConstraint, TheExtractedClassesLimitJudgesJustPastAndJustInside) {
+  const double lim = tockchar::check::netlist_class_limit("extracted");
+  for (const char* cls : {"setup_rising", "hold_rising", "min_pulse_width"})
+    for (double sign : {1.0, -1.0}) {
+      EXPECT_FALSE(kit_median(our_arcs(err_of_class(cls, sign * (lim + 0.001))), twin_arcs(), lim, "planted").of(cls).pass) << cls;
+      EXPECT_TRUE(kit_median(our_arcs(err_of_class(cls, sign * (lim - 0.001))), twin_arcs(), lim, "planted").of(cls).pass) << cls;
+    }
+}
+
+// One arc of several far off: its class fails alone, and the report's
+// greatest error names that arc; the other arcs of the class pull the median
+// only as far as their share. Each arc in turn, above and below the twin.
+TEST(KitMedianConstraint, OneArcOfSeveralFailingAloneFailsOnlyItsClassAndIsNamed) {
+  for (const auto& bad : kArcs)
+    for (double e : {0.6, -0.6}) {
+      // The class's other arc sits just inside the limit, so that the median
+      // (over the two arcs' nodes) lies past it only through the bad arc.
+      std::map<std::string, double> err;
+      for (const auto& a : kArcs) err[a.key] = a.cls == bad.cls ? kLimit + 0.001 : 0.0;
+      err[bad.key] = e;
+      const auto r = kit_median(our_arcs(err), twin_arcs(), kLimit, "planted");
+      for (const auto& c : r.classes) {
+        if (!tockchar::check::is_constraint_class(c.cls)) continue;
+        EXPECT_EQ(c.pass, c.cls != bad.cls) << bad.key << " / " << c.cls;
+      }
+      const auto& m = r.of(bad.cls);
+      const size_t w = tockchar::check::index_of_greatest(m.errors);
+      EXPECT_EQ(m.labels[w].rfind(bad.key + "@", 0), 0u) << m.labels[w];
+      EXPECT_NEAR(m.errors[w], 0.6, 1e-12);
+      const std::string text = tockchar::check::kit_median_report(r, "planted");
+      EXPECT_NE(text.find(bad.cls + ": median"), std::string::npos) << text;
+      EXPECT_NE(text.find("MISSES the limit"), std::string::npos) << text;
+    }
+}
+
+// Our table (corners all differ, no plane) looked up at the twin's nodes:
+// off the grid in both axes, in the last interval of both, beyond the last
+// node and below the first (linear extrapolation), each against the weights
+// worked out here by hand.
+TEST(KitMedianConstraint, OurTableIsInterpolatedAtTheTwinsNodesOffGridAndInTheLastInterval) {
+  const std::vector<double> i1{0.1, 0.4, 1.0}, i2{0.05, 0.2, 0.6, 1.2};
+  const std::vector<std::vector<double>> v{{0.131, 0.147, 0.173, 0.211}, {0.158, 0.169, 0.197, 0.239}, {0.223, 0.241, 0.262, 0.307}};
+  std::vector<ClassValue> ours;
+  for (size_t i = 0; i < i1.size(); ++i)
+    for (size_t j = 0; j < i2.size(); ++j) ours.push_back({"setup_rising", "D/CLK setup_rising rise_constraint", v[i][j], {i1[i], i2[j]}});
+  struct Node {
+    double x, y, want;
+  };
+  // (0.25, 0.1): interval 0 of both, tx = 0.5, ty = 1/3.
+  // (0.85, 0.9): the last interval of both, tx = 0.75, ty = 0.5.
+  // (1.3, 1.5): beyond the last node, tx = 1.5, ty = 1.5 of the last intervals.
+  // (0.04, 0.02): below the first node, tx = -0.2, ty = -0.2 of the first intervals.
+  auto w4 = [](double a, double b, double c, double d, double tx, double ty) {
+    return (1 - tx) * (1 - ty) * a + tx * (1 - ty) * b + (1 - tx) * ty * c + tx * ty * d;
+  };
+  const Node twin_nodes[] = {{0.25, 0.1, w4(v[0][0], v[1][0], v[0][1], v[1][1], 0.5, 1.0 / 3)},
+                             {0.85, 0.9, w4(v[1][2], v[2][2], v[1][3], v[2][3], 0.75, 0.5)},
+                             {1.3, 1.5, w4(v[1][2], v[2][2], v[1][3], v[2][3], 1.5, 1.5)},
+                             {0.04, 0.02, w4(v[0][0], v[1][0], v[0][1], v[1][1], -0.2, -0.2)}};
+  std::vector<ClassValue> twin;
+  for (const auto& n : twin_nodes) twin.push_back({"setup_rising", "D/CLK setup_rising rise_constraint", 0.2, {n.x, n.y}});
+  // In either order of our nodes.
+  for (int order = 0; order < 2; ++order) {
+    if (order == 1) std::reverse(ours.begin(), ours.end());
+    const auto r = kit_median(ours, twin, kLimit, "planted");
+    const auto& m = r.of("setup_rising");
+    ASSERT_EQ(m.ours.size(), 4u);
+    for (size_t k = 0; k < 4; ++k) {
+      EXPECT_NEAR(m.ours[k], twin_nodes[k].want, 1e-15) << k;
+      EXPECT_EQ(m.twin[k], 0.2);
+      EXPECT_NEAR(m.errors[k], std::abs(twin_nodes[k].want - 0.2) / 0.2, 1e-12) << k;
+    }
+  }
+  // The same numbers from the lookup itself, and from fit::bilinear inside.
+  const tockchar::fit::Table2 t{i1, i2, v};
+  for (const auto& n : twin_nodes) EXPECT_NEAR(tockchar::check::sta_table_value(t, n.x, n.y, "t"), n.want, 1e-15);
+  for (int k = 0; k < 2; ++k)
+    EXPECT_NEAR(tockchar::check::sta_table_value(t, twin_nodes[k].x, twin_nodes[k].y, "t"),
+                tockchar::fit::bilinear(t, twin_nodes[k].x, twin_nodes[k].y), 1e-15);
+  // One axis (min_pulse_width): inside, the last interval, beyond both ends.
+  const std::vector<double> a{0.1, 0.4, 1.0}, av{0.211, 0.229, 0.263};
+  EXPECT_NEAR(tockchar::check::sta_axis_value(a, av, 0.2, "t"), 0.211 + (0.229 - 0.211) / 3, 1e-15);
+  EXPECT_NEAR(tockchar::check::sta_axis_value(a, av, 0.85, "t"), 0.229 + 0.75 * (0.263 - 0.229), 1e-15);
+  EXPECT_NEAR(tockchar::check::sta_axis_value(a, av, 1.3, "t"), 0.229 + 1.5 * (0.263 - 0.229), 1e-15);
+  EXPECT_NEAR(tockchar::check::sta_axis_value(a, av, 0.04, "t"), 0.211 - 0.2 * (0.229 - 0.211), 1e-15);
+  EXPECT_THROW(tockchar::check::sta_axis_value({0.1, 0.1}, {1, 2}, 0.1, "t"), CheckError);
+  EXPECT_THROW(tockchar::check::sta_axis_value(a, {1, 2}, 0.1, "t"), CheckError);
+}
+
+// A different grid of the DELAY tables still finds no counterpart, while the
+// constraint tables on their own (different) grids are judged.
+TEST(KitMedianConstraint, ADifferentDelayGridStillThrowsWhileConstraintGridsMayDiffer) {
+  std::string ours_text = cell_text({});
+  ours_text = ts::replace_once(ours_text, "(\"v2\") { index_1(\"0.1, 0.2\"); index_2(\"0.01, 0.02\")",
+                               "(\"v2\") { index_1(\"0.1, 0.3\"); index_2(\"0.01, 0.03\")");
+  ours_text = ts::replace_once(ours_text, "index_1(\"0.1, 0.2, 0.4\")", "index_1(\"0.1, 0.25, 0.4\")");
+  const auto r = kit_median(tockchar::liberty::parse_liberty(ours_text, "ours"), cell({}), kLimit, "planted");
+  // Interpolated, no longer node for node: at the twin's (0.2, 0.02), the
+  // middle of our moved rise table, the mean of its four corners.
+  const auto& setup = r.of("setup_rising");
+  ASSERT_TRUE(setup.present);
+  const auto at = std::find(setup.labels.begin(), setup.labels.end(), "A/CLK setup_rising rise_constraint@0.2,0.02");
+  ASSERT_NE(at, setup.labels.end());
+  EXPECT_NEAR(setup.ours[static_cast<size_t>(at - setup.labels.begin())], (0.101 + 0.113 + 0.127 + 0.139) / 4, 1e-12);
+  EXPECT_GT(*std::max_element(setup.errors.begin(), setup.errors.end()), 0.0);
+  EXPECT_TRUE(r.of("min_pulse_width").present);
+  std::string delay = cell_text({});
+  delay = ts::replace_once(delay, "(\"t2\") { index_1(\"0.1, 0.2\")", "(\"t2\") { index_1(\"0.1, 0.3\")");
+  EXPECT_THROW(kit_median(tockchar::liberty::parse_liberty(delay, "ours"), cell({}), kLimit, "planted"), CheckError);
+}
+
+// A garbled constraint table, ours or the twin's, is undecided: index_2
+// missing, a value too few, index_1 that does not parse, or the table absent
+// from the twin.
+TEST(KitMedianConstraint, AGarbledConstraintTableIsUndecidedAndThrows) {
+  const std::string good = cell_text({});
+  const std::string garbled[] = {
+      ts::replace_once(good, "(\"v2\") { index_1(\"0.1, 0.2\"); index_2(\"0.01, 0.02\");", "(\"v2\") { index_1(\"0.1, 0.2\");"),
+      ts::replace_once(good, "(\"v2\") { index_1(\"0.1, 0.2\"); index_2(\"0.01, 0.02\");",
+                       "(\"v2\") { index_1(\"0.1, 0.2\"); index_2(\"0.01, 0.02, 0.03\");"),
+      ts::replace_once(good, "(\"v2\") { index_1(\"0.1, 0.2\");", "(\"v2\") { index_1(\"0.1, 0.2, 0.3\");"),
+      ts::replace_once(good, "(\"c1\") { index_1(\"0.1, 0.2, 0.4\")", "(\"c1\") { index_1(\"0.1, 0.2\")"),
+      ts::replace_once(good, "(\"c1\") { index_1(\"0.1, 0.2, 0.4\")", "(\"c1\") { index_1(\"0.1, 0.2, 0.4x\")"),
+      ts::replace_once(good, "related_pin : \"CLK\"; timing_type : hold_rising;", "related_pin : \"X\"; timing_type : hold_rising;"),
+  };
+  for (size_t k = 0; k < std::size(garbled); ++k) {
+    EXPECT_THROW(kit_median(tockchar::liberty::parse_liberty(garbled[k], "ours"), cell({}), kLimit, "planted"), CheckError) << k;
+    EXPECT_THROW(kit_median(cell({}), tockchar::liberty::parse_liberty(garbled[k], "twin"), kLimit, "planted"), CheckError) << k;
+  }
+  // Our nodes that do not make a full grid, or a node given twice.
+  auto ours = our_arcs({});
+  ours.erase(ours.begin() + 5);
+  EXPECT_THROW(kit_median(ours, twin_arcs(), kLimit, "planted"), CheckError);
+  ours = our_arcs({});
+  ours.push_back(ours.front());
+  EXPECT_THROW(kit_median(ours, twin_arcs(), kLimit, "planted"), CheckError);
+  // A twin node with the wrong number of index values.
+  auto twin = twin_arcs();
+  twin.front().at.pop_back();
+  EXPECT_THROW(kit_median(our_arcs({}), twin, kLimit, "planted"), CheckError);
+}
+
+// The data's values and the written cell's are the same nodes: a made-up
+// flip-flop judged against itself written by build_library and read back.
+TEST(KitMedianConstraint, TheDataAndTheWrittenDffGiveTheSameConstraintNodes) {
+  REQUIRE_KIT();
+  const auto dff = ts::made_up_dff("tc_dff");
+  const auto lib = tockchar::liberty::parse_liberty(
+      tockchar::liberty::to_liberty_text(tockchar::liberty::build_library(ts::kit_header()->library(), "t", {dff})), "t.lib");
+  const auto r = kit_median(tockchar::check::class_values_of_data(dff),
+                            tockchar::check::class_values_of_cell(*lib.child("cell", "tc_dff"), "written"), kLimit, "dff");
+  // 8x9 + 7x6 setup nodes, 6x8 + 9x5 hold nodes, 5 + 5 pulse widths.
+  EXPECT_EQ(r.of("setup_rising").errors.size(), 72u + 42u);
+  EXPECT_EQ(r.of("hold_rising").errors.size(), 48u + 45u);
+  EXPECT_EQ(r.of("min_pulse_width").errors.size(), 10u);
+  for (const char* cls : {"setup_rising", "hold_rising", "min_pulse_width"})
+    for (double e : r.of(cls).errors) EXPECT_LT(e, 1e-9) << cls;
+}
+
+TEST(NetlistClassLimit, TenPercentExtractedTwentyFivePlainAndNothingElse) {
+  EXPECT_DOUBLE_EQ(tockchar::check::netlist_class_limit("extracted"), 0.10);
+  EXPECT_DOUBLE_EQ(tockchar::check::netlist_class_limit("plain"), 0.25);
+  for (const char* bad : {"", "Plain", "extract", "extracted ", "-"})
+    EXPECT_THROW(tockchar::check::netlist_class_limit(bad), std::invalid_argument) << bad;
+}
+
+// The kit's own flip-flop gives its constraint nodes under the keys ours
+// take (D/CLK setup_rising ..., CLK/CLK min_pulse_width ...): a made-up
+// flip-flop's constraint values (not its delay grid) find every counterpart.
+TEST(KitMedianConstraint, TheKitsFlipFlopGivesItsNodesUnderTheKeysOursTake) {
+  REQUIRE_KIT();
+  const auto twin = tockchar::check::class_values_of_cell(ts::kit_header()->twin("sky130_fd_sc_hd__dfxtp_1"), "kit dfxtp_1");
+  std::map<std::string, size_t> count;
+  for (const auto& v : twin)
+    if (tockchar::check::is_constraint_class(v.cls)) {
+      ++count[v.key];
+      EXPECT_EQ(v.at.size(), v.cls == "min_pulse_width" ? 1u : 2u) << v.key;
+    }
+  for (const auto& a : kArcs) EXPECT_EQ(count[a.key], a.cls == "min_pulse_width" ? 3u : 9u) << a.key;
+  std::vector<ClassValue> ours;
+  for (const auto& v : tockchar::check::class_values_of_data(ts::made_up_dff("tc_dff")))
+    if (tockchar::check::is_constraint_class(v.cls)) ours.push_back(v);
+  const auto r = kit_median(ours, twin, kLimit, "made-up dff against the kit's dfxtp_1");
+  for (const char* cls : {"setup_rising", "hold_rising", "min_pulse_width"}) {
+    EXPECT_TRUE(r.of(cls).present) << cls;
+    EXPECT_EQ(r.of(cls).errors.size(), std::string(cls) == "min_pulse_width" ? 6u : 18u) << cls;
+  }
 }

@@ -95,9 +95,9 @@ Group cell(const std::map<std::string, double>& e, bool swap_senses = false) {
 TEST(KitMedianPower, EveryPowerClassIsJudged) {
   const auto& c = kit_median_classes();
   for (const char* cls : {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "pin_capacitance", "rise_power",
-                          "fall_power", "input_pin_power", "leakage"})
+                          "fall_power", "input_pin_power", "leakage", "setup_rising", "hold_rising", "min_pulse_width"})
     EXPECT_NE(std::find(c.begin(), c.end(), cls), c.end()) << cls;
-  EXPECT_EQ(c.size(), 9u);
+  EXPECT_EQ(c.size(), 12u);
 }
 
 TEST(KitMedianPower, TwoTimingGroupsOfOnePinPairDoNotCollide) {

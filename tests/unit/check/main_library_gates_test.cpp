@@ -15,6 +15,7 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <iostream>
 #include <map>
 #include <regex>
 #include <stdexcept>
@@ -51,7 +52,9 @@ double lef_area(const std::string& twin) {
 
 // A Verilog module whose one output is the cell's function of its inputs
 // (Liberty's !, &, |, ^ and parentheses, which are Verilog's ~, &, |, ^).
+// Refuses a flop (an ff token): its output function names its state.
 std::string function_module(const ts::reference::Cell& cell, const Group& lib) {
+  if (cell.ff) throw std::runtime_error("function_module: " + cell.name + " is a flop (an ff token)");
   const Group* c = lib.child("cell", cell.name);
   std::set<std::string> inputs;
   for (const Group* p : c->children_of("pin"))
@@ -88,6 +91,15 @@ std::vector<MergedCorner> merged_corners() {
   }
   std::vector<MergedCorner> out;
   for (auto& [name, m] : by_corner) out.push_back(m);
+  return out;
+}
+
+// The merged cells without an ff token: the ones the path gate chains and
+// the design gate's comparator uses; a flop is the counter gates' (below).
+std::vector<ts::reference::Cell> combinational_of(const MergedCorner& m) {
+  std::vector<ts::reference::Cell> out;
+  for (const auto& c : m.cells)
+    if (!c.ff) out.push_back(c);
   return out;
 }
 
@@ -157,7 +169,8 @@ struct Design {
 };
 Design design_for(const MergedCorner& m, const ts::TempDir& dir) {
   bool inverter = false, nand_or_nor = false;
-  for (const auto& c : m.cells)
+  const auto cells = combinational_of(m);  // a flop's function names its state
+  for (const auto& c : cells)
     for (const auto& [out, f] : c.outputs) {
       const auto ins = ts::reference::input_pins(c);
       if (ins.size() == 1) {
@@ -175,9 +188,9 @@ Design design_for(const MergedCorner& m, const ts::TempDir& dir) {
       }
     }
   if (inverter && nand_or_nor) return {ts::repo_path(kComparator), kComparatorTop};
-  if (m.cells.empty()) throw std::runtime_error(m.library + ": no cell");
+  if (cells.empty()) throw std::runtime_error(m.library + ": no cell without an ff token");
   const auto lib = tockchar::liberty::read_liberty_file(m.library);
-  ts::write_text(dir.file("cell_function.v"), function_module(m.cells.front(), lib));
+  ts::write_text(dir.file("cell_function.v"), function_module(cells.front(), lib));
   return {dir.file("cell_function.v"), "cell_function"};
 }
 
@@ -211,8 +224,11 @@ TEST(MainLibrary, OpenStaReadsEveryCornersMergedLibraryWithoutWarning) {
   }
 }
 
+// A flop (an ff token) has no function of its inputs to map: it is left out,
+// said on stdout, and the counter gates (below) map it.
 TEST(MainLibrary, YosysMapsEachCellsFunctionOntoItAndReportsItsArea) {
-  for (const auto& pair : ts::built_pairs()) {
+  int judged = 0;
+  for (const auto& pair : ts::combinational_pairs("yosys cell gate")) {
     if (!fs::exists(pair.library)) continue;
     ts::TempDir dir("main_yosys");
     const auto lib = tockchar::liberty::read_liberty_file(pair.library);
@@ -221,7 +237,9 @@ TEST(MainLibrary, YosysMapsEachCellsFunctionOntoItAndReportsItsArea) {
                                              dir.file("run"));
     EXPECT_TRUE(r.passed) << pair.library << "\n" << r.log;
     EXPECT_NEAR(r.area, lef_area(pair.cell.twin), 1e-4) << pair.library;
+    ++judged;
   }
+  EXPECT_GT(judged, 0) << "no written library of a combinational cell to map onto";
 }
 
 // Over corners: of the built libraries, copied, one is changed so that
@@ -229,8 +247,10 @@ TEST(MainLibrary, YosysMapsEachCellsFunctionOntoItAndReportsItsArea) {
 // file cut short); the gate fails that one alone, and passes the rest. Yosys
 // fails the cut one alone.
 TEST(MainLibrary, OneLibraryOfTheCornersFailingAloneFailsTheGateAndIsNamed) {
+  // Combinational cells' libraries (the Yosys part maps the cell's function;
+  // a flop has none).
   std::vector<std::string> libs;
-  for (const auto& pair : ts::built_pairs())
+  for (const auto& pair : ts::combinational_pairs("corners failing alone"))
     if (fs::exists(pair.library)) libs.push_back(pair.library);
   ASSERT_GE(libs.size(), 2u);
   const size_t bad = libs.size() / 2;
@@ -260,7 +280,7 @@ TEST(MainLibrary, OneLibraryOfTheCornersFailingAloneFailsTheGateAndIsNamed) {
   }
   // Yosys: the cut library fails, its neighbour passes.
   ts::TempDir dir("yosys_corners");
-  const auto cells = ts::built_pairs();
+  const auto cells = ts::combinational_pairs("corners failing alone");
   std::string module;
   for (const auto& pair : cells)
     if (pair.library == libs[bad])
@@ -315,9 +335,13 @@ TEST(MainLibrary, EveryHeaderIsTheHeaderLibertysTheCornersAndTheTwins) {
       const Group* h = head.child("lu_table_template", t->args.at(0));
       ASSERT_TRUE(h) << where << " " << t->args.at(0);
       for (const char* a : {"variable_1", "variable_2"}) EXPECT_EQ(t->simple(a), h->simple(a));
-      for (const char* a : {"index_1", "index_2"})
+      // A one-axis template (constraint_3_0_1) has no index_2: neither may.
+      for (const char* a : {"index_1", "index_2"}) {
+        ASSERT_EQ(t->attribute(a) != nullptr, h->attribute(a) != nullptr) << where << " " << t->args.at(0) << " " << a;
+        if (!t->attribute(a)) continue;
         EXPECT_EQ(tockchar::liberty::parse_number_list(t->attribute(a)->values.at(0).text),
                   tockchar::liberty::parse_number_list(h->attribute(a)->values.at(0).text));
+      }
     }
     // Operating conditions and voltage_map: the corner file's.
     EXPECT_DOUBLE_EQ(*ours.number("nom_voltage"), pair.corner.voltage) << where;
@@ -381,10 +405,18 @@ TEST(MainLibrary, OpenStaTimesAPathThroughEveryCellOfEveryCornersMergedLibrary) 
     EXPECT_GT(r.arrival_rise, 0.0) << m.library;
     EXPECT_GT(r.arrival_fall, 0.0) << m.library;
     EXPECT_TRUE(r.warnings.empty()) << m.library;
-    // Every merged cell is an instance on the reported path, at both edges.
+    // Every merged cell without an ff token is an instance on the reported
+    // path; a flop (an ff token) is not: the chain leaves it to the counter
+    // gates. The flop is found by the cell list's token, not by its name.
+    const auto chained = combinational_of(m);
+    EXPECT_FALSE(chained.empty()) << m.library << ": no combinational cell to chain";
     for (const auto& c : m.cells) {
       const auto first = r.log.find(" (" + c.name + ")");
-      EXPECT_NE(first, std::string::npos) << m.library << " " << c.name;
+      if (c.ff) {
+        EXPECT_EQ(first, std::string::npos) << m.library << ": the flop " << c.name << " is on the path";
+      } else {
+        EXPECT_NE(first, std::string::npos) << m.library << " " << c.name;
+      }
     }
   }
 }
@@ -400,11 +432,16 @@ TEST(MainLibrary, YosysMapsAComparatorOntoEveryCornersMergedLibraryAtItsTwinsLef
     const auto r = tockchar::check::run_yosys_design_gate(m.library, d.rtl, d.top, areas, dir.file("run"));
     EXPECT_TRUE(r.passed) << m.library << "\n" << (r.errors.empty() ? "" : r.errors.front()) << "\n" << r.log;
     if (!r.passed) continue;
-    // The test's own sum: every merged cell at least once, at its twin's area.
+    // The test's own sum: every merged cell without an ff token at least
+    // once, at its twin's area; a flop (the counter gates') not at all.
     double sum = 0.0;
     for (const auto& c : m.cells) {
       const int n = r.counts.count(c.name) ? r.counts.at(c.name) : 0;
-      EXPECT_GE(n, 1) << m.library << " " << c.name;
+      if (c.ff) {
+        EXPECT_EQ(n, 0) << m.library << ": the flop " << c.name << " is in the comparator";
+      } else {
+        EXPECT_GE(n, 1) << m.library << " " << c.name;
+      }
       sum += n * areas.at(c.name);
     }
     for (const auto& [type, n] : r.counts) EXPECT_TRUE(areas.count(type)) << m.library << " " << type;
@@ -417,7 +454,8 @@ TEST(MainLibrary, YosysMapsAComparatorOntoEveryCornersMergedLibraryAtItsTwinsLef
 // doubled, its timing_sense flipped against its function, the cell removed):
 // each gate that can see the fault fails naming that cell and no other, and
 // the unmodified copy passes both. The cell is the middle one of the
-// library's own cell groups.
+// library's own cell groups without an ff token in the cell list (a flop is
+// the counter gates').
 TEST(MainLibrary, OneBrokenCellOfAMergedLibraryFailsTheGatesNamingIt) {
   const auto corners = merged_corners();
   ASSERT_FALSE(corners.empty());
@@ -430,8 +468,14 @@ TEST(MainLibrary, OneBrokenCellOfAMergedLibraryFailsTheGatesNamingIt) {
   ASSERT_TRUE(fs::exists(m.library)) << m.library;
   const std::string text = ts::read_text(m.library);
   const auto cells = liberty_cell_names(text);
-  ASSERT_FALSE(cells.empty());
-  const std::string bad = cells[cells.size() / 2];
+  std::vector<std::string> combinational;
+  for (const auto& c : combinational_of(m))
+    if (std::find(cells.begin(), cells.end(), c.name) != cells.end()) combinational.push_back(c.name);
+  std::sort(combinational.begin(), combinational.end(), [&](const std::string& a, const std::string& b) {
+    return std::find(cells.begin(), cells.end(), a) < std::find(cells.begin(), cells.end(), b);
+  });
+  ASSERT_FALSE(combinational.empty());
+  const std::string bad = combinational[combinational.size() / 2];
   const auto [begin, end] = cell_span(text, bad);
   const std::string group = text.substr(begin, end - begin);
   const auto areas = twin_areas(m);
@@ -510,4 +554,175 @@ TEST(MainLibrary, OneBrokenCellOfAMergedLibraryFailsTheGatesNamingIt) {
     EXPECT_TRUE(yosys_failed);
     EXPECT_TRUE(names_cell(yosys_errors, bad)) << (yosys_errors.empty() ? "" : yosys_errors.front());
   }
+}
+
+// ---- the counter gates on every corner's merged library with a flop ----
+//
+// Yosys maps the 4-bit counter (tests/cases/yosys/counter4.v) onto each
+// corner's merged library that holds a flop cell (a cell with an ff group),
+// and OpenSTA times the mapped counter under the gate's SDC. Which corners
+// must hold a flop comes from what was built: the cell list's cells with an
+// ff token (`STATE=ff(CLOCK,DATA)`) that the sample puts at that corner. Such
+// a cell missing from the merged library fails the counter gates there, also
+// when the run left it out as a listed miss (misses.txt): the gates cannot
+// run without it, and a gate that cannot run fails. A merged library with no
+// flop where the sample puts none is reported, not judged; the counter gates
+// running on no library at all fails.
+
+namespace {
+
+const char* const kCounter = "tests/cases/yosys/counter4.v";
+const char* const kCounterTop = "counter4";
+constexpr int kCounterStateBits = 4;
+
+// The cells of the cell list with an ff token, by the test's own scan of the
+// list's lines (first word the cell, any later word NAME=ff(...)).
+std::set<std::string> cell_list_flop_cells() {
+  static const std::regex ff_token(R"(^[A-Za-z_][A-Za-z0-9_]*=ff\(.*\)$)");
+  std::set<std::string> out;
+  std::istringstream in(ts::read_text(ts::cell_list_path()));
+  for (std::string line; std::getline(in, line);) {
+    if (const auto h = line.find('#'); h != std::string::npos) line.erase(h);
+    std::istringstream w(line);
+    std::string name, word;
+    if (!(w >> name)) continue;
+    while (w >> word)
+      if (std::regex_match(word, ff_token)) out.insert(name);
+  }
+  return out;
+}
+
+// The cells with an ff group in a Liberty text, by the test's own scan.
+std::vector<std::string> liberty_flop_cells(const std::string& text) {
+  std::vector<std::string> out;
+  static const std::regex ff_group(R"(\bff\s*\()");
+  for (const auto& c : liberty_cell_names(text)) {
+    const auto [begin, end] = cell_span(text, c);
+    const std::string group = text.substr(begin, end - begin);
+    if (std::regex_search(group, ff_group)) out.push_back(c);
+  }
+  return out;
+}
+
+// Runs both counter gates on `library`; returns the number of failures it
+// recorded (0: both passed and OpenSTA printed back the SDC's values).
+int run_counter_gates(const std::string& library, const std::map<std::string, double>& areas, const std::string& dir) {
+  const int before = ::testing::UnitTest::GetInstance()->current_test_info()->result()->total_part_count();
+  const auto y = tockchar::check::run_yosys_counter_gate(library, ts::repo_path(kCounter), kCounterTop,
+                                                         kCounterStateBits, areas, dir + "/yosys");
+  EXPECT_TRUE(y.passed) << library << "\n" << (y.errors.empty() ? "" : y.errors.front()) << "\n" << y.log;
+  EXPECT_EQ(y.flops, kCounterStateBits) << library;
+  double sum = 0.0;
+  for (const auto& [type, n] : y.counts) {
+    EXPECT_TRUE(areas.count(type)) << library << " " << type;
+    if (areas.count(type)) sum += n * areas.at(type);
+  }
+  EXPECT_NEAR(y.area, sum, 1e-5) << library;
+  if (y.netlist.empty()) {
+    ADD_FAILURE() << library << ": the OpenSTA counter gate cannot run: the Yosys counter gate wrote no netlist";
+  } else {
+    const tockchar::check::CounterSdc sdc;
+    const auto s = tockchar::check::run_sta_counter_gate(library, y.netlist, kCounterTop, sdc, dir + "/sta");
+    EXPECT_TRUE(s.passed) << library << "\n" << (s.errors.empty() ? "" : s.errors.front()) << "\n" << s.log;
+    EXPECT_TRUE(s.warnings.empty()) << library;
+    EXPECT_NEAR(s.period, sdc.period, 1e-6) << library;
+    EXPECT_NEAR(s.capture_edge, sdc.period, 1e-6) << library;
+    EXPECT_NEAR(s.output_delay, sdc.output_delay, 1e-6) << library;
+    EXPECT_FALSE(s.input_delays.empty()) << library;
+    for (const auto& [port, d] : s.input_delays) EXPECT_NEAR(d, sdc.input_delay, 1e-6) << library << " " << port;
+    for (const auto& [port, t] : s.input_transitions)
+      EXPECT_NEAR(t, sdc.input_transition, 1e-6) << library << " " << port;
+    const auto flops = liberty_flop_cells(ts::read_text(library));
+    for (const auto* p : {&s.setup, &s.hold}) {
+      EXPECT_TRUE(p->found && p->met) << library;
+      EXPECT_NE(std::find(flops.begin(), flops.end(), p->end_cell), flops.end()) << library << " " << p->end_cell;
+    }
+  }
+  return ::testing::UnitTest::GetInstance()->current_test_info()->result()->total_part_count() - before;
+}
+
+}  // namespace
+
+TEST(MainLibrary, CounterGatesRunOnEveryCornersMergedLibraryWithAFlop) {
+  const auto ff_cells = cell_list_flop_cells();
+  // The ff cells the sample puts at each corner, and every corner built.
+  std::map<std::string, std::vector<std::string>> sampled;
+  std::set<std::string> corners;
+  for (const auto& pair : ts::built_pairs()) {
+    corners.insert(pair.corner.name);
+    if (ff_cells.count(pair.cell.name)) sampled[pair.corner.name].push_back(pair.cell.name);
+  }
+  std::map<std::string, MergedCorner> merged;
+  for (const auto& m : merged_corners()) merged[m.corner] = m;
+  int ran = 0;
+  for (const auto& corner : corners) {
+    const std::string library = ts::out_lib_dir() + "/../tockchar_sky130A_" + corner + ".lib";
+    const auto& want = sampled[corner];
+    if (!fs::exists(library)) {
+      if (!want.empty())
+        ADD_FAILURE() << "corner " << corner << ": no merged library " << library
+                      << ", so the counter gates cannot run on the sample's flop cell " << want.front()
+                      << (ts::cell_left_out(want.front(), corner) ? " (the run left it out: a listed miss)" : "");
+      continue;
+    }
+    const std::string text = ts::read_text(library);
+    const auto flops = liberty_flop_cells(text);
+    std::vector<std::string> product_flops;
+    for (const auto& f : tockchar::check::library_flop_cells(library)) product_flops.push_back(f.name);
+    EXPECT_EQ(product_flops, flops) << library;
+    for (const auto& cell : want)
+      if (std::find(flops.begin(), flops.end(), cell) == flops.end())
+        ADD_FAILURE() << library << ": cell " << cell << " has an ff token in the cell list and the sample puts it at "
+                      << corner << ", but the merged library lacks it, so the counter gates cannot run on it; "
+                      << (ts::cell_left_out(cell, corner) ? "the run left it out (a listed miss in misses.txt)"
+                                                          : "it is missing and not a listed miss");
+    if (flops.empty()) {
+      std::cout << "[ counter  ] " << library << ": no flop cell (no cell with an ff group); the counter gates "
+                << "need one and do not run on this library\n";
+      continue;
+    }
+    ASSERT_TRUE(merged.count(corner)) << library;
+    ts::TempDir dir("merged_counter");
+    run_counter_gates(library, twin_areas(merged.at(corner)), dir.path().string());
+    ++ran;
+  }
+  EXPECT_GT(ran, 0) << "the counter gates ran on no merged library: the cell list holds "
+                    << (ff_cells.empty() ? "no cell with an ff token" : "cells with an ff token")
+                    << " and no corner's merged library holds a flop cell";
+}
+
+// The merged library with a flop, copied with its flop cells removed: the
+// Yosys counter gate fails saying it has no flop cell (never a skip), and
+// the OpenSTA counter gate does too; the unmodified copy passes both.
+TEST(MainLibrary, CounterGatesFailOnAMergedLibraryWithItsFlopRemoved) {
+  const MergedCorner* chosen = nullptr;
+  const auto corners = merged_corners();
+  for (const auto& m : corners)
+    if (!chosen && fs::exists(m.library) && !liberty_flop_cells(ts::read_text(m.library)).empty()) chosen = &m;
+  ASSERT_TRUE(chosen) << "no merged library holds a flop cell";
+  const std::string text = ts::read_text(chosen->library);
+  std::string cut = text;
+  std::vector<std::string> removed;
+  for (const auto& f : liberty_flop_cells(text)) {
+    const auto [begin, end] = cell_span(cut, f);
+    cut = cut.substr(0, begin) + cut.substr(end);
+    removed.push_back(f);
+  }
+  auto areas = twin_areas(*chosen);
+  for (const auto& f : removed) areas.erase(f);
+  ts::TempDir dir("merged_counter_cut");
+  ts::write_text(dir.file("same.lib"), text);
+  ts::write_text(dir.file("cut.lib"), cut);
+  EXPECT_EQ(run_counter_gates(dir.file("same.lib"), twin_areas(*chosen), dir.file("same")), 0);
+  const auto y = tockchar::check::run_yosys_counter_gate(dir.file("cut.lib"), ts::repo_path(kCounter), kCounterTop,
+                                                         kCounterStateBits, areas, dir.file("cut_yosys"));
+  EXPECT_FALSE(y.passed);
+  EXPECT_NE(y.errors.empty() ? std::string::npos : y.errors.front().find("no flop cell"), std::string::npos)
+      << (y.errors.empty() ? "" : y.errors.front());
+  // The OpenSTA gate on the cut library, with the netlist mapped on the whole one.
+  const std::string netlist = dir.file("same") + "/yosys/counter_mapped.v";
+  ASSERT_TRUE(fs::exists(netlist));
+  const auto s = tockchar::check::run_sta_counter_gate(dir.file("cut.lib"), netlist, kCounterTop,
+                                                       tockchar::check::CounterSdc{}, dir.file("cut_sta"));
+  EXPECT_FALSE(s.passed);
 }

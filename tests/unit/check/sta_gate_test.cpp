@@ -4,8 +4,11 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <functional>
 #include <map>
+#include <sstream>
+#include <stdexcept>
 #include <vector>
 
 #include <array>
@@ -579,6 +582,374 @@ TEST(StaPathGate, MissingProgramThrows) {
     return "returned passed=" + std::to_string(r.passed);
   });
   EXPECT_NE(msg.find("cannot run OpenSTA"), std::string::npos) << msg;
+}
+
+// ---- the counter gate: the mapped 4-bit counter under the gate's SDC ----
+//
+// tests/cases/sta/counter_cells.lib (a dff with the product's structure and
+// five combinational cells, invented tables) and counter4_mapped.v (what the
+// Yosys counter gate wrote for tests/cases/yosys/counter4.v on it). The logs
+// tests/cases/sta/counter_*_log.txt are a real run's (counter_good_log.txt,
+// default CounterSdc) and hand-made faults of it.
+
+const char* const kCounterLib = "counter_cells.lib";
+const char* const kCounterNetlist = "counter4_mapped.v";
+const char* const kCounterTop = "counter4";
+
+// The netlist's input ports other than the clock, by the test's own scan of
+// its "input" lines.
+std::vector<std::string> counter_data_inputs(const std::string& clock) {
+  std::vector<std::string> out;
+  std::istringstream in(read_text(case_path(kCounterNetlist)));
+  for (std::string line; std::getline(in, line);) {
+    std::istringstream w(line);
+    std::string kw, name;
+    if (!(w >> kw >> name) || kw != "input") continue;
+    if (!name.empty() && name.back() == ';') name.pop_back();
+    if (name != clock) out.push_back(name);
+  }
+  return out;
+}
+
+bool mentions(const std::vector<std::string>& errors, const std::string& text) {
+  for (const auto& e : errors)
+    if (e.find(text) != std::string::npos) return true;
+  return false;
+}
+
+std::string counter_log(const std::string& name) { return read_text(case_path(name)); }
+
+StaCounterResult judge_counter(const std::string& log, const CounterSdc& sdc = CounterSdc{}, int status = 0) {
+  return judge_sta_counter_log(log, status, library_flop_cells(case_path(kCounterLib)), sdc,
+                               counter_data_inputs(sdc.clock_port), "t");
+}
+
+// What OpenSTA printed back equals what the SDC set, each value checked by
+// the test itself.
+void expect_reports_the_sdc(const StaCounterResult& r, const CounterSdc& sdc) {
+  EXPECT_NEAR(r.period, sdc.period, 1e-6);
+  EXPECT_NEAR(r.period_table, sdc.period, 0.005);
+  EXPECT_NEAR(r.capture_edge, sdc.period, 1e-6);
+  EXPECT_NEAR(r.clock_transition, sdc.clock_transition, 1e-6);
+  EXPECT_NEAR(r.output_delay, sdc.output_delay, 1e-6);
+  const auto inputs = counter_data_inputs(sdc.clock_port);
+  ASSERT_FALSE(inputs.empty());
+  EXPECT_EQ(r.input_delays.size(), inputs.size());
+  for (const auto& p : inputs) {
+    ASSERT_TRUE(r.input_delays.count(p) && r.input_transitions.count(p)) << p;
+    EXPECT_NEAR(r.input_delays.at(p), sdc.input_delay, 1e-6) << p;
+    EXPECT_NEAR(r.input_transitions.at(p), sdc.input_transition, 1e-6) << p;
+  }
+  for (const StaCheckPath* p : {&r.setup, &r.hold}) {
+    EXPECT_TRUE(p->found);
+    EXPECT_EQ(p->end_cell, "dff");
+    EXPECT_EQ(p->end_pin, "D");
+    EXPECT_TRUE(p->met);
+  }
+}
+
+TEST(StaCounterFlops, ReadsTheFfGroupAndFindsNoneInACombinationalLibrary) {
+  const auto flops = library_flop_cells(case_path(kCounterLib));
+  ASSERT_EQ(flops.size(), 1u);
+  EXPECT_EQ(flops[0].name, "dff");
+  EXPECT_EQ(flops[0].state, "IQ");
+  EXPECT_EQ(flops[0].state_n, "IQ_N");
+  EXPECT_EQ(flops[0].clocked_on, "CLK");
+  EXPECT_EQ(flops[0].next_state, "D");
+  EXPECT_TRUE(library_flop_cells(case_path(kSixCells)).empty());
+  // An ff group whose next_state names no pin of the cell cannot be judged.
+  testing_support::TempDir dir("sta_counter_ff");
+  testing_support::write_text(dir.file("bad.lib"), testing_support::replace_once(read_text(case_path(kCounterLib)),
+                                                                               "next_state : \"D\"", "next_state : \"DX\""));
+  EXPECT_THROW(library_flop_cells(dir.file("bad.lib")), CheckError);
+}
+
+TEST(StaCounterNetlist, InputPortsOneABit) {
+  const std::string v = "module m(a, b, c);\n  input a;\n  input [1:0] b;\n  output c;\nendmodule\n";
+  EXPECT_EQ(netlist_input_ports(v, "m", "t"), (std::vector<std::string>{"a", "b[1]", "b[0]"}));
+  EXPECT_THROW(netlist_input_ports(v, "other", "t"), CheckError);
+  EXPECT_EQ(netlist_input_ports(read_text(case_path(kCounterNetlist)), kCounterTop, "t"),
+            (std::vector<std::string>{"clk", "rst", "en"}));
+}
+
+TEST(StaCounterSdc, WritesEveryStatedValue) {
+  CounterSdc sdc;
+  sdc.period = 7.25;
+  sdc.input_transition = 0.15;
+  const std::string t = counter_sdc_text(sdc);
+  EXPECT_NE(t.find("create_clock -name clk -period 7.25 [get_ports clk]"), std::string::npos) << t;
+  EXPECT_NE(t.find("set_input_transition 0.15 [all_inputs -no_clocks]"), std::string::npos) << t;
+  EXPECT_NE(t.find("set_input_delay 0.5 -clock clk [all_inputs -no_clocks]"), std::string::npos) << t;
+  EXPECT_NE(t.find("set_output_delay 1 -clock clk [all_outputs]"), std::string::npos) << t;
+  EXPECT_NE(t.find("set_clock_transition 0.1 [get_clocks clk]"), std::string::npos) << t;
+  EXPECT_NE(t.find("set_load 0.005 [all_outputs]"), std::string::npos) << t;
+}
+
+TEST(StaCounterGate, MappedCounterHasSetupAndHoldPathsToTheFlopsDataPinAndReportsTheSdc) {
+  testing_support::TempDir dir("sta_counter_good");
+  const CounterSdc sdc;
+  const auto r = run_sta_counter_gate(case_path(kCounterLib), case_path(kCounterNetlist), kCounterTop, sdc,
+                                      dir.file("run"));
+  ASSERT_TRUE(r.passed) << (r.errors.empty() ? "" : r.errors.front()) << "\n" << r.log;
+  EXPECT_TRUE(r.warnings.empty());
+  expect_reports_the_sdc(r, sdc);
+}
+
+TEST(StaCounterGate, OtherSdcValuesAreReportedBack) {
+  // Every value moved from the default: what OpenSTA prints follows the SDC.
+  testing_support::TempDir dir("sta_counter_other");
+  CounterSdc sdc;
+  sdc.period = 7.25;
+  sdc.clock_transition = 0.05;
+  sdc.input_delay = 0.3;
+  sdc.input_transition = 0.07;
+  sdc.output_delay = 0.8;
+  sdc.output_load = 0.01;
+  const auto r = run_sta_counter_gate(case_path(kCounterLib), case_path(kCounterNetlist), kCounterTop, sdc,
+                                      dir.file("run"));
+  ASSERT_TRUE(r.passed) << (r.errors.empty() ? "" : r.errors.front()) << "\n" << r.log;
+  expect_reports_the_sdc(r, sdc);
+}
+
+TEST(StaCounterGate, LibraryWithoutAFlopFailsSayingSo) {
+  testing_support::TempDir dir("sta_counter_noflop");
+  const auto r = run_sta_counter_gate(case_path(kSixCells), case_path(kCounterNetlist), kCounterTop, CounterSdc{},
+                                      dir.file("run"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(mentions(r.errors, "no flop cell"));
+}
+
+TEST(StaCounterGate, MissingInputsOrClockPortThrow) {
+  testing_support::TempDir dir("sta_counter_missing");
+  EXPECT_THROW(run_sta_counter_gate(case_path("no_such.lib"), case_path(kCounterNetlist), kCounterTop, CounterSdc{},
+                                    dir.file("a")),
+               CheckError);
+  EXPECT_THROW(run_sta_counter_gate(case_path(kCounterLib), case_path("no_such.v"), kCounterTop, CounterSdc{},
+                                    dir.file("b")),
+               CheckError);
+  CounterSdc sdc;
+  sdc.clock_port = "no_clock";
+  EXPECT_THROW(run_sta_counter_gate(case_path(kCounterLib), case_path(kCounterNetlist), kCounterTop, sdc,
+                                    dir.file("c")),
+               CheckError);
+}
+
+TEST(StaCounterGate, MissingProgramThrows) {
+  testing_support::TempDir dir("sta_counter_noprog");
+  const std::string msg = error_without_sta("sta_counter_nopath", [&] {
+    const auto r = run_sta_counter_gate(case_path(kCounterLib), case_path(kCounterNetlist), kCounterTop, CounterSdc{},
+                                        dir.file("run"));
+    return "returned passed=" + std::to_string(r.passed);
+  });
+  EXPECT_NE(msg.find("cannot run OpenSTA"), std::string::npos) << msg;
+}
+
+TEST(StaCounterJudge, GoodLogPassesAndReportsTheSdc) {
+  const auto r = judge_counter(counter_log("counter_good_log.txt"));
+  ASSERT_TRUE(r.passed) << (r.errors.empty() ? "" : r.errors.front());
+  expect_reports_the_sdc(r, CounterSdc{});
+}
+
+TEST(StaCounterJudge, MissingHoldPathFails) {
+  const auto r = judge_counter(counter_log("counter_no_hold_log.txt"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_FALSE(r.hold.found);
+  EXPECT_TRUE(mentions(r.errors, "no hold path"));
+}
+
+TEST(StaCounterJudge, PathEndingElsewhereFails) {
+  const auto r = judge_counter(counter_log("counter_wrong_end_log.txt"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(mentions(r.errors, "the setup path ends at"));
+  // The same path's end moved to the flop's clock pin: not its data pin.
+  const std::string log = testing_support::replace_once(counter_log("counter_good_log.txt"), "_53_/D (dff)",
+                                                        "_53_/CLK (dff)");
+  const auto s = judge_counter(log);
+  EXPECT_FALSE(s.passed);
+  EXPECT_TRUE(mentions(s.errors, "not at its data pin D"));
+}
+
+TEST(StaCounterJudge, WarningOrErrorLineOrBadStatusFails) {
+  const auto r = judge_counter(counter_log("counter_warning_log.txt"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_EQ(r.warnings.size(), 1u);
+  EXPECT_FALSE(judge_counter("Error: counter.sdc line 1, unknown command.\n" + counter_log("counter_good_log.txt")).passed);
+  EXPECT_FALSE(judge_counter(counter_log("counter_good_log.txt"), CounterSdc{}, 139).passed);
+}
+
+TEST(StaCounterJudge, TruncatedOrGarbledLogThrows) {
+  EXPECT_THROW(judge_counter(counter_log("counter_truncated_log.txt")), CheckError);
+  const std::string good = counter_log("counter_good_log.txt");
+  // A section missing (the marker line kept).
+  EXPECT_THROW(judge_counter(testing_support::replace_once(good, "tockchar: hold\n", "")), CheckError);
+  // A table row that does not parse.
+  EXPECT_THROW(judge_counter(testing_support::replace_once(good, "4.005082   slack (MET)", "4.0O5082   slack (MET)")),
+               CheckError);
+}
+
+TEST(StaCounterJudge, ReportedPeriodThatDiffersFails) {
+  const auto r = judge_counter(counter_log("counter_period_log.txt"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_NEAR(r.period, 5.5, 1e-9);
+  EXPECT_TRUE(mentions(r.errors, "the period 5.5"));
+}
+
+TEST(StaCounterJudge, SdcValuesJustPastTheirLimitOnEachSideFail) {
+  // The judge's limit at 6 decimals: 5e-7 plus 1e-6 relative. The log says
+  // period 5, input delay 0.5, input slew 0.15, output delay 1, clock slew 0.1.
+  const std::string good = counter_log("counter_good_log.txt");
+  const auto with = [](double CounterSdc::*field, double v) {
+    CounterSdc sdc;
+    sdc.*field = v;
+    return sdc;
+  };
+  struct Case {
+    double CounterSdc::*field;
+    double value, inside, past;
+  };
+  for (const Case& c : {Case{&CounterSdc::period, 5.0, 5e-6, 6e-6}, Case{&CounterSdc::input_delay, 0.5, 6e-7, 1.5e-6},
+                        Case{&CounterSdc::input_transition, 0.15, 6e-7, 1.5e-6},
+                        Case{&CounterSdc::output_delay, 1.0, 1e-6, 2e-6},
+                        Case{&CounterSdc::clock_transition, 0.1, 5e-7, 1.5e-6}}) {
+    for (const double sign : {-1.0, 1.0}) {
+      EXPECT_TRUE(judge_counter(good, with(c.field, c.value + sign * c.inside)).passed) << c.value << " " << sign;
+      EXPECT_FALSE(judge_counter(good, with(c.field, c.value + sign * c.past)).passed) << c.value << " " << sign;
+    }
+  }
+}
+
+TEST(StaCounterJudge, PlantedValueOrViolationOrUnitFails) {
+  const std::string good = counter_log("counter_good_log.txt");
+  // The input delay of input en printed as 0.4.
+  const size_t en = good.find("tockchar: input en");
+  ASSERT_NE(en, std::string::npos);
+  const std::string delay = good.substr(0, en) + testing_support::replace_once(good.substr(en),
+                                                                               "0.500000    0.500000 v input external delay",
+                                                                               "0.400000    0.400000 v input external delay");
+  const auto d = judge_counter(delay);
+  EXPECT_FALSE(d.passed);
+  EXPECT_TRUE(mentions(d.errors, "input en: OpenSTA's input external delay is 0.4"));
+  EXPECT_FALSE(mentions(d.errors, "input rst"));
+  // A violated hold check.
+  const std::string hold = good.substr(0, good.find("tockchar: hold")) +
+                           testing_support::replace_once(good.substr(good.find("tockchar: hold")), "slack (MET)",
+                                                         "slack (VIOLATED)");
+  const auto h = judge_counter(hold);
+  EXPECT_FALSE(h.passed);
+  EXPECT_TRUE(mentions(h.errors, "the hold path is VIOLATED"));
+  // Another time unit.
+  EXPECT_FALSE(judge_counter(testing_support::replace_once(good, " time 1ns", " time 1ps")).passed);
+  // Inputs that are not the netlist's: one more expected (its section is
+  // missing: throws), one reported that is not expected (fails).
+  EXPECT_THROW(judge_sta_counter_log(good, 0, library_flop_cells(case_path(kCounterLib)), CounterSdc{},
+                                     {"rst", "en", "tockchar_extra"}, "t"),
+               CheckError);
+  EXPECT_FALSE(
+      judge_sta_counter_log(good, 0, library_flop_cells(case_path(kCounterLib)), CounterSdc{}, {"rst"}, "t").passed);
+  // No flop cell.
+  EXPECT_FALSE(judge_sta_counter_log(good, 0, {}, CounterSdc{}, {"rst", "en"}, "t").passed);
+}
+
+
+// ---- the path gate on a library with a flop ----
+//
+// tests/cases/sta/counter_cells.lib: five combinational cells and a dff (a
+// cell with an ff group, whose output function names its state IQ). The
+// chain leaves the flop out (the counter gate times it); every other cell
+// stays on the path, and the flop must still be an expected cell.
+
+// The library text with the group of `cell` cut out (braces counted).
+std::string without_cell(const std::string& text, const std::string& cell) {
+  const auto at = text.find("  cell (" + cell + ")");
+  if (at == std::string::npos) throw std::runtime_error("no cell " + cell);
+  size_t i = text.find('{', at);
+  int depth = 0;
+  for (; i < text.size(); ++i) {
+    if (text[i] == '{') ++depth;
+    if (text[i] == '}' && --depth == 0) break;
+  }
+  if (depth != 0) throw std::runtime_error("cell " + cell + " is not closed");
+  return text.substr(0, at) + text.substr(i + 1);
+}
+
+TEST(StaPathGate, LibraryWithAFlopPassesWithTheFlopLeftOutOfTheChain) {
+  const std::string lib = case_path(kCounterLib);
+  const auto flops = library_flop_cells(lib);
+  ASSERT_EQ(flops.size(), 1u);
+  const std::string flop = flops.front().name;
+  // The flop's function names its state, not an input: chained, it throws.
+  try {
+    chain_stages(library_cells(lib), "t");
+    ADD_FAILURE() << "a flop was chained";
+  } catch (const CheckError& e) {
+    EXPECT_NE(std::string(e.what()).find("cell " + flop), std::string::npos) << e.what();
+  }
+  testing_support::TempDir dir("sta_path_flop");
+  const auto r = run_sta_path_gate(lib, cell_names(lib), dir.file("run"));
+  EXPECT_TRUE(r.passed) << (r.errors.empty() ? "" : r.errors.front()) << "\n" << r.log;
+  EXPECT_GT(r.arrival_rise, 0.0);
+  EXPECT_GT(r.arrival_fall, 0.0);
+  int on_path = 0;
+  for (const auto& c : library_cells(lib)) {
+    const bool found = r.log.find(" (" + c.name + ")") != std::string::npos;
+    if (c.name == flop) {
+      EXPECT_FALSE(found) << "the flop is on the combinational path";
+    } else {
+      EXPECT_TRUE(found) << c.name;
+      ++on_path;
+    }
+  }
+  EXPECT_EQ(on_path, 5);
+  // The flop is still a cell the library must hold and the list must expect.
+  auto names = cell_names(lib);
+  names.erase(std::find(names.begin(), names.end(), flop));
+  const auto unexpected = run_sta_path_gate(lib, names, dir.file("unexpected"));
+  EXPECT_FALSE(unexpected.passed);
+  EXPECT_TRUE(names_cell(unexpected.errors, flop));
+}
+
+TEST(StaPathGate, LibraryWithAFlopStillFailsACombinationalCellMissingFromTheChain) {
+  const std::string lib = case_path(kCounterLib);
+  const std::string text = read_text(lib);
+  testing_support::TempDir dir("sta_path_flop_missing");
+  // nand2 cut from the library while the cell list expects it: the chain
+  // lacks it and the gate fails naming it, and no other cell.
+  testing_support::write_text(dir.file("cut.lib"), without_cell(text, "nand2"));
+  const auto r = run_sta_path_gate(dir.file("cut.lib"), cell_names(lib), dir.file("cut"));
+  EXPECT_FALSE(r.passed) << r.log;
+  EXPECT_TRUE(names_cell(r.errors, "nand2")) << (r.errors.empty() ? "" : r.errors.front());
+  for (const auto& c : cell_names(lib))
+    if (c != "nand2") {
+      EXPECT_FALSE(names_cell(r.errors, c)) << c;
+    }
+  // nor2's chained arc moved to its other input: the path breaks at nor2.
+  std::vector<LibraryCell> combinational;
+  for (const auto& c : library_cells(lib))
+    if (c.name != library_flop_cells(lib).front().name) combinational.push_back(c);
+  const auto chain = chain_stages(combinational, "t");
+  size_t k = 0;
+  while (k < chain.size() && chain[k].cell != "nor2") ++k;
+  ASSERT_LT(k, chain.size());
+  const std::string other = chain[k].input == "A" ? "B" : "A";
+  const auto at = text.find("cell (nor2)");
+  const std::string from = "related_pin : \"" + chain[k].input + "\"";
+  const auto rp = text.find(from, at);
+  ASSERT_NE(rp, std::string::npos);
+  testing_support::write_text(dir.file("arc.lib"),
+                              text.substr(0, rp) + "related_pin : \"" + other + "\"" + text.substr(rp + from.size()));
+  const auto s = run_sta_path_gate(dir.file("arc.lib"), cell_names(lib), dir.file("arc"));
+  EXPECT_FALSE(s.passed) << s.log;
+  EXPECT_TRUE(names_cell(s.errors, "nor2")) << (s.errors.empty() ? "" : s.errors.front());
+  EXPECT_FALSE(names_cell(s.errors, "dff"));
+}
+
+TEST(StaPathGate, ALibraryOfFlopsAloneThrows) {
+  const std::string text = read_text(case_path(kCounterLib));
+  std::string flops_only = text;
+  for (const char* c : {"inv_1", "inv_2", "inv_4", "nand2", "nor2"}) flops_only = without_cell(flops_only, c);
+  testing_support::TempDir dir("sta_path_flops_only");
+  testing_support::write_text(dir.file("flops.lib"), flops_only);
+  EXPECT_THROW(run_sta_path_gate(dir.file("flops.lib"), {"dff"}, dir.file("run")), CheckError);
 }
 
 }  // namespace

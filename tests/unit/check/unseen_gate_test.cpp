@@ -41,9 +41,11 @@ struct Judged {
 
 // The gate's cases: one per arc of every built pair (a pair the run left
 // out must stand in misses.txt), each at unseen_grid_points and box_points.
+// A flop (a cell with an ff token) is left out, said on stdout: the
+// sequential unseen gate judges it.
 std::vector<Judged> gate_cases() {
   std::vector<std::future<Judged>> futures;
-  for (const auto& pair : ts::built_pairs()) {
+  for (const auto& pair : ts::combinational_pairs("unseen-point gate")) {
     if (!std::filesystem::exists(pair.library)) {
       if (!ts::cell_left_out(pair.cell.name, pair.corner.name))
         throw std::runtime_error("no library for " + pair.cell.name + " at " + pair.corner.name + " and no listed miss");
@@ -108,14 +110,14 @@ TEST(UnseenPointGate, PointsIncludeTheLastIntervalsAndTheBox) {
 }
 
 TEST(UnseenPointGate, MissingLibraryIsNeverAPass) {
-  auto pairs = ts::built_pairs();
+  auto pairs = ts::combinational_pairs("unseen-point gate");
   ASSERT_FALSE(pairs.empty());
   ts::LibraryArc arc{"A", "Y", "negative_unate", {}, {}};
   EXPECT_ANY_THROW(ts::unseen_points_of(pairs.front(), "/nonexistent/nokit.lib", arc, {{0.1, 0.01}}));
 }
 
 TEST(UnseenPointGate, TruncatedLibraryIsNeverAPass) {
-  auto pairs = ts::built_pairs();
+  auto pairs = ts::combinational_pairs("unseen-point gate");
   ASSERT_FALSE(pairs.empty());
   ASSERT_TRUE(std::filesystem::exists(pairs.front().library));
   ts::TempDir dir("unseen_trunc");

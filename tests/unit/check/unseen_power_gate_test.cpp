@@ -188,10 +188,12 @@ std::vector<ts::GridPoint> gate_points(const ts::WrittenTable& t) {
 // Every case of the gate, with what it simulates as a task; the listing
 // throws before any simulation when a pair is neither written nor listed,
 // when a library lacks output or input-pin power the run did not list as a
-// miss, or holds input-pin power the convention does not define.
+// miss, or holds input-pin power the convention does not define. A flop (a
+// cell with an ff token) is left out, said on stdout: the sequential gates
+// judge its power.
 std::vector<std::function<PowerCase()>> gate_tasks() {
   std::vector<std::function<PowerCase()>> tasks;
-  for (const auto& pair : ts::built_pairs()) {
+  for (const auto& pair : ts::combinational_pairs("unseen power gate")) {
     if (!fs::exists(pair.library)) {
       if (!ts::cell_left_out(pair.cell.name, pair.corner.name))
         throw std::runtime_error("no library for " + pair.cell.name + " at " + pair.corner.name + " and no listed miss");
@@ -303,7 +305,7 @@ TEST(UnseenPowerGate, ASwappedOrDoubledGroupInAWrittenLibraryFailsAlone) {
   // The written library with the most output groups (the first of equals).
   const ts::BuiltPair* chosen = nullptr;
   size_t most = 0;
-  const auto pairs = ts::built_pairs();
+  const auto pairs = ts::combinational_pairs("unseen power gate");
   for (const auto& p : pairs) {
     if (!fs::exists(p.library)) continue;
     const size_t n = ts::output_power_groups(tockchar::liberty::read_liberty_file(p.library), p.cell.name).size();
@@ -359,7 +361,7 @@ TEST(UnseenPowerGate, ASampleWithAPairNeitherBuiltNorListedIsNeverAPass) {
 // input), with no listed miss, throws before any simulation.
 TEST(UnseenPowerGate, ALibraryWithoutItsPowerAndNoListedMissIsNeverAPass) {
   const ts::BuiltPair* chosen = nullptr;
-  const auto pairs = ts::built_pairs();
+  const auto pairs = ts::combinational_pairs("unseen power gate");
   for (const auto& p : pairs) {
     if (chosen || !fs::exists(p.library)) continue;
     const auto lib = tockchar::liberty::read_liberty_file(p.library);
@@ -379,6 +381,10 @@ TEST(UnseenPowerGate, ALibraryWithoutItsPowerAndNoListedMissIsNeverAPass) {
     ts::write_liberty_file(dir.file(chosen->cell.name + "__" + chosen->corner.name + ".lib"), lib);
     ts::write_text(dir.file("misses.txt"), "# nothing left out\n");
     ts::write_text(dir.file("sample.txt"), chosen->cell.name + " " + chosen->corner.name + "\n");
+    if (chosen->cell.netlist_class == "extracted") {  // its netlist lives in the output folder
+      fs::create_directories(dir.file("netlists"));
+      fs::copy_file(chosen->cell.netlist, dir.file("netlists/" + chosen->cell.name + ".spice"));
+    }
     ts::ScopedEnv out("TOCKCHAR_OUT_DIR", dir.path().string());
     ts::ScopedEnv sample("TOCKCHAR_SAMPLE", dir.file("sample.txt"));
     if (std::string(pin_direction) == "none") {
@@ -392,7 +398,7 @@ TEST(UnseenPowerGate, ALibraryWithoutItsPowerAndNoListedMissIsNeverAPass) {
 
 TEST(UnseenPowerGate, MissingOrTruncatedLibraryIsNeverAPass) {
   ts::TempDir dir("unseen_power_trunc");
-  const auto pairs = ts::built_pairs();
+  const auto pairs = ts::combinational_pairs("unseen power gate");
   const ts::BuiltPair* chosen = nullptr;
   for (const auto& p : pairs)
     if (!chosen && fs::exists(p.library)) chosen = &p;

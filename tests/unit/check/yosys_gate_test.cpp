@@ -427,5 +427,306 @@ TEST(YosysDesignJudge, ExpectedAreasMustCoverTheLibraryExactly) {
   EXPECT_TRUE(names_cell(s.errors, "tockchar_absent_cell"));
 }
 
+// ---- the counter gate: a 4-bit counter on a library with a flop ----
+//
+// tests/cases/sta/counter_cells.lib (the five combinational cells of
+// six_cells.lib and a dff with the product's structure; invented tables,
+// areas as the twins' LEF) and tests/cases/yosys/counter4.v; expected areas
+// from the twins of tests/cases/yosys/counter_cells_twins.txt. The logs
+// tests/cases/yosys/counter_*_log.txt are the stat block of a real run on
+// that library (counter_good_log.txt) and hand-made faults of it.
+
+std::string counter_lib() { return repo_path("tests/cases/sta/counter_cells.lib"); }
+std::string counter_rtl() { return repo_path("tests/cases/yosys/counter4.v"); }
+const char* const kCounterTop = "counter4";
+constexpr int kStateBits = 4;
+
+std::map<std::string, double> counter_expected_areas() {
+  std::ifstream in(repo_path("tests/cases/yosys/counter_cells_twins.txt"));
+  std::map<std::string, double> out;
+  std::string line;
+  while (std::getline(in, line)) {
+    if (auto h = line.find('#'); h != std::string::npos) line.erase(h);
+    std::istringstream ls(line);
+    std::string cell, twin;
+    if (!(ls >> cell)) continue;
+    if (!(ls >> twin)) throw std::runtime_error("counter_cells_twins.txt: a cell without its twin");
+    out[cell] = twin_lef_area(twin);
+  }
+  if (out.empty()) throw std::runtime_error("counter_cells_twins.txt lists no cell");
+  return out;
+}
+
+std::vector<std::string> counter_cell_names() {
+  std::vector<std::string> out;
+  for (const auto& c : library_cells(counter_lib())) out.push_back(c.name);
+  return out;
+}
+
+// The flop cells as the test finds them: the cell groups holding an ff group,
+// by its own scan of the text.
+std::vector<std::string> flop_cells_by_scan(const std::string& text) {
+  std::vector<std::string> out;
+  size_t at = 0;
+  while ((at = text.find("  cell (", at)) != std::string::npos) {
+    const size_t close = text.find(')', at);
+    const std::string name = text.substr(at + 8, close - at - 8);
+    const size_t next = text.find("  cell (", close);
+    const std::string body = text.substr(close, (next == std::string::npos ? text.size() : next) - close);
+    if (body.find(" ff (") != std::string::npos) out.push_back(name);
+    at = close;
+  }
+  return out;
+}
+
+bool mentions(const std::vector<std::string>& errors, const std::string& text) {
+  for (const auto& e : errors)
+    if (e.find(text) != std::string::npos) return true;
+  return false;
+}
+
+TEST(YosysCounterGate, FourStateBitsOnTheFlopCellAtTheTwinsLefAreas) {
+  testing_support::TempDir dir("yosys_counter_good");
+  const auto areas = counter_expected_areas();
+  const auto flops = flop_cells_by_scan(read_text(counter_lib()));
+  ASSERT_EQ(flops.size(), 1u);
+  const auto r = run_yosys_counter_gate(counter_lib(), counter_rtl(), kCounterTop, kStateBits, areas, dir.file("run"));
+  ASSERT_TRUE(r.passed) << (r.errors.empty() ? "" : r.errors.front()) << "\n" << r.log;
+  EXPECT_EQ(r.flop_cells, flops);
+  EXPECT_EQ(r.flops, kStateBits);
+  ASSERT_TRUE(r.counts.count(flops.front()));
+  EXPECT_EQ(r.counts.at(flops.front()), kStateBits);
+  // The test's own sum; no Yosys cell type left.
+  double sum = 0.0;
+  for (const auto& [type, n] : r.counts) {
+    EXPECT_NE(type.front(), '$') << type;
+    ASSERT_TRUE(areas.count(type)) << type;
+    sum += n * areas.at(type);
+  }
+  EXPECT_NEAR(r.area, sum, 1e-5);
+  EXPECT_NEAR(r.expected_area, sum, 1e-9);
+  // The mapped netlist the OpenSTA counter gate reads: 4 flop instances.
+  ASSERT_FALSE(r.netlist.empty());
+  const std::string v = read_text(r.netlist);
+  size_t n = 0;
+  for (size_t at = v.find("  " + flops.front() + " "); at != std::string::npos;
+       at = v.find("  " + flops.front() + " ", at + 1))
+    ++n;
+  EXPECT_EQ(n, static_cast<size_t>(kStateBits)) << v;
+  EXPECT_EQ(v.find("$_"), std::string::npos) << v;
+}
+
+TEST(YosysCounterGate, LibraryWithoutAFlopFailsSayingSo) {
+  // six_cells.lib holds no cell with an ff group: the gate fails (never
+  // skips) before Yosys runs; and the counter library with its flop cut out
+  // fails the same way.
+  testing_support::TempDir dir("yosys_counter_noflop");
+  const auto r = run_yosys_counter_gate(six_lib(), counter_rtl(), kCounterTop, kStateBits, six_expected_areas(),
+                                        dir.file("six"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(r.flop_cells.empty());
+  EXPECT_TRUE(mentions(r.errors, "no flop cell")) << (r.errors.empty() ? "" : r.errors.front());
+  EXPECT_TRUE(r.netlist.empty());
+
+  const std::string text = read_text(counter_lib());
+  const auto at = text.find("  cell (dff)");
+  ASSERT_NE(at, std::string::npos);
+  const auto end = text.rfind("}\n");
+  testing_support::write_text(dir.file("no_dff.lib"), text.substr(0, at) + text.substr(end));
+  auto areas = counter_expected_areas();
+  const auto s = run_yosys_counter_gate(dir.file("no_dff.lib"), counter_rtl(), kCounterTop, kStateBits, areas,
+                                        dir.file("cut"));
+  EXPECT_FALSE(s.passed);
+  EXPECT_TRUE(mentions(s.errors, "no flop cell"));
+  EXPECT_TRUE(names_cell(s.errors, "dff"));  // expected, not in the library
+}
+
+TEST(YosysCounterGate, StateBitsJustPastTheCountOnEachSideFail) {
+  testing_support::TempDir dir("yosys_counter_bits");
+  for (const int bits : {kStateBits - 1, kStateBits + 1}) {
+    const auto r = run_yosys_counter_gate(counter_lib(), counter_rtl(), kCounterTop, bits, counter_expected_areas(),
+                                          dir.file("run" + std::to_string(bits)));
+    EXPECT_FALSE(r.passed) << bits;
+    EXPECT_EQ(r.flops, kStateBits);
+    EXPECT_TRUE(mentions(r.errors, "instances of the flop cell")) << bits;
+  }
+}
+
+TEST(YosysCounterGate, FlopWithAWrongAreaFailsNamingIt) {
+  const std::string text = read_text(counter_lib());
+  const auto at = text.find("cell (dff)");
+  const auto area = text.find("area : ", at);
+  const auto semi = text.find(';', area);
+  testing_support::TempDir dir("yosys_counter_area");
+  testing_support::write_text(dir.file("area.lib"), text.substr(0, area) + "area : 21.0" + text.substr(semi));
+  const auto r = run_yosys_counter_gate(dir.file("area.lib"), counter_rtl(), kCounterTop, kStateBits,
+                                        counter_expected_areas(), dir.file("run"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(names_cell(r.errors, "dff")) << r.log;
+  for (const auto& c : counter_cell_names())
+    if (c != "dff") {
+      EXPECT_FALSE(names_cell(r.errors, c)) << c;
+    }
+}
+
+TEST(YosysCounterGate, GarbledOrMissingInputThrowsOrFails) {
+  testing_support::TempDir dir("yosys_counter_garbled");
+  const std::string text = read_text(counter_lib());
+  testing_support::write_text(dir.file("cut.lib"), text.substr(0, text.size() / 2));
+  EXPECT_THROW(run_yosys_counter_gate(dir.file("cut.lib"), counter_rtl(), kCounterTop, kStateBits,
+                                      counter_expected_areas(), dir.file("a")),
+               CheckError);
+  EXPECT_THROW(run_yosys_counter_gate(counter_lib(), repo_path("tests/cases/yosys/no_such.v"), kCounterTop, kStateBits,
+                                      counter_expected_areas(), dir.file("b")),
+               CheckError);
+  testing_support::write_text(dir.file("bad.v"), "module counter4 (input clk, output reg q);\n  always @(posedge clk) q <= ;\nendmodule\n");
+  const auto r = run_yosys_counter_gate(counter_lib(), dir.file("bad.v"), kCounterTop, kStateBits,
+                                        counter_expected_areas(), dir.file("c"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(mentions(r.errors, "ERROR"));
+}
+
+TEST(YosysCounterGate, MissingYosysThrows) {
+  testing_support::TempDir empty_dir("yosys_counter_nopath");
+  testing_support::TempDir run_dir("yosys_counter_noprog");
+  testing_support::ScopedEnv no_path("PATH", empty_dir.path().string());
+  try {
+    const auto r = run_yosys_counter_gate(counter_lib(), counter_rtl(), kCounterTop, kStateBits,
+                                          counter_expected_areas(), run_dir.path().string());
+    ADD_FAILURE() << "returned passed=" << r.passed << " without yosys on PATH";
+  } catch (const CheckError& e) {
+    EXPECT_NE(std::string(e.what()).find("cannot run Yosys"), std::string::npos) << e.what();
+  }
+}
+
+std::string counter_case(const std::string& name) { return read_text(repo_path("tests/cases/yosys/" + name)); }
+
+YosysCounterResult judge_counter(const std::string& log, int status = 0, int bits = kStateBits) {
+  return judge_yosys_counter_log(log, status, counter_cell_names(), {"dff"}, bits, counter_expected_areas(), "t");
+}
+
+TEST(YosysCounterJudge, GoodLogPasses) {
+  const auto r = judge_counter(counter_case("counter_good_log.txt"));
+  EXPECT_TRUE(r.passed) << (r.errors.empty() ? "" : r.errors.front());
+  EXPECT_EQ(r.flops, kStateBits);
+  EXPECT_NEAR(r.area, 173.9168, 1e-6);
+  EXPECT_NEAR(r.expected_area, 173.9168, 1e-6);
+}
+
+TEST(YosysCounterJudge, YosysInternalCellFailsNamingIt) {
+  const auto r = judge_counter(counter_case("counter_internal_cell_log.txt"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(mentions(r.errors, "Yosys internal cell $_DFF_P_"));
+  EXPECT_TRUE(mentions(r.errors, "3 instances of the flop cell"));
+  // The select assertion after stat, as Yosys prints it, fails alone too.
+  const auto s = judge_counter(counter_case("counter_good_log.txt") +
+                                   "ERROR: Assertion failed: selection is not empty: t:$_*\n",
+                               1);
+  EXPECT_FALSE(s.passed);
+  EXPECT_TRUE(mentions(s.errors, "internal cells remain"));
+}
+
+TEST(YosysCounterJudge, MissingFlopFails) {
+  const auto r = judge_counter(counter_case("counter_missing_flop_log.txt"));
+  EXPECT_FALSE(r.passed);
+  EXPECT_EQ(r.flops, kStateBits - 1);
+  EXPECT_TRUE(mentions(r.errors, "instances of the flop cell"));
+}
+
+TEST(YosysCounterJudge, StateBitsOneEitherSideFail) {
+  EXPECT_FALSE(judge_counter(counter_case("counter_good_log.txt"), 0, kStateBits - 1).passed);
+  EXPECT_FALSE(judge_counter(counter_case("counter_good_log.txt"), 0, kStateBits + 1).passed);
+  EXPECT_TRUE(judge_counter(counter_case("counter_good_log.txt"), 0, kStateBits).passed);
+}
+
+TEST(YosysCounterJudge, TruncatedOrGarbledThrows) {
+  EXPECT_THROW(judge_counter(counter_case("counter_truncated_log.txt")), CheckError);
+  EXPECT_THROW(judge_counter(counter_case("counter_garbled_log.txt")), CheckError);
+  EXPECT_THROW(judge_counter("End of script.\n"), CheckError);
+}
+
+TEST(YosysCounterJudge, NonZeroStatusErrorOrNoFlopFails) {
+  EXPECT_FALSE(judge_counter(counter_case("counter_good_log.txt"), 139).passed);
+  EXPECT_FALSE(judge_counter("ERROR: ABC failed\n" + counter_case("counter_good_log.txt")).passed);
+  EXPECT_FALSE(judge_counter("ERROR: ABC failed\n", 1).passed);
+  const auto r = judge_yosys_counter_log(counter_case("counter_good_log.txt"), 0, counter_cell_names(), {}, kStateBits,
+                                         counter_expected_areas(), "t");
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(mentions(r.errors, "no flop cell"));
+}
+
+TEST(YosysCounterJudge, WrongFlopAreaFailsNamingIt) {
+  const std::string log = testing_support::replace_once(counter_case("counter_good_log.txt"), "80.077   dff",
+                                                        "80.577   dff");
+  const auto r = judge_counter(log);
+  EXPECT_FALSE(r.passed);
+  EXPECT_TRUE(names_cell(r.errors, "dff"));
+}
+
+
+// ---- the design gate on a library with a flop ----
+//
+// counter_cells.lib holds a dff (an ff group) beside five combinational
+// cells. The comparator is combinational: "every library cell is used"
+// covers the cells without an ff group, the flop is left to the counter gate
+// (never instantiated as a driver), and it must still be an expected cell.
+
+TEST(YosysDesignGate, LibraryWithAFlopPassesWithTheFlopLeftToTheCounterGate) {
+  const auto flops = flop_cells_by_scan(read_text(counter_lib()));
+  ASSERT_EQ(flops, std::vector<std::string>{"dff"});
+  testing_support::TempDir dir("yosys_design_flop");
+  const auto areas = counter_expected_areas();
+  ASSERT_TRUE(areas.count("dff"));
+  const auto r = run_yosys_design_gate(counter_lib(), design_rtl(), kDesignTop, areas, dir.file("run"));
+  ASSERT_TRUE(r.passed) << (r.errors.empty() ? "" : r.errors.front()) << "\n" << r.log;
+  EXPECT_FALSE(r.mapped.empty());
+  EXPECT_EQ(std::find(r.added.begin(), r.added.end(), "dff"), r.added.end());
+  EXPECT_FALSE(r.counts.count("dff")) << "the flop is in the combinational design";
+  double sum = 0.0;
+  int used = 0;
+  for (const auto& name : counter_cell_names()) {
+    if (name == "dff") continue;
+    ASSERT_TRUE(r.counts.count(name)) << name;
+    EXPECT_GE(r.counts.at(name), 1) << name;
+    sum += r.counts.at(name) * areas.at(name);
+    ++used;
+  }
+  EXPECT_EQ(used, 5);
+  EXPECT_NEAR(r.area, sum, 1e-5);
+  EXPECT_EQ(read_text(dir.file("run/yosys_design.ys")).find("t:dff"), std::string::npos);
+}
+
+TEST(YosysDesignGate, LibraryWithAFlopStillFailsACombinationalCellMissing) {
+  const std::string text = read_text(counter_lib());
+  testing_support::TempDir dir("yosys_design_flop_missing");
+  // nand2 cut out while the list expects it: named, and nothing else.
+  const auto at = text.find("  cell (nand2)");
+  const auto next = text.find("  cell (", at + 1);
+  ASSERT_NE(at, std::string::npos);
+  ASSERT_NE(next, std::string::npos);
+  testing_support::write_text(dir.file("cut.lib"), text.substr(0, at) + text.substr(next));
+  const auto r = run_yosys_design_gate(dir.file("cut.lib"), design_rtl(), kDesignTop, counter_expected_areas(),
+                                       dir.file("cut"));
+  EXPECT_FALSE(r.passed) << r.log;
+  EXPECT_TRUE(names_cell(r.errors, "nand2")) << (r.errors.empty() ? "" : r.errors.front());
+  EXPECT_FALSE(names_cell(r.errors, "dff"));
+  // The flop without an expected area: the library and the list disagree.
+  auto areas = counter_expected_areas();
+  areas.erase("dff");
+  const auto s = run_yosys_design_gate(counter_lib(), design_rtl(), kDesignTop, areas, dir.file("no_area"));
+  EXPECT_FALSE(s.passed);
+  EXPECT_TRUE(names_cell(s.errors, "dff")) << (s.errors.empty() ? "" : s.errors.front());
+  for (const auto& name : counter_cell_names())
+    if (name != "dff") {
+      EXPECT_FALSE(names_cell(s.errors, name)) << name;
+    }
+  // An expected flop the library lacks: named as missing.
+  areas = counter_expected_areas();
+  areas["dff2"] = areas.at("dff");
+  const auto u = run_yosys_design_gate(counter_lib(), design_rtl(), kDesignTop, areas, dir.file("absent"));
+  EXPECT_FALSE(u.passed);
+  EXPECT_TRUE(names_cell(u.errors, "dff2")) << (u.errors.empty() ? "" : u.errors.front());
+}
+
 }  // namespace
 }  // namespace tockchar::check

@@ -584,6 +584,17 @@ TEST(DeckTemplates, EachStartsWithACommentNamingItsArcKindAndMeasures) {
   const std::map<std::string, std::string> blocks{{"combinational_delay_point.sp", "combinational_delay.sp"},
                                                   {"energy_point.sp", "combinational_delay.sp"},
                                                   {"input_power_point.sp", "input_power.sp"}};
+  // The flip-flop's templates (deck/flop_decks.h): their measures are written
+  // by the builder into each point's block (flop_point.sp), so their headers
+  // name them in words; each still names its arc kind and its measures.
+  const std::map<std::string, std::string> flop_kinds{{"flop_clock_to_q.sp", "clock-to-output delay"},
+                                                      {"flop_reference.sp", "clock-to-output delay"},
+                                                      {"flop_constraint.sp", "setup_rising or hold_rising"},
+                                                      {"flop_pulse_width.sp", "min_pulse_width"},
+                                                      {"flop_pin_energy.sp", "input-pin internal power"},
+                                                      {"flop_leakage.sp", "leakage of a flip-flop"},
+                                                      {"flop_leakage_op.sp", "leakage of a flip-flop"},
+                                                      {"flop_point.sp", ""}};
   auto read_lines = [](const fs::path& p) {
     std::ifstream in(p);
     std::vector<std::string> lines;
@@ -597,6 +608,22 @@ TEST(DeckTemplates, EachStartsWithACommentNamingItsArcKindAndMeasures) {
     if (entry.path().extension() != ".sp") continue;
     const std::string name = entry.path().filename().string();
     seen.insert(name);
+    if (flop_kinds.count(name)) {
+      const auto lines = read_lines(entry.path());
+      ASSERT_FALSE(lines.empty()) << name;
+      EXPECT_EQ(lines[0].rfind("* ", 0), 0u) << name << ": first line is not a comment";
+      if (!flop_kinds.at(name).empty()) {
+        EXPECT_NE(lines[0].find("arc kind: "), std::string::npos) << name;
+        EXPECT_NE(lines[0].find(flop_kinds.at(name)), std::string::npos) << name << ": " << lines[0];
+        std::string header;
+        for (size_t i = 0; i < lines.size() && !lines[i].empty() && lines[i][0] == '*'; ++i) header += lines[i] + "\n";
+        EXPECT_TRUE(std::regex_search(header, std::regex("\\b(Measures|Prints)\\b"))) << name;
+        std::string all;
+        for (const auto& l : lines) all += l + "\n";
+        EXPECT_NE(all.find("\n.option num_threads=1\n"), std::string::npos) << name << ": no one thread a run";
+      }
+      continue;
+    }
     ASSERT_TRUE(kinds.count(name) || blocks.count(name)) << name << ": a template this test does not know";
     const std::string owner = blocks.count(name) ? blocks.at(name) : name;
     for (const auto& l : read_lines(entry.path())) {
@@ -615,7 +642,8 @@ TEST(DeckTemplates, EachStartsWithACommentNamingItsArcKindAndMeasures) {
     ASSERT_FALSE(lines.empty()) << name;
     EXPECT_EQ(lines[0].rfind("* ", 0), 0u) << name << ": first line is not a comment";
   }
-  EXPECT_EQ(seen.size(), kinds.size() + blocks.size());
+  EXPECT_EQ(seen.size(), kinds.size() + blocks.size() + flop_kinds.size());
+  for (const auto& [name, kind] : flop_kinds) EXPECT_TRUE(seen.count(name)) << name << " is missing";
   for (const auto& [name, kind] : kinds) {
     const auto lines = read_lines(fs::path(kTemplates) / name);
     ASSERT_FALSE(lines.empty()) << name;

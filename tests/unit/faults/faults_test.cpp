@@ -5,9 +5,15 @@
 // gates of THIS tree: the kit-median gate (against the kit's twin, where the
 // kit has a table at the corner), the unseen-point gate (OpenSTA on the
 // copy's library against the independent SPICE reference at the corner's
-// process and temperature, with this tree's netlist) and the twin gate. The
-// reference never comes from the patched copy. A fault counts as caught only
-// when a gate ran to its verdict and a value fell outside its tolerance.
+// process and temperature, with this tree's netlist), the twin gate, and for
+// the flip-flop (the cell list's cell with an ff token) the sequential
+// reference's comparisons of the sequential gate (support/sequential_gate.*:
+// CLK->Q, setup_rising, hold_rising and min_pulse_width at off-grid points,
+// on the netlist the copy's run characterised, with the twin's criterion).
+// The reference never comes from the patched copy. A fault counts as caught
+// only when a gate ran to its verdict and a value fell outside its
+// tolerance. Thirteen patches: nine judged on the combinational cells, four
+// on the flop.
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -26,10 +32,12 @@
 #include "liberty/reader.h"
 #include "run/process.h"
 #include "support/built_set.h"
+#include "support/sequential_gate.h"
 
 namespace fs = std::filesystem;
 namespace ts = tockchar::testing_support;
 namespace ref = tockchar::testing_support::reference;
+namespace sg = tockchar::testing_support::sequential_gate;
 using tockchar::run::ProcessSpec;
 using tockchar::run::run_process;
 
@@ -184,12 +192,20 @@ std::string build_and_run(const std::string& copy, const std::string& patch_name
   return run_copy(copy, copy_binary(copy, patch_name), corners_text, cells_text);
 }
 
-// The cells of this tree's cell list that have `property`, in list order;
-// throws when none has it, so a fault is never judged on no cell.
+// The combinational cells of this tree's cell list that have `property`, in
+// list order; throws when none has it, so a fault is never judged on no cell.
+// A flop (a cell with an ff token) is left out by that token, said on
+// stdout: these faults are judged by the combinational gates.
 std::vector<ref::Cell> cells_where(const std::string& property, const std::function<bool(const ref::Cell&)>& has) {
   std::vector<ref::Cell> out;
-  for (const auto& c : ref::read_cell_list(ts::cell_list_path()))
+  for (const auto& c : ref::read_cell_list(ts::cell_list_path())) {
+    if (c.ff) {
+      std::cout << "faults: " << c.name << " left out (a flop: " << c.ff->state << "=ff(" << c.ff->clocked_on << ","
+                << c.ff->next_state << ")); the combinational gates judge these faults\n";
+      continue;
+    }
     if (has(c)) out.push_back(c);
+  }
   if (out.empty()) throw std::runtime_error("the cell list has no cell with " + property);
   return out;
 }
@@ -381,6 +397,174 @@ tockchar::check::UnseenCase group_case(const ts::BuiltPair& pair, const std::str
   return c;
 }
 
+
+// ---- the flip-flop's faults ----
+
+// The flop of this tree's cell list: the first cell with an ff token (never
+// chosen by name), its netlist resolved against `out_dir` (an extracted
+// cell's is <out_dir>/netlists/<cell>.spice, the one that run characterised).
+// Throws when the list has no flop, so a flop fault is never judged on no cell.
+ref::Cell flop_cell(const std::string& out_dir) {
+  for (const auto& c : ref::read_cell_list(ts::cell_list_path(), out_dir))
+    if (c.ff) return c;
+  throw std::runtime_error(ts::cell_list_path() + " has no cell with an ff token");
+}
+
+// The sixth column of a corner line: the header Liberty's name.
+std::string header_of(const std::string& corner_line) {
+  std::istringstream ls(corner_line);
+  std::vector<std::string> w;
+  for (std::string t; ls >> t;) w.push_back(t);
+  if (w.size() != 6) throw std::runtime_error("a corner line without its header Liberty: " + corner_line);
+  return w[5];
+}
+
+// The twin's violation_delay_degrade_pct: every setup_rising, hold_rising and
+// min_pulse_width group of the kit's cell must carry the same one. The
+// reference's criterion comes from here (specification, "What each DFF entry
+// means"), never from the copy's library.
+double twin_degrade_pct(const tockchar::liberty::Group& twin, const std::string& where) {
+  std::optional<double> pct;
+  for (const auto* pin : twin.children_of("pin"))
+    for (const auto* t : pin->children_of("timing")) {
+      const std::string type = t->simple("timing_type").value_or("");
+      if (type != "setup_rising" && type != "hold_rising" && type != "min_pulse_width") continue;
+      const auto v = t->number("violation_delay_degrade_pct");
+      if (!v) throw std::runtime_error(where + ": a " + type + " group without violation_delay_degrade_pct");
+      if (pct && *pct != *v) throw std::runtime_error(where + ": two violation_delay_degrade_pct values");
+      pct = v;
+    }
+  if (!pct) throw std::runtime_error(where + ": no constraint group carries violation_delay_degrade_pct");
+  return *pct;
+}
+
+// The netlist the reference simulates: the one the copy's run characterised
+// (flop_cell). When the built set's netlist of the cell, the one the
+// sequential gate simulates (<out_lib_dir>/netlists/<cell>.spice), holds the
+// same text, that path is simulated instead: the same circuit, and the
+// reference's cache (keyed on each included file's path and content) then
+// serves the gate and these faults with one entry a deck.
+std::string reference_netlist(const ref::Cell& cell) {
+  const std::string built = ts::out_lib_dir() + "/netlists/" + cell.name + ".spice";
+  if (fs::exists(built) && ts::read_text(built) == ts::read_text(cell.netlist)) return built;
+  return cell.netlist;
+}
+
+// The flop faults' constraint points, fewer than the gate's but among them:
+// on each setup_rising and hold_rising table's own axes, (first CLK-slew
+// interval at 0.3, last D-slew interval at 0.7) and (last at 0.7, last at
+// 0.7), so the last interval of each axis is judged; and min_pulse_width at
+// the last CLK-slew interval's 0.7 (there extracted dff's pulse widths are
+// at their floor, one probe a search), which keeps the reference CLK->Q deck
+// of the searches the gate's (the same clock slews in the same order: one
+// cache entry). On extracted dff at tt 25 C the 12 searches took 126 probes,
+// 97 to 113 s on 2 cores.
+sg::ConstraintPicks fault_constraint_picks() {
+  const auto gate = sg::gate_constraint_picks();
+  sg::ConstraintPicks p;
+  p.setup_hold = {gate.setup_hold[0], gate.setup_hold[2]};
+  p.pulse = {gate.pulse[1]};
+  return p;
+}
+
+const std::vector<std::string> kConstraintTables = {"setup_rising rise_constraint", "setup_rising fall_constraint",
+                                                    "hold_rising rise_constraint", "hold_rising fall_constraint"};
+
+struct FlopVerdicts {
+  std::string cell, corner, library;  // the flop, the corner and the copy's library judged
+  tockchar::check::KitMedianResult kit;
+  std::vector<sg::Comparison> clock_to_q;   // empty unless asked for
+  std::vector<sg::Comparison> constraints;  // empty unless asked for
+};
+
+// The comparisons whose text names `table` (e.g. "setup_rising
+// rise_constraint", "cell_fall") and miss.
+std::vector<sg::Comparison> missing(const std::vector<sg::Comparison>& cs, const std::string& table) {
+  std::vector<sg::Comparison> out;
+  for (const auto& c : cs)
+    if (c.what.find(": " + table + " at") != std::string::npos && sg::misses(c)) out.push_back(c);
+  return out;
+}
+
+// Prints what caught the fault among the named kit-median classes and the
+// named tables of the sequential reference's comparisons `cs`: each class
+// past its limit, each comparison outside its bound.
+void say_flop_catches(const FlopVerdicts& v, const std::vector<std::string>& classes, const std::vector<sg::Comparison>& cs,
+                      const std::vector<std::string>& tables) {
+  for (const auto& cls : classes) {
+    const auto& c = v.kit.of(cls);
+    if (c.present && !c.pass)
+      std::cout << "  caught by the kit-median gate at " << v.corner << ": " << cls << " median " << c.median * 100 << "% > "
+                << c.limit * 100 << "%\n";
+  }
+  for (const auto& t : tables)
+    for (const auto& c : missing(cs, t))
+      std::cout << "  caught by the sequential reference, " << c.what << ": ours " << c.ours << " ns, reference " << c.reference
+                << " ns, off by " << (c.ours - c.reference) * 1000 << " ps against a bound of " << c.bound * 1000 << " ps\n";
+}
+
+// Applies the fault's patch to a copy of the tree, builds and runs the copy
+// for the flop alone at the tt corner at 25 C (where the kit has a table),
+// and judges the library it wrote (or wrote beside, in left_out/) with this
+// tree's gates: the kit median against the twin at the limit of the flop's
+// netlist class, and the sequential reference (support/sequential_gate.*:
+// the gate's CLK->Q points when `clock_to_q`, fault_constraint_picks when
+// `constraints`, the criterion the twin's). Prints every comparison and each
+// catch.
+FlopVerdicts judged_flop(const std::string& out, const std::string& corners, bool clock_to_q, bool constraints);
+
+FlopVerdicts judged_flop_fault(const std::string& fault, bool clock_to_q, bool constraints) {
+  const std::string corners = corner_lines({{"tt", 25}});
+  const std::string copy = patched_copy(fault);
+  const std::string out = build_and_run(copy, fault, corners, cell_lines({flop_cell(copy + "/out/lib")}));
+  std::cout << "fault " << fault << ":\n";
+  const auto v = judged_flop(out, corners, clock_to_q, constraints);
+  fs::remove_all(copy);
+  return v;
+}
+
+// This tree's gates on the flop's library in the run folder `out` at the
+// corner of `corners` (one line of this tree's corner file).
+FlopVerdicts judged_flop(const std::string& out, const std::string& corners, bool clock_to_q, bool constraints) {
+  std::string corner;
+  std::istringstream(corners) >> corner;
+  const ref::Cell cell = flop_cell(out);
+  FlopVerdicts v{cell.name, corner, written_library(out, cell.name, corner), {}, {}, {}};
+  std::cout << "  " << cell.name << " (class " << cell.netlist_class << ") at " << corner << ", " << v.library << "\n";
+  const auto lib = tockchar::liberty::read_liberty_file(v.library);
+  const auto* ours = lib.child("cell", cell.name);
+  if (!ours) throw std::runtime_error(v.library + " has no cell " + cell.name);
+  const auto pc = ref::find_corner(ref::read_corner_file(ts::corner_file_path()), corner);
+  const std::string kit_path = ts::kit_table_at(pc);
+  if (kit_path.empty()) throw std::runtime_error("the kit has no Liberty at " + corner);
+  const auto kit = tockchar::liberty::read_liberty_file(kit_path);
+  const auto* twin = kit.child("cell", cell.twin);
+  if (!twin) throw std::runtime_error(kit_path + " has no cell " + cell.twin);
+  v.kit = tockchar::check::kit_median(*ours, *twin, tockchar::check::netlist_class_limit(cell.netlist_class),
+                                      cell.name + " at " + corner + " (the copy's)", cell.netlist_class);
+  std::cout << tockchar::check::kit_median_report(v.kit, "kit median of the copy's library: " + cell.name + " at " + corner);
+
+  const std::string netlist = reference_netlist(cell);
+  std::cout << "  the reference simulates " << netlist << (netlist == cell.netlist ? "" : " (the same text as " + cell.netlist + ")")
+            << "\n";
+  const auto w = sg::written_flop(lib, *ours, cell.name, pc,
+                                  ts::pdk_root() + "/" + pc.kit + "/libs.ref/sky130_fd_sc_hd/lib/" + header_of(corners) + ".lib",
+                                  netlist);
+  if (clock_to_q) {
+    v.clock_to_q = sg::clock_to_q_comparisons(w, sg::clock_to_q_points(w));
+    sg::judge(v.clock_to_q);
+  }
+  if (constraints) {
+    const auto run = sg::constraint_comparisons(w, fault_constraint_picks(), twin_degrade_pct(*twin, kit_path + " " + cell.twin));
+    std::cout << "  the reference's constraints: " << run.results.size() << " searches, " << run.probes << " probes, criterion "
+              << run.degrade_pct << " %\n";
+    v.constraints = run.comparisons;
+    sg::judge(v.constraints);
+  }
+
+  return v;
+}
+
 }  // namespace
 
 TEST(Faults, RiseAndFallSwappedInTheWriterIsCaught) {
@@ -437,7 +621,7 @@ TEST(Faults, EveryPatchSaysItIsADeliberateTestBug) {
     ++n;
     EXPECT_EQ(ts::read_text(e.path().string()).rfind("DELIBERATE TEST BUG", 0), 0u) << e.path();
   }
-  EXPECT_EQ(n, 9);
+  EXPECT_EQ(n, 13);
 }
 
 // 1/2 C_L V^2 left in the output pin's arc energy (src/arcs/internal_power.cpp).
@@ -593,4 +777,70 @@ TEST(Faults, SeriesDevicesSwappedInTheNetlistAreCaught) {
     fs::remove_all(dir);
   }
   fs::remove_all(copy);
+}
+
+// ---- the flip-flop's faults: the flop of the cell list, at tt 25 C ----
+
+// setup_rising and hold_rising swapped in the Liberty writer
+// (src/liberty/library_builder.cpp). No deck runs again (the copy's decks are
+// this tree's, in the shared cache). Caught by the kit median of both
+// classes and by the sequential reference at every table.
+TEST(Faults, SetupAndHoldSwappedInTheWriterAreCaught) {
+  const auto v = judged_flop_fault("setup_hold_swapped", false, true);
+  say_flop_catches(v, {"setup_rising", "hold_rising"}, v.constraints, kConstraintTables);
+  for (const char* cls : {"setup_rising", "hold_rising"}) {
+    ASSERT_TRUE(v.kit.of(cls).present) << cls;
+    EXPECT_FALSE(v.kit.of(cls).pass) << cls << " median " << v.kit.of(cls).median;
+  }
+  for (const auto& t : kConstraintTables)
+    EXPECT_FALSE(missing(v.constraints, t).empty()) << "the sequential reference does not catch it on " << t;
+}
+
+// rise_constraint and fall_constraint swapped in the Liberty writer (both
+// setup_rising and hold_rising). No deck runs again. Caught as the swap of
+// setup and hold.
+TEST(Faults, RiseAndFallConstraintSwappedInTheWriterAreCaught) {
+  const auto v = judged_flop_fault("rise_fall_constraint_swapped", false, true);
+  say_flop_catches(v, {"setup_rising", "hold_rising"}, v.constraints, kConstraintTables);
+  for (const char* cls : {"setup_rising", "hold_rising"}) {
+    ASSERT_TRUE(v.kit.of(cls).present) << cls;
+    EXPECT_FALSE(v.kit.of(cls).pass) << cls << " median " << v.kit.of(cls).median;
+  }
+  for (const auto& t : kConstraintTables)
+    EXPECT_FALSE(missing(v.constraints, t).empty()) << "the sequential reference does not catch it on " << t;
+}
+
+// The CLK->Q sweep measures each delay from the clock's falling edge
+// (src/arcs/sequential.cpp): the copy runs its CLK->Q sweep again. Caught by
+// the sequential reference's CLK->Q at the gate's points (cell_rise and
+// cell_fall) and by the kit median of cell_rise and cell_fall.
+TEST(Faults, ClockToQFromTheFallingEdgeIsCaught) {
+  const auto v = judged_flop_fault("clock_to_q_from_falling_edge", true, false);
+  say_flop_catches(v, {"cell_rise", "cell_fall"}, v.clock_to_q, {"cell_rise", "cell_fall"});
+  for (const char* t : {"cell_rise", "cell_fall"}) {
+    EXPECT_FALSE(missing(v.clock_to_q, t).empty()) << "the sequential reference does not catch it on " << t;
+    ASSERT_TRUE(v.kit.of(t).present) << t;
+    EXPECT_FALSE(v.kit.of(t).pass) << t << " median " << v.kit.of(t).median;
+  }
+}
+
+// The twin's violation_delay_degrade_pct read as a fraction
+// (src/arcs/sequential.cpp): the product's constraint criterion is 100 times
+// looser, and the copy runs every constraint search again (one corner).
+// Caught by the sequential reference's own bisection with the twin's
+// criterion at off-grid points: on extracted dff at tt 25 C (a dev run of
+// the copy) setup_rising was 14 to 58 ps low at every point, rise and fall,
+// and hold_rising fall_constraint 56 and 103 ps low; hold_rising
+// rise_constraint moved 8 ps at one point and 2.9 ps at the other, so it is
+// printed, not required.
+// Not run by CI (gtest's DISABLED_ prefix; it stands on UNMET.md): the copy's
+// constraint searches at tt_025C_1v80 alone take about 12 minutes on 2 cores,
+// which CI's 60 minutes do not hold beside the rest. Run it with
+// ./tockchar_unit_tests --gtest_also_run_disabled_tests
+// --gtest_filter=Faults.DISABLED_DegradePercentReadAsAFractionIsCaught
+TEST(Faults, DISABLED_DegradePercentReadAsAFractionIsCaught) {
+  const auto v = judged_flop_fault("degrade_pct_as_fraction", false, true);
+  say_flop_catches(v, {"setup_rising", "hold_rising"}, v.constraints, kConstraintTables);
+  for (const char* t : {"setup_rising rise_constraint", "setup_rising fall_constraint", "hold_rising fall_constraint"})
+    EXPECT_FALSE(missing(v.constraints, t).empty()) << "the sequential reference does not catch it on " << t;
 }

@@ -20,6 +20,7 @@
 #include <vector>
 
 #include "cli/characterise.h"
+#include "cli/prepare.h"
 #include "kit/kit.h"
 #include "support/test_support.h"
 
@@ -87,8 +88,8 @@ const char* const kGoodCorners =
     "tt_025C_1v80    sky130A  tt       1.80     25           sky130_fd_sc_hd__tt_025C_1v80\n";
 
 const char* const kGoodCells =
-    "# name netlist twin output\n"
-    "inv_1    inv_1.spice  sky130_fd_sc_hd__inv_1   Y=(!A)\n";
+    "# name netlist twin class output\n"
+    "inv_1    inv_1.spice  sky130_fd_sc_hd__inv_1   plain  Y=(!A)\n";
 
 // Copies the project's inv_1 netlist and writes the good cell list and
 // corner file beside it.
@@ -217,8 +218,23 @@ void expect_kit_change_stops_characterise(const std::string& rel, const std::str
 TEST(Inputs, CellListParsesToItsFields) {
   const std::string path = ts::repo_path("cells/cells.txt");
   auto cells = parse_cell_list(path);
-  // The release's combinational set, each with its twin and function.
-  ASSERT_EQ(cells.size(), 6u);
+  // The release's combinational set, each with its twin and function, in the
+  // plain class; then the flip-flop, in the extracted class (README,
+  // "Netlist classes and wider bounds").
+  ASSERT_EQ(cells.size(), 7u);
+  const CellSpec& d = cells[6];
+  EXPECT_EQ(d.name, "dff");
+  EXPECT_EQ(d.twin, "sky130_fd_sc_hd__dfxtp_1");
+  EXPECT_EQ(d.netlist_class, "extracted");
+  EXPECT_EQ(d.netlist, "-");
+  ASSERT_TRUE(d.ff);
+  EXPECT_EQ(d.ff->state, "IQ");
+  EXPECT_EQ(d.ff->state_n, "IQ_N");
+  EXPECT_EQ(d.ff->clocked_on, "CLK");
+  EXPECT_EQ(d.ff->next_state, "D");
+  ASSERT_EQ(d.outputs.size(), 1u);
+  EXPECT_EQ(d.outputs[0].pin, "Q");
+  EXPECT_EQ(d.outputs[0].function, "IQ");
   const std::vector<std::tuple<std::string, std::string, std::string, std::string>> want{
       {"inv_1", "sky130_fd_sc_hd__inv_1", "Y", "(!A)"},       {"inv_2", "sky130_fd_sc_hd__inv_2", "Y", "(!A)"},
       {"inv_4", "sky130_fd_sc_hd__inv_4", "Y", "(!A)"},       {"nand2", "sky130_fd_sc_hd__nand2_1", "Y", "(!A)|(!B)"},
@@ -229,6 +245,8 @@ TEST(Inputs, CellListParsesToItsFields) {
     ASSERT_EQ(cells[k].outputs.size(), 1u);
     EXPECT_EQ(cells[k].outputs[0].pin, std::get<2>(want[k]));
     EXPECT_EQ(cells[k].outputs[0].function, std::get<3>(want[k]));
+    EXPECT_EQ(cells[k].netlist_class, "plain");
+    EXPECT_FALSE(cells[k].ff);
     EXPECT_EQ(fs::path(cells[k].netlist),
               (fs::path(TOCKCHAR_SOURCE_DIR) / "cells" / (std::get<0>(want[k]) + ".spice")).lexically_normal());
   }
@@ -322,12 +340,18 @@ TEST(Inputs, GoodCornerResolvesTheReducedFetModelSet) {
   }
   // continuous/parameters_*.spice of the section, then models_global and
   // models_fet; no BJT, diode, resistor or capacitor models.
-  ASSERT_GE(bases.size(), 3u);
+  // Then, from corners/tt.spice, the special_nfet_01v8 model and its
+  // mismatch file (libs.ref/sky130_fd_pr/spice).
+  ASSERT_GE(bases.size(), 5u);
   EXPECT_EQ(bases[0], "parameters_fet_tt.spice");
-  EXPECT_EQ(bases[bases.size() - 2], "models_global.spice");
-  EXPECT_EQ(bases.back(), "models_fet.spice");
-  for (size_t k = 0; k + 2 < bases.size(); ++k) EXPECT_EQ(bases[k].rfind("parameters_", 0), 0u) << bases[k];
-  for (const auto& f : m.files) EXPECT_EQ(fs::path(f).parent_path().filename(), "continuous") << f;
+  EXPECT_EQ(bases[bases.size() - 4], "models_global.spice");
+  EXPECT_EQ(bases[bases.size() - 3], "models_fet.spice");
+  EXPECT_EQ(bases[bases.size() - 2], "sky130_fd_pr__special_nfet_01v8__tt.pm3.spice");
+  EXPECT_EQ(bases.back(), "sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice");
+  for (size_t k = 0; k + 4 < bases.size(); ++k) EXPECT_EQ(bases[k].rfind("parameters_", 0), 0u) << bases[k];
+  for (size_t k = 0; k + 2 < m.files.size(); ++k) EXPECT_EQ(fs::path(m.files[k]).parent_path().filename(), "continuous") << m.files[k];
+  for (size_t k = m.files.size() - 2; k < m.files.size(); ++k)
+    EXPECT_EQ(fs::path(m.files[k]).parent_path(), fs::path(ts::pdk_root()) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice") << m.files[k];
   EXPECT_FALSE(m.params.empty());
   for (const auto& p : m.params) EXPECT_EQ(p.rfind(".param", 0), 0u) << p;
   EXPECT_EQ(m.full_lib_section, "tt");
@@ -343,7 +367,7 @@ TEST(Inputs, UnknownCellIsNamedAtItsCellListLine) {
   const std::string cells = tmp.file("cells_unknown.txt");
   ts::write_text(cells,
                  "# a cell the netlist has no subcircuit for\n"
-                 "nand_x   inv_1.spice  sky130_fd_sc_hd__inv_1   Y=(!A)\n");
+                 "nand_x   inv_1.spice  sky130_fd_sc_hd__inv_1   plain  Y=(!A)\n");
   auto list = parse_cell_list(cells);
   auto subckts = read_subckts(list[0].netlist);
   auto e = input_error([&] { check_cell_against_netlist(list[0], subckts, {"A"}); });
@@ -367,7 +391,7 @@ TEST(Inputs, PinMissingFromSubcircuitIsNamedAtTheSubcktLine) {
                  "XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
                  ".ends inv_1\n");
   const std::string cells = tmp.file("cells_no_vpb.txt");
-  ts::write_text(cells, "inv_1    inv_1_no_vpb.spice  sky130_fd_sc_hd__inv_1   Y=(!A)\n");
+  ts::write_text(cells, "inv_1    inv_1_no_vpb.spice  sky130_fd_sc_hd__inv_1   plain  Y=(!A)\n");
   auto list = parse_cell_list(cells);
   ASSERT_EQ(list[0].netlist, netlist);
   auto subckts = read_subckts(netlist);
@@ -500,11 +524,12 @@ TEST(Inputs, MalformedCellListLinesAreNamed) {
   ts::TempDir tmp;
   const std::string cells = tmp.file("cells.txt");
   const std::vector<std::string> bad{
-      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1\n",         // no output
-      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 Y(!A)\n",   // no '='
-      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 =(!A)\n",   // no pin
-      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 Y=\n",      // no function
+      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 plain\n",         // no output
+      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 plain Y(!A)\n",   // no '='
+      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 plain =(!A)\n",   // no pin
+      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 plain Y=\n",      // no function
   };
+  fs::copy_file(ts::repo_path("cells/inv_1.spice"), tmp.file("inv_1.spice"));
   ASSERT_NO_FATAL_FAILURE(expect_second_lines_refused(cells, bad, parse_cell_list));
   ts::write_text(cells, kGoodCells + std::string(kGoodCells));
   auto twice = input_error([&] { parse_cell_list(cells); });
@@ -548,6 +573,115 @@ TEST(Inputs, ExtraSubcircuitPinIsNamedAtTheSubcktLine) {
   ASSERT_TRUE(e);
   EXPECT_NE(std::string(e->what()).find(at(netlist, 2)), std::string::npos) << e->what();
   EXPECT_NE(std::string(e->what()).find("'B'"), std::string::npos) << e->what();
+}
+
+// ---- The class column and the ff token ----
+
+TEST(CellListClass, PlainExtractedAndFlipFlopLinesParse) {
+  ts::TempDir tmp;
+  fs::copy_file(ts::repo_path("cells/dff.spice"), tmp.file("dff.spice"));
+  const std::string cells = tmp.file("cells.txt");
+  ts::write_text(cells,
+                 "# name netlist twin class output\n"
+                 "dff    dff.spice  sky130_fd_sc_hd__dfxtp_1  plain      Q=IQ  IQ=ff(CLK,D)\n"
+                 "inv_x  -          sky130_fd_sc_hd__inv_1    extracted  Y=(!A)\n"
+                 "dff_x  -          sky130_fd_sc_hd__dfxtp_1  extracted  Q=IQ QN=IQ_N IQ=ff(CLK,D)\n");
+  const auto list = parse_cell_list(cells);
+  ASSERT_EQ(list.size(), 3u);
+  EXPECT_EQ(list[0].netlist_class, "plain");
+  EXPECT_EQ(list[0].netlist, tmp.file("dff.spice"));
+  ASSERT_EQ(list[0].outputs.size(), 1u);
+  EXPECT_EQ(list[0].outputs[0].pin, "Q");
+  EXPECT_EQ(list[0].outputs[0].function, "IQ");
+  ASSERT_TRUE(list[0].ff);
+  EXPECT_EQ(list[0].ff->state, "IQ");
+  EXPECT_EQ(list[0].ff->state_n, "IQ_N");
+  EXPECT_EQ(list[0].ff->clocked_on, "CLK");
+  EXPECT_EQ(list[0].ff->next_state, "D");
+  EXPECT_EQ(list[1].netlist_class, "extracted");
+  EXPECT_EQ(list[1].netlist, "-");
+  EXPECT_FALSE(list[1].ff);
+  EXPECT_EQ(list[1].line, 3);
+  ASSERT_EQ(list[2].outputs.size(), 2u);
+  EXPECT_EQ(list[2].outputs[1].function, "IQ_N");
+  ASSERT_TRUE(list[2].ff);
+  // The flip-flop agrees with its netlist when its inputs are the ff's pins.
+  EXPECT_NO_THROW(check_cell_against_netlist(list[0], read_subckts(tmp.file("dff.spice")), {"CLK", "D"}));
+}
+
+TEST(CellListClass, EachBadFormIsNamedAtItsLine) {
+  ts::TempDir tmp;
+  fs::copy_file(ts::repo_path("cells/inv_1.spice"), tmp.file("inv_1.spice"));
+  fs::copy_file(ts::repo_path("cells/dff.spice"), tmp.file("dff.spice"));
+  const std::string cells = tmp.file("cells.txt");
+  const std::vector<std::pair<std::string, std::string>> bad{
+      {"inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 Y=(!A)\n", "unknown class 'Y=(!A)'"},  // the column left out
+      {"inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 fancy Y=(!A)\n", "unknown class 'fancy'"},
+      {"inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 Plain Y=(!A)\n", "unknown class 'Plain'"},
+      {"inv_1 - sky130_fd_sc_hd__inv_1 plain Y=(!A)\n", "netlist '-' with class plain"},
+      {"inv_1 no_such.spice sky130_fd_sc_hd__inv_1 plain Y=(!A)\n", "netlist not found"},
+      {"inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 extracted Y=(!A)\n", "with class extracted"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK,Q)\n", "ff pin 'Q'"},        // an output
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(VPWR,D)\n", "ff pin 'VPWR'"},   // a power pin
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK,IQ)\n", "ff pin 'IQ'"},     // the state
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK,CLK)\n", "both clocked_on and next_state"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain IQ=IQ IQ=ff(CLK,D)\n", "also an output"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK)\n", "not of the form STATE=ff(CLOCK,NEXT)"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK,D\n", "not of the form STATE=ff(CLOCK,NEXT)"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK,D)x\n", "not of the form STATE=ff(CLOCK,NEXT)"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(,D)\n", "not of the form STATE=ff(CLOCK,NEXT)"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK,D,E)\n", "not of the form STATE=ff(CLOCK,NEXT)"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ =ff(CLK,D)\n", "not of the form STATE=ff(CLOCK,NEXT)"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ I-Q=ff(CLK,D)\n", "not of the form STATE=ff(CLOCK,NEXT)"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain IQ=ff(CLK,D) Q=IQ\n", "after the ff token"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK,D) JQ=ff(CLK,D)\n", "a second ff token"},
+      {"dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain IQ=ff(CLK,D)\n", "has no output"},
+  };
+  for (const auto& [line, says] : bad) {
+    ts::write_text(cells, "# comment\n" + line);
+    auto e = input_error([&] { parse_cell_list(cells); });
+    ASSERT_TRUE(e) << "accepted: " << line;
+    EXPECT_NE(std::string(e->what()).find(at(cells, 2) + ":"), std::string::npos) << e->what();
+    EXPECT_NE(std::string(e->what()).find(says), std::string::npos) << e->what();
+  }
+}
+
+// An ff pin that parses but is not an input pin of the subcircuit: named at
+// the cell list's line by the check against the netlist, and characterise
+// writes nothing.
+TEST(CellListClass, AnFfPinMissingFromTheSubcircuitIsNamedAtTheCellListLine) {
+  ts::TempDir tmp;
+  write_good_inputs(tmp);
+  fs::copy_file(ts::repo_path("cells/dff.spice"), tmp.file("dff.spice"));
+  const std::string cells = tmp.file("cells_ff.txt");
+  ts::write_text(cells, "# a flip-flop whose next_state is no pin\n\ndff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK,E)\n");
+  const auto list = parse_cell_list(cells);
+  auto e = input_error([&] { check_cell_against_netlist(list[0], read_subckts(tmp.file("dff.spice")), {"CLK", "E"}); });
+  ASSERT_TRUE(e) << "an ff pin missing from the subcircuit was accepted";
+  EXPECT_NE(std::string(e->what()).find(at(cells, 3) + ":"), std::string::npos) << e->what();
+  EXPECT_NE(std::string(e->what()).find("ff pin 'E'"), std::string::npos) << e->what();
+  // Inputs that leave out an ff pin are refused too.
+  auto left_out = input_error([&] { check_cell_against_netlist(list[0], read_subckts(tmp.file("dff.spice")), {"CLK"}); });
+  ASSERT_TRUE(left_out);
+  EXPECT_NE(std::string(left_out->what()).find(at(cells, 3) + ":"), std::string::npos) << left_out->what();
+  expect_characterise_writes_nothing(cells, tmp.file("corners.txt"), tmp);
+}
+
+// prepare takes a function naming the ff's state (Q=IQ): the cell's inputs
+// are the ff's pins, IQ is none of them.
+TEST(CellListClass, PrepareTakesAFunctionOfTheFlipFlopsState) {
+  ts::TempDir tmp;
+  write_good_inputs(tmp);
+  fs::copy_file(ts::repo_path("cells/dff.spice"), tmp.file("dff.spice"));
+  const std::string cells = tmp.file("cells_dff.txt");
+  ts::write_text(cells, "dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK,D)\n");
+  auto opt = run_options(cells, one_corner_file(tmp), tmp);
+  const auto in = tockchar::cli::prepare_inputs(opt);
+  ASSERT_EQ(in->cells.size(), 1u);
+  EXPECT_EQ(in->cells[0].inputs, (std::vector<std::string>{"CLK", "D"}));
+  EXPECT_EQ(in->cells[0].outputs, (std::vector<std::string>{"Q"}));
+  EXPECT_EQ(in->cells[0].subckt.name, "dff");
+  EXPECT_GT(in->cells[0].area, 0.0);
 }
 
 // ---- A pin listed twice ----

@@ -7,10 +7,12 @@
 #include <algorithm>
 #include <functional>
 #include <limits>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "kit/kit_header.h"
+#include "liberty/dff_cell.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "support/test_support.h"
@@ -529,5 +531,221 @@ TEST(LibraryBuilder, ANonFinitePowerValueInTheDataThrows) {
     CellData in = cell_with_power("tc_inv", false, true);
     in.inputs[0].power->rise_power[1] = bad;
     EXPECT_ANY_THROW(build_library(ts::kit_header()->library(), "t", {in})) << bad;
+  }
+}
+
+// ---- the flip-flop: ff group, clock pins, constraint timing groups ----
+
+namespace {
+
+CellData dff() { return ts::made_up_dff("tc_dff"); }
+
+const Group& only_child(const Group& g, const std::string& type, const std::string& arg0 = {}) {
+  const Group* c = g.child(type, arg0);
+  if (!c) throw std::runtime_error(g.type + " has no " + type + " " + arg0);
+  return *c;
+}
+
+// The timing groups of `pin` whose timing_type is `type`.
+std::vector<const Group*> timing_of_type(const Group& pin, const std::string& type) {
+  std::vector<const Group*> out;
+  for (const Group* t : pin.children_of("timing"))
+    if (t->simple("timing_type") == type) out.push_back(t);
+  return out;
+}
+
+// A two-axis constraint table as written: its template, its own index_1 and
+// index_2, one row a point of index_1.
+void expect_table(const Group& t, const std::string& tmpl, const Table2& want, const std::string& what) {
+  EXPECT_EQ(t.args, std::vector<std::string>{tmpl}) << what;
+  EXPECT_EQ(numbers_of(t, "index_1"), want.index_1) << what;
+  EXPECT_EQ(numbers_of(t, "index_2"), want.index_2) << what;
+  const Attribute* v = t.attribute("values");
+  ASSERT_NE(v, nullptr) << what;
+  ASSERT_EQ(v->values.size(), want.index_1.size()) << what;
+  for (size_t i = 0; i < want.index_1.size(); ++i) {
+    const auto row = parse_number_list(v->values[i].text);
+    ASSERT_EQ(row.size(), want.index_2.size()) << what << " row " << i;
+    for (size_t j = 0; j < row.size(); ++j) EXPECT_NEAR(row[j], want.values[i][j], 5e-11) << what << " [" << i << "][" << j << "]";
+  }
+}
+
+}  // namespace
+
+TEST(LibraryBuilder, ADffIsWrittenInTheTwinsStructure) {
+  REQUIRE_KIT();
+  const CellData data = dff();
+  const Group lib = written_and_read({data, small_cell("tc_inv")});
+  const Group& cell = only_child(lib, "cell", "tc_dff");
+  // ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }
+  const Group& ff = only_child(cell, "ff");
+  EXPECT_EQ(ff.args, (std::vector<std::string>{"IQ", "IQ_N"}));
+  EXPECT_EQ(ff.simple("clocked_on"), "CLK");
+  EXPECT_EQ(ff.simple("next_state"), "D");
+  EXPECT_TRUE(ff.attribute("clocked_on")->values[0].quoted);
+  // clock : "true" on CLK, "false" on D; none on a combinational cell's pins.
+  const Group& clk = only_child(cell, "pin", "CLK");
+  const Group& d = only_child(cell, "pin", "D");
+  EXPECT_EQ(clk.simple("clock"), "true");
+  EXPECT_EQ(d.simple("clock"), "false");
+  EXPECT_TRUE(clk.attribute("clock")->values[0].quoted);
+  EXPECT_EQ(only_child(only_child(lib, "cell", "tc_inv"), "pin", "A").attribute("clock"), nullptr);
+  // CLK: its internal power on power_inputs_1 and one min_pulse_width group.
+  const Group& clk_power = only_child(clk, "internal_power");
+  EXPECT_EQ(only_child(clk_power, "rise_power").args, std::vector<std::string>{"power_inputs_1"});
+  EXPECT_EQ(numbers_of(only_child(clk_power, "fall_power"), "values"), data.inputs[0].power->fall_power);
+  const auto mpw = timing_of_type(clk, "min_pulse_width");
+  ASSERT_EQ(mpw.size(), 1u);
+  EXPECT_EQ(clk.children_of("timing").size(), 1u);
+  EXPECT_EQ(mpw[0]->simple("related_pin"), "CLK");
+  EXPECT_EQ(mpw[0]->simple("related_output_pin"), "Q");
+  EXPECT_EQ(mpw[0]->number("violation_delay_degrade_pct"), 10.5);
+  const auto& m = *data.inputs[0].min_pulse_width;
+  for (const auto& [tn, want] : {std::pair<std::string, std::vector<double>>{"rise_constraint", m.rise_constraint},
+                                 {"fall_constraint", m.fall_constraint}}) {
+    const Group& t = only_child(*mpw[0], tn);
+    EXPECT_EQ(t.args, std::vector<std::string>{"constraint_3_0_1"}) << tn;
+    EXPECT_EQ(numbers_of(t, "index_1"), m.index_1) << tn;
+    EXPECT_EQ(t.attribute("index_2"), nullptr) << tn;
+    EXPECT_EQ(numbers_of(t, "values"), want) << tn;
+  }
+  // D: setup_rising and hold_rising, each on vio_3_3_1 with its own axes.
+  EXPECT_EQ(d.children_of("timing").size(), 2u);
+  for (const auto& k : data.inputs[1].constraints) {
+    const auto groups = timing_of_type(d, k.timing_type);
+    ASSERT_EQ(groups.size(), 1u) << k.timing_type;
+    EXPECT_EQ(groups[0]->simple("related_pin"), "CLK");
+    EXPECT_EQ(groups[0]->number("violation_delay_degrade_pct"), 10.5);
+    expect_table(only_child(*groups[0], "rise_constraint"), "vio_3_3_1", k.rise_constraint, k.timing_type + " rise");
+    expect_table(only_child(*groups[0], "fall_constraint"), "vio_3_3_1", k.fall_constraint, k.timing_type + " fall");
+  }
+  // Q: the rising_edge, non_unate arc from CLK and its power for CLK.
+  const Group& q = only_child(cell, "pin", "Q");
+  EXPECT_EQ(q.simple("function"), "IQ");
+  const auto edge = timing_of_type(q, "rising_edge");
+  ASSERT_EQ(edge.size(), 1u);
+  EXPECT_EQ(edge[0]->simple("related_pin"), "CLK");
+  EXPECT_EQ(edge[0]->simple("timing_sense"), "non_unate");
+  expect_table(only_child(*edge[0], "cell_rise"), "del_1_7_7", data.outputs[0].arcs[0].cell_rise, "Q cell_rise");
+  EXPECT_EQ(only_child(q, "internal_power").simple("related_pin"), "CLK");
+  // Every template used is defined once, copied from the kit.
+  const Group& kit = ts::kit_header()->library();
+  for (const char* t : {"del_1_7_7", "vio_3_3_1", "constraint_3_0_1"}) {
+    size_t n = 0;
+    for (const Group* g : lib.children_of("lu_table_template")) n += g->args == std::vector<std::string>{t};
+    EXPECT_EQ(n, 1u) << t;
+    ASSERT_NE(kit.child("lu_table_template", t), nullptr) << t;
+    EXPECT_EQ(to_liberty_text(only_child(lib, "lu_table_template", t)), to_liberty_text(*kit.child("lu_table_template", t))) << t;
+  }
+  EXPECT_EQ(lib.children_of("lu_table_template").size(), 3u);
+}
+
+TEST(LibraryBuilder, AConstraintTemplateTheKitLacksThrows) {
+  REQUIRE_KIT();
+  CellData c = dff();
+  c.inputs[1].constraints[1].template_name = "vio_9_9_9";
+  EXPECT_THROW(build_library(ts::kit_header()->library(), "t", {c}), LibertyError);
+  c = dff();
+  c.inputs[0].min_pulse_width->template_name = "constraint_9_0_1";
+  EXPECT_THROW(build_library(ts::kit_header()->library(), "t", {c}), LibertyError);
+}
+
+TEST(LibraryBuilder, AConstraintTableWhoseValuesDoNotFitItsOwnAxesThrows) {
+  REQUIRE_KIT();
+  const Group& kit = ts::kit_header()->library();
+  auto garbled = [&](const std::function<void(CellData&)>& edit) {
+    CellData c = dff();
+    edit(c);
+    return c;
+  };
+  EXPECT_NO_THROW(build_library(kit, "t", {dff()}));
+  EXPECT_THROW(build_library(kit, "t", {garbled([](CellData& c) { c.inputs[1].constraints[0].rise_constraint.values.pop_back(); })}),
+               LibertyError);
+  EXPECT_THROW(build_library(kit, "t", {garbled([](CellData& c) { c.inputs[1].constraints[1].fall_constraint.values[3].pop_back(); })}),
+               LibertyError);
+  EXPECT_THROW(build_library(kit, "t", {garbled([](CellData& c) { c.inputs[1].constraints[0].fall_constraint.index_2.clear(); })}),
+               LibertyError);
+  EXPECT_THROW(build_library(kit, "t", {garbled([](CellData& c) { c.inputs[0].min_pulse_width->fall_constraint.pop_back(); })}),
+               LibertyError);
+  EXPECT_THROW(build_library(kit, "t", {garbled([](CellData& c) {
+                 c.inputs[1].constraints[0].rise_constraint.values[2][4] = std::numeric_limits<double>::quiet_NaN();
+               })}),
+               std::exception);
+}
+
+// Setup and hold may be negative (the made-up hold tables are); a
+// min_pulse_width may not: 0 passes, the least negative written number fails.
+TEST(ValidateLibrary, NegativeSetupAndHoldAreAcceptedAndANegativeMinPulseWidthIsRejected) {
+  REQUIRE_KIT();
+  CellData c = dff();
+  c.inputs[1].constraints[0].rise_constraint.values[0][0] = -0.0123;
+  const Group lib = build_library(ts::kit_header()->library(), "t", {c});
+  EXPECT_NO_THROW(validate_library(lib, "t"));
+  for (const char* table : {"rise_constraint", "fall_constraint"}) {
+    for (double v : {0.0, -1e-10}) {
+      Group g = lib;
+      Group* clk = find(g, "pin", "CLK");
+      ASSERT_NE(clk, nullptr);
+      Group* t = find(*clk, table);
+      ASSERT_NE(t, nullptr);
+      Attribute* vals = attr(*t, "values");
+      auto row = parse_number_list(vals->values[0].text);
+      row[2] = v;
+      vals->values[0].text = join_numbers(row);
+      if (v == 0.0) {
+        EXPECT_NO_THROW(validate_library(g, "test_lib")) << table;
+      } else {
+        expect_written_library_rejected(g, std::string(table) + " (\"constraint_3_0_1\")", "values(",
+                                        "min_pulse_width " + std::string(table) + " holds a negative value");
+      }
+    }
+  }
+}
+
+TEST(ValidateLibrary, AGarbledConstraintTableIsRejectedNamingItsLine) {
+  REQUIRE_KIT();
+  const Group lib = build_library(ts::kit_header()->library(), "t", {dff()});
+  auto hold_rise = [](Group& g) {
+    Group* d = find(g, "pin", "D");
+    for (auto& t : d->children)
+      if (t.type == "timing" && t.simple("timing_type") == "hold_rising") return find(t, "rise_constraint");
+    return static_cast<Group*>(nullptr);
+  };
+  {  // A value that does not parse.
+    Group g = lib;
+    Attribute* vals = attr(*hold_rise(g), "values");
+    vals->values[1].text = ts::replace_once(vals->values[1].text, ",", "x,");
+    expect_written_library_rejected(g, "hold_rising", "values(", "rise_constraint values row 2 does not parse");
+  }
+  {  // A row too few for index_1.
+    Group g = lib;
+    attr(*hold_rise(g), "values")->values.pop_back();
+    expect_written_library_rejected(g, "hold_rising", "values(", "rise_constraint has 5 rows for 6 points of index_1");
+  }
+  {  // A value too few for index_2.
+    Group g = lib;
+    Attribute* vals = attr(*hold_rise(g), "values");
+    auto row = parse_number_list(vals->values[0].text);
+    row.pop_back();
+    vals->values[0].text = join_numbers(row);
+    expect_written_library_rejected(g, "hold_rising", "values(", "rise_constraint has a row of 7 values for 8 points of index_2");
+  }
+  {  // No fall_constraint in a setup group.
+    Group g = lib;
+    Group* d = find(g, "pin", "D");
+    for (auto& t : d->children)
+      if (t.type == "timing" && t.simple("timing_type") == "setup_rising")
+        t.children.erase(std::remove_if(t.children.begin(), t.children.end(),
+                                        [](const Group& c) { return c.type == "fall_constraint"; }),
+                         t.children.end());
+    expect_rejected(g, "setup_rising timing has no fall_constraint");
+  }
+  {  // An ff group without next_state.
+    Group g = lib;
+    Group* ff = find(g, "ff");
+    ff->attributes.erase(std::remove_if(ff->attributes.begin(), ff->attributes.end(),
+                                        [](const Attribute& a) { return a.name == "next_state"; }),
+                         ff->attributes.end());
+    expect_rejected(g, "ff group has no next_state");
   }
 }

@@ -1,8 +1,10 @@
 // Liberty reader and writer: a written group reads back as itself; the
 // reader's syntax (comments, continuations, quoted strings, define lines);
-// its errors name the line; number formatting and number lists.
+// its errors name the line; number formatting and number lists; a made-up
+// flip-flop written by build_library and read back by cell_data_of.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <random>
@@ -10,7 +12,10 @@
 #include <stdexcept>
 #include <string>
 
+#include "kit/kit_header.h"
+#include "liberty/dff_cell.h"
 #include "liberty/group.h"
+#include "liberty/library_builder.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "support/test_support.h"
@@ -318,4 +323,187 @@ TEST(NumberList, BadNumberThrows) {
   EXPECT_THROW(parse_number_list("1, , 3"), std::invalid_argument);
   EXPECT_THROW(parse_number_list("1 2, 3"), std::invalid_argument);
   EXPECT_THROW(parse_number_list("1ns, 2"), std::invalid_argument);
+}
+
+// ---- a flip-flop's CellData, written and read back by cell_data_of ----
+
+namespace {
+
+// Numbers are written with ten decimals: back within half the last digit.
+constexpr double kWritten = 5.1e-11;
+
+void expect_numbers(const std::vector<double>& got, const std::vector<double>& want, const std::string& what) {
+  ASSERT_EQ(got.size(), want.size()) << what;
+  for (size_t i = 0; i < want.size(); ++i) EXPECT_NEAR(got[i], want[i], kWritten) << what << "[" << i << "]";
+}
+
+void expect_table(const tockchar::fit::Table2& got, const tockchar::fit::Table2& want, const std::string& what) {
+  expect_numbers(got.index_1, want.index_1, what + " index_1");
+  expect_numbers(got.index_2, want.index_2, what + " index_2");
+  ASSERT_EQ(got.values.size(), want.values.size()) << what;
+  for (size_t i = 0; i < want.values.size(); ++i) expect_numbers(got.values[i], want.values[i], what + " row " + std::to_string(i));
+}
+
+// Every number of the made-up cell, to show that no two are equal (so that a
+// value read into the wrong place cannot pass).
+std::vector<double> every_number(const CellData& c) {
+  std::vector<double> v{c.area};
+  auto table = [&](const tockchar::fit::Table2& t) {
+    for (const auto& r : t.values) v.insert(v.end(), r.begin(), r.end());
+  };
+  for (const auto& in : c.inputs) {
+    v.insert(v.end(), {in.rise_capacitance, in.fall_capacitance, in.max_transition});
+    if (in.power) {
+      v.insert(v.end(), in.power->rise_power.begin(), in.power->rise_power.end());
+      v.insert(v.end(), in.power->fall_power.begin(), in.power->fall_power.end());
+    }
+    for (const auto& k : in.constraints) {
+      table(k.rise_constraint);
+      table(k.fall_constraint);
+    }
+    if (in.min_pulse_width) {
+      v.insert(v.end(), in.min_pulse_width->rise_constraint.begin(), in.min_pulse_width->rise_constraint.end());
+      v.insert(v.end(), in.min_pulse_width->fall_constraint.begin(), in.min_pulse_width->fall_constraint.end());
+    }
+  }
+  for (const auto& o : c.outputs) {
+    v.push_back(o.max_capacitance);
+    for (const auto& a : o.arcs)
+      for (const auto* t : {&a.cell_rise, &a.cell_fall, &a.rise_transition, &a.fall_transition}) table(*t);
+    for (const auto& p : o.power) {
+      table(p.rise_power);
+      table(p.fall_power);
+    }
+  }
+  for (const auto& l : c.leakage) v.push_back(l.value);
+  return v;
+}
+
+CellData read_back(const CellData& c, std::string* text = nullptr) {
+  const Group lib = build_library(ts::kit_header()->library(), "tc_dff_lib", {c});
+  const std::string written = to_liberty_text(lib);
+  if (text) *text = written;
+  const Group back = parse_liberty(written, "tc_dff.lib");
+  const Group* cell = back.child("cell", c.name);
+  if (!cell) throw std::runtime_error("no cell " + c.name + " in the written library");
+  return cell_data_of(*cell, "tc_dff.lib");
+}
+
+}  // namespace
+
+TEST(LibertyRoundTrip, TheMadeUpDffHoldsNoTwoEqualNumbersAndConstraintAxesOfUnequalLengths) {
+  const CellData c = ts::made_up_dff("tc_dff");
+  auto v = every_number(c);
+  const size_t n = v.size();
+  std::sort(v.begin(), v.end());
+  EXPECT_EQ(std::unique(v.begin(), v.end()) - v.begin(), static_cast<std::ptrdiff_t>(n));
+  for (const auto& k : c.inputs[1].constraints)
+    for (const auto* t : {&k.rise_constraint, &k.fall_constraint}) EXPECT_NE(t->index_1.size(), t->index_2.size());
+}
+
+TEST(LibertyRoundTrip, ADffCellDataReadsBackAsItself) {
+  REQUIRE_KIT();
+  const CellData want = ts::made_up_dff("tc_dff");
+  const CellData got = read_back(want);
+  EXPECT_EQ(got.name, want.name);
+  EXPECT_NEAR(got.area, want.area, kWritten);
+  ASSERT_TRUE(got.ff);
+  EXPECT_EQ(got.ff->state, "IQ");
+  EXPECT_EQ(got.ff->state_n, "IQ_N");
+  EXPECT_EQ(got.ff->clocked_on, "CLK");
+  EXPECT_EQ(got.ff->next_state, "D");
+  ASSERT_EQ(got.inputs.size(), want.inputs.size());
+  for (size_t p = 0; p < want.inputs.size(); ++p) {
+    const auto& g = got.inputs[p];
+    const auto& w = want.inputs[p];
+    EXPECT_EQ(g.name, w.name);
+    EXPECT_EQ(g.clock, w.clock) << w.name;
+    EXPECT_NEAR(g.rise_capacitance, w.rise_capacitance, kWritten) << w.name;
+    EXPECT_NEAR(g.fall_capacitance, w.fall_capacitance, kWritten) << w.name;
+    EXPECT_NEAR(g.max_transition, w.max_transition, kWritten) << w.name;
+    ASSERT_EQ(g.power.has_value(), w.power.has_value()) << w.name;
+    if (w.power) {
+      EXPECT_EQ(g.power->template_name, w.power->template_name);
+      expect_numbers(g.power->index_1, w.power->index_1, w.name + " power index_1");
+      expect_numbers(g.power->rise_power, w.power->rise_power, w.name + " rise_power");
+      expect_numbers(g.power->fall_power, w.power->fall_power, w.name + " fall_power");
+    }
+    ASSERT_EQ(g.min_pulse_width.has_value(), w.min_pulse_width.has_value()) << w.name;
+    if (w.min_pulse_width) {
+      const auto& gm = *g.min_pulse_width;
+      const auto& wm = *w.min_pulse_width;
+      EXPECT_EQ(gm.related_pin, wm.related_pin);
+      EXPECT_EQ(gm.related_output_pin, wm.related_output_pin);
+      EXPECT_EQ(gm.template_name, wm.template_name);
+      EXPECT_NEAR(gm.violation_delay_degrade_pct, wm.violation_delay_degrade_pct, kWritten);
+      expect_numbers(gm.index_1, wm.index_1, "min_pulse_width index_1");
+      expect_numbers(gm.rise_constraint, wm.rise_constraint, "min_pulse_width rise_constraint");
+      expect_numbers(gm.fall_constraint, wm.fall_constraint, "min_pulse_width fall_constraint");
+    }
+    ASSERT_EQ(g.constraints.size(), w.constraints.size()) << w.name;
+    for (size_t k = 0; k < w.constraints.size(); ++k) {
+      const auto& gk = g.constraints[k];
+      const auto& wk = w.constraints[k];
+      EXPECT_EQ(gk.related_pin, wk.related_pin);
+      EXPECT_EQ(gk.timing_type, wk.timing_type);
+      EXPECT_EQ(gk.template_name, wk.template_name);
+      EXPECT_NEAR(gk.violation_delay_degrade_pct, wk.violation_delay_degrade_pct, kWritten);
+      expect_table(gk.rise_constraint, wk.rise_constraint, wk.timing_type + " rise_constraint");
+      expect_table(gk.fall_constraint, wk.fall_constraint, wk.timing_type + " fall_constraint");
+    }
+  }
+  ASSERT_EQ(got.outputs.size(), 1u);
+  const auto& q = got.outputs[0];
+  const auto& wq = want.outputs[0];
+  EXPECT_EQ(q.name, "Q");
+  EXPECT_EQ(q.function, "IQ");
+  EXPECT_NEAR(q.max_capacitance, wq.max_capacitance, kWritten);
+  ASSERT_TRUE(q.max_transition);
+  EXPECT_NEAR(*q.max_transition, *wq.max_transition, kWritten);
+  ASSERT_EQ(q.arcs.size(), 1u);
+  EXPECT_EQ(q.arcs[0].related_pin, "CLK");
+  EXPECT_EQ(q.arcs[0].timing_type, "rising_edge");
+  EXPECT_EQ(q.arcs[0].timing_sense, "non_unate");
+  EXPECT_EQ(q.arcs[0].template_name, "del_1_7_7");
+  expect_table(q.arcs[0].cell_rise, wq.arcs[0].cell_rise, "cell_rise");
+  expect_table(q.arcs[0].cell_fall, wq.arcs[0].cell_fall, "cell_fall");
+  expect_table(q.arcs[0].rise_transition, wq.arcs[0].rise_transition, "rise_transition");
+  expect_table(q.arcs[0].fall_transition, wq.arcs[0].fall_transition, "fall_transition");
+  ASSERT_EQ(q.power.size(), 1u);
+  EXPECT_EQ(q.power[0].related_pin, "CLK");
+  expect_table(q.power[0].rise_power, wq.power[0].rise_power, "rise_power");
+  expect_table(q.power[0].fall_power, wq.power[0].fall_power, "fall_power");
+  ASSERT_EQ(got.leakage.size(), want.leakage.size());
+  for (size_t k = 0; k < want.leakage.size(); ++k) {
+    EXPECT_EQ(got.leakage[k].when, want.leakage[k].when);
+    EXPECT_NEAR(got.leakage[k].value, want.leakage[k].value, kWritten);
+  }
+}
+
+// A constraint table without its index_2, or with a value too few, and an ff
+// group without next_state: the reader throws naming the line, never guesses.
+TEST(LibertyRoundTrip, AGarbledDffCellIsRejectedByTheReaderWithItsLine) {
+  REQUIRE_KIT();
+  std::string text;
+  read_back(ts::made_up_dff("tc_dff"), &text);
+  auto rejected = [&](const std::string& garbled, const std::string& says) {
+    const Group back = parse_liberty(garbled, "garbled.lib");
+    try {
+      cell_data_of(*back.child("cell", "tc_dff"), "garbled.lib");
+      ADD_FAILURE() << "cell_data_of accepted a cell that should say '" << says << "'";
+    } catch (const LibertyError& e) {
+      EXPECT_NE(std::string(e.what()).find(says), std::string::npos) << e.what();
+      EXPECT_EQ(std::string(e.what()).rfind("garbled.lib:", 0), 0u) << e.what();
+      EXPECT_EQ(std::string(e.what()).rfind("garbled.lib:0:", 0), std::string::npos) << e.what();
+    }
+  };
+  const size_t setup = text.find("setup_rising");
+  ASSERT_NE(setup, std::string::npos);
+  const size_t index_2 = text.find("index_2(", setup);
+  const size_t eol = text.find('\n', index_2);
+  rejected(text.substr(0, index_2) + text.substr(eol + 1), "rise_constraint has no index_2");
+  const size_t values = text.find("values(\"", setup);
+  rejected(text.substr(0, values + 8) + text.substr(text.find(", ", values) + 2), "rise_constraint columns do not match index_2");
+  rejected(ts::replace_once(text, "next_state : \"D\";", ""), "ff has no next_state");
+  rejected(ts::replace_once(text, "clock : \"true\";", "clock : \"yes\";"), "clock is 'yes'");
 }

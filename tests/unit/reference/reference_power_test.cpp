@@ -104,7 +104,12 @@ TEST(ReferencePowerFunctions, SideStatesRunLowestFirstAndHoldingStatesFollowTheF
 TEST(ReferencePowerFunctions, EveryFunctionOfTheRepositorysCellListEvaluates) {
   // The cell list's own syntax must stay within the evaluator's; and a cell
   // whose every input toggle holds no output has no input-pin power.
+  int judged = 0;
   for (const auto& c : ref::read_cell_list(ts::repo_path("cells/cells.txt"))) {
+    // A flop's function names its state, not its inputs: the combinational
+    // evaluator does not take it (its own reference is reference_sequential).
+    if (c.ff) continue;
+    ++judged;
     const auto inputs = ref::input_pins(c);
     for (const auto& in : inputs) {
       const auto sides = ref::side_states(c, in);
@@ -118,6 +123,7 @@ TEST(ReferencePowerFunctions, EveryFunctionOfTheRepositorysCellListEvaluates) {
       }
     }
   }
+  EXPECT_GT(judged, 0) << "the cell list holds no combinational cell";
 }
 
 // ---- the charge meter against a hand check ----

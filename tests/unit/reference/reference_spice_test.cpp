@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <iostream>
 
+#include "support/built_set.h"
 #include "support/gate_support.h"
 #include "support/reference_spice.h"
 
@@ -96,8 +97,9 @@ TEST(ReferenceInputs, GarbledCornerLinesThrowWithFileAndLine) {
 TEST(ReferenceInputs, CellListNetlistIsRelativeToTheListsFolder) {
   ts::TempDir d("ref_cells");
   fs::create_directories(d.path() / "lists");
-  ts::write_text(d.file("lists/cells.txt"), "# name netlist twin out\nnand2 ../n/nand2.spice sky130_fd_sc_hd__nand2_1 Y=!(A&B)\n"
-                                            "ha ha.spice sky130_fd_sc_hd__ha_1 COUT=(A&B) SUM=(A^B)\n");
+  ts::write_text(d.file("lists/cells.txt"),
+                 "# name netlist twin class out\nnand2 ../n/nand2.spice sky130_fd_sc_hd__nand2_1 plain Y=!(A&B)\n"
+                 "ha ha.spice sky130_fd_sc_hd__ha_1 plain COUT=(A&B) SUM=(A^B)\n");
   auto cells = ref::read_cell_list(d.file("lists/cells.txt"));
   ASSERT_EQ(cells.size(), 2u);
   EXPECT_EQ(cells[0].netlist, (d.path() / "n/nand2.spice").lexically_normal().string());
@@ -105,9 +107,116 @@ TEST(ReferenceInputs, CellListNetlistIsRelativeToTheListsFolder) {
   EXPECT_EQ(cells[1].netlist, d.file("lists/ha.spice"));
   ASSERT_EQ(cells[1].outputs.size(), 2u);
   EXPECT_EQ(cells[1].outputs[1].first, "SUM");
-  ts::write_text(d.file("bad.txt"), "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 Y\n");
+  EXPECT_EQ(cells[0].netlist_class, "plain");
+  EXPECT_FALSE(cells[0].ff);
+  ts::write_text(d.file("bad.txt"), "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 plain Y\n");
   expect_throw_saying([&] { ref::read_cell_list(d.file("bad.txt")); }, {d.file("bad.txt") + ":1:"});
   EXPECT_EQ(inv_1().netlist, ts::repo_path("cells/inv_1.spice"));
+  EXPECT_EQ(inv_1().netlist_class, "plain");
+}
+
+// The class column: a plain cell keeps its listed file; an extracted one
+// (netlist '-') is the netlist the product characterised,
+// <out>/netlists/<cell>.spice. A wrong class word, '-' with plain, a file
+// with extracted, or no class column at all (the old four-column line) throw
+// with file and line.
+TEST(ReferenceInputs, CellListClassColumnAndTheExtractedNetlist) {
+  ts::TempDir d("ref_cells_class");
+  ts::write_text(d.file("cells.txt"), "# name netlist twin class output\n"
+                                      "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 plain Y=(!A)\n"
+                                      "inv_x - sky130_fd_sc_hd__inv_1 extracted Y=(!A)\n");
+  const auto cells = ref::read_cell_list(d.file("cells.txt"), d.file("out/lib"));
+  ASSERT_EQ(cells.size(), 2u);
+  EXPECT_EQ(cells[0].netlist, d.file("inv_1.spice"));
+  EXPECT_EQ(cells[0].netlist_class, "plain");
+  EXPECT_EQ(cells[1].netlist, (d.path() / "out/lib/netlists/inv_x.spice").lexically_normal().string());
+  EXPECT_EQ(cells[1].netlist_class, "extracted");
+  // Without an out folder given: $TOCKCHAR_OUT_DIR (else out/lib).
+  {
+    ts::ScopedEnv out("TOCKCHAR_OUT_DIR", d.file("elsewhere"));
+    EXPECT_EQ(ref::read_cell_list(d.file("cells.txt"))[1].netlist,
+              (d.path() / "elsewhere/netlists/inv_x.spice").lexically_normal().string());
+    EXPECT_EQ(ref::read_cell_list(d.file("cells.txt"))[0].netlist, d.file("inv_1.spice"));
+  }
+  const std::string head = "# name netlist twin class output\n";
+  for (const std::string bad : {"inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 Y=(!A)\n",
+                                "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 Plain Y=(!A)\n",
+                                "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 layout Y=(!A)\n",
+                                "inv_1 - sky130_fd_sc_hd__inv_1 plain Y=(!A)\n",
+                                "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 extracted Y=(!A)\n",
+                                "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 plain\n"}) {
+    ts::write_text(d.file("bad.txt"), head + bad);
+    expect_throw_saying([&] { ref::read_cell_list(d.file("bad.txt"), d.file("out")); }, {d.file("bad.txt") + ":2:"});
+  }
+}
+
+// The ff token: parsed into Cell::ff (state, its _N complement, clock and
+// data pins); a combinational cell has none. A garbled token, one not last,
+// two of them, or one whose pins repeat or name the state or an output,
+// throw with file and line.
+TEST(ReferenceInputs, CellListFlipFlopToken) {
+  ts::TempDir d("ref_cells_ff");
+  const std::string head = "# name netlist twin class output\n";
+  ts::write_text(d.file("cells.txt"), head + "inv_1 inv_1.spice sky130_fd_sc_hd__inv_1 plain Y=(!A)\n"
+                                             "dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK,D)\n"
+                                             "dffx - sky130_fd_sc_hd__dfxtp_1 extracted Q=IQ IQ=ff(CLK,D)\n");
+  const auto cells = ref::read_cell_list(d.file("cells.txt"), d.file("out"));
+  ASSERT_EQ(cells.size(), 3u);
+  EXPECT_FALSE(cells[0].ff);
+  for (size_t k : {1u, 2u}) {
+    ASSERT_TRUE(cells[k].ff) << cells[k].name;
+    EXPECT_EQ(cells[k].ff->state, "IQ");
+    EXPECT_EQ(cells[k].ff->state_n, "IQ_N");
+    EXPECT_EQ(cells[k].ff->clocked_on, "CLK");
+    EXPECT_EQ(cells[k].ff->next_state, "D");
+    ASSERT_EQ(cells[k].outputs.size(), 1u);  // the token is not an output
+    EXPECT_EQ(cells[k].outputs[0], (std::pair<std::string, std::string>{"Q", "IQ"}));
+  }
+  EXPECT_EQ(cells[1].netlist, d.file("dff.spice"));
+  EXPECT_EQ(cells[2].netlist, (d.path() / "out/netlists/dffx.spice").lexically_normal().string());
+  for (const std::string token : {"IQ=ff(CLK)", "IQ=ff(CLK,D", "IQ=ff(CLK;D)", "=ff(CLK,D)", "IQ=ff(CLK,D) IQ=ff(CLK,D)",
+                                  "IQ=ff(CLK,CLK)", "IQ=ff(IQ,D)", "IQ=ff(CLK,IQ)", "IQ=ff(Q,D)", "IQ=ff(CLK,Q)"}) {
+    ts::write_text(d.file("bad.txt"), head + "dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ " + token + "\n");
+    expect_throw_saying([&] { ref::read_cell_list(d.file("bad.txt"), d.file("out")); }, {d.file("bad.txt") + ":2:"});
+  }
+  ts::write_text(d.file("bad.txt"), head + "dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain IQ=ff(CLK,D) Q=IQ\n");
+  expect_throw_saying([&] { ref::read_cell_list(d.file("bad.txt"), d.file("out")); }, {d.file("bad.txt") + ":2:", "not last"});
+  ts::write_text(d.file("bad.txt"), head + "dff dff.spice sky130_fd_sc_hd__dfxtp_1 plain IQ=ff(CLK,D)\n");
+  expect_throw_saying([&] { ref::read_cell_list(d.file("bad.txt"), d.file("out")); }, {d.file("bad.txt") + ":2:"});
+}
+
+// The combinational gates' pairs leave a flop out by its ff token, whatever
+// its name (here a flop named like an inverter and an inverter named like a
+// flop), and refuse a sample of flops alone: a gate that would judge nothing
+// fails. The combinational reference refuses a flop outright.
+TEST(ReferenceInputs, CombinationalPairsSkipTheFlopByItsTokenAndNeverJudgeNothing) {
+  ts::TempDir d("ref_pairs_ff");
+  ts::write_text(d.file("cells.txt"), "# name netlist twin class output\n"
+                                      "dff inv_1.spice sky130_fd_sc_hd__inv_1 plain Y=(!A)\n"
+                                      "inv_1 dff.spice sky130_fd_sc_hd__dfxtp_1 plain Q=IQ IQ=ff(CLK,D)\n");
+  ts::write_text(d.file("corners.txt"), "tt_025C_1v80 sky130A tt 1.8 25 sky130_fd_sc_hd__tt_025C_1v80\n");
+  ts::write_text(d.file("sample.txt"), "dff tt_025C_1v80\ninv_1 tt_025C_1v80\n");
+  ts::write_text(d.file("flops.txt"), "inv_1 tt_025C_1v80\n");
+  ts::ScopedEnv cells("TOCKCHAR_CELLS", d.file("cells.txt"));
+  ts::ScopedEnv corners("TOCKCHAR_CORNERS", d.file("corners.txt"));
+  ts::ScopedEnv out("TOCKCHAR_OUT_DIR", d.file("out"));
+  {
+    ts::ScopedEnv sample("TOCKCHAR_SAMPLE", d.file("sample.txt"));
+    ASSERT_EQ(ts::built_pairs().size(), 2u);  // the sample itself keeps both
+    const auto pairs = ts::combinational_pairs("test");
+    ASSERT_EQ(pairs.size(), 1u);
+    EXPECT_EQ(pairs[0].cell.name, "dff");  // the combinational one, so named
+    EXPECT_FALSE(ts::skipped_as_flop(pairs[0], "test"));
+    const auto all = ts::built_pairs();
+    EXPECT_TRUE(ts::skipped_as_flop(all[1], "test"));
+    const ts::LibraryArc arc{"CLK", "Q", "non_unate", {}, {}};
+    expect_throw_saying([&] { ts::side_inputs(all[1].cell, arc); }, {"ff token"});
+    expect_throw_saying([&] { ts::unseen_points_of(all[1], d.file("none.lib"), arc, {{0.1, 0.01}}); }, {"ff token"});
+  }
+  {
+    ts::ScopedEnv sample("TOCKCHAR_SAMPLE", d.file("flops.txt"));
+    expect_throw_saying([&] { ts::combinational_pairs("test"); }, {"no combinational pair"});
+  }
 }
 
 TEST(ReferenceInputs, SubcktPinsFollowContinuationLines) {

@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <optional>
 #include <sstream>
 #include <stdexcept>
@@ -65,6 +66,34 @@ std::vector<BuiltPair> built_pairs() {
   if (out.empty()) throw std::runtime_error(sample_path() + ": the sample names no pair");
   return out;
 }
+
+bool skipped_as_flop(const BuiltPair& pair, const std::string& gate) {
+  if (!pair.cell.ff) return false;
+  std::cout << "[ " << gate << " ] " << pair.cell.name << " at " << pair.corner.name << ": skipped, a flop (its ff token "
+            << pair.cell.ff->state << "=ff(" << pair.cell.ff->clocked_on << "," << pair.cell.ff->next_state
+            << ")); the sequential gates judge it\n";
+  return true;
+}
+
+std::vector<BuiltPair> combinational_pairs(const std::string& gate) {
+  std::vector<BuiltPair> out;
+  for (const auto& pair : built_pairs())
+    if (!skipped_as_flop(pair, gate)) out.push_back(pair);
+  if (out.empty())
+    throw std::runtime_error(gate + ": every pair of the sample is a flop (an ff token in " + cell_list_path() +
+                             "): no combinational pair to judge");
+  return out;
+}
+
+namespace {
+
+void refuse_flop(const reference::Cell& cell, const std::string& what) {
+  if (cell.ff)
+    throw std::runtime_error(what + ": cell " + cell.name + " has an ff token; the combinational reference does not "
+                             "judge a flop");
+}
+
+}  // namespace
 
 std::vector<KitLibertyHeader> kit_liberty_headers() {
   const fs::path dir = fs::path(pdk_root()) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib";
@@ -154,6 +183,7 @@ std::vector<LibraryArc> library_arcs(const liberty::Group& library, const std::s
 }
 
 std::map<std::string, bool> side_inputs(const reference::Cell& cell, const LibraryArc& arc) {
+  refuse_flop(cell, "side_inputs");
   std::string function;
   for (const auto& [pin, f] : cell.outputs)
     if (pin == arc.output) function = f;
@@ -194,6 +224,7 @@ std::vector<GridPoint> box_points(const std::vector<double>& x, const std::vecto
 
 std::vector<check::UnseenPoint> unseen_points_of(const BuiltPair& pair, const std::string& library, const LibraryArc& arc,
                                                  const std::vector<GridPoint>& pts) {
+  refuse_flop(pair.cell, "unseen_points_of");
   reference::Arc ra{arc.input, arc.output, side_inputs(pair.cell, arc)};
   std::vector<reference::Point> rp;
   for (const auto& p : pts) rp.push_back({p.slew, p.load});
@@ -385,6 +416,7 @@ std::string left_out_library(const BuiltPair& pair) {
 std::vector<reference::ArcPower> reference_output_power(const BuiltPair& pair, const std::vector<LibraryArc>& arcs,
                                                         const std::string& output, const std::string& related,
                                                         const std::vector<GridPoint>& pts) {
+  refuse_flop(pair.cell, "reference_output_power");
   std::vector<reference::Point> rp;
   for (const auto& p : pts) rp.push_back({p.slew, p.load});
   // The reference's transient runs as long as its heaviest load needs (it

@@ -35,6 +35,18 @@ struct BuiltPair {
 // or corner, or an empty sample.
 std::vector<BuiltPair> built_pairs();
 
+// True when the cell list gives the pair's cell an ff token (a flop,
+// reference::Cell::ff): the combinational gates and reference paths leave it
+// out, and this prints the skip on stdout naming `gate`, the cell and the
+// corner (the sequential gates judge it). Decided by the ff token alone,
+// never by a cell's name. A test that skips must still judge at least one
+// pair, or fail.
+bool skipped_as_flop(const BuiltPair& pair, const std::string& gate);
+// built_pairs() without the flops (each skip printed by skipped_as_flop,
+// naming `gate`), in the sample's order. Throws when no pair is left: a
+// combinational gate that would judge nothing fails.
+std::vector<BuiltPair> combinational_pairs(const std::string& gate);
+
 // The kit's shipped sky130_fd_sc_hd Liberty files, by the test code's own
 // scan of each file's header (text before its first cell group):
 // nom_voltage, nom_temperature and the process (the first part of
@@ -69,7 +81,8 @@ std::vector<LibraryArc> library_arcs(const liberty::Group& library, const std::s
 // is the highest) under which the cell list's function of the output follows
 // the input with the group's sense (the output rises with the input for
 // positive_unate, falls for negative_unate); when none does, the first under
-// which the output toggles at all. Throws when none does.
+// which the output toggles at all. Throws when none does, and for a cell with
+// an ff token (a flop has no combinational side inputs).
 std::map<std::string, bool> side_inputs(const reference::Cell& cell, const LibraryArc& arc);
 
 // The unseen points' box of slow input slew and light load: the last interval
@@ -81,7 +94,8 @@ std::vector<GridPoint> box_points(const std::vector<double>& index_1, const std:
 // The gate's points of one arc: unseen_grid_points and box_points. For each,
 // the independent SPICE reference (reference::simulate_arc at the pair's
 // corner) and OpenSTA's report_dcalc on `library`; the table type of each
-// value comes from the reference's output edge.
+// value comes from the reference's output edge. Throws for a cell with an ff
+// token (the combinational reference does not simulate a flop).
 std::vector<check::UnseenPoint> unseen_points_of(const BuiltPair& pair, const std::string& library, const LibraryArc& arc,
                                                  const std::vector<GridPoint>& points);
 
@@ -147,7 +161,8 @@ std::string left_out_library(const BuiltPair& pair);
 // The reference's output power for one related pin of a written library:
 // reference::arc_power at the side state (side_inputs) of each of the pin's
 // timing groups to `output` in `arcs`, averaged over those groups (mux2's S
-// has two). Throws when the pin has no timing group to `output`.
+// has two). Throws when the pin has no timing group to `output`, and for a
+// cell with an ff token.
 std::vector<reference::ArcPower> reference_output_power(const BuiltPair& pair, const std::vector<LibraryArc>& arcs,
                                                         const std::string& output, const std::string& related,
                                                         const std::vector<GridPoint>& points);

@@ -1,5 +1,7 @@
 #include "support/reference_spice.h"
 
+#include "support/gate_support.h"  // out_lib_dir
+
 #include <fcntl.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
@@ -17,6 +19,7 @@
 #include <filesystem>
 #include <fstream>
 #include <mutex>
+#include <regex>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -424,30 +427,58 @@ const Corner& find_corner(const std::vector<Corner>& corners, const std::string&
   return find_named(corners, name, "corner");
 }
 
-std::vector<Cell> read_cell_list(const std::string& path) {
+std::vector<Cell> read_cell_list(const std::string& path, const std::string& out_dir) {
   const std::string text = slurp(path);
   const fs::path folder = fs::path(path).parent_path();
+  static const std::regex ff_token(R"(^([A-Za-z_][A-Za-z0-9_]*)=ff\(([A-Za-z_][A-Za-z0-9_]*),([A-Za-z_][A-Za-z0-9_]*)\)$)");
   std::vector<Cell> out;
   int n = 0;
   // Invariant: every line, once its '#' comment is cut, is blank or yields
-  // exactly one cell with a name not seen before and at least one
-  // OUT=function; anything else throws with file:line.
+  // exactly one cell with a name not seen before, a class, at least one
+  // OUT=function and at most one ff token, last; anything else throws with
+  // file:line.
   for (const auto& raw : lines_of(text)) {
     ++n;
     const std::string where = path + ":" + std::to_string(n) + ": ";
     const auto w = words(raw.substr(0, raw.find('#')));
     if (w.empty()) continue;
-    if (w.size() < 4) throw std::runtime_error(where + "expected name netlist twin OUT=function...");
+    if (w.size() < 5) throw std::runtime_error(where + "expected name netlist twin class OUT=function...");
     Cell c;
     c.name = w[0];
-    c.netlist = fs::path(w[1]).is_absolute() ? w[1] : (folder / w[1]).lexically_normal().string();
     c.twin = w[2];
-    for (size_t k = 3; k < w.size(); ++k) {
+    c.netlist_class = w[3];
+    if (c.netlist_class == "plain") {
+      if (w[1] == "-") throw std::runtime_error(where + "netlist '-' with class plain (only an extracted cell has none)");
+      c.netlist = fs::path(w[1]).is_absolute() ? w[1] : (folder / w[1]).lexically_normal().string();
+    } else if (c.netlist_class == "extracted") {
+      if (w[1] != "-") throw std::runtime_error(where + "class extracted with netlist '" + w[1] + "' (expected '-')");
+      if (out_dir.empty()) throw std::runtime_error(where + "extracted cell " + c.name + " and no output folder");
+      c.netlist = (fs::path(out_dir) / "netlists" / (c.name + ".spice")).lexically_normal().string();
+    } else {
+      throw std::runtime_error(where + "class '" + w[3] + "' (plain or extracted expected)");
+    }
+    for (size_t k = 4; k < w.size(); ++k) {
+      std::smatch m;
+      if (w[k].find("=ff(") != std::string::npos) {  // STATE=ff(CLOCK,NEXT): the flop's state, not an output
+        if (!std::regex_match(w[k], m, ff_token))
+          throw std::runtime_error(where + "expected STATE=ff(CLOCK,NEXT), got '" + w[k] + "'");
+        if (k + 1 != w.size()) throw std::runtime_error(where + "the ff token '" + w[k] + "' is not last");
+        FlipFlop f{m[1], m[1].str() + "_N", m[2], m[3]};
+        if (f.clocked_on == f.next_state || f.clocked_on == f.state || f.next_state == f.state)
+          throw std::runtime_error(where + "the ff token '" + w[k] + "' names one pin twice or the state as a pin");
+        for (const auto& [pin, function] : c.outputs)
+          if (pin == f.clocked_on || pin == f.next_state || pin == f.state)
+            throw std::runtime_error(where + "the ff token '" + w[k] + "' names output " + pin);
+        c.ff = f;
+        c.flip_flops.push_back(w[k]);
+        continue;
+      }
       const auto eq = w[k].find('=');
       if (eq == std::string::npos || eq == 0 || eq + 1 == w[k].size())
         throw std::runtime_error(where + "expected OUT=function, got '" + w[k] + "'");
       c.outputs.emplace_back(w[k].substr(0, eq), w[k].substr(eq + 1));
     }
+    if (c.outputs.empty()) throw std::runtime_error(where + "cell " + c.name + " has no OUT=function");
     for (const auto& o : out)
       if (o.name == c.name) throw std::runtime_error(where + "cell " + c.name + " listed twice");
     out.push_back(c);
@@ -455,6 +486,8 @@ std::vector<Cell> read_cell_list(const std::string& path) {
   if (out.empty()) throw std::runtime_error(path + ": no cell");
   return out;
 }
+
+std::vector<Cell> read_cell_list(const std::string& path) { return read_cell_list(path, out_lib_dir()); }
 
 const Cell& find_cell(const std::vector<Cell>& cells, const std::string& name) { return find_named(cells, name, "cell"); }
 

@@ -89,11 +89,30 @@ struct Corner {
   double temperature = 0;  // degrees C
 };
 
+// A sequential cell's state, the cell list's token STATE=ff(CLOCK,NEXT):
+// Liberty's ff ("STATE","STATE_N") { clocked_on : CLOCK; next_state : NEXT; }.
+struct FlipFlop {
+  std::string state, state_n;  // IQ, IQ_N (the state's name with _N)
+  std::string clocked_on;      // CLK
+  std::string next_state;      // D
+};
+
 struct Cell {
   std::string name;     // the subcircuit name
-  std::string netlist;  // path of the netlist, resolved against the cell list's folder
+  // The netlist the reference simulates: class plain, the listed file,
+  // resolved against the cell list's folder; class extracted (netlist '-'),
+  // the one the product characterised, <out_dir>/netlists/<name>.spice.
+  std::string netlist;
   std::string twin;     // the kit cell with the same devices
   std::vector<std::pair<std::string, std::string>> outputs;  // (pin, Liberty function), in list order
+  std::string netlist_class = "plain";  // the class column: plain or extracted
+  // The ff token: a flop. The combinational reference paths and gates leave
+  // such a cell out, by this field (support/reference_sequential.h and the
+  // sequential gates judge it).
+  std::optional<FlipFlop> ff;
+  // The ff token as written (empty or one entry); kept for the tests that
+  // read it so, `ff` is the parsed form.
+  std::vector<std::string> flip_flops;
 };
 
 // `name kit process voltage temperature [header]`: five or six columns, the
@@ -103,7 +122,16 @@ struct Cell {
 std::vector<Corner> read_corner_file(const std::string& path);
 const Corner& find_corner(const std::vector<Corner>& corners, const std::string& name);  // throws when absent
 
-// `name netlist twin OUT=function...`. Throws "file:line: what" as above.
+// `name netlist twin class OUT=function... [STATE=ff(CLOCK,NEXT)]` (the
+// product's format, README "Inputs"). Throws "file:line: what" as above, and
+// on: a class other than plain or extracted; class plain with netlist '-' or
+// class extracted with any other netlist; no OUT=function; an ff token that
+// does not parse, is not last, or names one pin twice, the state itself or an
+// output as its clock or data pin. `out_dir` is the run's output folder
+// (out/lib): an extracted cell's netlist is <out_dir>/netlists/<name>.spice.
+std::vector<Cell> read_cell_list(const std::string& path, const std::string& out_dir);
+// The same with out_dir = gate_support.h's out_lib_dir() ($TOCKCHAR_OUT_DIR,
+// else out/lib).
 std::vector<Cell> read_cell_list(const std::string& path);
 const Cell& find_cell(const std::vector<Cell>& cells, const std::string& name);  // throws when absent
 

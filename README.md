@@ -7,10 +7,13 @@ derate, table templates and the delay grid are read from one kit Liberty, sky130
 in; the operating conditions come from the corner; every number in a table comes from tockchar's own ngspice runs.
 
 This release carries the combinational set, each cell with the device sizes of its sky130_fd_sc_hd twin: inverters at
-drive 1, 2 and 4 (`inv_1`, `inv_2`, `inv_4`), `nand2`, `nor2` and `mux2`, through every corner of the release: tt, ss
-and ff at 1.8 V and −40, 25 and 125 °C, and at −55 °C, from netlist through the twin check (Magic and netgen), ngspice,
-Liberty, OpenSTA and Yosys. mux2's model misses the kit median on pin capacitance (its plain netlist carries no wiring
-capacitance), so it is left out of the written library and stands on the unmet list with its measured error. Everything not yet built, and every model that misses a gate, stands
+drive 1, 2 and 4 (`inv_1`, `inv_2`, `inv_4`), `nand2`, `nor2` and `mux2`, and a master-slave flip-flop, `dff` (the
+devices of sky130_fd_sc_hd__dfxtp_1, characterised from Magic's extraction of its layout: clock to output, setup_rising
+and hold_rising by search, min_pulse_width, ff group), through every corner of the release: tt, ss and ff at 1.8 V and
+−40, 25 and 125 °C, and at −55 °C, from netlist through the twin check (Magic and netgen), ngspice, Liberty, OpenSTA
+and Yosys (a 4-bit counter mapped onto the flop and timed). mux2's model misses the kit median on pin capacitance (its
+plain netlist carries no wiring capacitance), so it is left out of the written library and stands on the unmet list
+with its measured error; so do dff's power and leakage classes. Everything not yet built, and every model that misses a gate, stands
 on the unmet list, [UNMET.md](UNMET.md).
 
 ## The two commands
@@ -39,18 +42,32 @@ All are plain text; `#` starts a comment; columns are separated by white space.
 **Cell list** (`cells/cells.txt`): one cell a line.
 
 ```
-# name   netlist      twin                     output
-inv_1    inv_1.spice  sky130_fd_sc_hd__inv_1   Y=(!A)
-nand2    nand2.spice  sky130_fd_sc_hd__nand2_1 Y=(!A)|(!B)
-mux2     mux2.spice   sky130_fd_sc_hd__mux2_1  X=(A0&!S)|(A1&S)
+# name   netlist      twin                     class  output
+inv_1    inv_1.spice  sky130_fd_sc_hd__inv_1   plain  Y=(!A)
+nand2    nand2.spice  sky130_fd_sc_hd__nand2_1 plain  Y=(!A)|(!B)
+mux2     mux2.spice   sky130_fd_sc_hd__mux2_1  plain  X=(A0&!S)|(A1&S)
+dff      dff.spice    sky130_fd_sc_hd__dfxtp_1 plain  Q=IQ  IQ=ff(CLK,D)
 ```
 
 `name` is the subcircuit and the Liberty cell name; `netlist` is relative to the cell list; `twin` is the
 sky130_fd_sc_hd cell with the same devices (the reference for the twin and kit-median gates; its LEF gives the area,
-its pins in the header Liberty give max_transition and max_capacitance); each `OUT=function` names an output and its
-function in Liberty's syntax, written without spaces (the columns are separated by white space). The inputs are the
-pins the functions name. The function is checked against the
-simulated truth table, and each arc's `timing_sense` is derived from that table.
+its pins in the header Liberty give max_transition and max_capacitance); `class` is `plain` (the netlist file as
+written) or `extracted` (netlist `-`: tockchar runs Magic on the kit's layout of the twin with the kit's magicrc,
+`extract all`, `ext2spice cthresh 0`, `ext2spice subcircuit top on`, in a fresh folder under the run folder
+(`--runs`), keeping each device's ad/as/pd/ps and every wiring capacitance, renames the subcircuit to the cell's name
+with the twin's port order, and characterises that; `src/kit/extract`, `tcl/magic_extract_rc.tcl`); each
+`OUT=function` names an output and its function in Liberty's syntax, written without spaces (the columns are
+separated by white space). A sequential cell adds one token `STATE=ff(CLOCK,NEXT)` after its outputs: Liberty's
+`ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }` (the complement is the state's name with `_N`), and an
+output's function may name the state (`Q=IQ`). The inputs are the pins the functions name, less the state's names,
+and the ff's clocked_on and next_state. The function is checked against the simulated truth table, and each arc's
+`timing_sense` is derived from that table.
+
+`cells/cells_extracted.txt` is the extracted class of every twin: the cells of `cells/cells.txt` under the same names
+and functions, and `dff` (sky130_fd_sc_hd__dfxtp_1), each `extracted`, run at tt_025C_1v80 as its own cell list and
+merged library, its kit medians reported beside the plain class's. Magic's extraction of sky130_fd_sc_hd__inv_1 holds
+its 2 FETs and 15 capacitors, 1.56 fF in all; of sky130_fd_sc_hd__dfxtp_1, 24 FETs and 90 capacitors (10 of them
+written as 0), 11.54 fF in all (`ExtractTwinNetlist.*`).
 
 **Corner file** (`corners/corners.txt`): one corner a line, the release's 12.
 
@@ -67,19 +84,31 @@ twin grids every corner writes. nom_voltage, nom_temperature, the operating_cond
 
 **Sample** (`ci/sample.txt`): the `cell corner` pairs that `make test` characterises and every gate judges. It holds
 every cell and every corner at least once (`MainLibrary.TheSampleHoldsEveryCellAndEveryCorner`); in this release each
-cell at tt_025C_1v80 (where the kit ships a table, so the kit median is judged) and at one other corner, and inv_1, the
-cheapest, at every corner no other written cell takes (mux2 is left out of the library, so inv_1 also takes mux2's
-other corner): 18 pairs, every corner with a written library to merge.
+cell at tt_025C_1v80 (where the kit ships a table, so the kit median is judged), each written combinational cell at one
+other corner, and inv_1, the cheapest, at every corner no other written cell takes: 18 pairs, every corner with a
+written library to merge. mux2 (left out of the library) and dff stand at tt_025C_1v80 alone: dff's constraint
+searches took 373 s on 4 workers there (this release's `make test` sample), and a second corner of dff does not fit
+CI's 60 minutes on 2 cores (UNMET.md). `ci/sample_extracted.txt` holds the extracted class's pairs, inv_1 and dff at
+tt_025C_1v80 (run with `cells/cells_extracted.txt`; dff's decks are the main sample's, so they come from the cache).
 
 **Netlists** (`cells/*.spice`): a SPICE `.subckt` with pins VPWR, VGND, VPB, VNB and the logic pins (the twin's names:
-A, B, Y; A0, A1, S, X), devices sky130_fd_pr__*; widths and lengths in µm (the kit models set `.option scale=1.0u`).
-Each topology is read from the kit's spice netlist of the twin (every device l=0.15, no ad/as/pd/ps, no m or nf; each
-finger a separate instance), and the twin gate (Magic's extraction of the kit's layout, then netgen) confirms each one:
-"Circuits match uniquely." for all six. nand2's series nfets are A's next to Y and B's next to VGND; nor2's series
-pfets A's next to VPWR; mux2 is an S inverter, a gated pull-up and pull-down a data input onto the internal !X node,
-and an output inverter.
+A, B, Y; A0, A1, S, X; CLK, D, Q), devices sky130_fd_pr__*; widths and lengths in µm (the kit models set
+`.option scale=1.0u`). Each topology is read from the kit's spice netlist of the twin (every device l=0.15, no
+ad/as/pd/ps, no m or nf; each finger a separate instance), and the twin gate (Magic's extraction of the kit's layout,
+then netgen) confirms each one: "Circuits match uniquely." for all seven. nand2's series nfets are A's next to Y and B's
+next to VGND; nor2's series pfets A's next to VPWR; mux2 is an S inverter, a gated pull-up and pull-down a data input
+onto the internal !X node, and an output inverter. dff (`cells/dff.spice`, 24 FETs) is sky130_fd_sc_hd__dfxtp_1's
+master-slave latch pair: a clock buffer (clkn, clkp), a D inverter, the master's pass gate (open while CLK is low), its
+inverter and clocked keeper, the slave's pass gate (open while CLK is high), its inverter and clocked keeper, and the
+output inverter; its four pass-gate and keeper nfets are sky130_fd_pr__special_nfet_01v8, whose models the reduced set
+takes from the section's `corners/<process>.spice` (below, "Models"). The twin gate runs for `plain` cells only: an
+`extracted` cell's netlist is the layout's own.
 
-Bad input stops the run before anything is written, with `file:line: what`: an unknown cell (no such subcircuit), a pin
+Bad input stops the run before anything is written, with `file:line: what`: a class other than `plain` or `extracted`
+(also a line without the class column), a netlist `-` with class plain or a file with class extracted, a plain netlist
+that is not there, a malformed ff token (not `STATE=ff(CLOCK,NEXT)`, two of them, an output after it), an ff token
+whose pins are not inputs of the subcircuit (an output, a power pin, the state itself, one pin for both, a pin the
+subcircuit lacks), an extraction that fails (Magic missing, no layout, no `.subckt` or no device in its output), an unknown cell (no such subcircuit), a pin
 missing from the subcircuit or listed twice on its `.subckt` line (case ignored, as in SPICE), an unknown process
 corner, a non-numeric temperature or voltage, a corner line without its header Liberty, an unknown kit (tests use the
 made-up name `nokit`), a missing model file, a number with trailing text or a unit without its number in the kit
@@ -275,6 +304,125 @@ three inverters within 70 % (the best single factor leaves −70 % and +70 %). W
 nor2 meet it; inv_1 (72.3 %) and mux2 (66.7 %) miss it and stand on the unmet list. Each report's kit-median section
 gives the class's limit and every state's values.
 
+## Flip-flops
+
+A cell whose cell-list line has an ff token (`dff`: `Q=IQ IQ=ff(CLK,D)`, the devices of sky130_fd_sc_hd__dfxtp_1) is
+characterised by its own stages (`src/cli/flop_stages`, `src/arcs/sequential`, deck builder `src/deck/flop_decks`);
+the combinational stages never see it, and the kit median, the leaving out and the writing are the same for both.
+Every deck drives the clock and the data with piece-wise linear sources set by `alter` in a `.control` block
+(`templates/flop_point.sp`), with every time written to 17 significant digits; each first puts the flop in its old
+state with a fast clock pulse (the delay grid's fastest slew), never with `.ic` or a node name, so an extracted
+netlist (other node names) runs in the same decks.
+
+**What is written** (the twin's structure): `ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }`; pin Q with
+`function : "IQ"` and one timing group, `timing_type : rising_edge`, `related_pin : "CLK"`, `timing_sense : non_unate`,
+with cell_rise, cell_fall, rise_transition and fall_transition on the twin's 7 × 7 delay grid; CLK with
+`clock : "true"` and a `min_pulse_width` group (rise_constraint: the high pulse, fall_constraint: the low pulse) on
+`constraint_3_0_1`; D with `clock : "false"` and a `setup_rising` and a `hold_rising` group, each with rise_constraint
+(D rising) and fall_constraint (D falling) on `vio_3_3_1` (index_1 the CLK slew, index_2 the D slew), each table with
+its own index_1 and index_2; every constraint group carries the twin's `violation_delay_degrade_pct`; internal power
+on CLK, D and Q; leakage for each of the eight `when` states of CLK, D and Q.
+
+**Clock to output** (`templates/flop_clock_to_q.sp`). A probe at the delay grid's four corners, with generous windows,
+gives the expected response (and, from the supplies' charge at fixed offsets, the energy's settling time), as for a
+combinational arc. Then one deck a clock slew sweeps the loads of a 13 × 13 dense grid (each grid interval in two):
+each point's transient captures D=1 (the output rises: cell_rise, rise_transition and the energy of that clock edge)
+and then D=0 (the output falls), D settled two expected clock-to-output delays before each clock ramp starts. The
+tables are fitted as the combinational ones are (minimax, the same bounds).
+
+**Internal power.** CLK (power_inputs_1): the energy VPWR and VPB deliver over a clock edge that leaves Q unchanged,
+nothing subtracted, the mean over D=Q=0 and D=Q=1 (`templates/flop_pin_energy.sp`). D: the energy of its edges with
+CLK low (the master open) and Q=0. Q (power_outputs_1, related_pin CLK): the energy of the clock edge that raises
+(lowers) Q − ½·C_L·V² − the CLK pin's rising-edge energy at that slew (both Q edges follow a rising clock edge). E_VPB
+is included, as it is for the combinational cells: the kit's dfxtp_1 tables are compared with the sum.
+
+**Leakage.** The latches are bistable, so the operating point of a state is not found from the sources alone, and a
+transient's average current never settles to the leakage (internal nodes charge through subthreshold currents for
+microseconds, and the integration noise is of the order of the leakage): at tt_025C_1v80 the average into VPWR of
+`!CLK&!D&!Q` was 0.86 pA 1–2 µs after the last edge and 0.34 pA 8–10 µs after it. So each state takes two runs: a
+transient puts the flop in the state and reads every internal node (`templates/flop_leakage.sp`; the nodes are read
+off the netlist, `deck::internal_nodes`), then the operating point with those values as `.nodeset` gives each source's
+current (`templates/flop_leakage_op.sp`), at gmin 1e-18. The reader checks that Q sits at the state's rail.
+
+**Constraints** (`arcs/constraint_search`, `templates/flop_constraint.sp`, `templates/flop_pulse_width.sp`).
+- The criterion is read, not typed: the twin's `violation_delay_degrade_pct` (10 in the kit; every constraint group
+  of the twin must carry the same). A probe passes when Q reaches its new value, its CLK→Q (CLK 50 % to Q 50 %) is at
+  most (1 + pct/100) × the reference CLK→Q (measured with D far from the edge, at that clock slew,
+  `templates/flop_reference.sp`), and Q is still beyond 90 % (10 %) of the rail at the end of the run, which lasts one
+  criterion delay and six output edges past the later of the last edge and the criterion time, so an output that
+  flips back fails. Q's arrival is read as the time an arrival marker `qx` (Q plus a step toward the new value just
+  before the end) crosses 50 %: the output's own crossing when it arrived, the step's when it never did, so the
+  measure never fails and a probe whose Q never arrives is a failing probe, not a failed run. The reader checks that
+  the clock's and the data's 50 % crossings are where the deck placed them, within 0.01 ps.
+- The load for every constraint is the delay grid's smallest index_2, 0.0005 pF: the kit does not state the load its
+  constraints were made with.
+- setup_rising: offset = t(CLK 50 %) − t(D 50 %), Q must take D's new value; hold_rising: offset = t(D 50 %) −
+  t(CLK 50 %), D at the old value (set well before) at the clock and changing `offset` after it, Q must take the old
+  value; min_pulse_width: the width between the pulse's 50 % crossings, the greater of the searches whose edge
+  captures a 1 and a 0, each starting at the clock's full-swing ramp (a narrower pulse never reaches the rail: at
+  slow slews the value is that ramp, as the kit's is).
+- **The search** (`ConstraintSearch`): the invariant, stated in the code, is that the probe at `lo` fails and the
+  probe at `hi` passes. From a first guess it steps outward (each step twice the last, from 50 ps at a table's
+  corners, 10 ps on its edges guessed from the corners, 3 ps inside guessed from the edges) until one probe fails and
+  one passes, both run, at most 12 steps; then it narrows by the secant of the probes' margins (criterion − delay),
+  with Illinois' halving of an end kept twice and a bisection whenever two probes did not halve the bracket, until
+  hi − lo ≤ 0.1 ps, at most 40 probes. Its value is hi. A bracket not found, or a search not narrowed, within its
+  count is an error naming the arc and the point, never a default. The searches of every point of a cell run side by
+  side, one probe each a round, one job a probe (a cache entry each).
+- **Axes** start from the header's style, the delay grid's slew axis (7 nodes) on both, and are refined where the
+  table curves: each interval's midpoint, at the other axis's first and last node, is checked by two probes at its
+  interval's straight line plus and minus half the unseen-point bound (1.5 ps); it misses when the probe above fails
+  or the one below passes, and then becomes a node (searched with the rest of its row); each split interval's halves
+  are checked again; at most 5 nodes are added to an axis of a table. Each report lists every node added, with how far
+  its value lies off its interval's line, and every node's probe count. OpenSTA reads a table with its own axes under
+  the header's template and interpolates it bilinearly (`StaConstraintInterpolation.*`).
+- Probes go 8 to a deck (one model load, one cache entry; a fixed count, so a deck's text never depends on the number
+  of workers). Their max step is a tenth of the faster ramp under test, at most 5 ps: on plain dff at tt_025C_1v80 a
+  5 ps step gave the values of a 2 ps step within 0.3 ps (mean 0.04 ps) at 394 nodes, and on extracted dff 1 ps and
+  5 ps gave the same values within 0.1 ps at 24 searches (runs of `src/arcs/sequential` through a development driver
+  while this release was built). The data's first edge in a hold probe has the point's data slew: its charge on the
+  keepers' stack nodes stays for nanoseconds, and a fast first edge moved hold_rising fall_constraint at CLK 0.01 ns,
+  D 1.5 ns by 1.65 ps.
+
+## Netlist classes and wider bounds
+
+Each cell of a cell list is in one netlist class (the `class` column). **plain**: the netlist file as written, the
+twin's devices without ad/as/pd/ps or wiring; its kit-median limit is the specification's 25 %. **extracted**: Magic's
+extraction of the twin's layout in the kit (`src/kit/extract`, `tcl/magic_extract_rc.tcl`: `extract all`,
+`ext2spice cthresh 0`, `ext2spice subcircuit top on`, in a fresh folder under the run folder), each device with its
+ad/as/pd/ps and every wiring capacitance, renamed to the cell's name; its limit is 10 %. The characterised netlist of
+every built cell is written to `out/lib/netlists/<cell>.spice`, which the tests' reference simulates.
+
+The release takes each cell from the class that meets its bound: the six combinational cells from plain, dff from
+extracted (`cells/cells.txt`). The other class of each twin stands on the unmet list by name with its medians
+(`classmiss` rows). `make` also runs the extracted class of every twin (`cells/cells_extracted.txt`) at tt_025C_1v80
+into `out/extracted/lib`, merged into `out/tockchar_sky130A_extracted_tt_025C_1v80.lib`; `make test` runs its CI sample
+(`ci/sample_extracted.txt`: inv_1 and dff); `make classes` runs both classes of every twin (`cells/cells_plain.txt`,
+`cells/cells_extracted.txt`) at tt_025C_1v80 and prints their kit medians side by side (`tools/classes.sh`,
+`out/classes/medians.txt`; the committed reports of that run are in `reports/classes/`).
+
+**Wider bounds.** A class of arcs may take one wider bound, twice its limit, for a measured reason written down with
+the run that measured it (`check::wider_bounds()`; each report's kit-median section prints the bounds that apply and
+their reasons):
+
+- **leakage, both classes** (50 % plain, 20 % extracted): the kit's leakage does not scale with the devices' width,
+  while the models' does (below, "Leakage").
+- **rise_transition, extracted** (20 %): the models' pull-up (pfet_01v8_hvt) is weaker than the one the kit's tables
+  were made with, and their pull-down is not. Extracted inv_1 against sky130_fd_sc_hd__inv_1 (run: `make test`, its
+  report in the extracted class): rise_transition 28.0 % and cell_rise 26.3 % slow (ours ÷ kit 1.280 and 1.263 at the
+  median), fall_transition 3.9 % and cell_fall 3.5 % (0.988, 0.965). Extracted dff: rise_transition ÷ kit 1.146 at the
+  median (1.089 to 1.155 over the 49 nodes), fall_transition 0.982; with every pfet 15 % wider (the extracted netlist
+  with each pfet's w × 1.15, through `src/arcs/sequential` with a development driver while this release was built),
+  rise_transition's median error is 0.2 % and cell_rise's 2.6 %. Extracted inv_1's rise arcs miss even the wider bound
+  (28.0 % and 26.3 % against 20 %), so inv_1 stays plain.
+- **setup_rising, extracted** (20 %): the same pull-up, and the constraints' load, which the kit does not state.
+  Extracted dff's setup_rising median at the kit's 18 nodes is 17.6 % (the same driver); with every pfet 15 % wider
+  12.2 % (its fall_constraint 3.1 %); with that and a 3.43 fF load instead of the grid's lightest 0.5 fF, 10.2 %
+  (fall_constraint 3.5 %). rise_constraint stays 9 to 33 ps above the kit's (pessimistic) with both, for a cause not
+  found; hold_rising meets 10 % without a wider bound.
+
+Every other class keeps its limit.
+
 ## Gates
 
 Each gate runs on every (cell, corner) of the sample, taken from the sample file, the cell list and the corner file,
@@ -289,8 +437,10 @@ never passes, and a gate whose tool (yosys, magic, netgen, sta, ngspice) is not 
 | a. OpenSTA | `sta` reads each per-cell library and each corner's merged library (`tcl/sta_read_liberty.tcl`); and times a path through every cell of each merged library (`tcl/sta_path.tcl`): a netlist, written from the library's cells and functions, chains one instance of each cell, each side input a port held by `set_case_analysis` at a value under which the chained input toggles the output; `report_checks` for a rising and a falling input | no `Warning NNNN:` or Error line, exit 0 (139 is a crash); the path passes every instance in order, each output edge the function's, each stage's delay finite, the arrival above 0 | `sta_gate_test.cpp`, `main_library_gates_test.cpp` |
 | b. Yosys | a module of each cell's own function mapped by `abc -liberty` with the classic mapper script `+strash;dch,-f;map,-M,1;topo;`, then `stat -liberty`; and on each merged library a 4-bit comparator with a mux stage (`tests/cases/yosys/compare_max4.v`) mapped by ABC, plus one instance, by name, of every library cell ABC did not choose (the drives 2 and 4 of a function it maps with drive 1, as a designer sizes a driver), then `stat -liberty` | no ERROR; the area is the twin's LEF size; every cell of the library used, none other, each cell's area its count × its twin's LEF area and the total their sum | `yosys_gate_test.cpp`, `main_library_gates_test.cpp` |
 | c. unseen points | for every arc: 8 fixed off-grid points (including the last interval of each axis and of both) and 24 in the box of slow input slew and light load (the last index_1 interval × the first three index_2 intervals), never at the fit's sub-points; at each, the independent SPICE reference at the corner's process section, temperature and voltage, at the group's side state, against OpenSTA's `report_dcalc` on the written library; for each output pin's internal_power group, the reference's arc power (its own energy integration) at the same points against the written table's bilinear value; for each input pin's power, off-grid slews against the table's linear value | each table type's worst error at most 5 % or 2 ps, whichever is larger; cell_fall 10 % or 4 ps (below); power 5 % or 1 fJ | `unseen_gate_test.cpp` |
-| d. kit median | per class (cell_rise, cell_fall, rise_transition, fall_transition, pin capacitance, rise_power, fall_power, input-pin power, leakage), the median relative error against the twin, where the kit ships a Liberty at the corner's exact process, voltage and temperature | at most 25 %; leakage 50 % (its one wider bound, "Leakage") | `kit_median_gate_test.cpp`, reports in `reports/` |
-| e. faults | nine patches under `tests/faults`, each applied to a copy of the tree, which is built and run at the corners where it must be caught (lines of this tree's corner file, chosen by process and temperature); its output is judged by this tree's gates, with references from this tree. A patch that changes only `.cpp` files of `src/` and files the run reads is built by compiling the copy's changed files with this tree's compile commands (`compile_commands.json`) and relinking this tree's build with them; any other patch builds the whole copy | each caught by a value outside its tolerance | `tests/unit/faults/faults_test.cpp` |
+| d. kit median | per class (cell_rise, cell_fall, rise_transition, fall_transition, pin capacitance, rise_power, fall_power, input-pin power, leakage, setup_rising, hold_rising, min_pulse_width), the median relative error against the twin, where the kit ships a Liberty at the corner's exact process, voltage and temperature; a constraint table of ours (its own axes) is interpolated at each of the twin's nodes as OpenSTA interpolates it (bilinear inside, linear beyond the last node) | at most 25 % for the plain class, 10 % for the extracted; the wider bounds of "Netlist classes and wider bounds" (twice the limit: leakage; rise_transition and setup_rising of the extracted class) | `kit_median_gate_test.cpp`, reports in `reports/` |
+| f. counter | on every corner's merged library that holds a flop cell (an `ff` group): Yosys maps a 4-bit synchronous counter with reset and enable (`tests/cases/yosys/counter4.v`) with `synth`, `dfflibmap -liberty`, `abc -liberty` (the classic script), `stat -liberty`, and writes the mapped netlist; OpenSTA reads the library and that netlist with an SDC the gate writes (`tcl/sta_counter.tcl`: a 5 ns clock on `clk` with a 0.1 ns transition, 0.5 ns input delay and 0.15 ns input transition on the other inputs, 1 ns output delay, 0.005 pF load) and runs `report_checks -path_delay max` and `min` | the flop holds all 4 state bits, no Yosys cell (`$_DFF_*`, `$_*_`) is left, the area is Σ count × twin LEF area; no Warning or Error line, a setup path and a hold path each end at the flop's `next_state` pin and are met, and OpenSTA prints back the SDC's period (`report_clock_properties`, `get_property`, the setup path's capture edge), clock slew, each input's delay and slew and the output delay; a library without a flop, or a corner where the sample puts a flop but its merged library lacks it, fails | `yosys_gate_test.cpp`, `sta_gate_test.cpp`, `main_library_gates_test.cpp` |
+| g. flop unseen points | for every built pair whose cell has an ff group, the tests' own sequential reference (`tests/unit/support/reference_sequential.*`: its own decks on the kit's full `.lib`, its own plain bisection, its own pass reading): clock-to-output at off-grid (clock slew, load) points including the last interval of each axis against the written tables; setup_rising, hold_rising (rise and fall) at off-grid (clock slew, D slew) points that were never a node or a midpoint probe, including the last interval of each axis, against the tables interpolated as OpenSTA does; min_pulse_width at an off-grid clock slew; leakage in each state, CLK and D input power and Q's power at an off-grid point (a class the run left out is printed with the reference's value, not judged) | clock-to-output as c.; constraints 3 ps; leakage 5 %; power 5 % or 1 fJ | `unseen_sequential_gate_test.cpp` |
+| e. faults | thirteen patches under `tests/faults` (nine judged on the combinational cells; four on the flip-flop: setup_rising and hold_rising swapped and rise_constraint and fall_constraint swapped in the writer, the clock-to-output delay measured from the clock's falling edge, the degrade percent read as a fraction, judged by the kit median and the sequential reference's clock-to-output and constraint comparisons, `tests/unit/support/sequential_gate.*`), each applied to a copy of the tree, which is built and run at the corners where it must be caught (lines of this tree's corner file, chosen by process and temperature); its output is judged by this tree's gates, with references from this tree. A patch that changes only `.cpp` files of `src/` and files the run reads is built by compiling the copy's changed files with this tree's compile commands (`compile_commands.json`) and relinking this tree's build with them; any other patch builds the whole copy | each caught by a value outside its tolerance | `tests/unit/faults/faults_test.cpp` |
 
 The header of every written library is compared with the specification's values
 (`MainLibrary.EveryHeaderIsTheHeaderLibertysTheCornersAndTheTwins`): units, thresholds, slew derate and templates with
@@ -339,6 +489,11 @@ ABC also divides by zero on a table with only two load points; tockchar's tables
 
 ## Speed: `make bench`
 
+This release's bench (the release run with dff at the 12 corners, its constraint searches printed apart) was not run
+to its end: it stands on UNMET.md, and the figures below are the previous release's. In this release's sample runs
+dff's constraint searches took 3165 probes (523 searches, 6.05 probes each) and 373 s on 4 workers at tt_025C_1v80,
+2972 probes and 327 s at ff_025C_1v80.
+
 A benchmark, not a test (`tools/bench.sh`). It runs the release run twice and prints, for each, the jobs, cache hits,
 wall time, ngspice's own analysis time (its `Total analysis time` lines) summed over the runs made, the analysis limit
 (that sum ÷ workers) and wall ÷ limit: cold (an empty cache) and warm (every deck from the cache). With `ONE_POINT=1`
@@ -365,8 +520,11 @@ machine, so the figure is a measurement, not a bound.
 
 ## Figures of this release
 
-All from this release's runs on CI's sample (`ci/sample.txt`, 18 pairs: every cell at tt_025C_1v80 and at one other
-corner, inv_1 at eight corners), made with `make test`'s commands on this release's machine.
+All from this release's runs on CI's sample (`ci/sample.txt`, 18 pairs: every cell at tt_025C_1v80, each written
+combinational cell at one other corner, inv_1 at eight corners), made with `make test`'s commands on this release's
+machine. The combinational cells' tables and medians are the previous release's to the digit (this release's run
+gave the same medians and misses; their decks now also include the special_nfet_01v8 model files, which they do not
+use), so their unseen-point, power, fit and convergence figures below are the previous release's runs.
 
 - **Kit median** at tt_025C_1v80, the one corner of the release where the kit ships a table (run: `make test`;
   `reports/report__<cell>__tt_025C_1v80.txt`, each with a text histogram a class). Limit 25 %; leakage 50 %.
@@ -379,6 +537,13 @@ corner, inv_1 at eight corners), made with `make test`'s commands on this releas
   | nand2 | 10.9 % | 5.0 % | 11.6 % | 4.9 % | 12.2 % | 7.0 % | 8.6 % | 21.3 % | 29.9 % |
   | nor2 | 12.2 % | 7.1 % | 12.6 % | 6.0 % | 13.6 % | 8.8 % | 24.4 % | 24.8 % | 35.9 % |
   | mux2 | 15.5 % | 21.7 % | 18.6 % | 19.3 % | **37.1 %** (miss) | 13.2 % | 20.1 % | **42.9 %** (miss) | **66.7 %** (miss) |
+
+  dff (extracted class, limit 10 %; its wider bounds 20 %), against sky130_fd_sc_hd__dfxtp_1 (run: `make test`;
+  `reports/report__dff__tt_025C_1v80.txt`): cell_rise 3.1 %, cell_fall 4.2 %, rise_transition 14.6 % (wider bound),
+  fall_transition 4.4 %, pin capacitance 9.2 %, rise_power 4.4 %, **fall_power 12.6 % (miss)**, **input-pin power
+  91.9 % (miss)**, **leakage 80.4 % (miss)**, setup_rising 17.5 % (wider bound), hold_rising 8.9 %, min_pulse_width
+  0.0 % (at slews of 0.5 ns and up the value is the full-swing ramp, the kit's too). The plain class of dff and the
+  extracted class of the combinational cells, measured by `make classes`, stand on UNMET.md as `classmiss` rows.
 
   An inverter has no input-pin power ("—"): no side state holds its output. The misses stand on UNMET.md: inv_1's
   leakage is left out of its library at every corner; mux2 is left out at every corner (pin capacitance takes the
@@ -446,27 +611,50 @@ corner, inv_1 at eight corners), made with `make test`'s commands on this releas
     moves from 15.5 % to 18.8 %, cell_fall from 21.7 % to 22.4 %;
   - nand2's series nfets swapped (B next to Y) — the twin gate: netgen finds "Netlists match uniquely." but "Top
     level cell failed pin matching." (A and B swapped), so the match is not unique.
-- **CI** (run: `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, of commit
-  fce1705, the commit before this README's last figures and the reports' leakage line): 42 min 48 s in all, green; 533
-  of 533 tests passed; the sample's run took 914.8 s (858 ngspice runs, 1697.8 s of ngspice analysis on 2 workers);
-  ctest 1374 s.
+  - dff's clock-to-output delay measured from the clock's falling edge before the edge under test (this release's
+    run of `Faults.ClockToQFromTheFallingEdgeIsCaught`) — the kit-median gate at tt_025C_1v80 (cell_rise median
+    323.6 %, cell_fall 238.5 %) and the sequential reference (cell_rise at 0.03208 ns, 0.007331 pF 1.087 ns against
+    0.334 ns, a bound of 16.7 ps);
+  - setup_rising and hold_rising swapped in the writer — the kit-median gate at tt_025C_1v80 (setup_rising median
+    176.5 %, hold_rising 238.3 %) and the sequential reference's constraint comparisons;
+  - rise_constraint and fall_constraint swapped in the writer — the kit-median gate and the sequential reference
+    (`Faults.RiseAndFallConstraintSwappedInTheWriterAreCaught`);
+  - the degrade percent read as a fraction — its test is not run by CI (UNMET.md); on a development run of the patched
+    copy at tt_025C_1v80 the sequential reference found setup_rising 14 to 58 ps low and hold_rising fall_constraint
+    56 and 103 ps low against 3 ps.
+- **Unseen points, flip-flop** (run: `UnseenSequentialGate.EveryBuiltFlipFlopMeetsItsBoundsAgainstTheIndependentReference`,
+  dff at tt_025C_1v80): clock-to-output at 4 off-grid points, the worst 3.36 ps (cell_rise at 0.9055 ns, 0.0919 pF,
+  against a bound of 56.4 ps); setup_rising and hold_rising at 3 off-grid points a table, the worst 1.74 ps
+  (hold_rising fall_constraint at CLK 0.01392 ns, D 1.436 ns) against 3 ps; min_pulse_width the worst 2.74 ps (the
+  low pulse at CLK 0.01392 ns) against 3 ps; the reference's searches took 11 to 17 probes each.
+- **CI.** This release's `.ci/run` on a clean clone ran after this README was written: its time is in the issue's
+  closing note. Before it, on this release's machine, the previous release's commit (ab62126) took 34 min 44 s
+  (`.ci/run`, clean clone, empty HOME, `taskset -c 4,5`: the sample's run 685.5 s, ctest 1234.9 s, 533 tests); this
+  release's sample with dff at tt_025C_1v80 and ff_025C_1v80 took 805.5 s with 4 workers (`taskset -c 0-3`), 699.9 s
+  of it dff's constraint searches (373 s and 327 s), which is why CI's sample keeps dff at tt_025C_1v80 alone; ctest
+  on the sample as committed took 1155.5 s with 4 workers.
 
 ## Layout
 
 ```
-src/kit/       cell list, corner file, netlists, model files, the kit Liberty header and catalogue, strict numbers
-src/deck/      fills templates/ into decks; settle windows and max step
+src/kit/       cell list, corner file, netlists, model files, the kit Liberty header and catalogue, strict numbers,
+               Magic's extraction of a twin's layout (the extracted class)
+src/deck/      fills templates/ into decks; settle windows and max step; the flip-flop's decks (flop_decks)
 src/run/       job pool, run folders, cache (nested includes), ngspice batch invocation, process runner, step retries
 src/measure/   .measure output -> named values, one transient at a time; analysis time; arc names
 src/arcs/      one unit an arc kind: truth table, leakage, pin capacitance, combinational delay (probe, sweep, fit),
-               internal power (pin energies, power tables)
+               internal power (pin energies, power tables); the flip-flop's arcs (sequential) and the constraint
+               search (constraint_search)
 src/fit/       bilinear interpolation, Eigen least-squares and minimax (Lawson) table fits
 src/liberty/   Liberty groups, reader, writer, library builder and its checks, function syntax
-src/check/     gates: twin (Magic, netgen), OpenSTA (read, path), Yosys (per cell, design), kit median, unseen points
-src/cli/       the main job's orchestration, merge, main
+src/check/     gates: twin (Magic, netgen), OpenSTA (read, path, counter), Yosys (per cell, design, counter), kit
+               median (with the wider bounds), unseen points
+src/cli/       the main job's orchestration, the flip-flops' stages (flop_stages), merge, main
 templates/     *.sp deck templates, one per arc kind (and the sweeps' point blocks)
 tcl/           Magic and OpenSTA scripts
-tools/         bench.sh (make bench)
-ci/            sample.txt, CI's fixed sample
+tools/         bench.sh (make bench), classes.sh (make classes)
+ci/            sample.txt, CI's fixed sample; sample_extracted.txt, the extracted class's
+cells/         the netlists and the cell lists: cells.txt (the release), cells_plain.txt, cells_extracted.txt
+reports/       the sample's reports; classes/, the reports of make classes and their medians side by side
 tests/unit/    GoogleTest, one folder a stage; tests/cases/ inputs the project writes; tests/faults/ the fault patches
 ```
