@@ -531,8 +531,8 @@ TEST(KitMedianConstraint, OneArcOfSeveralFailingAloneFailsOnlyItsClassAndIsNamed
 
 // Our table (corners all differ, no plane) looked up at the twin's nodes:
 // off the grid in both axes, in the last interval of both, beyond the last
-// node and below the first (linear extrapolation), each against the weights
-// worked out here by hand.
+// node and below the first (linear extrapolation), each against the value
+// its bilinear weights give, written out in the test.
 TEST(KitMedianConstraint, OurTableIsInterpolatedAtTheTwinsNodesOffGridAndInTheLastInterval) {
   const std::vector<double> i1{0.1, 0.4, 1.0}, i2{0.05, 0.2, 0.6, 1.2};
   const std::vector<std::vector<double>> v{{0.131, 0.147, 0.173, 0.211}, {0.158, 0.169, 0.197, 0.239}, {0.223, 0.241, 0.262, 0.307}};

@@ -945,11 +945,17 @@ TEST(StaPathGate, LibraryWithAFlopStillFailsACombinationalCellMissingFromTheChai
 
 TEST(StaPathGate, ALibraryOfFlopsAloneThrows) {
   const std::string text = read_text(case_path(kCounterLib));
+  // The fixture's cells without an ff group are cut, found from the
+  // library itself, never named.
+  std::vector<std::string> flops;
+  for (const auto& f : library_flop_cells(case_path(kCounterLib))) flops.push_back(f.name);
+  ASSERT_FALSE(flops.empty());
   std::string flops_only = text;
-  for (const char* c : {"inv_1", "inv_2", "inv_4", "nand2", "nor2"}) flops_only = without_cell(flops_only, c);
+  for (const auto& c : cell_names(case_path(kCounterLib)))
+    if (std::find(flops.begin(), flops.end(), c) == flops.end()) flops_only = without_cell(flops_only, c);
   testing_support::TempDir dir("sta_path_flops_only");
   testing_support::write_text(dir.file("flops.lib"), flops_only);
-  EXPECT_THROW(run_sta_path_gate(dir.file("flops.lib"), {"dff"}, dir.file("run")), CheckError);
+  EXPECT_THROW(run_sta_path_gate(dir.file("flops.lib"), flops, dir.file("run")), CheckError);
 }
 
 }  // namespace

@@ -62,7 +62,7 @@ the limit) where README, "Wider bounds", gives its measured reason.
 - figure: release_run_with_dff — not run yet: `make` and `make bench` (dff at the 12 corners, the constraints' cost apart) were not run to their end for this release; dff was characterised at tt_025C_1v80 and ff_025C_1v80 only (its constraint searches: 3165 and 2972 probes, 373 s and 327 s on 4 workers, the sample runs of this release). The bench's figures stand as the previous release's.
 - figure: ci_time — over its limit: `.ci/run` of commit bdddc60 on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), passed (656 tests, one disabled, below) but took 64 min 12 s, over CI's 60 minutes; its first 13 minutes ran beside other work on the machine's other cores. The sample's run took 1245.1 s (dff at tt_025C_1v80: 608.7 s of constraint searches), ctest 2332.8 s (the sequential gate 579.9 s, the flop faults 382 s). dff's constraint searches must get cheaper (below) before CI holds it.
 - figure: ci_dff_second_corner — not in CI yet: CI's sample holds dff at tt_025C_1v80 alone; its constraint searches at a second corner (327 s on 4 workers at ff_025C_1v80, about 11 minutes on 2) do not fit CI's 60 minutes on 2 cores beside the rest. The searches' cost must fall first (for example a start from the operating point of the old state instead of the precondition pulse, a third of each probe's transient).
-- fault: degrade_pct_as_fraction — built (tests/faults/degrade_pct_as_fraction.patch) but not run by CI: its test, Faults.DISABLED_DegradePercentReadAsAFractionIsCaught, reruns every constraint search of dff at tt_025C_1v80 (about 12 minutes on 2 cores), which CI's 60 minutes do not hold; gtest lists it as disabled; it runs by hand with `--gtest_also_run_disabled_tests` (the command is in the test's comment).
+- fault: degrade_pct_as_fraction — built (tests/faults/degrade_pct_as_fraction.patch) but not run by CI: its test, Faults.DISABLED_DegradePercentReadAsAFractionIsCaught, reruns every constraint search of dff at tt_025C_1v80 (about 12 minutes on 2 cores), which CI's 60 minutes do not hold; gtest lists it as disabled; it runs with `--gtest_also_run_disabled_tests` (the command is in the test's comment), and passed so in 24 min 41 s on 2 cores for this release.
 
 ## Faults not yet built
 - fault: latch_gate_a2_length_doubled — not built yet (needs the phase detector)
